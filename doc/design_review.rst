@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed once before design work by reviewers who had only the specification and the plan. A
+second set of cases, found by reading the plan and the specification, came with the first slice. The table
+keeps every fault that held, its fix and what covers it now. A part that is not built yet is covered by its
+row in ``signoff/pending``, and the rule stands in the plan until the part is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The 5% device bound is far looser than the stage bound. With the inv_1 NMOS 5% too strong at
+       typ_1p20V_25C, 2.5074 ns into 1 fF, cell_fall moves from 144.6 to 132.6 ps and cell_rise from 103.2
+       to 111.9 ps against a 5.2 ps allowance, while the switching point moves only a few millivolts.
+     - high
+     - The fit is weighted toward the delay-setting region (Vgs 0.4 V to VDD, Vds VDD/2 to VDD) with a 1%
+       aim. Each arc's DC switching point is reported against PSP (2 mV target). The slowest slew with the
+       lightest load is always a stage check point. The specification's device bound is unchanged.
+     - ``make device`` (``accuracy.csv``, delay-region column), ``make check`` (``switching.csv`` and the
+       first row of every arc in ``stage_accuracy.csv``), signoff arcs
+   * - R2
+     - A single ramp through the Ceff waveform cannot represent a shielded net: inv_1 into 2 mm of Metal2
+       puts the far-sink 50% delay 20 to 35% early and its slew up to 65% short.
+     - high
+     - The gated stage delay is the fitted driver integrated on the pi model, with the driver waveform passed
+       through each sink's two-pole response. Ceff stays as the lumped equivalent for the peer table.
+     - pending ``own:stage:driver-on-pi``, ``own:stage:ceff``; the integrator already carries resistor
+       branches for the pi model (``stage/driver.py``)
+   * - R3
+     - Leaving out missed arcs inside the build hides regressions and makes planted faults uncatchable.
+     - high
+     - The leave-out list is the committed ``signoff/pending``. ``liberty`` assembly leaves out exactly the
+       cells, corners and arcs it names. Own checks fail on a miss that is not listed and on a listed item
+       that passes.
+     - ``epred/pending.py``, ``flow.verdict`` and its tests; both planted faults name arcs that are not listed
+   * - R4
+     - One Python integration of a one-node inverter cost as much as the ngspice run it replaces, which puts
+       three corners and fault rebuilds over the CI budget.
+     - high
+     - All points of an arc are integrated together as arrays, each with its own adaptive step. Fault
+       builds remake one cell at one corner. CI time is recorded in CPU and wall time.
+     - ``make stage`` prints CPU per point; ``doc/results.rst``
+   * - R5
+     - A CI sample of typical devices at one length cannot build the slow and fast Liberty files, and one
+       length leaves DVT0, DVT1, ETA0 and DSUB degenerate with VTH0.
+     - high
+     - CI sweeps the cell geometries and the W = 1 um length series at every corner it builds. A corner not
+       built has its lib dropped and a pending row.
+     - ``make device``; pending ``epred:liberty:slow_1p08V_125C/present`` and
+       ``epred:liberty:fast_1p32V_m40C/present``
+   * - R6
+     - The latches of dfrbp_1 feed each other's gates in a loop, so no topological order of its components
+       exists.
+     - medium
+     - Components in a gate loop are merged into one block and integrated as one system.
+     - ``netlist.order`` refuses a loop today (test on dfrbp_1); pending
+       ``epred:liberty:sg13g2_dfrbp_1/typ_1p20V_25C/present``
+   * - R7
+     - On a uniform 1 mm Metal2 line the Elmore-upstream fault moves the far-end Elmore delay by only 3.3%,
+       and placed in the shared moment pass it gives complex poles and a crash rather than a catch.
+     - medium
+     - The fault is judged at the near sink of a fanout net whose other branch is long. A failed [0/2]
+       fallback is a failing check that names net and sink.
+     - pending ``own:fault:elmore-upstream``, ``own:wire:two-pole``
+   * - R8
+     - The pi-swap fault rebuilt only the stage step, so the copy read the clean pi file.
+     - medium
+     - Every fault has a build command that remakes each step downstream of the patched file, for one cell
+       at one corner.
+     - ``signoff/epred.toml`` fault entries; pending ``own:fault:pi-swap``
+   * - R9
+     - VSAT divided by 1000 cuts the current about 600 times, so the driver runs out of steps and the fault
+       ends in a crash, not a catch. Its build also left out the check.
+     - medium
+     - VSAT is multiplied by 1000 where the stage step reads the fitted value, and the fault's build remakes
+       the stage of inv_1.
+     - ``tests/faults/vsat_times_1000.patch``, signoff faults
+   * - R10
+     - buf_8's kit tables load up to 2.4 pF, so a common 0.3 pF grid would make OpenSTA extrapolate.
+     - low
+     - Each cell takes index_1, index_2 and max_capacitance from its own kit tables, with added points.
+     - ``kit.cell_grid``; ``stage/characterize.py``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - SPEF from an extractor holds wire capacitance only. A 20 um net carries about 3.4 fF of wire and one
+       inv_1 receiver about as much again, so moments from SPEF alone drive half the load, while ngspice
+       (real receivers) and OpenSTA (Liberty pin capacitance) both count the pins.
+     - high
+     - SPEF is taken to hold wire capacitance only. The receivers' pin capacitance, characterised per corner
+       before the wire step, is added at each sink node before any moment is computed. The ngspice
+       reference uses real receivers and no added capacitors.
+     - pending ``own:wire:pin-capacitance``
+   * - S2
+     - A net of one R and one C has m2 = m1^2 and m3 = m1^3, so the Pade [1/2] system is singular and the
+       [0/2] fallback has b2 = 0. Rounding then decides whether the sink gets a delay. A sink at the driver
+       node (m1 = 0) fails the same way.
+     - medium
+     - A one-pole response with time constant -m1 is used where m2 equals m1^2 within a relative
+       tolerance, and the driver waveform passes unchanged where m1 is zero. Both nets become test cases.
+     - pending ``own:wire:two-pole``

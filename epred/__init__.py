@@ -1,0 +1,1 @@
+"""Wire-aware stage delays for the IHP SG13G2 standard cells."""

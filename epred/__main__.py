@@ -1,0 +1,5 @@
+import sys
+
+from epred.cli import main
+
+sys.exit(main())

@@ -1,0 +1,90 @@
+import numpy as np
+
+from epred.device import bsim3, sweep
+
+ABOVE_BOUND = 0.05               # relative, above threshold
+BELOW_BOUND = 0.01               # of Idsat, below threshold
+THRESHOLD_CURRENT = 1e-7         # A, times W/L
+DELAY_GATE = 0.4                 # V, delay-setting region starts here
+
+
+class AccuracyError(RuntimeError):
+    pass
+
+
+def idsat(table, vdd):
+    """|Id| at Vgs = Vds = VDD and Vbs = 0."""
+    at = (np.isclose(table["vgs"], vdd) & np.isclose(table["vds"], vdd) & np.isclose(table["vbs"], 0.0))
+    if at.sum() != 1:
+        raise AccuracyError(f"the sweep has {int(at.sum())} points at Vgs = Vds = VDD, Vbs = 0")
+    return float(abs(table["ids"][at][0]))
+
+
+def threshold(table, width, length):
+    """Constant-current threshold of the PSP data per point, found per (Vds, Vbs) in log Id."""
+    target = np.log(THRESHOLD_CURRENT * width / length)
+    result = np.full(len(table["vgs"]), np.nan)
+    vds_values = np.round(table["vds"], 9)
+    vbs_values = np.round(table["vbs"], 9)
+    for vds in np.unique(vds_values):
+        if vds <= 0:
+            continue
+        for vbs in np.unique(vbs_values):
+            at = (vds_values == vds) & (vbs_values == vbs)
+            order = np.argsort(table["vgs"][at])
+            gate = table["vgs"][at][order]
+            current = np.log(np.maximum(np.abs(table["ids"][at][order]), 1e-30))
+            if not (current[0] < target < current[-1]):
+                raise AccuracyError(f"no threshold crossing at Vds {vds:g}, Vbs {vbs:g}")
+            rising = np.maximum.accumulate(current)
+            result[at] = np.interp(target, rising, gate)
+    return result
+
+
+def regions(table, width, length, vdd):
+    """Masks above threshold and of the delay-setting region; Vds = 0 belongs to neither."""
+    live = table["vds"] > 0
+    above = live & (table["vgs"] > threshold(table, width, length))
+    delay = above & (table["vgs"] >= DELAY_GATE - 1e-9) & (table["vds"] >= vdd / 2 - 1e-9)
+    return live, above, delay
+
+
+def check(table, params, width, length, vdd, temp_c):
+    """Model against PSP on the unseen grid only."""
+    for name in ("vgs", "vds", "vbs", "ids"):
+        if name not in table or len(table[name]) == 0:
+            raise AccuracyError(f"sweep table has no {name}")
+    _, unseen = sweep.split(table, vdd)
+    live, above, delay = regions(table, width, length, vdd)
+    points = unseen & live
+    if not (points & above).any() or not (points & ~above).any():
+        raise AccuracyError("the unseen grid holds no points on one side of the threshold")
+    saturation = idsat(table, vdd)
+    model = bsim3.drain_current(params, width, length, table["vgs"][points], table["vds"][points],
+                                table["vbs"][points], temp_c)
+    psp = table["ids"][points]
+    if not np.all(np.isfinite(model)):
+        raise AccuracyError("the model gives a non-finite current on the unseen grid")
+    relative = np.abs(model - psp) / np.abs(psp)
+    absolute = np.abs(model - psp) / saturation
+    up, slow = above[points], delay[points]
+    where = {name: table[name][points] for name in ("vgs", "vds", "vbs")}
+
+    def worst(values, mask):
+        k = int(np.argmax(np.where(mask, values, -1.0)))
+        return float(values[k]), (float(where["vgs"][k]), float(where["vds"][k]), float(where["vbs"][k]))
+
+    above_error, above_at = worst(relative, up)
+    below_error, below_at = worst(absolute, ~up)
+    delay_error, delay_at = worst(relative, slow) if slow.any() else (0.0, None)
+    passed_above = above_error <= ABOVE_BOUND
+    passed_below = below_error <= BELOW_BOUND
+    summary = (f"above threshold {100 * above_error:.2f}% at Vgs, Vds, Vbs = {above_at}, "
+               f"below {100 * below_error:.3f}% of Idsat at {below_at}")
+    return {
+        "worst_above_pct": 100 * above_error, "above_at": above_at,
+        "worst_below_pct_idsat": 100 * below_error, "below_at": below_at,
+        "delay_region_pct": 100 * delay_error, "delay_at": delay_at,
+        "idsat": saturation, "passed_above": passed_above, "passed_below": passed_below,
+        "passed": passed_above and passed_below, "summary": summary,
+    }

@@ -1,0 +1,371 @@
+import csv
+import json
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from epred import kit, liberty, pending
+from epred.device import accuracy, charge, fit, sweep
+from epred.spice import runner
+from epred.stage import characterize, delay, driver, netlist, reference, switching
+
+LIBRARY_CELLS = ["sg13g2_inv_1", "sg13g2_buf_8", "sg13g2_nand3_1", "sg13g2_a21oi_1",
+                 "sg13g2_mux2_1", "sg13g2_dfrbp_1", "sg13g2_nand2_1"]
+SLICE_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]     # checked at every run, built or listed
+LIBRARY_NAME = "epred_sg13g2_{corner}"
+CHECK_SEED = 20261222
+CHECK_RANDOM_POINTS = 3
+STAGE_BOUND = 0.05
+STAGE_FLOOR = 2e-12              # s
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = time.process_time()
+    children = os.times()
+    return own + children.children_user + children.children_system
+
+
+def child_cpu_seconds():
+    children = os.times()
+    return children.children_user + children.children_system
+
+
+def workers():
+    return int(os.environ.get("EPRED_WORKERS", len(os.sched_getaffinity(0))))
+
+
+def built_cells(corner_name, cells, rows):
+    if corner_name in pending.left_out_corners(rows):
+        raise FlowError(f"corner {corner_name} is listed as not built in signoff/pending")
+    left_out = pending.left_out_cells(rows, corner_name)
+    return [c for c in cells if c not in left_out]
+
+
+def write_csv(path, header, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def verdict(passed, key, listed, miss):
+    """A miss that is not listed fails, and so does a listed item that now passes."""
+    if not passed and key not in listed:
+        return miss
+    if passed and key in listed:
+        return f"{key} passes but stands in signoff/pending"
+    return None
+
+
+def device_folder(build, corner_name):
+    return Path(build) / "devices" / corner_name
+
+
+# DEVICE STEP
+
+def device_step(corner_name, cells, build="build"):
+    """Sweeps, C-V runs and fits of every device the cells use, with the accuracy check."""
+    corner = kit.corner(corner_name)
+    folder = device_folder(build, corner_name)
+    folder.mkdir(parents=True, exist_ok=True)
+    geometries = sweep.sweep_geometries(cells)
+    instances = sweep.cell_geometries(cells)
+
+    jobs = [sweep.iv_job(corner, kind, geometries[kind], folder / "runs" / f"iv_{kind}") for kind in ("n", "p")]
+    jobs += [charge.cv_job(corner, g, folder / "runs" / f"cv_{g.instance_key}") for g in instances]
+    runs = runner.run_many(jobs, workers())
+    failed = [r for r in runs if isinstance(r, Exception)]
+    if failed:
+        raise failed[0]
+    for kind in ("n", "p"):
+        rows = sweep.read_iv_run(folder / "runs" / f"iv_{kind}", kind, geometries[kind])
+        sweep.write_iv(folder / f"iv_{kind}.csv", rows)
+    for g in instances:
+        charge.write_cv(folder / f"cv_{g.instance_key}.csv",
+                        charge.read_cv_run(corner, g, folder / "runs" / f"cv_{g.instance_key}"))
+
+    fitted = {}
+    with ProcessPoolExecutor(max_workers=workers()) as pool:
+        for kind in ("n", "p"):
+            fitted.update(fit.fit_kind(sweep.read_iv(folder / f"iv_{kind}.csv"), corner.vdd, corner.temp,
+                                       pool.map))
+    fit.write_params(folder / "params.json", fitted)
+    return device_check(corner_name, build)
+
+
+def device_check(corner_name, build="build", rows=None):
+    """Every swept geometry against PSP on the unseen grid; any miss fails."""
+    corner = kit.corner(corner_name)
+    folder = device_folder(build, corner_name)
+    rows = pending.read() if rows is None else rows
+    listed = {r.key for r in rows}
+    params = fit.read_params(folder / "params.json")
+    report, problems = [], []
+    for kind in ("n", "p"):
+        tables = sweep.read_iv(folder / f"iv_{kind}.csv")
+        for key, table in sorted(tables.items()):
+            if key not in params:
+                raise FlowError(f"{key}: swept but not fitted")
+            entry = params[key]
+            figures = accuracy.check(table, entry["params"], entry["width"], entry["length"],
+                                     corner.vdd, corner.temp)
+            # an accuracy gate: a miss fails whether or not it is listed, and it is never listed
+            if not figures["passed"]:
+                problems.append(f"{key} misses: {figures['summary']}")
+            if f"own:device:{corner_name}/{key}" in listed:
+                problems.append(f"own:device:{corner_name}/{key} stands in signoff/pending, "
+                                "but the device accuracy gate is never listed")
+            report.append([key, f"{figures['worst_above_pct']:.2f}", f"{figures['worst_below_pct_idsat']:.3f}",
+                           f"{figures['delay_region_pct']:.2f}", "pass" if figures["passed"] else "miss"])
+    write_csv(folder / "accuracy.csv",
+              ["geometry", "worst_above_threshold_pct", "worst_below_threshold_pct_idsat",
+               "delay_region_pct", "verdict"], report)
+    return report, problems
+
+
+# STAGE STEP
+
+def load_models(cell, corner, build):
+    folder = device_folder(build, corner.name)
+    params = {key: entry["params"] for key, entry in fit.read_params(folder / "params.json").items()}
+    charges, models, shared = {}, {}, {}
+    for device in cell.devices:
+        key = device.geometry.instance_key
+        if key not in charges:
+            charges[key] = charge.ChargeModel.read(folder / f"cv_{key}.csv")
+        models[device.name] = delay.device_model(device, params, charges, corner.temp, shared)
+    return models
+
+
+def stage_cell(corner_name, cell_name, build="build", rows=None):
+    """Tables and pin capacitances of one cell, written as JSON for the Liberty assembly."""
+    corner = kit.corner(corner_name)
+    rows = pending.read() if rows is None else rows
+    header = liberty.read_header(kit.stdcell_liberty(corner_name))
+    thresholds = delay.Thresholds.from_header(header.attributes)
+    cell = netlist.read_cell(cell_name)
+    left_out = pending.left_out_arcs(rows, corner_name)
+    cell_arcs = [a for a in delay.arcs(cell) if (cell_name, a.name) not in left_out]
+    models = load_models(cell, corner, build)
+    index_1, index_2, max_capacitance = kit.cell_grid(corner_name, cell_name)
+
+    started = cpu_seconds()
+    result = characterize.characterize(cell, cell_arcs, models, corner.vdd, thresholds, index_1, index_2)
+    model_cpu = cpu_seconds() - started
+    folder = Path(build) / "stage" / corner_name
+    capacitances = reference.pin_capacitances(cell, cell_arcs, corner, index_1[1] * 1e-9, index_2[0] * 1e-12,
+                                              folder / "runs" / cell_name, workers())
+    data = {
+        "cell": cell_name,
+        "area": kit.cell_area(cell_name),
+        "function": {out: netlist.function(cell, out) for out in cell.outputs},
+        "max_capacitance": max_capacitance,
+        "max_transition": max(index_1),
+        "index_1": result.index_1,
+        "index_2": result.index_2,
+        "capacitance": {pin: list(c) for pin, c in capacitances.items()},
+        "arcs": [{"pin": a.arc.pin, "output": a.arc.output, "sense": a.arc.sense, "side": a.arc.side,
+                  "worst_midpoint": a.worst_midpoint,
+                  "tables": {group: table.values for group, table in a.tables.items()}}
+                 for a in result.arcs],
+        "points": result.points,
+        "rounds": result.rounds,
+        "model_cpu_seconds": model_cpu,
+        "notes": result.notes,
+    }
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cell_name}.json").write_text(json.dumps(data, indent=1))
+    return data
+
+
+def assemble_liberty(corner_name, cells, build="build"):
+    header = liberty.read_header(kit.stdcell_liberty(corner_name))
+    folder = Path(build) / "stage" / corner_name
+    written = []
+    for cell_name in cells:
+        path = folder / f"{cell_name}.json"
+        if not path.is_file():
+            raise FlowError(f"{path}: stage result missing")
+        data = json.loads(path.read_text())
+        pins = []
+        for pin, (rise, fall) in data["capacitance"].items():
+            pins.append(liberty.Pin(pin, "input", capacitance=0.5 * (rise + fall) * 1e12,
+                                    rise_capacitance=rise * 1e12, fall_capacitance=fall * 1e12,
+                                    max_transition=data["max_transition"]))
+        for output, function in data["function"].items():
+            arcs = []
+            for arc in (a for a in data["arcs"] if a["output"] == output):
+                tables = {group: liberty.Table(data["index_1"], data["index_2"], values)
+                          for group, values in arc["tables"].items()}
+                arcs.append(liberty.Arc(arc["pin"], arc["sense"], **tables))
+            pins.append(liberty.Pin(output, "output", function=function,
+                                    max_capacitance=data["max_capacitance"], arcs=arcs))
+        written.append(liberty.Cell(cell_name, data["area"], pins))
+    path = Path(build) / "lib" / f"{LIBRARY_NAME.format(corner=corner_name)}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_liberty(path, LIBRARY_NAME.format(corner=corner_name), header, written)
+    return path
+
+
+# CHECK STEP
+
+def check_points(index_1, index_2):
+    """Stage points for the accuracy check: the slowest slew with the lightest load, and off-grid points."""
+    points = [(index_1[-1], index_2[0]), (index_1[0], index_2[-1])]
+    points.append((float(np.sqrt(index_1[1] * index_1[2])), float(np.sqrt(index_2[1] * index_2[2]))))
+    generator = np.random.default_rng(CHECK_SEED)
+    for _ in range(CHECK_RANDOM_POINTS):
+        a = float(np.exp(generator.uniform(np.log(index_1[0]), np.log(index_1[-1]))))
+        b = float(np.exp(generator.uniform(np.log(index_2[0]), np.log(index_2[-1]))))
+        points.append((round(a, 5), round(b, 6)))
+    return points
+
+
+def stage_check(corner_name, cells, build="build", rows=None):
+    """EPRED's stage delay and transition against direct ngspice runs at the check points."""
+    corner = kit.corner(corner_name)
+    rows = pending.read() if rows is None else rows
+    listed = {r.key for r in rows}
+    header = liberty.read_header(kit.stdcell_liberty(corner_name))
+    thresholds = delay.Thresholds.from_header(header.attributes)
+    folder = Path(build) / "check" / corner_name
+    report, problems, benchmark = [], [], []
+    for cell_name in cells:
+        cell = netlist.read_cell(cell_name)
+        models = load_models(cell, corner, build)
+        index_1, index_2, _ = kit.cell_grid(corner_name, cell_name)
+        points = check_points(index_1, index_2)
+        transitions = np.array([p[0] for p in points]) * 1e-9
+        loads = np.array([p[1] for p in points]) * 1e-12
+        for arc in delay.arcs(cell):
+            worst = 0.0
+            for input_rising in (True, False):
+                try:
+                    started = time.process_time()
+                    model = delay.run_arc(cell, arc, models, corner.vdd, thresholds, transitions, loads,
+                                          input_rising)
+                    model_cpu = time.process_time() - started
+                except (driver.DriverError, delay.StageError) as error:
+                    report.append([cell_name, arc.name, "rise" if input_rising else "fall", "", "", "", "",
+                                   "", f"failed: {error}"])
+                    worst = float("inf")
+                    continue
+                started = child_cpu_seconds()
+                spice = reference.run_points(cell, arc, corner, thresholds, transitions, loads, input_rising,
+                                             folder / "runs" / cell_name, workers())
+                spice_cpu = child_cpu_seconds() - started
+                benchmark.append([cell_name, arc.name, "rise" if input_rising else "fall", len(points),
+                                  f"{1e3 * model_cpu / len(points):.2f}", f"{1e3 * spice_cpu / len(points):.1f}",
+                                  f"{spice_cpu / model_cpu:.1f}"])
+                groups = characterize.output_groups(arc, input_rising)
+                for quantity, ours, theirs in zip(groups, model, spice):
+                    for k in range(len(points)):
+                        error = ours[k] - theirs[k]
+                        allowed = max(STAGE_BOUND * abs(theirs[k]), STAGE_FLOOR)
+                        worst = max(worst, abs(error) / allowed)
+                        report.append([cell_name, arc.name, quantity, f"{points[k][0]:.5g}", f"{points[k][1]:.5g}",
+                                       f"{ours[k] * 1e12:.3f}", f"{theirs[k] * 1e12:.3f}",
+                                       f"{100 * error / theirs[k]:+.2f}", f"{abs(error) / allowed:.3f}"])
+            problem = verdict(worst <= 1.0, f"own:stage:{cell_name}/{corner_name}/{arc.name}", listed,
+                              f"{cell_name} {arc.name} misses the stage bound ({worst:.2f} of its allowance)"
+                              if np.isfinite(worst) else f"{cell_name} {arc.name}: the stage model did not finish")
+            problems += [problem] if problem else []
+    write_csv(folder / "stage_accuracy.csv",
+              ["cell", "arc", "table", "transition_ns", "load_pf", "epred_ps", "ngspice_ps", "error_pct",
+               "share_of_bound"], report)
+    write_csv(folder / "benchmark.csv",
+              ["cell", "arc", "input", "points", "epred_ms_per_point", "ngspice_ms_per_point", "ngspice_over_epred"],
+              benchmark)
+    return report, problems, benchmark
+
+
+def switching_report(corner_name, cells, build="build"):
+    """Each arc's DC switching point in the model and in PSP."""
+    corner = kit.corner(corner_name)
+    folder = Path(build) / "check" / corner_name
+    jobs, entries = [], []
+    for cell_name in cells:
+        cell = netlist.read_cell(cell_name)
+        models = load_models(cell, corner, build)
+        for arc in delay.arcs(cell):
+            try:
+                ours = switching.model_point(cell, arc, models, corner.vdd)
+            except driver.DriverError:
+                ours = float("nan")
+            entries.append((cell, arc, ours))
+            jobs.append(switching.spice_job(cell, arc, corner, folder / "runs"))
+    runs = runner.run_many(jobs, workers())
+    report = []
+    for (cell, arc, ours), run in zip(entries, runs):
+        if isinstance(run, Exception):
+            raise run
+        theirs = run.results["switching_point"]
+        report.append([cell.name, arc.name, f"{ours * 1e3:.2f}", f"{theirs * 1e3:.2f}",
+                       f"{(ours - theirs) * 1e3:+.2f}"])
+    write_csv(folder / "switching.csv", ["cell", "arc", "epred_mv", "psp_mv", "difference_mv"], report)
+    return report
+
+
+# MAPPING CHECK
+
+MAP_DESIGN = Path(__file__).resolve().parent.parent / "tests" / "cases" / "map" / "small_logic.v"
+
+
+def yosys_map(library, folder):
+    """Map a small design with Yosys and abc onto the written library; returns (passed, message)."""
+    import shutil
+    import subprocess
+
+    if shutil.which("yosys") is None:
+        raise FlowError("yosys not found on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_path = folder / "mapped.v"
+    script = (f"read_liberty -lib {library}; read_verilog {MAP_DESIGN}; synth -top small_logic; "
+              f"abc -liberty {library}; opt_clean; stat -liberty {library}; write_verilog -noattr {netlist_path}")
+    env = dict(os.environ, TMPDIR="/tmp")
+    done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, env=env, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / "yosys.out").write_text(log)
+    if done.returncode != 0:
+        lines = [l for l in log.splitlines() if l.strip()]
+        return False, f"yosys failed: {lines[-3:] if lines else 'no output'}"
+    cells = set(liberty_cells(library))
+    used = set()
+    for line in netlist_path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[1].startswith("_") and words[0] != "module":
+            used.add(words[0])
+    stray = used - cells
+    if not used or stray:
+        return False, f"mapped netlist uses {sorted(stray) if stray else 'no cells'}"
+    return True, f"mapped onto {sorted(used)}"
+
+
+def liberty_cells(path):
+    import re
+
+    return re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), re.MULTILINE)
+
+
+def mapping_check(corner_name, build="build", rows=None):
+    rows = pending.read() if rows is None else rows
+    library = Path(build) / "lib" / f"{LIBRARY_NAME.format(corner=corner_name)}.lib"
+    if corner_name in pending.left_out_corners(rows):
+        passed, message = False, "no Liberty is written at this corner"
+    elif not library.is_file():
+        raise FlowError(f"{library}: Liberty missing")
+    else:
+        passed, message = yosys_map(library.resolve(), Path(build) / "check" / corner_name / "map")
+    problem = verdict(passed, f"own:yosys:map:{corner_name}", {r.key for r in rows},
+                      f"Yosys mapping with {library.name}: {message}")
+    return passed, message, problem

@@ -1,0 +1,62 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+PENDING = Path("signoff/pending")
+ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+
+
+class PendingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    key: str
+    reason: str
+
+
+def read(path=PENDING):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: pending list missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = ROW.match(line.strip())
+        if not match or match.group(1).count(":") < 1:
+            raise PendingError(f"{path}:{number}: a row is a key and a reason: {line.strip()[:80]}")
+        rows.append(Row(match.group(1), match.group(2).strip()))
+    keys = [row.key for row in rows]
+    repeated = {key for key in keys if keys.count(key) > 1}
+    if repeated:
+        raise PendingError(f"{path}: repeated rows {', '.join(sorted(repeated))}")
+    return rows
+
+
+def left_out_corners(rows, name="epred"):
+    prefix = f"{name}:liberty:"
+    return {row.key[len(prefix):-len("/present")] for row in rows
+            if row.key.startswith(prefix) and row.key.endswith("/present") and row.key.count("/") == 1}
+
+
+def left_out_cells(rows, corner, name="epred"):
+    prefix = f"{name}:liberty:"
+    suffix = f"/{corner}/present"
+    return {row.key[len(prefix):-len(suffix)] for row in rows
+            if row.key.startswith(prefix) and row.key.endswith(suffix)}
+
+
+def left_out_arcs(rows, corner):
+    """Arcs listed as own:arc:CELL/CORNER/PIN-OUTPUT."""
+    result = set()
+    for row in rows:
+        if not row.key.startswith("own:arc:"):
+            continue
+        parts = row.key[len("own:arc:"):].split("/")
+        if len(parts) != 3:
+            raise PendingError(f"pending row {row.key}: an arc row is own:arc:CELL/CORNER/PIN-OUTPUT")
+        if parts[1] == corner:
+            result.add((parts[0], parts[2]))
+    return result

@@ -1,0 +1,29 @@
+EPRED device I-V sweep %{device} %{section} %{temp} C
+.lib cornerMOSlv.lib %{section}
+.temp %{temp}
+.options gmin=1e-15
+
+vg g 0 0
+vd d 0 0
+vb b 0 0
+%{instances}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+foreach vbs %{bulk_values}
+  alter vb dc = $vbs
+  dc vd 0 %{drain_stop} %{step} vg 0 %{drain_stop} %{step}
+  wrdata iv_$vbs v(g) v(d) %{currents}
+  destroy all
+  alter vd dc = %{low_drain}
+  dc vg 0 %{drain_stop} %{step}
+  wrdata low_$vbs v(g) v(d) %{currents}
+  destroy all
+  alter vd dc = 0
+end
+echo "epred_done = 1"
+.endc
+.end

@@ -1,0 +1,156 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from epred.device import bsim3
+from epred.stage import driver, netlist
+
+START = 5e-12                    # s, ramp start after the DC state
+SETTLED = 0.02                   # share of the swing from the final rail that ends a run
+
+
+class StageError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Percentages and derate as the Liberty header gives them."""
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    derate: float
+
+    @classmethod
+    def from_header(cls, attributes):
+        try:
+            return cls(*(float(attributes[name]) for name in (
+                "input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+                "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+                "slew_derate_from_library")))
+        except KeyError as missing:
+            raise StageError(f"Liberty header has no {missing}") from None
+
+    def full_swing(self, transition, rising):
+        """Ramp time from rail to rail for a Liberty transition value."""
+        lower, upper = (self.lower_rise, self.upper_rise) if rising else (self.lower_fall, self.upper_fall)
+        return transition * self.derate / ((upper - lower) / 100.0)
+
+
+@dataclass
+class Arc:
+    """One timing arc: the pin that switches, the output, and the side inputs held."""
+    cell: str
+    pin: str
+    output: str
+    side: dict
+    sense: str
+
+    @property
+    def name(self):
+        return f"{self.pin}-{self.output}"
+
+
+def arcs(cell):
+    """The arcs of a cell, each with the side state it is measured in."""
+    result = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            states = netlist.sensitizing_states(cell, pin, output)
+            if not states:
+                continue
+            if len(states) > 1:
+                raise StageError(f"{cell.name} {pin}-{output}: several side states; 'when' arcs are not built yet")
+            side, sense = states[0]
+            result.append(Arc(cell.name, pin, output, side, sense))
+    return result
+
+
+# DEVICE MODELS
+
+def device_model(device, params, charges, temp_c, shared=None):
+    """Model of one transistor; devices of one geometry share it when `shared` is given."""
+    geometry = device.geometry
+    if shared is not None and geometry in shared:
+        return shared[geometry]
+    key = netlist.Geometry(geometry.kind, geometry.w / geometry.ng, geometry.l).key
+    if key not in params:
+        raise StageError(f"no fitted parameters for {key} ({device.name})")
+    if geometry.instance_key not in charges:
+        raise StageError(f"no charge table for {geometry.instance_key} ({device.name})")
+    p = params[key]
+    width, length, fingers = geometry.w / geometry.ng, geometry.l, geometry.ng
+
+    def current(vgs, vds, vbs):
+        return fingers * bsim3.drain_current(p, width, length, vgs, vds, vbs, temp_c)
+
+    sign = 1 if geometry.kind == "n" else -1
+    model = driver.DeviceModel(sign, current, charges[geometry.instance_key])
+    if shared is not None:
+        shared[geometry] = model
+    return model
+
+
+# STAGE RUNS
+
+def run_arc(cell, arc, models, vdd, thresholds, transitions, loads, input_rising):
+    """Delay and output transition of one arc and input edge at each (transition, load) point."""
+    transitions = np.asarray(transitions, float)
+    loads = np.asarray(loads, float)
+    points = len(transitions)
+    output_rising = input_rising == (arc.sense == "positive_unate")
+    full = thresholds.full_swing(transitions, input_rising)
+    t0 = np.full(points, START)
+    ramp = driver.Ramp(0.0 if input_rising else vdd, vdd if input_rising else 0.0, t0, full)
+
+    fixed = {"VDD": vdd, "VSS": 0.0, arc.pin: ramp}
+    for pin, level in arc.side.items():
+        fixed[pin] = vdd * level
+    ordered = netlist.order(cell)
+    if len(ordered) != 1:
+        raise StageError(f"{cell.name}: cells of several stages are not built yet")
+    nodes, devices = ordered[0]
+    circuit = driver.Circuit(
+        [(d.drain, d.gate, d.source, d.bulk, models[d.name]) for d in devices],
+        list(nodes), fixed, {arc.output: loads})
+
+    start = netlist.evaluate(cell, dict(arc.side, **{arc.pin: 0 if input_rising else 1}))
+    guess = np.array([[vdd * start[n] if start[n] is not None else 0.5 * vdd] * points for n in nodes])
+    out = nodes.index(arc.output)
+    final = vdd if output_rising else 0.0
+
+    def finished(time, state):
+        near = np.abs(state[out] - final) < SETTLED * vdd
+        return (time > t0 + full) & near
+
+    waves = driver.simulate(circuit, points, guess, [t0, t0 + full], finished,
+                            first_step=full / 400, max_step=full / 10 + 1e-12)
+    return measure(waves, arc, vdd, thresholds, t0, full, input_rising, output_rising)
+
+
+def measure(waves, arc, vdd, thresholds, t0, full, input_rising, output_rising):
+    level_in = (thresholds.input_rise if input_rising else thresholds.input_fall) / 100.0
+    crossing_in = t0 + full * (level_in if input_rising else 1.0 - level_in)
+    voltage = waves.node(arc.output)
+    mid = (thresholds.output_rise if output_rising else thresholds.output_fall) / 100.0 * vdd
+    if output_rising:
+        first, second = thresholds.lower_rise / 100.0 * vdd, thresholds.upper_rise / 100.0 * vdd
+    else:
+        first, second = thresholds.upper_fall / 100.0 * vdd, thresholds.lower_fall / 100.0 * vdd
+    after = np.zeros_like(t0)
+    t_mid = driver.crossing(waves.time, voltage, mid, output_rising, after)
+    t_first = driver.crossing(waves.time, voltage, first, output_rising, after)
+    t_second = driver.crossing(waves.time, voltage, second, output_rising, after)
+    delay = t_mid - crossing_in
+    transition = (t_second - t_first) / thresholds.derate
+    bad = ~(np.isfinite(delay) & np.isfinite(transition) & (transition > 0))
+    if bad.any():
+        raise StageError(f"{arc.cell} {arc.name}: output never crossed its thresholds at {int(bad.sum())} points")
+    return delay, transition

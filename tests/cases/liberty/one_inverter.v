@@ -1,0 +1,7 @@
+// One inverter between two ports, for table lookups through OpenSTA.
+module one_inverter (
+  input  a,
+  output y
+);
+  sg13g2_inv_1 u1 (.A(a), .Y(y));
+endmodule

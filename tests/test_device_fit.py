@@ -1,0 +1,263 @@
+"""Accuracy check, sweep files and the fit, on sweeps made from the project's own equations."""
+import json
+
+import numpy as np
+import pytest
+
+from epred.device import accuracy, bsim3, fit, sweep
+
+VDD, TEMP = 1.2, 25.0
+WIDTH, LENGTH = 1e-6, 0.5e-6
+
+
+def reference_params():
+    p = dict(bsim3.DEFAULTS)
+    p.update(fit.SWITCHED_OFF)
+    p.update(fit.PROCESS)
+    p.update({"NCH": 1e18, "VTH0": 0.35, "K1": 0.5, "K2": -0.05, "U0": 300.0, "UA": 1e-9, "UB": 1e-19,
+              "VSAT": 1e5, "RDSW": 200.0, "NFACTOR": 1.2, "VOFF": -0.08, "CDSC": 0.0, "DVT0": 1.0})
+    return p
+
+
+def table_from(params):
+    """A sweep on the project's grid whose currents are the equations' own."""
+    step = VDD / sweep.STEPS
+    values = np.arange(sweep.STEPS + 1) * step
+    vgs, vds, vbs = np.meshgrid(values, values, np.array(sweep.FIT_BULK + sweep.UNSEEN_BULK), indexing="ij")
+    vgs, vds, vbs = vgs.ravel(), vds.ravel(), vbs.ravel()
+    ids = bsim3.drain_current(params, WIDTH, LENGTH, vgs, vds, vbs, TEMP)
+    return {"vgs": vgs, "vds": vds, "vbs": vbs, "ids": np.where(vds == 0, 0.0, ids)}
+
+
+@pytest.fixture(scope="module")
+def table():
+    return table_from(reference_params())
+
+
+def unseen_point(table, above):
+    _, unseen = sweep.split(table, VDD)
+    live, mask, _ = accuracy.regions(table, WIDTH, LENGTH, VDD)
+    pick = unseen & live & (mask if above else ~mask) & (table["vgs"] > 0.3)
+    return int(np.flatnonzero(pick)[len(np.flatnonzero(pick)) // 2])
+
+
+def with_error(table, index, factor=None, offset=None):
+    changed = {k: v.copy() for k, v in table.items()}
+    if factor is not None:
+        changed["ids"][index] = table["ids"][index] / factor     # the model is then off by factor - 1
+    if offset is not None:
+        changed["ids"][index] = table["ids"][index] - offset
+    return changed
+
+
+def check(table):
+    return accuracy.check(table, reference_params(), WIDTH, LENGTH, VDD, TEMP)
+
+
+def test_identical_currents_pass_with_no_error(table):
+    figures = check(table)
+    assert figures["passed"]
+    assert figures["worst_above_pct"] < 1e-9 and figures["worst_below_pct_idsat"] < 1e-9
+
+
+@pytest.mark.parametrize("error, passed", [(0.0499, True), (0.0501, False)])
+def test_above_threshold_bound_on_either_side(table, error, passed):
+    index = unseen_point(table, above=True)
+    figures = check(with_error(table, index, factor=1.0 + error))
+    assert figures["passed_above"] is passed
+    assert figures["worst_above_pct"] == pytest.approx(100 * error, rel=1e-6)
+
+
+@pytest.mark.parametrize("share, passed", [(0.0099, True), (0.0101, False)])
+def test_below_threshold_bound_on_either_side(table, share, passed, monkeypatch):
+    """The model, not the data, is moved, so that the data's threshold stays where it was."""
+    index = unseen_point(table, above=False)
+    saturation = accuracy.idsat(table, VDD)
+    own = bsim3.drain_current
+
+    def moved(params, width, length, vgs, vds, vbs, temp_c):
+        at = (vgs == table["vgs"][index]) & (vds == table["vds"][index]) & (vbs == table["vbs"][index])
+        return own(params, width, length, vgs, vds, vbs, temp_c) + np.where(at, share * saturation, 0.0)
+
+    monkeypatch.setattr(accuracy.bsim3, "drain_current", moved)
+    figures = check(table)
+    assert figures["passed_below"] is passed
+    assert figures["worst_below_pct_idsat"] == pytest.approx(100 * share, rel=1e-6)
+
+
+def test_fit_grid_errors_are_never_counted(table):
+    fit_mask, _ = sweep.split(table, VDD)
+    _, above, _ = accuracy.regions(table, WIDTH, LENGTH, VDD)
+    index = int(np.flatnonzero(fit_mask & above)[10])
+    assert check(with_error(table, index, factor=2.0))["passed"]
+
+
+@pytest.mark.parametrize("order", [(0.03, 0.045), (0.045, 0.03)])
+def test_worst_is_the_greater_error_in_either_order(table, order):
+    _, unseen = sweep.split(table, VDD)
+    live, above, _ = accuracy.regions(table, WIDTH, LENGTH, VDD)
+    first, second = np.flatnonzero(unseen & live & above)[[5, 40]]
+    changed = with_error(with_error(table, first, factor=1 + order[0]), second, factor=1 + order[1])
+    figures = check(changed)
+    worst = first if order[0] > order[1] else second
+    assert figures["worst_above_pct"] == pytest.approx(100 * max(order), rel=1e-6)
+    assert figures["above_at"] == pytest.approx((table["vgs"][worst], table["vds"][worst], table["vbs"][worst]))
+
+
+def test_a_sweep_without_the_idsat_point_fails(table):
+    keep = ~(np.isclose(table["vgs"], VDD) & np.isclose(table["vds"], VDD) & (table["vbs"] == 0))
+    with pytest.raises(accuracy.AccuracyError, match="Vgs = Vds = VDD"):
+        check({k: v[keep] for k, v in table.items()})
+
+
+def test_an_empty_table_fails():
+    with pytest.raises(accuracy.AccuracyError, match="no vgs"):
+        accuracy.check({"vgs": np.array([]), "vds": np.array([]), "vbs": np.array([]), "ids": np.array([])},
+                       reference_params(), WIDTH, LENGTH, VDD, TEMP)
+
+
+def test_delay_region_lies_above_half_supply():
+    table = table_from(reference_params())
+    _, above, delay = accuracy.regions(table, WIDTH, LENGTH, VDD)
+    assert np.all(above[delay])
+    assert np.all(table["vds"][delay] >= VDD / 2 - 1e-9) and np.all(table["vgs"][delay] >= accuracy.DELAY_GATE - 1e-9)
+
+
+def test_grids_never_share_a_point(table):
+    fit_mask, unseen = sweep.split(table, VDD)
+    assert not np.any(fit_mask & unseen)
+    assert set(np.round(table["vbs"][unseen], 6)) == set(np.round(sweep.UNSEEN_BULK, 6))
+    assert np.all(np.isclose((table["vgs"][unseen] / (VDD / sweep.STEPS)) % 2, 1))
+
+
+# SWEEP FILES
+
+def write_table(path, key, table):
+    rows = [(key, a, b, c, d) for a, b, c, d in zip(table["vgs"], table["vds"], table["vbs"], table["ids"])]
+    sweep.write_iv(path, rows)
+
+
+def test_sweep_file_round_trip(tmp_path, table):
+    path = tmp_path / "iv_n.csv"
+    write_table(path, "n_w1p000_l0p500_ng1", table)
+    read = sweep.read_iv(path)["n_w1p000_l0p500_ng1"]
+    assert np.allclose(read["ids"], table["ids"], rtol=1e-8, atol=1e-30)
+
+
+def test_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(sweep.SweepError, match="sweep file missing"):
+        sweep.read_iv(tmp_path / "iv_n.csv")
+
+
+def test_garbled_sweep_line_fails_with_its_number(tmp_path, table):
+    path = tmp_path / "iv_n.csv"
+    write_table(path, "n_w1p000_l0p500_ng1", table)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(",", ";", 2)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sweep.SweepError, match=":6: garbled line"):
+        sweep.read_iv(path)
+
+
+def test_sweep_file_with_a_non_number_fails(tmp_path, table):
+    path = tmp_path / "iv_n.csv"
+    write_table(path, "n_w1p000_l0p500_ng1", table)
+    text = path.read_text().splitlines()
+    text[3] = ",".join(text[3].split(",")[:4] + ["nan"])
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(sweep.SweepError, match=":4: garbled"):
+        sweep.read_iv(path)
+
+
+def test_sweep_file_with_a_wrong_header_fails(tmp_path):
+    path = tmp_path / "iv_n.csv"
+    path.write_text("geometry,vgs,vds,ids\n")
+    with pytest.raises(sweep.SweepError, match="unexpected header"):
+        sweep.read_iv(path)
+
+
+# THE FIT
+
+def test_solve_recovers_threshold_and_mobility(table):
+    """Two parameters moved off the reference come back from the fit grid alone."""
+    data = fit.Data(table, WIDTH, LENGTH, VDD)
+    start = dict(reference_params(), VTH0=0.45, U0=200.0)
+    params, record = fit.solve([data], start, ["VTH0", "U0"], TEMP, 200)
+    assert params["VTH0"] == pytest.approx(0.35, abs=1e-4)
+    assert params["U0"] == pytest.approx(300.0, rel=1e-3)
+    assert record["worst_share"] < 0.01
+
+
+def test_fit_residual_is_the_share_of_the_bound(table):
+    data = fit.Data(table, WIDTH, LENGTH, VDD)
+    off = dict(reference_params(), U0=300.0 * 1.05)
+    share = data.residual(off, TEMP)
+    strong = data.above & (data.vds < 0.2) & (data.vgs > 1.0)
+    # a 5% higher U0 is about one bound above threshold and the delay share, 2.5 bounds, where it counts
+    assert np.all(share[strong] > 0.5) and np.all(share[strong] < 1.1)
+
+
+def test_geometry_key_is_read_and_a_bad_one_fails():
+    assert fit.geometry_of("p_w1p120_l0p130_ng1") == pytest.approx((1.12e-6, 0.13e-6))
+    with pytest.raises(fit.FitError, match="unreadable geometry"):
+        fit.geometry_of("n_w1.12_l0.13")
+
+
+def test_parameter_file_missing_and_garbled(tmp_path):
+    with pytest.raises(fit.FitError, match="parameter file missing"):
+        fit.read_params(tmp_path / "params.json")
+    path = tmp_path / "params.json"
+    path.write_text('{"n_w1p000_l0p130_ng1": {"params": ')
+    with pytest.raises(fit.FitError, match="unreadable parameters"):
+        fit.read_params(path)
+    path.write_text(json.dumps({"n_w1p000_l0p130_ng1": {"params": {"VTH0": 0.4}, "width": 1e-6, "length": 1e-7}}))
+    with pytest.raises(fit.FitError, match="lacks"):
+        fit.read_params(path)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    data = {"n_w1p000_l0p500_ng1": {"params": reference_params(), "width": WIDTH, "length": LENGTH, "record": {}}}
+    fit.write_params(tmp_path / "params.json", data)
+    assert fit.read_params(tmp_path / "params.json") == data
+
+
+# THE DEVICE GATE IN THE FLOW
+
+def device_build(tmp_path, table, shift=0.0):
+    from epred import flow
+
+    folder = flow.device_folder(tmp_path, "typ_1p20V_25C")
+    entries = {}
+    for kind in ("n", "p"):
+        key = f"{kind}_w1p000_l0p500_ng1"
+        write_table(folder / f"iv_{kind}.csv", key, table)
+        entries[key] = {"params": dict(reference_params(), VTH0=0.35 + shift), "width": WIDTH, "length": LENGTH}
+    fit.write_params(folder / "params.json", entries)
+    return flow
+
+
+def test_device_gate_passes_a_clean_fit(tmp_path, table):
+    flow = device_build(tmp_path, table)
+    report, problems = flow.device_check("typ_1p20V_25C", tmp_path, rows=[])
+    assert problems == [] and [r[-1] for r in report] == ["pass", "pass"]
+
+
+def test_device_gate_fails_a_miss_even_when_listed(tmp_path, table):
+    from epred.pending import Row
+
+    flow = device_build(tmp_path, table, shift=0.03)
+    listed = [Row("own:device:typ_1p20V_25C/n_w1p000_l0p500_ng1", "listed miss")]
+    _, problems = flow.device_check("typ_1p20V_25C", tmp_path, rows=listed)
+    assert any(p.startswith("n_w1p000_l0p500_ng1 misses") for p in problems)
+    assert any("never listed" in p for p in problems)
+    assert any(p.startswith("p_w1p000_l0p500_ng1 misses") for p in problems)
+
+
+def test_device_gate_refuses_a_listed_pass(tmp_path, table):
+    from epred.pending import Row
+
+    flow = device_build(tmp_path, table)
+    listed = [Row("own:device:typ_1p20V_25C/p_w1p000_l0p500_ng1", "listed")]
+    _, problems = flow.device_check("typ_1p20V_25C", tmp_path, rows=listed)
+    assert problems == ["own:device:typ_1p20V_25C/p_w1p000_l0p500_ng1 stands in signoff/pending, "
+                        "but the device accuracy gate is never listed"]
