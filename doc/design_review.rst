@@ -23,9 +23,11 @@ First review
        typ_1p20V_25C, 2.5074 ns into 1 fF, cell_fall moves from 144.6 to 132.6 ps and cell_rise from 103.2
        to 111.9 ps against a 5.2 ps allowance, while the switching point moves only a few millivolts.
      - high
-     - The fit is weighted toward the delay-setting region (Vgs 0.4 V to VDD, Vds VDD/2 to VDD) with a 1%
-       aim. Each arc's DC switching point is reported against PSP (2 mV target). The slowest slew with the
-       lightest load is always a stage check point. The specification's device bound is unchanged.
+     - Every above-threshold point of the fit carries the same 5% aim. A 2% aim in the delay-setting region
+       (Vgs 0.4 V to VDD, Vds VDD/2 to VDD) was tried first and left NMOS study devices at 5.1 to 5.3% on the
+       unseen grid near threshold, so it was dropped. The delay-region error is reported for every device,
+       each arc's DC switching point is reported against PSP, and the slowest slew with the lightest load is
+       always a stage check point. The specification's device bound is unchanged.
      - ``make device`` (``accuracy.csv``, delay-region column), ``make check`` (``switching.csv`` and the
        first row of every arc in ``stage_accuracy.csv``), signoff arcs
    * - R2
@@ -55,7 +57,9 @@ First review
        length leaves DVT0, DVT1, ETA0 and DSUB degenerate with VTH0.
      - high
      - CI sweeps the cell geometries and the W = 1 um length series at every corner it builds. A corner not
-       built has its lib dropped and a pending row.
+       built has its lib dropped and a pending row. The length series' roll-off fit is reported; because the
+       kit's NMOS threshold rises towards short lengths, that fit ends on its bounds, and each geometry is
+       fitted as its own bin instead (D3 below).
      - ``make device``; pending ``epred:liberty:slow_1p08V_125C/present`` and
        ``epred:liberty:fast_1p32V_m40C/present``
    * - R6
@@ -120,3 +124,69 @@ Second review
      - A one-pole response with time constant -m1 is used where m2 equals m1^2 within a relative
        tolerance, and the driver waveform passes unchanged where m1 is zero. Both nets become test cases.
      - pending ``own:wire:two-pole``
+
+Review of the device-step changes
+---------------------------------
+
+The device step departs from the plan in its mobility mode, a pocket DIBL term, per-geometry bins, a low-drain
+fit row, log weighting just below threshold and the dropped delay-region weight. A reviewer given only the
+specification, the plan and the method note reviewed those changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With one 5% aim for every above-threshold point, a device set can pass its gate and still fail the
+       stage gate at the slowest slew and lightest load, where a 5% stronger NMOS moves inv_1's delays by
+       8%. The 2 mV switching-point target was only reported.
+     - high
+     - The stage gate stays the guard for delay, and the slowest slew with the lightest load is a check point
+       of every arc. The DC switching point is now gated at 2 mV against PSP. The 1% delay-region aim is
+       not restored, because with it the NMOS study devices missed the device bound near threshold.
+     - ``make check`` (``stage_accuracy.csv``, ``switching.csv``), ``flow.switching_verdicts`` and its tests
+   * - D2
+     - The fit's settings were chosen while looking at the unseen grid, so its figures are those of a
+       validation grid and cannot show the bound at points never looked at.
+     - high
+     - A held-out grid (odd multiples of VDD/96 in Vgs and Vds from 3 VDD/96, Vbs = -0.05, -0.375 and
+       -1.05 V) comes from the same run, was added after the settings were fixed and gates like the unseen
+       grid. The method note records how the unseen grid was used.
+     - ``make device`` (``accuracy.csv``, held-out columns), ``sweep.held_out`` and its tests
+   * - D3
+     - BSIM3 (level 8) has no DVTP0 and DVTP1, so a BSIM3 card would either be refused or lose the pocket term
+       that every bin's VTH0 has absorbed.
+     - high
+     - The card is not built yet. It must be written for ngspice's BSIM4 or without the term and with its own
+       error on the unseen grid. DVTP0 is bounded at zero and above.
+     - pending ``own:device:card-playback``
+   * - D4
+     - The stated reason for mobMod 2 read the body-bias figure the wrong way round.
+     - medium
+     - The note now gives the figure for PSP (25.6% loss from Vbs = 0 to -1.2 V), the mobMod 1 fit (13%) and
+       the mobMod 2 fit (21.7%), and the fit-grid rms share of both. mobMod 3 was not tried.
+     - ``doc/method.rst``
+   * - D5
+     - Per-geometry bins leave roll-off and DIBL through the characteristic length outside the written
+       parameters, and NLX (BSIM3's reverse short-channel term) was not tried before binning.
+     - medium
+     - Still open. The length series is swept, fitted per bin and reported; a single set across lengths with
+       NLX, binned only where it misses, is not built.
+     - pending ``own:device:length-terms``, ``own:device:width-series``
+   * - D6
+     - The fit aimed at ln(ratio) / 0.05, so a share of one was already 5.13% above PSP.
+     - low
+     - The log aim is log(1.05) above threshold and log(1.1) just below it.
+     - ``fit.Data`` and its test
+   * - D7
+     - The guards from the BSIM3v3 code let a fit reach unphysical values without notice. In the fitted
+       typ bins n falls to 0.61 (NMOS) and 0.76 (PMOS) within the swept bias range, and in five of the seven
+       NMOS bins the mobility denominator reaches its bent region (up to 784 of 21609 points of a 25 mV grid).
+     - low
+     - Still open. No parameter set is yet held to n of at least 1, and guard activity is not reported.
+     - pending ``own:device:guards``

@@ -30,7 +30,9 @@ series at W = 1 um (L = 0.13, 0.18, 0.25, 0.5, 1 and 2 um).
      - odd multiples of VDD/48
      - -0.15, -0.45, -0.75 V
 
-Both grids come from the same run, and the unseen grid never enters a fit. The fit grid also holds one
+A third grid is held out: odd multiples of VDD/96 from 3 VDD/96 upward in Vgs and Vds, at Vbs = -0.05,
+-0.375 and -1.05 V, from a finer ``dc`` of the same run. All grids come from the same run, and neither the
+unseen nor the held-out grid enters a fit. The fit grid also holds one
 low-drain row at Vds = VDD/96 (12.5 mV at 1.2 V), at the fit grid's gate and bulk values, written by a second
 ``dc`` of the same run; it lies below the unseen grid's lowest drain voltage (VDD/48) and never on it.
 
@@ -45,10 +47,12 @@ Vbs) the equations bend it smoothly as the BSIM3v3 load code does, so that the f
 Three choices depart from the plan:
 
 - The mobility is the manual's mobMod 2, which takes the vertical field from Vgsteff alone. With mobMod 1
-  the field also carries 2 Vth, so a fit that shapes the gate dependence with UA and UB sets a body-bias
-  dependence of the linear current that PSP does not have (at Vds = 50 mV the NMOS at L = 0.13 um lost 26%
-  of its current from Vbs = 0 to -1.2 V in PSP and 13% in the fitted mobMod 1 model). mobMod 1 and 3 stay in
-  the code and the manual's figures are computed with mobMod 1.
+  the field also carries 2 Vth, and the fits shaped the gate dependence with a negative UA and a positive UB,
+  whose combined slope made the mobility rise with reverse body bias. At Vgs = 1.2 V and Vds = 50 mV the NMOS
+  at L = 0.13 um loses 25.6% of its current from Vbs = 0 to -1.2 V in PSP, 13% in that mobMod 1 fit and 21.7%
+  in the mobMod 2 fit, where UC alone carries the body bias. On the fit grid of that device the rms share of
+  the bound fell from 0.69 to 0.31 with nothing else changed. mobMod 1 and 3 stay in the code, and the
+  manual's figures are computed with mobMod 1.
 - The threshold carries BSIM4's drain-induced shift of pocket implants, DVTP0 and DVTP1. The kit's NMOS
   threshold falls by about 52 mV from Vds = 0.05 to 0.6 V and by 22 mV from 0.6 to 1.2 V; BSIM3's DIBL is
   linear in Vds and left up to 12 mV of threshold error at mid drain voltage.
@@ -61,16 +65,18 @@ Three choices depart from the plan:
 mobility and saturation (UA and UB together with VSAT, with RDSW, A0, DELTA and PCLM); the bin stage then
 fits every bin parameter together, and six more rounds weigh up the points with the largest share of their
 bound, keeping the round whose worst share over the fit grid is least. Each point's residual is its error
-over its bound: above the threshold the log of the current ratio over 5%; down to one decade below the
-threshold current the same log over 10%, so that the slope brought into the threshold is right; deeper, the
-absolute error over 1% of Idsat. TOX (3 nm, electrical) and XJ are held; CIT, B0, B1 and WR are switched
+over its bound: above the threshold the log of the current ratio over log(1.05), so that a share of one is
+never past 5%; down to one decade below the threshold current the same log over log(1.1), so that the slope
+brought into the threshold is right; deeper, the absolute error over 1% of Idsat. TOX (3 nm, electrical) and XJ are held; CIT, B0, B1 and WR are switched
 off, because each bin has one width.
 
 The fit's settings (the stages, the rounds, the near-threshold rows and the low-drain row) were chosen while
 looking at the unseen-grid figures of the typ_1p20V_25C sweep. No unseen point enters any residual, but the
-unseen grid has guided the method, and the figures on it are therefore not those of a grid never looked at.
+unseen grid has guided the method, so its figures are those of a validation grid. The held-out grid was added
+after the settings were fixed, and its figures were first read in the run that doc/results.rst reports. The
+unseen and held-out grids of the other corners have not been swept.
 
-The accuracy check runs on the unseen grid. Above the constant-current threshold (100 nA times W/L, found per
+The accuracy check runs on the unseen and the held-out grid alike. Above the constant-current threshold (100 nA times W/L, found per
 Vds and Vbs from the PSP data) the worst relative error must be at most 5%. Below it the worst absolute error
 must be at most 1% of the device's Idsat. A device that misses fails ``make device``; the accuracy gate never
 stands in ``signoff/pending``.

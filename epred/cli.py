@@ -31,7 +31,8 @@ def main(argv=None):
     cells = flow.built_cells(args.corner, flow.LIBRARY_CELLS, rows) if corner_built else []
     if args.step == "device":
         report, problems = flow.device_step(args.corner, flow.SLICE_CELLS, args.build)
-        print(table(["geometry", "above Vth %", "below Vth % Idsat", "delay region %", "verdict"], report))
+        print(table(["geometry", "unseen above Vth %", "below Vth % Idsat", "delay region %", "verdict",
+                     "held-out above Vth %", "below Vth % Idsat", "delay region %", "verdict"], report))
     elif args.step == "stage" and not cells:
         print(f"no cell is built at {args.corner} (signoff/pending), so no Liberty is written")
     elif args.step == "stage":
@@ -52,6 +53,7 @@ def main(argv=None):
         print(table(["cell", "arc", "input", "points", "EPRED ms a point", "ngspice ms a point", "ratio"], benchmark))
         switching = flow.switching_report(args.corner, flow.SLICE_CELLS, args.build)
         print(table(["cell", "arc", "EPRED mV", "PSP mV", "difference mV"], switching))
+        problems += flow.switching_verdicts(args.corner, switching, rows)
         passed, message, problem = flow.mapping_check(args.corner, args.build, rows)
         print(f"Yosys mapping: {'pass' if passed else 'miss'}, {message}")
         problems += [problem] if problem else []

@@ -116,19 +116,22 @@ def device_check(corner_name, build="build", rows=None):
             if key not in params:
                 raise FlowError(f"{key}: swept but not fitted")
             entry = params[key]
-            figures = accuracy.check(table, entry["params"], entry["width"], entry["length"],
-                                     corner.vdd, corner.temp)
-            # an accuracy gate: a miss fails whether or not it is listed, and it is never listed
-            if not figures["passed"]:
-                problems.append(f"{key} misses: {figures['summary']}")
+            row = [key]
+            for grid in ("unseen", "held"):
+                figures = accuracy.check(table, entry["params"], entry["width"], entry["length"],
+                                         corner.vdd, corner.temp, grid)
+                # an accuracy gate: a miss fails whether or not it is listed, and it is never listed
+                if not figures["passed"]:
+                    problems.append(f"{key} misses on the {grid} grid: {figures['summary']}")
+                row += [f"{figures['worst_above_pct']:.2f}", f"{figures['worst_below_pct_idsat']:.3f}",
+                        f"{figures['delay_region_pct']:.2f}", "pass" if figures["passed"] else "miss"]
             if f"own:device:{corner_name}/{key}" in listed:
                 problems.append(f"own:device:{corner_name}/{key} stands in signoff/pending, "
                                 "but the device accuracy gate is never listed")
-            report.append([key, f"{figures['worst_above_pct']:.2f}", f"{figures['worst_below_pct_idsat']:.3f}",
-                           f"{figures['delay_region_pct']:.2f}", "pass" if figures["passed"] else "miss"])
-    write_csv(folder / "accuracy.csv",
-              ["geometry", "worst_above_threshold_pct", "worst_below_threshold_pct_idsat",
-               "delay_region_pct", "verdict"], report)
+            report.append(row)
+    write_csv(folder / "accuracy.csv", ["geometry"] + [f"{grid}_{name}" for grid in ("unseen", "held") for name in
+                                         ("worst_above_threshold_pct", "worst_below_threshold_pct_idsat",
+                                          "delay_region_pct", "verdict")], report)
     return report, problems
 
 
@@ -286,6 +289,22 @@ def stage_check(corner_name, cells, build="build", rows=None):
               ["cell", "arc", "input", "points", "epred_ms_per_point", "ngspice_ms_per_point", "ngspice_over_epred"],
               benchmark)
     return report, problems, benchmark
+
+
+SWITCHING_BOUND = 2e-3           # V, model against PSP (design review R1)
+
+
+def switching_verdicts(corner_name, report, rows):
+    """A switching point more than SWITCHING_BOUND from PSP, or one not found, fails unless listed."""
+    listed = {r.key for r in rows}
+    problems = []
+    for cell_name, arc_name, ours, theirs, _ in report:
+        difference = abs(float(ours) - float(theirs)) * 1e-3
+        passed = bool(np.isfinite(difference)) and difference <= SWITCHING_BOUND
+        problem = verdict(passed, f"own:switching:{cell_name}/{corner_name}/{arc_name}", listed,
+                          f"{cell_name} {arc_name}: switching point {ours} mV against PSP {theirs} mV")
+        problems += [problem] if problem else []
+    return problems
 
 
 def switching_report(corner_name, cells, build="build"):

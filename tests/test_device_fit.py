@@ -25,6 +25,10 @@ def table_from(params):
     values = np.arange(sweep.STEPS + 1) * step
     vgs, vds, vbs = np.meshgrid(values, values, np.array(sweep.FIT_BULK + sweep.UNSEEN_BULK), indexing="ij")
     vgs, vds, vbs = vgs.ravel(), vds.ravel(), vbs.ravel()
+    fine = np.arange(sweep.HELD_STEPS + 1) * VDD / sweep.HELD_STEPS
+    held = np.meshgrid(fine, fine, np.array(sweep.HELD_BULK), indexing="ij")
+    keep = sweep.held_position(held[0].ravel(), held[1].ravel(), VDD)
+    vgs, vds, vbs = (np.concatenate([a, b.ravel()[keep]]) for a, b in zip((vgs, vds, vbs), held))
     ids = bsim3.drain_current(params, WIDTH, LENGTH, vgs, vds, vbs, TEMP)
     return {"vgs": vgs, "vds": vds, "vbs": vbs, "ids": np.where(vds == 0, 0.0, ids)}
 
@@ -125,7 +129,11 @@ def test_delay_region_lies_above_half_supply():
 
 def test_grids_never_share_a_point(table):
     fit_mask, unseen = sweep.split(table, VDD)
-    assert not np.any(fit_mask & unseen)
+    held = sweep.held_out(table, VDD)
+    assert not np.any(fit_mask & unseen) and not np.any(held & (fit_mask | unseen))
+    assert held.sum() == 3 * 47 * 47 and unseen.sum() == 3 * 24 * 24
+    assert set(np.round(table["vbs"][held], 6)) == set(np.round(sweep.HELD_BULK, 6))
+    assert table["vgs"][held].min() == pytest.approx(3 * VDD / 96) and table["vds"][held].min() == pytest.approx(3 * VDD / 96)
     assert set(np.round(table["vbs"][unseen], 6)) == set(np.round(sweep.UNSEEN_BULK, 6))
     assert np.all(np.isclose((table["vgs"][unseen] / (VDD / sweep.STEPS)) % 2, 1))
 
@@ -190,11 +198,11 @@ def test_solve_recovers_threshold_and_mobility(table):
 
 def test_fit_residual_is_the_share_of_the_bound(table):
     data = fit.Data(table, WIDTH, LENGTH, VDD)
-    off = dict(reference_params(), U0=300.0 * 1.05)
-    share = data.residual(off, TEMP)
+    scaled = dict(reference_params(), U0=300.0 * 1.05)
+    share = data.residual(scaled, TEMP)
     strong = data.above & (data.vds < 0.2) & (data.vgs > 1.0)
-    # a 5% higher U0 is about one bound above threshold and the delay share, 2.5 bounds, where it counts
-    assert np.all(share[strong] > 0.5) and np.all(share[strong] < 1.1)
+    # a 5% higher U0 raises the linear current by a little under 5%, so just under one bound
+    assert np.all(share[strong] > 0.8) and np.all(share[strong] <= 1.0)
 
 
 def test_geometry_key_is_read_and_a_bad_one_fails():

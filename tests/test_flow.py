@@ -117,3 +117,25 @@ def test_built_cells_refuse_a_listed_corner(flow):
     listed = rows("epred:liberty:slow_1p08V_125C/present")
     with pytest.raises(flow.FlowError, match="corner slow_1p08V_125C is listed as not built"):
         flow.built_cells("slow_1p08V_125C", CELLS, listed)
+
+
+# SWITCHING POINT GATE
+
+@pytest.mark.parametrize("difference, passed", [(1.99, True), (2.01, False), (-2.01, False)])
+def test_switching_gate_on_either_side_of_its_bound(flow, difference, passed):
+    report = [["sg13g2_inv_1", "A-Y", f"{605.0 + difference:.2f}", "605.00", f"{difference:+.2f}"]]
+    problems = flow.switching_verdicts("typ_1p20V_25C", report, rows=[])
+    assert (problems == []) is passed
+
+
+def test_switching_gate_fails_a_point_not_found(flow):
+    report = [["sg13g2_inv_1", "A-Y", "nan", "605.00", "nan"]]
+    assert flow.switching_verdicts("typ_1p20V_25C", report, rows=[]) != []
+
+
+def test_switching_gate_picks_the_miss_in_either_order(flow):
+    good = ["sg13g2_nand2_1", "A-Y", "613.00", "613.50", "-0.50"]
+    bad = ["sg13g2_nand2_1", "B-Y", "609.00", "612.00", "-3.00"]
+    for report in ([good, bad], [bad, good]):
+        problems = flow.switching_verdicts("typ_1p20V_25C", report, rows=[])
+        assert len(problems) == 1 and "B-Y" in problems[0]

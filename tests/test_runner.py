@@ -32,7 +32,8 @@ Note: Simulation executed from .control section
 """
 
 IV_KEYS = dict(device="sg13_lv_nmos", section="mos_tt", temp=25.0, instances="x0 d0 g 0 b sg13_lv_nmos w=1e-6 l=1.3e-7",
-               bulk_values="0 -0.3", drain_stop="1.2", step="0.025", low_drain="0.0125",
+               bulk_values="0 -0.3", drain_stop="1.2", step="0.025", low_drain="0.0125", held_values="-0.05",
+               fine_step="0.0125",
                currents="vm0#branch")
 
 
@@ -68,6 +69,7 @@ def test_render_fills_every_field():
     assert "foreach vbs 0 -0.3" in text
     assert "wrdata iv_$vbs v(g) v(d) vm0#branch" in text
     assert "alter vd dc = 0.0125" in text and "wrdata low_$vbs v(g) v(d) vm0#branch" in text
+    assert "foreach vbs -0.05" in text and "dc vd 0 1.2 0.0125 vg 0 1.2 0.0125" in text
 
 
 def test_render_refuses_a_missing_field():

@@ -31,6 +31,8 @@ def threshold(table, width, length):
             continue
         for vbs in np.unique(vbs_values):
             at = (vds_values == vds) & (vbs_values == vbs)
+            if not at.any():
+                continue                 # the grids step Vds differently at their own bulk voltages
             order = np.argsort(table["vgs"][at])
             gate = table["vgs"][at][order]
             current = np.log(np.maximum(np.abs(table["ids"][at][order]), 1e-30))
@@ -49,22 +51,27 @@ def regions(table, width, length, vdd):
     return live, above, delay
 
 
-def check(table, params, width, length, vdd, temp_c):
-    """Model against PSP on the unseen grid only."""
+def check(table, params, width, length, vdd, temp_c, grid="unseen"):
+    """Model against PSP on the unseen or the held-out grid only."""
     for name in ("vgs", "vds", "vbs", "ids"):
         if name not in table or len(table[name]) == 0:
             raise AccuracyError(f"sweep table has no {name}")
-    _, unseen = sweep.split(table, vdd)
+    if grid == "unseen":
+        _, chosen = sweep.split(table, vdd)
+    elif grid == "held":
+        chosen = sweep.held_out(table, vdd)
+    else:
+        raise AccuracyError(f"no grid named {grid}")
     live, above, delay = regions(table, width, length, vdd)
-    points = unseen & live
+    points = chosen & live
     if not (points & above).any() or not (points & ~above).any():
-        raise AccuracyError("the unseen grid holds no points on one side of the threshold")
+        raise AccuracyError(f"the {grid} grid holds no points on one side of the threshold")
     saturation = idsat(table, vdd)
     model = bsim3.drain_current(params, width, length, table["vgs"][points], table["vds"][points],
                                 table["vbs"][points], temp_c)
     psp = table["ids"][points]
     if not np.all(np.isfinite(model)):
-        raise AccuracyError("the model gives a non-finite current on the unseen grid")
+        raise AccuracyError(f"the model gives a non-finite current on the {grid} grid")
     relative = np.abs(model - psp) / np.abs(psp)
     absolute = np.abs(model - psp) / saturation
     up, slow = above[points], delay[points]

@@ -85,7 +85,8 @@ class Data:
         # into the threshold is right; deeper down the absolute bound alone counts
         target = accuracy.THRESHOLD_CURRENT * width / length
         self.logged = self.above | (np.abs(self.ids) >= target * 10.0 ** -NEAR_DECADES)
-        share = np.where(self.above, accuracy.ABOVE_BOUND, NEAR_SHARE)
+        # in log current the aim is log(1 + bound), so that a share of one is never past the bound
+        share = np.log1p(np.where(self.above, accuracy.ABOVE_BOUND, NEAR_SHARE))
         self.bound = np.where(self.logged, share * np.abs(self.ids), accuracy.BELOW_BOUND * saturation)
 
     def residual(self, params, temp_c):

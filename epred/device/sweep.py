@@ -11,6 +11,10 @@ STEPS = 48                                   # sweep points from 0 to VDD, fit g
 LOW_DRAIN = 0.5                              # the low-drain fit row, in steps (12.5 mV at 1.2 V)
 FIT_BULK = (0.0, -0.3, -0.6, -0.9, -1.2)
 UNSEEN_BULK = (-0.15, -0.45, -0.75)
+# A held-out grid that no setting of the fit was chosen by: odd multiples of VDD/96 from 3 VDD/96
+# in Vgs and Vds, at bulk voltages on neither other grid (design review, D2)
+HELD_BULK = (-0.05, -0.375, -1.05)
+HELD_STEPS = 96
 STUDY_LENGTHS = (0.13e-6, 0.18e-6, 0.25e-6, 0.5e-6, 1e-6, 2e-6)
 STUDY_WIDTH = 1e-6
 
@@ -58,6 +62,8 @@ def iv_deck(corner, kind, geometries):
         instances="\n".join(lines), bulk_values=" ".join(f"{v:g}" for v in bulk),
         drain_stop=f"{sign * corner.vdd:g}", step=f"{sign * corner.vdd / STEPS:.6g}",
         low_drain=f"{sign * corner.vdd * LOW_DRAIN / STEPS:.6g}",
+        held_values=" ".join(f"{sign * v:g}" for v in HELD_BULK),
+        fine_step=f"{sign * corner.vdd / HELD_STEPS:.6g}",
         currents=" ".join(currents))
 
 
@@ -82,7 +88,27 @@ def read_iv_run(folder, kind, geometries):
                 ids = sign * part[f"vm{index}#branch"]
                 for a, b, c in zip(sign * part["v(g)"], sign * part["v(d)"], ids):
                     rows.append((geometry.key, a, b, vbs, c))
+    for vbs in HELD_BULK:
+        table = runner.read_table(Path(folder) / f"held_{sign * vbs:g}")
+        if len(table["v(g)"]) != (HELD_STEPS + 1) ** 2:
+            raise SweepError(f"{folder}: {len(table['v(g)'])} held-out points at Vbs {vbs}, "
+                             f"expected {(HELD_STEPS + 1) ** 2}")
+        vgs, vds = sign * table["v(g)"], sign * table["v(d)"]
+        keep = held_position(vgs, vds, float(np.max(vgs)))     # the sweep ends at VDD
+        for index, geometry in enumerate(geometries):
+            ids = sign * table[f"vm{index}#branch"]
+            for a, b, c in zip(vgs[keep], vds[keep], ids[keep]):
+                rows.append((geometry.key, a, b, vbs, c))
     return rows
+
+
+def held_position(vgs, vds, vdd):
+    """Points at odd multiples of VDD/96 from 3 VDD/96 upward in both Vgs and Vds."""
+    step = vdd / HELD_STEPS
+    gate, drain = vgs / step, vds / step
+    on = np.isclose(gate, np.rint(gate), atol=1e-6) & np.isclose(drain, np.rint(drain), atol=1e-6)
+    odd = (np.rint(gate).astype(int) % 2 == 1) & (np.rint(drain).astype(int) % 2 == 1)
+    return on & odd & (np.rint(gate) >= 3) & (np.rint(drain) >= 3)
 
 
 def write_iv(path, rows):
@@ -138,6 +164,13 @@ def split(table, vdd):
     on_grid = np.isclose(position, drain_index, atol=1e-6)
     fit_bulk = np.isin(np.round(table["vbs"], 6), np.round(FIT_BULK, 6))
     unseen_bulk = np.isin(np.round(table["vbs"], 6), np.round(UNSEEN_BULK, 6))
-    fit = fit_bulk & (gate_index % 2 == 0) & ((on_grid & (drain_index % 2 == 0)) | low)
-    unseen = unseen_bulk & (gate_index % 2 == 1) & on_grid & (drain_index % 2 == 1)
+    gate_on_grid = np.isclose(table["vgs"] / step, gate_index, atol=1e-6)
+    fit = fit_bulk & gate_on_grid & (gate_index % 2 == 0) & ((on_grid & (drain_index % 2 == 0)) | low)
+    unseen = unseen_bulk & gate_on_grid & (gate_index % 2 == 1) & on_grid & (drain_index % 2 == 1)
     return fit, unseen
+
+
+def held_out(table, vdd):
+    """Mask of the held-out grid of one geometry's sweep."""
+    held_bulk = np.isin(np.round(table["vbs"], 6), np.round(HELD_BULK, 6))
+    return held_bulk & held_position(table["vgs"], table["vds"], vdd)

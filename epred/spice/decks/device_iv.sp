@@ -24,6 +24,12 @@ foreach vbs %{bulk_values}
   destroy all
   alter vd dc = 0
 end
+foreach vbs %{held_values}
+  alter vb dc = $vbs
+  dc vd 0 %{drain_stop} %{fine_step} vg 0 %{drain_stop} %{fine_step}
+  wrdata held_$vbs v(g) v(d) %{currents}
+  destroy all
+end
 echo "epred_done = 1"
 .endc
 .end
