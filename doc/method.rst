@@ -4,7 +4,12 @@ Method
 EPRED replaces the transistors of a cell by fitted equations and its nodes by charge tables, both taken from
 our own ngspice runs of the kit's PSP models, and integrates the cell in time for every point of a Liberty
 table at once. This note describes the parts that are built. The wire step, the pi-model load, SDF and the peer
-table are not built yet and stand in ``signoff/pending``.
+table are not built yet and stand in ``signoff/pending``. Two rules from the second review already bind the
+wire step. SPEF is taken to hold wire capacitance only, and each receiver's pin capacitance, characterised at
+the corner, is added at its sink node before any moment is computed, while the ngspice reference uses real
+receivers and no added capacitors. Where a sink's m2 equals m1 squared within a relative tolerance, its
+response is one pole with time constant -m1, and a sink at the driver node (m1 = 0) takes the driver waveform
+unchanged.
 
 Device step
 -----------
@@ -135,5 +140,6 @@ Checks
 capacitor at six points per arc and edge: the slowest transition with the lightest load, the fastest
 transition with the heaviest load, a point off the grid in both axes, and three points drawn with a fixed seed.
 No fit or calibration uses stage points, so every one of them is unseen. The worst error of each arc must be at
-most 5% or 2 ps, whichever is larger. The same step reports each arc's DC switching point in the model and in
-PSP, and maps a small design with Yosys onto the written Liberty.
+most 5% or 2 ps, whichever is larger. The same step compares each arc's DC switching point in the model and in
+PSP, which must agree within 2 mV, maps a small design with Yosys onto the written Liberty, and records the
+CPU time a check point costs in the model and in ngspice (``benchmark.csv``).
