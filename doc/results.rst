@@ -241,3 +241,5 @@ What missed
   (pending ``own:device:guards``), and the length terms are not carried in one parameter set (pending
   ``own:device:length-terms``).
 - The stage step's cost per point misses the 5 ms aim.
+- inv_1's tables end five refinement rounds with a midpoint interpolation error of 1.17 times its share
+  (pending ``own:liberty:midpoint:sg13g2_inv_1/typ_1p20V_25C``); signoff's arcs between grid points pass.
