@@ -102,13 +102,21 @@ def read_iv_run(folder, kind, geometries):
     return rows
 
 
+def grid_index(values, step):
+    """Nearest multiple of step for each value, and whether the value lies on it."""
+    index = np.rint(values / step).astype(int)
+    return index, np.isclose(values / step, index, atol=1e-6)
+
+
+def at_bulk(table, values):
+    return np.isin(np.round(table["vbs"], 6), np.round(values, 6))
+
+
 def held_position(vgs, vds, vdd):
     """Points at odd multiples of VDD/96 from 3 VDD/96 upward in both Vgs and Vds."""
-    step = vdd / HELD_STEPS
-    gate, drain = vgs / step, vds / step
-    on = np.isclose(gate, np.rint(gate), atol=1e-6) & np.isclose(drain, np.rint(drain), atol=1e-6)
-    odd = (np.rint(gate).astype(int) % 2 == 1) & (np.rint(drain).astype(int) % 2 == 1)
-    return on & odd & (np.rint(gate) >= 3) & (np.rint(drain) >= 3)
+    gate, gate_on = grid_index(vgs, vdd / HELD_STEPS)
+    drain, drain_on = grid_index(vds, vdd / HELD_STEPS)
+    return gate_on & drain_on & (gate % 2 == 1) & (drain % 2 == 1) & (gate >= 3) & (drain >= 3)
 
 
 def write_iv(path, rows):
@@ -157,20 +165,15 @@ def split(table, vdd):
     below the unseen grid's lowest drain voltage and never on it.
     """
     step = vdd / STEPS
-    position = table["vds"] / step
-    low = np.isclose(position, LOW_DRAIN, atol=1e-6)
-    gate_index = np.rint(table["vgs"] / step).astype(int)
-    drain_index = np.rint(position).astype(int)
-    on_grid = np.isclose(position, drain_index, atol=1e-6)
-    fit_bulk = np.isin(np.round(table["vbs"], 6), np.round(FIT_BULK, 6))
-    unseen_bulk = np.isin(np.round(table["vbs"], 6), np.round(UNSEEN_BULK, 6))
-    gate_on_grid = np.isclose(table["vgs"] / step, gate_index, atol=1e-6)
-    fit = fit_bulk & gate_on_grid & (gate_index % 2 == 0) & ((on_grid & (drain_index % 2 == 0)) | low)
-    unseen = unseen_bulk & gate_on_grid & (gate_index % 2 == 1) & on_grid & (drain_index % 2 == 1)
+    low = np.isclose(table["vds"] / step, LOW_DRAIN, atol=1e-6)
+    gate_index, gate_on = grid_index(table["vgs"], step)
+    drain_index, drain_on = grid_index(table["vds"], step)
+    fit = (at_bulk(table, FIT_BULK) & gate_on & (gate_index % 2 == 0)
+           & ((drain_on & (drain_index % 2 == 0)) | low))
+    unseen = at_bulk(table, UNSEEN_BULK) & gate_on & (gate_index % 2 == 1) & drain_on & (drain_index % 2 == 1)
     return fit, unseen
 
 
 def held_out(table, vdd):
     """Mask of the held-out grid of one geometry's sweep."""
-    held_bulk = np.isin(np.round(table["vbs"], 6), np.round(HELD_BULK, 6))
-    return held_bulk & held_position(table["vgs"], table["vds"], vdd)
+    return at_bulk(table, HELD_BULK) & held_position(table["vgs"], table["vds"], vdd)
