@@ -1,37 +1,65 @@
-PYTHON ?= .venv/bin/python
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
 CORNER ?= typ_1p20V_25C
 CELLS ?=
 export PDK_ROOT ?= /opt/pdk
+# the machine's environment may name another kit
 export PDK = ihp-sg13g2
 # one thread a process: the pools below share the cores
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: run test device stage check pending signoff unit
+.PHONY: help run test device stage check pending signoff unit setup
 
+help:
+	@echo "make run        device, stage and check at CORNER, into build/"
+	@echo "make test       unit tests, the CI sample built afresh, the project's checks, then signoff"
+	@echo "make device     sweeps, C-V runs and fits of every device the built cells use"
+	@echo "make stage      stage tables and the Liberty (CELLS=... restages some cells only)"
+	@echo "make check      stage accuracy, switching points and mapping against ngspice and Yosys"
+	@echo "make pending    print signoff/pending"
+	@echo "make signoff    signoff run signoff/epred.toml"
+	@echo "make unit       pytest"
+	@echo "make setup      create $(VENV) with the project and its test packages"
+	@echo ""
+	@echo "CORNER=$(CORNER)  one of typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C"
+	@echo "CELLS=...  library cells for make stage, default every built cell"
+	@echo "PYTHON=$(PYTHON)"
+
+# VIRTUALENV
+# Made only when missing: a planted-fault copy of the project carries its own venv along.
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	touch $@
+
+setup: $(VENV)/.installed
+
+# STEPS
 run: device stage check
 
-device:
+device: setup
 	$(PYTHON) -m epred device --corner $(CORNER)
 
-stage:
+stage: setup
 	$(PYTHON) -m epred stage --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
 
-check:
+check: setup
 	$(PYTHON) -m epred check --corner $(CORNER)
 
-pending:
+pending: setup
 	$(PYTHON) -m epred pending
 
 signoff:
 	signoff run signoff/epred.toml
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q
 
 # Every part runs even when an earlier one fails, so that CI shows all of them;
 # the target fails when any part failed.
-test:
+test: setup
 	@status=0; \
 	$(MAKE) unit || status=1; \
 	rm -rf build; \

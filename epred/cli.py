@@ -1,7 +1,22 @@
 import argparse
 import sys
 
-from epred import flow, kit, pending
+from epred import flow, kit, liberty, pending
+from epred.device import charge, fit
+from epred.spice import runner
+from epred.stage import delay, driver, netlist, receiver
+
+# Errors of input, kit or tools: one line and a non-zero exit. Anything else is a fault in
+# the code and keeps its traceback.
+USER_ERRORS = (kit.KitError, fit.FitError, flow.FlowError, pending.PendingError, liberty.LibertyError,
+               runner.SpiceError, netlist.NetlistError, charge.ChargeError, receiver.ReceiverError)
+
+STEPS = {
+    "device": "sweep, fit and check the devices of the built cells at a corner",
+    "stage": "stage the built cells against their loads and write the corner's Liberty",
+    "check": "compare stage delays, switching points and a receiver case with ngspice, and map with Yosys",
+    "pending": "print the unmet items of signoff/pending",
+}
 
 
 def table(header, rows):
@@ -11,14 +26,36 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m epred")
-    parser.add_argument("step", choices=["device", "stage", "check", "pending"])
-    parser.add_argument("--corner", default=kit.DEFAULT_CORNER)
-    parser.add_argument("--cells", nargs="*", help="stage only these cells, then rewrite the Liberty")
-    parser.add_argument("--build", default="build")
-    args = parser.parse_args(argv)
+def parser():
+    top = argparse.ArgumentParser(
+        prog="python -m epred",
+        description="EPRED: stage delays of the IHP SG13G2 standard cells from fitted device sweeps.")
+    steps = top.add_subparsers(dest="step", required=True, metavar="STEP")
+    for step, description in STEPS.items():
+        sub = steps.add_parser(step, help=description, description=description[0].upper() + description[1:] + ".",
+                               formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+        if step == "pending":
+            continue
+        sub.add_argument("--corner", default=kit.DEFAULT_CORNER, choices=list(kit.CORNERS),
+                         help="Liberty corner")
+        sub.add_argument("--build", default="build", help="build folder")
+        if step == "stage":
+            sub.add_argument("--cells", nargs="+", metavar="CELL", choices=flow.LIBRARY_CELLS,
+                             help="stage these library cells (and any built cell whose result is stale), "
+                                  "then rewrite the Liberty; default every built cell")
+    return top
 
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        return run(args)
+    except USER_ERRORS as error:
+        print(f"epred {args.step}: {error}", file=sys.stderr)
+        return 1
+
+
+def run(args):
     rows = pending.read()
     if args.step == "pending":
         print(f"signoff/pending: {len(rows)} rows")
@@ -26,37 +63,66 @@ def main(argv=None):
             print(f"  {row.key}  {row.reason}")
         return 0
 
-    problems = []
+    flow.preflight(args.step, args.corner)
     corner_built = args.corner not in pending.left_out_corners(rows)
     cells = flow.built_cells(args.corner, flow.LIBRARY_CELLS, rows) if corner_built else []
+    problems = []
     if args.step == "device":
         report, problems = flow.device_step(args.corner, flow.SLICE_CELLS, args.build)
         print(table(["geometry", "unseen above Vth %", "below Vth % Idsat", "delay region %", "verdict",
                      "held-out above Vth %", "below Vth % Idsat", "delay region %", "verdict"], report))
-    elif args.step == "stage" and not cells:
-        print(f"no cell is built at {args.corner} (signoff/pending), so no Liberty is written")
     elif args.step == "stage":
-        for cell in args.cells or cells:
-            if cell not in cells:
-                print(f"{cell} is not a built cell at {args.corner}", file=sys.stderr)
-                return 2
-            data = flow.stage_cell(args.corner, cell, args.build, rows)
-            print(f"{cell}: {len(data['index_1'])}x{len(data['index_2'])} grid, {data['points']} points, "
-                  f"{data['model_cpu_seconds']:.1f} s CPU, {data['model_cpu_seconds'] / data['points'] * 1e3:.1f} ms a point")
-            for note in data["notes"]:
-                print(f"  note: {note}")
-        path = flow.assemble_liberty(args.corner, cells, args.build)
-        print(f"wrote {path}")
+        problems = stage(args, cells, rows)
     elif args.step == "check":
-        report, problems, benchmark = flow.stage_check(args.corner, flow.SLICE_CELLS, args.build, rows)
-        print(table(["cell", "arc", "table", "ns", "pF", "EPRED ps", "ngspice ps", "error %", "of bound"], report))
-        print(table(["cell", "arc", "input", "points", "EPRED ms a point", "ngspice ms a point", "ratio"], benchmark))
-        switching = flow.switching_report(args.corner, flow.SLICE_CELLS, args.build)
-        print(table(["cell", "arc", "EPRED mV", "PSP mV", "difference mV"], switching))
-        problems += flow.switching_verdicts(args.corner, switching, rows)
-        passed, message, problem = flow.mapping_check(args.corner, args.build, rows)
-        print(f"Yosys mapping: {'pass' if passed else 'miss'}, {message}")
-        problems += [problem] if problem else []
+        problems = check(args, rows)
     for problem in problems:
         print(f"FAIL {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def stage(args, cells, rows):
+    not_built = [cell for cell in args.cells or [] if cell not in cells]
+    if not_built:
+        raise flow.FlowError(f"not built at {args.corner} (signoff/pending): {', '.join(not_built)}")
+    liberty_path = flow.liberty_path(args.corner, args.build)
+    liberty_path.unlink(missing_ok=True)
+    if not cells:
+        print(f"no cell is built at {args.corner} (signoff/pending), so no Liberty is written")
+        return []
+
+    plan = flow.stage_plan(args.corner, args.cells or cells, cells, args.build, rows)
+    for number, (cell, reason) in enumerate(plan, 1):
+        if reason != "requested":
+            print(f"{cell}: {reason}, staged again", flush=True)
+        data = flow.stage_cell(args.corner, cell, args.build, rows)
+        print(f"{cell} ({number} of {len(plan)}): {len(data['index_1'])}x{len(data['index_2'])} grid, "
+              f"{data['points']} points, {data['model_cpu_seconds']:.1f} s CPU, "
+              f"{data['model_cpu_seconds'] / data['points'] * 1e3:.1f} ms a point", flush=True)
+        for note in data["notes"]:
+            print(f"  note: {note}")
+    path = flow.assemble_liberty(args.corner, cells, args.build, rows)
+    print(f"wrote {path}")
+    return []
+
+
+def check(args, rows):
+    report, problems, benchmark, summary = flow.stage_check(args.corner, flow.SLICE_CELLS, args.build, rows)
+    print(table(["cell", "arc", "table", "ns", "pF", "EPRED ps", "ngspice ps", "error %", "of bound"], report))
+    print(table(["cell", "arc", "worst of bound", "stage check"], summary))
+    print(table(["cell", "arc", "input", "points", "EPRED ms a point", "ngspice ms a point", "ratio"], benchmark))
+
+    switching = flow.switching_report(args.corner, flow.SLICE_CELLS, args.build)
+    judged = flow.switching_judged(args.corner, switching, rows)
+    print(table(["cell", "arc", "EPRED mV", "PSP mV", "difference mV", "switching point"],
+                [row + [state] for row, (state, _) in zip(switching, judged)]))
+    problems += [problem for _, problem in judged if problem]
+
+    receiver_report, line, receiver_problems = receiver.receiver_check(args.corner, args.build, rows)
+    print(table(receiver.HEADER, receiver_report))
+    print(line)
+    problems += receiver_problems
+
+    line, problem = flow.mapping_check(args.corner, args.build, rows)
+    print(line)
+    problems += [problem] if problem else []
+    return problems

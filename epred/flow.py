@@ -1,6 +1,10 @@
 import csv
+import hashlib
 import json
 import os
+import re
+import shutil
+import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -66,13 +70,43 @@ def verdict(passed, key, listed, miss):
     return None
 
 
+def status(passed, key, listed):
+    """How a result prints, so that a listed miss can be told from a new one."""
+    if passed:
+        return "pass, but listed in signoff/pending" if key in listed else "pass"
+    return f"listed miss ({key})" if key in listed else "miss"
+
+
+# PREFLIGHT
+
+STEP_TOOLS = {"device": ["ngspice"], "stage": ["ngspice"], "check": ["ngspice", "yosys", "sta"]}
+
+
+def preflight(step, corner_name):
+    """Kit files and tools of a step, checked before any work."""
+    kit.corner(corner_name)
+    for tool in STEP_TOOLS.get(step, []):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} not found on PATH")
+    kit.spiceinit()
+    kit.mos_lv_lib()
+    kit.stdcell_spice()
+    if step in ("stage", "check"):
+        kit.stdcell_liberty(corner_name)
+        kit.stdcell_lef()
+
+
 def device_folder(build, corner_name):
     return Path(build) / "devices" / corner_name
 
 
 # DEVICE STEP
 
-def device_step(corner_name, cells, build="build"):
+def say(message):
+    print(message, flush=True)
+
+
+def device_step(corner_name, cells, build="build", progress=say):
     """Sweeps, C-V runs and fits of every device the cells use, with the accuracy check."""
     corner = kit.corner(corner_name)
     folder = device_folder(build, corner_name)
@@ -82,6 +116,7 @@ def device_step(corner_name, cells, build="build"):
 
     jobs = [sweep.iv_job(corner, kind, geometries[kind], folder / "runs" / f"iv_{kind}") for kind in ("n", "p")]
     jobs += [charge.cv_job(corner, g, folder / "runs" / f"cv_{g.instance_key}") for g in instances]
+    progress(f"{corner_name}: {len(jobs)} ngspice runs (I-V sweeps and C-V tables)")
     runs = runner.run_many(jobs, workers())
     failed = [r for r in runs if isinstance(r, Exception)]
     if failed:
@@ -93,11 +128,17 @@ def device_step(corner_name, cells, build="build"):
         charge.write_cv(folder / f"cv_{g.instance_key}.csv",
                         charge.read_cv_run(corner, g, folder / "runs" / f"cv_{g.instance_key}"))
 
-    fitted = {}
+    fitted, done = {}, []
+    total = sum(len(geometries[kind]) for kind in ("n", "p"))
+
+    def fitted_one(key):
+        done.append(key)
+        progress(f"fitted {key} ({len(done)} of {total})")
+
     with ProcessPoolExecutor(max_workers=workers()) as pool:
         for kind in ("n", "p"):
             fitted.update(fit.fit_kind(sweep.read_iv(folder / f"iv_{kind}.csv"), corner.vdd, corner.temp,
-                                       pool.map))
+                                       pool.map, fitted_one))
     fit.write_params(folder / "params.json", fitted)
     return device_check(corner_name, build)
 
@@ -149,6 +190,65 @@ def load_models(cell, corner, build):
     return models
 
 
+def file_digest(path):
+    path = Path(path)
+    return hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else "missing"
+
+
+def stage_digest(corner_name, cell_name, build="build", rows=None):
+    """Digest of everything a cell's stage result is made from.
+
+    That is the fitted parameters and charge tables of the cell's devices, the cell as read
+    from the kit netlist, the kit Liberty header and the cell's grid, and the arcs that
+    signoff/pending leaves out.
+    """
+    corner = kit.corner(corner_name)
+    rows = pending.read() if rows is None else rows
+    cell = netlist.read_cell(cell_name)
+    params = fit.read_params(device_folder(build, corner_name) / "params.json")
+    header = liberty.read_header(kit.stdcell_liberty(corner_name))
+    inputs = {
+        "corner": [corner.name, corner.section, corner.vdd, corner.temp],
+        "cell": repr(cell),
+        "params": {key: params.get(key) for key in sorted({delay.fit_key(d.geometry) for d in cell.devices})},
+        "charges": {key: file_digest(device_folder(build, corner_name) / f"cv_{key}.csv")
+                    for key in sorted({d.geometry.instance_key for d in cell.devices})},
+        "header": [header.library, header.attributes, header.operating_conditions],
+        "grid": kit.cell_grid(corner_name, cell_name),
+        "left_out": sorted(arc for name, arc in pending.left_out_arcs(rows, corner_name) if name == cell_name),
+    }
+    return hashlib.sha256(json.dumps(inputs, sort_keys=True, default=str).encode()).hexdigest()
+
+
+def stage_state(corner_name, cell_name, build="build", rows=None):
+    """None for a stage result made from the current inputs, otherwise why it is not."""
+    path = Path(build) / "stage" / corner_name / f"{cell_name}.json"
+    if not path.is_file():
+        return "no stage result"
+    try:
+        recorded = json.loads(path.read_text()).get("inputs")
+    except json.JSONDecodeError:
+        return "unreadable stage result"
+    if recorded != stage_digest(corner_name, cell_name, build, rows):
+        return "stage result made from other inputs"
+    return None
+
+
+def stage_plan(corner_name, requested, built, build="build", rows=None):
+    """Cells to stage: those requested, then every other built cell whose result is not current."""
+    plan = [(cell, "requested") for cell in requested]
+    for cell in built:
+        if cell not in requested:
+            reason = stage_state(corner_name, cell, build, rows)
+            if reason:
+                plan.append((cell, reason))
+    return plan
+
+
+def liberty_path(corner_name, build="build"):
+    return Path(build) / "lib" / f"{LIBRARY_NAME.format(corner=corner_name)}.lib"
+
+
 def stage_cell(corner_name, cell_name, build="build", rows=None):
     """Tables and pin capacitances of one cell, written as JSON for the Liberty assembly."""
     corner = kit.corner(corner_name)
@@ -160,6 +260,7 @@ def stage_cell(corner_name, cell_name, build="build", rows=None):
     cell_arcs = [a for a in delay.arcs(cell) if (cell_name, a.name) not in left_out]
     models = load_models(cell, corner, build)
     index_1, index_2, max_capacitance = kit.cell_grid(corner_name, cell_name)
+    inputs = stage_digest(corner_name, cell_name, build, rows)
 
     started = cpu_seconds()
     result = characterize.characterize(cell, cell_arcs, models, corner.vdd, thresholds, index_1, index_2)
@@ -169,6 +270,7 @@ def stage_cell(corner_name, cell_name, build="build", rows=None):
                                               folder / "runs" / cell_name, workers())
     data = {
         "cell": cell_name,
+        "inputs": inputs,
         "area": kit.cell_area(cell_name),
         "function": {out: netlist.function(cell, out) for out in cell.outputs},
         "max_capacitance": max_capacitance,
@@ -190,14 +292,16 @@ def stage_cell(corner_name, cell_name, build="build", rows=None):
     return data
 
 
-def assemble_liberty(corner_name, cells, build="build"):
+def assemble_liberty(corner_name, cells, build="build", rows=None):
+    """The corner's Liberty from the stage results, each of which must be made from the current inputs."""
     header = liberty.read_header(kit.stdcell_liberty(corner_name))
     folder = Path(build) / "stage" / corner_name
     written = []
     for cell_name in cells:
         path = folder / f"{cell_name}.json"
-        if not path.is_file():
-            raise FlowError(f"{path}: stage result missing")
+        state = stage_state(corner_name, cell_name, build, rows)
+        if state:
+            raise FlowError(f"{path}: {state}; stage {cell_name} again")
         data = json.loads(path.read_text())
         pins = []
         for pin, (rise, fall) in data["capacitance"].items():
@@ -213,7 +317,7 @@ def assemble_liberty(corner_name, cells, build="build"):
             pins.append(liberty.Pin(output, "output", function=function,
                                     max_capacitance=data["max_capacitance"], arcs=arcs))
         written.append(liberty.Cell(cell_name, data["area"], pins))
-    path = Path(build) / "lib" / f"{LIBRARY_NAME.format(corner=corner_name)}.lib"
+    path = liberty_path(corner_name, build)
     path.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_liberty(path, LIBRARY_NAME.format(corner=corner_name), header, written)
     return path
@@ -227,9 +331,9 @@ def check_points(index_1, index_2):
     points.append((float(np.sqrt(index_1[1] * index_1[2])), float(np.sqrt(index_2[1] * index_2[2]))))
     generator = np.random.default_rng(CHECK_SEED)
     for _ in range(CHECK_RANDOM_POINTS):
-        a = float(np.exp(generator.uniform(np.log(index_1[0]), np.log(index_1[-1]))))
-        b = float(np.exp(generator.uniform(np.log(index_2[0]), np.log(index_2[-1]))))
-        points.append((round(a, 5), round(b, 6)))
+        transition = float(np.exp(generator.uniform(np.log(index_1[0]), np.log(index_1[-1]))))
+        load = float(np.exp(generator.uniform(np.log(index_2[0]), np.log(index_2[-1]))))
+        points.append((round(transition, 5), round(load, 6)))
     return points
 
 
@@ -241,7 +345,7 @@ def stage_check(corner_name, cells, build="build", rows=None):
     header = liberty.read_header(kit.stdcell_liberty(corner_name))
     thresholds = delay.Thresholds.from_header(header.attributes)
     folder = Path(build) / "check" / corner_name
-    report, problems, benchmark = [], [], []
+    report, problems, benchmark, summary = [], [], [], []
     for cell_name in cells:
         cell = netlist.read_cell(cell_name)
         models = load_models(cell, corner, build)
@@ -278,33 +382,42 @@ def stage_check(corner_name, cells, build="build", rows=None):
                         report.append([cell_name, arc.name, quantity, f"{points[k][0]:.5g}", f"{points[k][1]:.5g}",
                                        f"{ours[k] * 1e12:.3f}", f"{theirs[k] * 1e12:.3f}",
                                        f"{100 * error / theirs[k]:+.2f}", f"{abs(error) / allowed:.3f}"])
-            problem = verdict(worst <= 1.0, f"own:stage:{cell_name}/{corner_name}/{arc.name}", listed,
+            key = f"own:stage:{cell_name}/{corner_name}/{arc.name}"
+            problem = verdict(worst <= 1.0, key, listed,
                               f"{cell_name} {arc.name} misses the stage bound ({worst:.2f} of its allowance)"
                               if np.isfinite(worst) else f"{cell_name} {arc.name}: the stage model did not finish")
             problems += [problem] if problem else []
+            summary.append([cell_name, arc.name, f"{worst:.3f}", status(worst <= 1.0, key, listed)])
     write_csv(folder / "stage_accuracy.csv",
               ["cell", "arc", "table", "transition_ns", "load_pf", "epred_ps", "ngspice_ps", "error_pct",
                "share_of_bound"], report)
     write_csv(folder / "benchmark.csv",
               ["cell", "arc", "input", "points", "epred_ms_per_point", "ngspice_ms_per_point", "ngspice_over_epred"],
               benchmark)
-    return report, problems, benchmark
+    return report, problems, benchmark, summary
 
 
-SWITCHING_BOUND = 2e-3           # V, model against PSP (design review R1)
+# The DC switching point sets where on a slow input ramp the output starts to move, so a few mV
+# of error there moves a slow-input delay by several percent while the currents stay in bound.
+SWITCHING_BOUND = 2e-3           # V, model against PSP
 
 
-def switching_verdicts(corner_name, report, rows):
-    """A switching point more than SWITCHING_BOUND from PSP, or one not found, fails unless listed."""
+def switching_judged(corner_name, report, rows):
+    """Each arc's status and problem (or None). A switching point more than SWITCHING_BOUND from
+    PSP, or one not found, fails unless listed."""
     listed = {r.key for r in rows}
-    problems = []
+    judged = []
     for cell_name, arc_name, ours, theirs, _ in report:
         difference = abs(float(ours) - float(theirs)) * 1e-3
         passed = bool(np.isfinite(difference)) and difference <= SWITCHING_BOUND
-        problem = verdict(passed, f"own:switching:{cell_name}/{corner_name}/{arc_name}", listed,
-                          f"{cell_name} {arc_name}: switching point {ours} mV against PSP {theirs} mV")
-        problems += [problem] if problem else []
-    return problems
+        key = f"own:switching:{cell_name}/{corner_name}/{arc_name}"
+        judged.append((status(passed, key, listed), verdict(
+            passed, key, listed, f"{cell_name} {arc_name}: switching point {ours} mV against PSP {theirs} mV")))
+    return judged
+
+
+def switching_verdicts(corner_name, report, rows):
+    return [problem for _, problem in switching_judged(corner_name, report, rows) if problem]
 
 
 def switching_report(corner_name, cells, build="build"):
@@ -341,9 +454,6 @@ MAP_DESIGN = Path(__file__).resolve().parent.parent / "tests" / "cases" / "map" 
 
 def yosys_map(library, folder):
     """Map a small design with Yosys and abc onto the written library; returns (passed, message)."""
-    import shutil
-    import subprocess
-
     if shutil.which("yosys") is None:
         raise FlowError("yosys not found on PATH")
     folder = Path(folder)
@@ -356,7 +466,7 @@ def yosys_map(library, folder):
     log = done.stdout + done.stderr
     (folder / "yosys.out").write_text(log)
     if done.returncode != 0:
-        lines = [l for l in log.splitlines() if l.strip()]
+        lines = [line for line in log.splitlines() if line.strip()]
         return False, f"yosys failed: {lines[-3:] if lines else 'no output'}"
     cells = set(liberty_cells(library))
     used = set()
@@ -371,20 +481,19 @@ def yosys_map(library, folder):
 
 
 def liberty_cells(path):
-    import re
-
     return re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), re.MULTILINE)
 
 
 def mapping_check(corner_name, build="build", rows=None):
     rows = pending.read() if rows is None else rows
-    library = Path(build) / "lib" / f"{LIBRARY_NAME.format(corner=corner_name)}.lib"
+    library = liberty_path(corner_name, build)
     if corner_name in pending.left_out_corners(rows):
         passed, message = False, "no Liberty is written at this corner"
     elif not library.is_file():
         raise FlowError(f"{library}: Liberty missing")
     else:
         passed, message = yosys_map(library.resolve(), Path(build) / "check" / corner_name / "map")
-    problem = verdict(passed, f"own:yosys:map:{corner_name}", {r.key for r in rows},
-                      f"Yosys mapping with {library.name}: {message}")
-    return passed, message, problem
+    key = f"own:yosys:map:{corner_name}"
+    listed = {r.key for r in rows}
+    problem = verdict(passed, key, listed, f"Yosys mapping with {library.name}: {message}")
+    return f"Yosys mapping: {status(passed, key, listed)}, {message}", problem

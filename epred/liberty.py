@@ -1,5 +1,6 @@
 import math
 import numbers
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -421,4 +422,9 @@ def write_liberty(path, name, header, cells):
         cell_lines += _cell_lines(cell, templates)
     lines = [f"library ({name}) {{"] + _header_lines(header) + _template_lines(templates)
     lines += cell_lines + ["}"]
-    Path(path).write_text("\n".join(lines) + "\n")
+
+    # A run killed while writing leaves only the temporary file, never a cut library.
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, path)

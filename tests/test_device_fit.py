@@ -223,6 +223,30 @@ def test_parameter_file_missing_and_garbled(tmp_path):
         fit.read_params(path)
 
 
+@pytest.mark.parametrize("name, value", [("VSAT", "abc"), ("UA", None), ("U0", [300.0]), ("MOBMOD", True),
+                                         ("VTH0", float("nan")), ("K1", float("inf"))])
+def test_parameter_file_with_a_bad_value_names_file_geometry_and_parameter(tmp_path, name, value):
+    path = tmp_path / "params.json"
+    params = dict(reference_params(), **{name: value})
+    path.write_text(json.dumps({"n_w1p000_l0p500_ng1": {"params": params, "width": WIDTH, "length": LENGTH}}))
+    with pytest.raises(fit.FitError) as caught:
+        fit.read_params(path)
+    assert str(path) in str(caught.value)
+    assert f"n_w1p000_l0p500_ng1 parameter {name} is" in str(caught.value)
+
+
+@pytest.mark.parametrize("entry", [{"params": "abc", "width": 1e-6, "length": 5e-7},
+                                   {"params": {}, "width": "1u", "length": 5e-7},
+                                   {"params": {}, "width": 1e-6, "length": 0.0}])
+def test_parameter_file_with_a_bad_geometry_entry_fails(tmp_path, entry):
+    if entry["params"] == {}:
+        entry = dict(entry, params=reference_params())
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps({"n_w1p000_l0p500_ng1": entry}))
+    with pytest.raises(fit.FitError, match="n_w1p000_l0p500_ng1"):
+        fit.read_params(path)
+
+
 def test_parameter_file_round_trip(tmp_path):
     data = {"n_w1p000_l0p500_ng1": {"params": reference_params(), "width": WIDTH, "length": LENGTH, "record": {}}}
     fit.write_params(tmp_path / "params.json", data)

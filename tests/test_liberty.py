@@ -429,3 +429,19 @@ def test_refine_index_bound_is_exclusive():
 def test_refine_index_refuses_bad_input(index, errors, bound):
     with pytest.raises(LibertyError):
         refine_index(index, errors, bound)
+
+
+# WHOLE FILES ONLY
+
+def test_a_write_cut_short_leaves_the_old_library_in_place(tmp_path, header, monkeypatch):
+    path = tmp_path / f"{LIBRARY}.lib"
+    write_liberty(path, LIBRARY, header, toy_cells())
+    before = path.read_text()
+
+    def killed(source, target):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(os, "replace", killed)
+    with pytest.raises(KeyboardInterrupt):
+        write_liberty(path, LIBRARY, header, toy_cells()[:1])
+    assert path.read_text() == before

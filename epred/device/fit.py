@@ -34,13 +34,15 @@ RANGES = {
 SWITCHED_OFF = {"CIT": 0.0, "B0": 0.0, "B1": 0.0, "WR": 1.0}
 
 # Process constants held in every fit; TOX is an electrical thickness. mobMod 2 takes the
-# vertical field from Vgsteff alone, so that body bias reaches the mobility only through UC
-# (design review, the device fit row of the project's own table).
+# vertical field from Vgsteff alone, so that body bias reaches the mobility only through UC.
+# With mobMod 1 the fits paired a negative UA with a positive UB, and the mobility then rose
+# with reverse body bias where PSP's falls.
 PROCESS = {"TOX": 3.0e-9, "XJ": 1.5e-7, "MOBMOD": 2}
 # Roll-off and DIBL length terms, from the threshold of the length series
 SERIES = ["VTH0", "DVT0", "DVT1", "ETA0", "DSUB"]
 # Stage 1: threshold, mobility and saturation velocity, UA and UB together with VSAT. DVTP0 and
-# DVTP1 are BSIM4's drain-induced threshold shift of pocket implants (design review, D3).
+# DVTP1 are BSIM4's drain-induced threshold shift of pocket implants, carried because the kit's
+# NMOS threshold is not linear in Vds and BSIM3's DIBL alone left 12 mV at mid drain voltage.
 DRIVE_STAGE = ["VTH0", "K1", "K2", "NCH", "ETA0", "ETAB", "NFACTOR", "VOFF", "DVTP0", "DVTP1",
                "U0", "UA", "UB", "UC", "VSAT", "RDSW", "A0", "DELTA", "PCLM"]
 # Stage 2: every bin parameter together, UA and UB with VSAT among them
@@ -188,12 +190,13 @@ def series_threshold(datasets, temp_c):
     return dict(zip(names, result.x)), float(np.max(np.abs(result.fun)))
 
 
-def fit_kind(tables, vdd, temp_c, mapper=map):
+def fit_kind(tables, vdd, temp_c, mapper=map, progress=None):
     """Parameters of every geometry of one device kind, each geometry its own bin.
 
     Roll-off and DIBL length terms come from the length series at W = 1 um first; each
     geometry then fits its own bin with those held, in two stages. mapper may be a process
-    pool's map; each geometry's fit is independent of the others.
+    pool's map; each geometry's fit is independent of the others. progress, when given, is
+    called with each geometry's key as its fit comes back.
     """
     datasets = {}
     for key, table in tables.items():
@@ -211,6 +214,8 @@ def fit_kind(tables, vdd, temp_c, mapper=map):
         record["switched_off"] = sorted(SWITCHED_OFF)
         result[key] = {"params": params, "width": datasets[key].width, "length": datasets[key].length,
                        "record": record}
+        if progress:
+            progress(key)
     return result
 
 
@@ -235,16 +240,32 @@ def write_params(path, fitted):
     path.write_text(json.dumps(fitted, indent=1, sort_keys=True))
 
 
+def _real(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and bool(np.isfinite(value))
+
+
 def read_params(path):
+    """Fitted parameters, every value checked: a bad one stops with file, geometry and name."""
     path = Path(path)
     if not path.is_file():
-        raise FitError(f"{path}: parameter file missing")
+        raise FitError(f"{path}: parameter file missing (make device writes it)")
     try:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise FitError(f"{path}:{error.lineno}: unreadable parameters") from None
+    if not isinstance(data, dict) or not data:
+        raise FitError(f"{path}: no geometries")
     for key, entry in data.items():
-        missing = [n for n in bsim3.DEFAULTS if n not in entry.get("params", {})]
-        if missing or "width" not in entry or "length" not in entry:
-            raise FitError(f"{path}: {key} lacks {', '.join(missing) or 'width or length'}")
+        if not isinstance(entry, dict) or not isinstance(entry.get("params"), dict):
+            raise FitError(f"{path}: {key} has no parameter set")
+        for name in ("width", "length"):
+            if not _real(entry.get(name)) or entry[name] <= 0:
+                raise FitError(f"{path}: {key} {name} is {entry.get(name)!r}, not a positive number")
+        params = entry["params"]
+        missing = [n for n in bsim3.DEFAULTS if n not in params]
+        if missing:
+            raise FitError(f"{path}: {key} lacks {', '.join(missing)}")
+        for name, value in params.items():
+            if not _real(value):
+                raise FitError(f"{path}: {key} parameter {name} is {value!r}, not a finite number")
     return data

@@ -12,7 +12,8 @@ LOW_DRAIN = 0.5                              # the low-drain fit row, in steps (
 FIT_BULK = (0.0, -0.3, -0.6, -0.9, -1.2)
 UNSEEN_BULK = (-0.15, -0.45, -0.75)
 # A held-out grid that no setting of the fit was chosen by: odd multiples of VDD/96 from 3 VDD/96
-# in Vgs and Vds, at bulk voltages on neither other grid (design review, D2)
+# in Vgs and Vds, at bulk voltages on neither other grid. The unseen grid guided the fit's
+# settings, so it counts only as a validation grid.
 HELD_BULK = (-0.05, -0.375, -1.05)
 HELD_STEPS = 96
 STUDY_LENGTHS = (0.13e-6, 0.18e-6, 0.25e-6, 0.5e-6, 1e-6, 2e-6)

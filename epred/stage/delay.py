@@ -75,12 +75,17 @@ def arcs(cell):
 
 # DEVICE MODELS
 
+def fit_key(geometry):
+    """Key of the fitted parameter set of a transistor: one finger of its width and length."""
+    return netlist.Geometry(geometry.kind, geometry.w / geometry.ng, geometry.l).key
+
+
 def device_model(device, params, charges, temp_c, shared=None):
     """Model of one transistor; devices of one geometry share it when `shared` is given."""
     geometry = device.geometry
     if shared is not None and geometry in shared:
         return shared[geometry]
-    key = netlist.Geometry(geometry.kind, geometry.w / geometry.ng, geometry.l).key
+    key = fit_key(geometry)
     if key not in params:
         raise StageError(f"no fitted parameters for {key} ({device.name})")
     if geometry.instance_key not in charges:

@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from epred import cli, flow
+from epred.device import fit
+
+CORNER = "typ_1p20V_25C"
+
+
+def never(*args, **kw):
+    raise AssertionError("work started before the arguments were refused")
+
+
+def one_line_error(capsys, *words):
+    err = capsys.readouterr().err
+    lines = [line for line in err.splitlines() if line.strip()]
+    assert "Traceback" not in err
+    assert len(lines) == 1, err
+    for word in words:
+        assert word in lines[0]
+
+
+# USER ERRORS
+
+def test_an_unknown_corner_is_refused(capsys):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(["device", "--corner", "nokit_1p20V_25C"])
+    assert caught.value.code != 0
+    assert "invalid choice: 'nokit_1p20V_25C'" in capsys.readouterr().err
+
+
+def test_an_unknown_cell_is_refused_before_any_work(capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(flow, "stage_cell", never)
+    with pytest.raises(SystemExit) as caught:
+        cli.main(["stage", "--cells", "sg13g2_inv_1", "sg13g2_nokit_1", "--build", str(tmp_path)])
+    assert caught.value.code != 0
+    assert "sg13g2_nokit_1" in capsys.readouterr().err
+
+
+def test_a_library_cell_not_built_is_refused_before_any_work(capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(flow, "stage_cell", never)
+    assert cli.main(["stage", "--cells", "sg13g2_inv_1", "sg13g2_buf_8", "--build", str(tmp_path)]) == 1
+    one_line_error(capsys, "not built at typ_1p20V_25C", "sg13g2_buf_8")
+
+
+def test_a_missing_kit_file_is_one_line(capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(flow, "stage_cell", never)
+    assert cli.main(["stage", "--build", str(tmp_path / "build")]) == 1
+    one_line_error(capsys, "kit file missing", str(tmp_path))
+
+
+def test_ngspice_missing_from_path_is_one_line(capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr(flow, "device_step", never)
+    assert cli.main(["device", "--build", str(tmp_path / "build")]) == 1
+    one_line_error(capsys, "ngspice not found on PATH")
+
+
+def test_a_missing_parameter_file_is_one_line(capsys, tmp_path):
+    assert cli.main(["stage", "--cells", "sg13g2_inv_1", "--build", str(tmp_path)]) == 1
+    one_line_error(capsys, "params.json: parameter file missing")
+
+
+def test_a_fault_in_the_code_keeps_its_traceback(monkeypatch, tmp_path):
+    def broken(*args, **kw):
+        raise ZeroDivisionError("a fault in the code")
+
+    monkeypatch.setattr(flow, "stage_cell", broken)
+    with pytest.raises(ZeroDivisionError):
+        cli.main(["stage", "--cells", "sg13g2_inv_1", "--build", str(tmp_path)])
+
+
+# HELP
+
+def test_each_step_has_its_own_help(capsys):
+    texts = {}
+    for step in cli.STEPS:
+        with pytest.raises(SystemExit):
+            cli.main([step, "--help"])
+        texts[step] = capsys.readouterr().out
+    assert len(set(texts.values())) == len(cli.STEPS)
+    for step in ("device", "stage", "check"):
+        assert "typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C" in texts[step]
+        assert "(default: typ_1p20V_25C)" in texts[step]
+    assert "--cells" in texts["stage"]
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    top = capsys.readouterr().out
+    assert "SG13G2" in top and all(step in top for step in cli.STEPS)
+
+
+# PROGRESS
+
+def test_the_fit_reports_each_geometry_as_it_comes_back(monkeypatch):
+    class Placeholder:
+        def __init__(self, table, width, length, vdd):
+            self.width, self.length = width, length
+
+    keys = ["n_w1p000_l0p130_ng1", "n_w1p000_l0p500_ng1", "n_w1p000_l2p000_ng1", "n_w0p740_l0p130_ng1"]
+    monkeypatch.setattr(fit, "Data", Placeholder)
+    monkeypatch.setattr(fit, "series_threshold", lambda series, temp_c: ({}, 0.0))
+
+    def mapper(function, datasets, shared, temps):
+        return [({"VSAT": 1e5}, {}) for _ in datasets]
+
+    seen = []
+    fit.fit_kind({key: None for key in keys}, 1.2, 25.0, mapper, seen.append)
+    assert seen == sorted(keys)
+
+
+# LISTED MISSES
+
+def test_status_tells_a_listed_miss_from_a_new_one():
+    key = "own:yosys:map:typ_1p20V_25C"
+    assert flow.status(False, key, set()) == "miss"
+    assert flow.status(False, key, {key}) == f"listed miss ({key})"
+    assert flow.status(True, key, set()) == "pass"
+    assert flow.status(True, key, {key}) == "pass, but listed in signoff/pending"
+
+
+def test_a_listed_mapping_miss_prints_as_listed(monkeypatch, tmp_path):
+    key = f"own:yosys:map:{CORNER}"
+    library = flow.liberty_path(CORNER, tmp_path)
+    library.parent.mkdir(parents=True)
+    library.write_text("library (x) {}\n")
+    monkeypatch.setattr(flow, "yosys_map", lambda library, folder: (False, "yosys failed: ['ABC: refused']"))
+    listed = [flow.pending.Row(key, "abc refuses two cell classes")]
+    line, problem = flow.mapping_check(CORNER, tmp_path, listed)
+    assert problem is None
+    assert line == f"Yosys mapping: listed miss ({key}), yosys failed: ['ABC: refused']"
+    line, problem = flow.mapping_check(CORNER, tmp_path, [])
+    assert line.startswith("Yosys mapping: miss,") and problem

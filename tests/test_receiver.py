@@ -1,0 +1,201 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from epred import kit
+from epred.stage import receiver
+from epred.stage.receiver import ReceiverError
+
+CASES = Path(__file__).parent / "cases" / "receiver"
+CORNER = "typ_1p20V_25C"
+KEY = f"own:liberty:pin-capacitance:sg13g2_inv_1/{CORNER}"
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def generator():
+    spec = importlib.util.spec_from_file_location("make_case", CASES / "make_case.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def report():
+    return (CASES / "dcalc_report.txt").read_text()
+
+
+# OPENSTA REPORT
+
+def test_parse_dcalc_reads_both_edges(report):
+    delays = receiver.parse_dcalc(report)
+    assert delays == pytest.approx({"fall": 64.343 * PS, "rise": 68.788 * PS}, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("Delay = 0.064343", "Delay = 0.06x4343"),
+    lambda text: text.replace("Delay = 0.068788", "Dleay = 0.068788"),
+    lambda text: text[:text.index("A v -> Y ^")],
+    lambda text: text.replace("A v -> Y ^", "A ^ -> Y v"),
+    lambda text: text.replace("Delay = 0.064343", "Delay = -0.064343"),
+    lambda text: "",
+])
+def test_parse_dcalc_fails_on_garbled_report(report, garble):
+    with pytest.raises(ReceiverError):
+        receiver.parse_dcalc(garble(report))
+
+
+# VERDICT
+
+def judge(real_ps, sta_ps, listed=()):
+    real = {"fall": real_ps * PS, "rise": real_ps * PS}
+    sta = {"fall": sta_ps * PS, "rise": real_ps * PS}
+    return receiver.judge(real, sta, CORNER, set(listed))
+
+
+@pytest.mark.parametrize("real_ps, sta_ps, passed", [
+    (62.1, 62.1 * 1.0499, True),
+    (62.1, 62.1 * 1.0501, False),
+    (62.1, 62.1 * 0.9501, True),
+    (62.1, 62.1 * 0.9499, False),
+    (30.0, 31.99, True),             # 5% of 30 ps is below the 2 ps floor
+    (30.0, 32.01, False),
+    (30.0, 28.01, True),
+    (30.0, 27.99, False),
+])
+def test_bound_just_past_the_limit(real_ps, sta_ps, passed):
+    _, worst, state, problem = judge(real_ps, sta_ps)
+    assert (worst <= 1.0) == passed
+    assert state == ("pass" if passed else "miss")
+    assert (problem is None) == passed
+    if not passed:
+        assert "fall edge" in problem
+
+
+def test_listed_miss_stands_and_prints_as_listed():
+    _, _, state, problem = judge(62.1, 66.0, [KEY])
+    assert problem is None
+    assert state == f"listed miss ({KEY})"
+
+
+def test_listed_pass_fails():
+    assert judge(62.1, 62.5, [KEY])[3] == f"{KEY} passes but stands in signoff/pending"
+
+
+@pytest.mark.parametrize("shares, edge", [
+    ({"fall": 0.9, "rise": 1.2}, "rise"),
+    ({"fall": 1.2, "rise": 0.9}, "fall"),
+])
+def test_worst_edge_in_both_orders(shares, edge):
+    assert receiver.worst_edge(shares) == (edge, shares[edge])
+
+
+@pytest.mark.parametrize("fall_ps, rise_ps, edge", [(66.0, 63.0, "fall"), (63.0, 66.5, "rise")])
+def test_miss_names_the_worse_edge(fall_ps, rise_ps, edge):
+    real = {"fall": 62.1 * PS, "rise": 62.1 * PS}
+    sta = {"fall": fall_ps * PS, "rise": rise_ps * PS}
+    found, _, _, problem = receiver.judge(real, sta, CORNER, set())
+    assert found == edge
+    assert f"{edge} edge" in problem
+
+
+# LIBERTY PIN CAPACITANCE
+
+SMALL_LIBERTY = """library (nokit) {
+  cell (sg13g2_inv_1) {
+    area : 5.4432;
+    pin (A) {
+      direction : input;
+      capacitance : 0.00374899;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A)";
+    }
+  }
+}
+"""
+
+
+def test_pin_capacitance_read(tmp_path):
+    path = tmp_path / "nokit.lib"
+    path.write_text(SMALL_LIBERTY)
+    assert receiver.pin_capacitance(path) == pytest.approx(0.00374899, rel=1e-12)
+
+
+def test_pin_capacitance_fails_without_the_pin(tmp_path):
+    path = tmp_path / "nokit.lib"
+    path.write_text(SMALL_LIBERTY.replace("pin (A)", "pin (B)"))
+    with pytest.raises(ReceiverError, match="nokit.lib.*pin A of sg13g2_inv_1"):
+        receiver.pin_capacitance(path)
+
+
+def test_pin_capacitance_fails_without_the_file(tmp_path):
+    with pytest.raises(ReceiverError, match="nokit.lib: Liberty missing"):
+        receiver.pin_capacitance(tmp_path / "nokit.lib")
+
+
+# SPEF CASE
+
+def test_generator_totals_for_20_um(generator, tmp_path):
+    # 2.5e-3 kOhm/um * 20 um = 50 ohm, 1.5e-4 pF/um * 20 um = 3 fF
+    text = "set_layer_rc -layer Metal1 -resistance 9E-03 -capacitance 1e-10\n" \
+           "set_layer_rc -layer Metal2 -resistance 2.5E-03 -capacitance 1.5E-04\n"
+    resistance, capacitance = generator.layer_rc(text, "Metal2", "nokit")
+    caps, resistors = generator.ladder(resistance, capacitance)
+    path = tmp_path / "nokit.spef"
+    path.write_text(generator.spef_text(caps, resistors, resistance, capacitance))
+    net = receiver.read_spef(path)
+    assert sum(value for _, _, value in net.resistors) == pytest.approx(50.0, rel=1e-9)
+    assert sum(value for _, value in net.caps) == pytest.approx(3e-15, rel=1e-9)
+    assert (net.driver, net.receiver) == ("u1:Y", "u2:A")
+
+
+def test_committed_spef_holds_the_platform_metal2():
+    # setRC.tcl: Metal2 2.53519E-03 kOhm/um and 1.69121E-04 pF/um, so 20 um is 50.7038 ohm and 3.38242 fF
+    net = receiver.read_spef(CASES / "receiver_case.spef")
+    assert sum(value for _, _, value in net.resistors) == pytest.approx(50.7038, rel=1e-9)
+    assert sum(value for _, value in net.caps) == pytest.approx(3.38242e-15, rel=1e-9)
+
+
+def test_committed_case_is_what_the_generator_writes(generator, tmp_path):
+    generator.main(tmp_path)
+    for name in ("receiver_case.spef", "receiver_case.v"):
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+@pytest.mark.parametrize("text", [
+    "set_layer_rc -layer Metal3 -resistance 1E-03 -capacitance 1E-04\n",
+    "set_layer_rc -layer Metal2 -resistance 1E-03 -capacitance 1E-04\n" * 2,
+    "set_layer_rc -layer Metal2 -resistance 1E-03\n",
+])
+def test_generator_refuses_missing_or_repeated_layer(generator, text):
+    with pytest.raises(generator.CaseError):
+        generator.layer_rc(text, "Metal2", "nokit")
+
+
+def test_read_spef_refuses_coupling_capacitance(tmp_path):
+    text = (CASES / "receiver_case.spef").read_text().replace("2 m2_net:1 0.338242", "2 m2_net:1 u2:A 0.338242")
+    path = tmp_path / "nokit.spef"
+    path.write_text(text)
+    with pytest.raises(ReceiverError, match="line not read"):
+        receiver.read_spef(path)
+
+
+# NGSPICE DECKS
+
+def test_decks_differ_only_in_the_far_end():
+    from epred import liberty
+    from epred.stage import delay
+
+    corner = kit.corner(CORNER)
+    thresholds = delay.Thresholds.from_header(liberty.read_header(kit.stdcell_liberty(CORNER)).attributes)
+    net = receiver.read_spef(CASES / "receiver_case.spef")
+    real, lumped = (receiver.receiver_deck(corner, thresholds, 96.6 * PS, net, 3.749e-15, kind)
+                    for kind in (False, True))
+    assert "xrecv y u2_a vdd vss sg13g2_inv_1" in real.splitlines()
+    assert "crecv u2_a 0 3.749e-15" in lumped.splitlines()
+    assert " m=" not in real + lumped
+    differing = [(a, b) for a, b in zip(real.splitlines(), lumped.splitlines()) if a != b]
+    assert len(differing) == 2 and len(real.splitlines()) == len(lumped.splitlines())

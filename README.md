@@ -7,33 +7,47 @@ each cell's load with the fitted transistor currents and writes the result as an
 Yosys read. Every number in the written files comes from the project's own ngspice runs. The kit's Liberty is
 read only for its header (units, thresholds and slew derate) and for each cell's table grid.
 
+The written tables hold more points than the kit's 7 by 7. A point is added wherever bilinear interpolation
+between the existing points would miss the model by more than 1% (or 0.4 ps).
+
 ## Set-up
 
-On a machine with the tools listed below, two commands do everything:
+On a fresh clone, with the tools listed below on the machine, these two commands are the whole set-up:
 
 ```
 make run      # the main job: typical corner, every cell of the written library, into build/
 make test     # unit tests, the CI sample built afresh, the project's own checks, then signoff
 ```
 
-`.ci/run` installs what it needs into a virtualenv in the clone (`.venv`) and calls `make test`. To set up by
-hand, run `python3 -m venv .venv && .venv/bin/pip install -e ".[test]"` first.
+The Makefile creates the virtualenv `.venv` (`python3 -m venv`, then `pip install -e ".[test]"`) when it is
+missing. It is not remade when `pyproject.toml` changes, because a planted-fault copy of the project carries
+its venv along. After a change to `pyproject.toml`, remove `.venv` and run `make setup`. `.ci/run` installs the system packages it needs with apt and then
+calls `make test`. `make help` lists the targets and these variables:
+
+| variable | default | meaning |
+| --- | --- | --- |
+| `CORNER` | `typ_1p20V_25C` | corner to build, one of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C |
+| `CELLS` | every built cell | library cells for `make stage` |
+| `PYTHON` | `.venv/bin/python` | interpreter for the steps |
+
+The Makefile sets `PDK=ihp-sg13g2` for every step, because the machine's environment may hold another kit's
+name. `PDK_ROOT` defaults to /opt/pdk.
 
 ## Tools
 
 | tool | used for |
 | --- | --- |
 | ngspice 45 | every device sweep, C-V run, pin capacitance and reference transient |
-| the ihp-sg13g2 kit in `$PDK_ROOT` (default /opt/pdk) | cornerMOSlv.lib, the PSP OSDI models, sg13g2_stdcell netlists, LEF and Liberty headers |
+| the ihp-sg13g2 kit in `$PDK_ROOT` | cornerMOSlv.lib, the PSP OSDI models, sg13g2_stdcell netlists, LEF and Liberty headers |
 | OpenSTA (`sta`) and Yosys | reading and mapping with the written Liberty, in the tests |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/epred.toml` is the sign-off. Only a last line of `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed stands on the list of unmet items in `signoff/pending`,
-which CI prints. The project does not repeat the checks that `signoff` makes.
+`signoff run signoff/epred.toml` is the sign-off, and the project needs the `signoff` tool for it. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the list of unmet items in
+`signoff/pending`, which CI prints. The project does not repeat the checks that `signoff` makes.
 
-The Python packages are numpy, scipy, lmfit and liberty-parser, with pytest for the tests and matplotlib for
-plots. All are served by PyPI, so none is replaced.
+The Python packages are numpy, scipy, lmfit and liberty-parser, with pytest for the tests. All are served by
+PyPI, so none is replaced.
 
 ## Flow
 
@@ -41,18 +55,29 @@ plots. All are served by PyPI, so none is replaced.
 | --- | --- | --- |
 | device | `make device` | `build/devices/CORNER/`: I-V and C-V tables, `params.json`, `accuracy.csv` |
 | stage | `make stage` (`CELLS=...` for some cells only) | `build/stage/CORNER/CELL.json`, `build/lib/epred_sg13g2_CORNER.lib` |
-| check | `make check` | `build/check/CORNER/stage_accuracy.csv`, `switching.csv`, `benchmark.csv` |
+| check | `make check` | `build/check/CORNER/stage_accuracy.csv`, `switching.csv`, `benchmark.csv`, `receiver.csv` |
 | signoff | `make signoff` | `build/signoff/epred/report.json` |
 
-Each step reads the files of the step before, so any step can be run again alone. `CORNER=...` selects a
-corner (default typ_1p20V_25C). `make device` fails when any fitted device misses its bound on the unseen bias
-grid, and that gate is never listed in `signoff/pending`. `make check` fails when an arc misses the stage
-bound against ngspice and does not stand in `signoff/pending` by name, and an arc so listed is left out of the
-written Liberty.
+Each step reads the files of the step before, so any step can be run again alone. Each stage result records a
+digest of what it was made from: the fitted parameters and charge tables of the cell's devices, the cell's kit
+netlist, the kit Liberty header, the cell's grid and the arcs that `signoff/pending` leaves out. `make stage`
+stages again every built cell whose result is missing or was made from other inputs, and prints why. The stage
+step removes the old Liberty when it starts and writes the new one under a temporary name, which is moved into
+place only when the file is whole. A killed run therefore leaves no Liberty behind.
+
+`make device` fails when any fitted device misses its bound on the unseen bias grid, and that gate is never
+listed in `signoff/pending`. `make check` fails when an arc misses the stage bound against ngspice and does not
+stand in `signoff/pending` by name, and an arc so listed is left out of the written Liberty. A listed miss
+prints as listed, with its row of `signoff/pending`, so that it can be told from a new miss.
+
+The device step prints a line for each finished geometry (k of n), and the stage step one for each finished
+cell. A user error prints one line that names the problem and exits non-zero. User errors are an unknown corner
+or cell, a missing kit file, ngspice or another tool missing from PATH, and a missing or bad `params.json`. A
+cell named in `CELLS` that is not a built library cell is refused before any work starts.
 
 ## What is built
 
-The typical corner is built for sg13g2_inv_1 and sg13g2_nand2_1. Power and leakage are not written yet, and
-neither are the other cells, the slow and fast corners, the wire step (SPEF, moments, pi models), SDF and the
-peer comparison with OpenSTA. Each such item stands in `signoff/pending` with its reason, and `make pending`
-prints the list. The notes in `doc/` describe the method and the measured results.
+The typical corner (typ_1p20V_25C) is built for sg13g2_inv_1 and sg13g2_nand2_1. Power and leakage are not
+written yet, and neither are the other cells, the slow and fast corners, the wire step (SPEF, moments, pi
+models), SDF and the peer comparison with OpenSTA. Each such item stands in `signoff/pending` with its reason,
+and `make pending` prints the list. The notes in `doc/` describe the method and the measured results.
