@@ -231,6 +231,45 @@ The whole run took 536 s of wall time, of which ``make test`` took 510 s, and 13
 system CPU, on two cores. The signoff faults check, which rebuilds the device step and inv_1 twice, took
 191 s of it.
 
+At commit a579031 the same command took 601 s of wall time, of which ``make test`` took 600 s (the virtualenv
+is now made by ``make test``), and 14 min 49 s of user and 13 s of system CPU, on two cores. The faults check
+took 259 s. Its length fault now stages nand2_1 again as well as inv_1, because the refit changes the
+parameters of the NMOS that both cells use and a stage result made from other inputs is never assembled.
+
+Receiver case
+-------------
+
+sg13g2_inv_1 drives 20 um of Metal2 (50.7 ohm, 3.38 fF in ten segments) into a second inv_1, at an input
+transition of 0.0966 ns. The figures below are from ``make check`` in the CI run of commit a579031
+(``build/check/typ_1p20V_25C/receiver.csv``). The lumped run puts a capacitor of the written pin capacitance
+(3.749 fF) in place of the receiver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver output
+     - ngspice, real receiver
+     - ngspice, lumped
+     - OpenSTA, written Liberty
+     - OpenSTA error
+     - share of bound
+   * - fall
+     - 60.94 ps
+     - 64.75 ps
+     - 64.34 ps
+     - +5.59%
+     - 1.117
+   * - rise
+     - 64.87 ps
+     - 68.91 ps
+     - 68.79 ps
+     - +6.03%
+     - 1.207
+
+OpenSTA stays within 0.6% of the lumped ngspice run, so the error lies in the pin capacitance and not in the
+tables. The case misses the stage bound and stands in ``signoff/pending``
+(``own:liberty:pin-capacitance:sg13g2_inv_1/typ_1p20V_25C``).
+
 What missed
 -----------
 
@@ -241,5 +280,8 @@ What missed
   (pending ``own:device:guards``), and the length terms are not carried in one parameter set (pending
   ``own:device:length-terms``).
 - The stage step's cost per point misses the 5 ms aim.
+- OpenSTA with the written Liberty is 6.03% slow against ngspice when inv_1 drives a real inv_1 over 20 um
+  of Metal2, because the written pin capacitance holds the receiver's Miller charge (pending
+  ``own:liberty:pin-capacitance:sg13g2_inv_1/typ_1p20V_25C``).
 - inv_1's tables end five refinement rounds with a midpoint interpolation error of 1.17 times its share
   (pending ``own:liberty:midpoint:sg13g2_inv_1/typ_1p20V_25C``); signoff's arcs between grid points pass.
