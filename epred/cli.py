@@ -4,7 +4,7 @@ import sys
 from epred import flow, kit, liberty, pending
 from epred.device import charge, fit
 from epred.spice import runner
-from epred.stage import delay, driver, netlist, receiver
+from epred.stage import netlist, receiver
 
 # Errors of input, kit or tools: one line and a non-zero exit. Anything else is a fault in
 # the code and keeps its traceback.

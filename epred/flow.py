@@ -61,6 +61,11 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
+def share_of_bound(ours, theirs):
+    """Error over the stage bound, 5% or 2 ps, whichever is larger."""
+    return abs(ours - theirs) / max(STAGE_BOUND * abs(theirs), STAGE_FLOOR)
+
+
 def verdict(passed, key, listed, miss):
     """A miss that is not listed fails, and so does a listed item that now passes."""
     if not passed and key not in listed:
@@ -210,7 +215,7 @@ def stage_digest(corner_name, cell_name, build="build", rows=None):
     inputs = {
         "corner": [corner.name, corner.section, corner.vdd, corner.temp],
         "cell": repr(cell),
-        "params": {key: params.get(key) for key in sorted({delay.fit_key(d.geometry) for d in cell.devices})},
+        "params": {key: params.get(key) for key in sorted({sweep.iv_key(d.geometry).key for d in cell.devices})},
         "charges": {key: file_digest(device_folder(build, corner_name) / f"cv_{key}.csv")
                     for key in sorted({d.geometry.instance_key for d in cell.devices})},
         "header": [header.library, header.attributes, header.operating_conditions],
@@ -376,12 +381,11 @@ def stage_check(corner_name, cells, build="build", rows=None):
                 groups = characterize.output_groups(arc, input_rising)
                 for quantity, ours, theirs in zip(groups, model, spice):
                     for k in range(len(points)):
-                        error = ours[k] - theirs[k]
-                        allowed = max(STAGE_BOUND * abs(theirs[k]), STAGE_FLOOR)
-                        worst = max(worst, abs(error) / allowed)
+                        share = share_of_bound(ours[k], theirs[k])
+                        worst = max(worst, share)
                         report.append([cell_name, arc.name, quantity, f"{points[k][0]:.5g}", f"{points[k][1]:.5g}",
                                        f"{ours[k] * 1e12:.3f}", f"{theirs[k] * 1e12:.3f}",
-                                       f"{100 * error / theirs[k]:+.2f}", f"{abs(error) / allowed:.3f}"])
+                                       f"{100 * (ours[k] - theirs[k]) / theirs[k]:+.2f}", f"{share:.3f}"])
             key = f"own:stage:{cell_name}/{corner_name}/{arc.name}"
             problem = verdict(worst <= 1.0, key, listed,
                               f"{cell_name} {arc.name} misses the stage bound ({worst:.2f} of its allowance)"

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from epred import cli, flow, kit, pending
-from epred.device import bsim3, fit
+from epred.device import bsim3, fit, sweep
 from epred.stage import delay, netlist
 
 CORNER = "typ_1p20V_25C"
@@ -23,7 +23,7 @@ def write_devices(build, vsat=8.0e4):
     for name in BUILT:
         for device in netlist.read_cell(name).devices:
             geometry = device.geometry
-            params[delay.fit_key(geometry)] = {"params": dict(bsim3.DEFAULTS, VSAT=vsat),
+            params[sweep.iv_key(geometry).key] = {"params": dict(bsim3.DEFAULTS, VSAT=vsat),
                                                "width": geometry.w / geometry.ng, "length": geometry.l}
             (folder / f"cv_{geometry.instance_key}.csv").write_text(f"{geometry.instance_key}\n")
     fit.write_params(folder / "params.json", params)

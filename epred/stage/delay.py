@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from epred.device import bsim3
+from epred.device import bsim3, sweep
 from epred.stage import driver, netlist
 
 START = 5e-12                    # s, ramp start after the DC state
@@ -75,17 +75,12 @@ def arcs(cell):
 
 # DEVICE MODELS
 
-def fit_key(geometry):
-    """Key of the fitted parameter set of a transistor: one finger of its width and length."""
-    return netlist.Geometry(geometry.kind, geometry.w / geometry.ng, geometry.l).key
-
-
 def device_model(device, params, charges, temp_c, shared=None):
     """Model of one transistor; devices of one geometry share it when `shared` is given."""
     geometry = device.geometry
     if shared is not None and geometry in shared:
         return shared[geometry]
-    key = fit_key(geometry)
+    key = sweep.iv_key(geometry).key
     if key not in params:
         raise StageError(f"no fitted parameters for {key} ({device.name})")
     if geometry.instance_key not in charges:

@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from epred import kit, liberty, pending
+from epred import flow, kit, liberty, pending
 from epred.spice import runner
 from epred.stage import delay, netlist
 from epred.stage.reference import DRIVE_OHMS, RESOLUTION, SELF_LOAD
@@ -209,13 +209,6 @@ def run_sta(library, transition, folder):
 
 # VERDICT
 
-def share(ours, theirs):
-    """Error over the stage bound, 5% or 2 ps, whichever is larger."""
-    from epred.flow import STAGE_BOUND, STAGE_FLOOR
-
-    return abs(ours - theirs) / max(STAGE_BOUND * abs(theirs), STAGE_FLOOR)
-
-
 def worst_edge(shares):
     """The edge with the largest share; the first such edge on a tie."""
     edge = max(shares, key=lambda name: shares[name])
@@ -225,15 +218,13 @@ def worst_edge(shares):
 def judge(real, sta, corner_name, listed):
     """Worst edge, its share, the case's status and the verdict of OpenSTA against ngspice with
     the real receiver."""
-    from epred.flow import status, verdict
-
-    edge, worst = worst_edge({e: share(sta[e], real[e]) for e in EDGES})
+    edge, worst = worst_edge({e: flow.share_of_bound(sta[e], real[e]) for e in EDGES})
     error = 100 * (sta[edge] - real[edge]) / real[edge]
     key = f"own:liberty:pin-capacitance:{CELL}/{corner_name}"
-    problem = verdict(worst <= 1.0, key, listed,
-                      f"{CELL} into a real {CELL} over 20 um of Metal2: OpenSTA is {error:+.2f}% off ngspice "
-                      f"on the {edge} edge ({worst:.2f} of the stage bound)")
-    return edge, worst, status(worst <= 1.0, key, listed), problem
+    problem = flow.verdict(worst <= 1.0, key, listed,
+                           f"{CELL} into a real {CELL} over 20 um of Metal2: OpenSTA is {error:+.2f}% off ngspice "
+                           f"on the {edge} edge ({worst:.2f} of the stage bound)")
+    return edge, worst, flow.status(worst <= 1.0, key, listed), problem
 
 
 # CHECK
@@ -243,11 +234,9 @@ def receiver_check(corner_name, build="build", rows=None):
 
     Returns the report rows, a verdict line and the problems.
     """
-    from epred.flow import liberty_path, workers, write_csv
-
     corner = kit.corner(corner_name)
     rows = pending.read() if rows is None else rows
-    library = liberty_path(corner_name, build)
+    library = flow.liberty_path(corner_name, build)
     capacitance = pin_capacitance(library) * 1e-12
     header = liberty.read_header(kit.stdcell_liberty(corner_name))
     thresholds = delay.Thresholds.from_header(header.attributes)
@@ -257,7 +246,7 @@ def receiver_check(corner_name, build="build", rows=None):
 
     jobs = [(receiver_deck(corner, thresholds, transition * 1e-9, net, capacitance, kind == "lumped"),
              folder / "runs" / f"receiver_{kind}", ("fall_delay", "rise_delay")) for kind in ("real", "lumped")]
-    runs = runner.run_many(jobs, workers())
+    runs = runner.run_many(jobs, flow.workers())
     for run in runs:
         if isinstance(run, Exception):
             raise run
@@ -273,10 +262,10 @@ def receiver_check(corner_name, build="build", rows=None):
                        f"{lumped[edge] * 1e12:.2f}", f"{sta[edge] * 1e12:.2f}",
                        f"{100 * (lumped[edge] - real[edge]) / real[edge]:+.2f}",
                        f"{100 * (sta[edge] - real[edge]) / real[edge]:+.2f}",
-                       f"{share(sta[edge], real[edge]):.3f}"])
-    write_csv(folder / "receiver.csv", ["driver_output", "transition_ns", "pin_capacitance_ff", "ngspice_receiver_ps",
-                                        "ngspice_lumped_ps", "opensta_ps", "lumped_error_pct", "opensta_error_pct",
-                                        "opensta_share_of_bound"], report)
+                       f"{flow.share_of_bound(sta[edge], real[edge]):.3f}"])
+    flow.write_csv(folder / "receiver.csv",
+                   ["driver_output", "transition_ns", "pin_capacitance_ff", "ngspice_receiver_ps", "ngspice_lumped_ps",
+                    "opensta_ps", "lumped_error_pct", "opensta_error_pct", "opensta_share_of_bound"], report)
     edge, worst, state, problem = judge(real, sta, corner_name, {r.key for r in rows})
     line = f"Receiver case: {state}, worst on the {edge} edge at {worst:.3f} of the stage bound"
     return report, line, [problem] if problem else []
