@@ -14,9 +14,9 @@ export OPENBLAS_NUM_THREADS = 1
 help:
 	@echo "make run        device, stage and check at CORNER, into build/"
 	@echo "make test       unit tests, the CI sample built afresh, the project's checks, then signoff"
-	@echo "make device     sweeps, C-V runs and fits of every device the built cells use"
+	@echo "make device     sweeps, C-V runs and fits of every device the built cells use, and the card"
 	@echo "make stage      stage tables and the Liberty (CELLS=... restages some cells only)"
-	@echo "make check      stage accuracy, switching points and mapping against ngspice and Yosys"
+	@echo "make check      device gate, card playback, probe, stage accuracy, switching points, mapping"
 	@echo "make pending    print signoff/pending"
 	@echo "make signoff    signoff run signoff/epred.toml"
 	@echo "make unit       pytest"

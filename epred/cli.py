@@ -2,19 +2,21 @@ import argparse
 import sys
 
 from epred import flow, kit, liberty, pending
-from epred.device import charge, fit
+from epred.device import accuracy, charge, fit, playback
 from epred.spice import runner
 from epred.stage import netlist, receiver
 
 # Errors of input, kit or tools: one line and a non-zero exit. Anything else is a fault in
 # the code and keeps its traceback.
 USER_ERRORS = (kit.KitError, fit.FitError, flow.FlowError, pending.PendingError, liberty.LibertyError,
-               runner.SpiceError, netlist.NetlistError, charge.ChargeError, receiver.ReceiverError)
+               runner.SpiceError, netlist.NetlistError, charge.ChargeError, receiver.ReceiverError,
+               accuracy.AccuracyError, playback.PlaybackError)
 
 STEPS = {
-    "device": "sweep, fit and check the devices of the built cells at a corner",
+    "device": "sweep and fit the devices of the built cells at a corner and write its card",
     "stage": "stage the built cells against their loads and write the corner's Liberty",
-    "check": "compare stage delays, switching points and a receiver case with ngspice, and map with Yosys",
+    "check": "check devices and card against PSP, compare stage delays, switching points and a receiver "
+             "case with ngspice, and map with Yosys",
     "pending": "print the unmet items of signoff/pending",
 }
 
@@ -68,9 +70,9 @@ def run(args):
     cells = flow.built_cells(args.corner, flow.LIBRARY_CELLS, rows) if corner_built else []
     problems = []
     if args.step == "device":
-        report, problems = flow.device_step(args.corner, flow.SLICE_CELLS, args.build)
-        print(table(["geometry", "unseen above Vth %", "below Vth % Idsat", "delay region %", "verdict",
-                     "held-out above Vth %", "below Vth % Idsat", "delay region %", "verdict"], report))
+        report, fit_cpu = flow.device_step(args.corner, flow.SLICE_CELLS, args.build)
+        print(table(["geometry", "worst of aim", "rms of aim", "evaluations"], report))
+        print(f"fits: {fit_cpu:.0f} s CPU; wrote {flow.card_path(args.build, args.corner)}")
     elif args.step == "stage":
         problems = stage(args, cells, rows)
     elif args.step == "check":
@@ -106,16 +108,31 @@ def stage(args, cells, rows):
 
 
 def check(args, rows):
-    report, problems, benchmark, summary = flow.stage_check(args.corner, flow.SLICE_CELLS, args.build, rows)
+    report, problems = flow.device_check(args.corner, args.build, rows)
+    print(table(["geometry", "unseen above Vth %", "below Vth % Idsat", "delay region %", "verdict",
+                 "held-out above Vth %", "below Vth % Idsat", "delay region %", "verdict"], report))
+    playback_report, line, playback_problems = flow.playback_check(args.corner, args.build, rows)
+    print(table(["geometry", "grid", "card to equations above %", "below % Idsat", "same",
+                 "card to PSP above %", "below % Idsat", "device bound"], playback_report))
+    print(line)
+    problems += playback_problems
+    probe_report, probe_problems = flow.probe_check(args.corner, args.build, rows)
+    print(table(["geometry", "probe above Vth %", "at Vgs", "Vds", "EPRED nA", "PSP nA", "below Vth % Idsat",
+                 "probe"], probe_report))
+    problems += probe_problems
+
+    report, stage_problems, benchmark, summary, slowest = flow.stage_check(args.corner, flow.SLICE_CELLS,
+                                                                           args.build, rows)
+    problems += stage_problems
     print(table(["cell", "arc", "table", "ns", "pF", "EPRED ps", "ngspice ps", "error %", "of bound"], report))
     print(table(["cell", "arc", "worst of bound", "stage check"], summary))
     print(table(["cell", "arc", "input", "points", "EPRED ms a point", "ngspice ms a point", "ratio"], benchmark))
 
-    switching = flow.switching_report(args.corner, flow.SLICE_CELLS, args.build)
+    switching = flow.switching_report(args.corner, flow.SLICE_CELLS, args.build, slowest)
     judged = flow.switching_judged(args.corner, switching, rows)
-    print(table(["cell", "arc", "EPRED mV", "PSP mV", "difference mV", "switching point"],
-                [row + [state] for row, (state, _) in zip(switching, judged)]))
-    problems += [problem for _, problem in judged if problem]
+    print(table(["cell", "arc", "EPRED mV", "PSP mV", "card mV", "limit mV", "EPRED", "card"],
+                [row + states for row, (states, _) in zip(switching, judged)]))
+    problems += [problem for _, found in judged for problem in found]
 
     receiver_report, line, receiver_problems = receiver.receiver_check(args.corner, args.build, rows)
     print(table(receiver.HEADER, receiver_report))

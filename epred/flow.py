@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from epred import kit, liberty, pending
-from epred.device import accuracy, charge, fit, sweep
+from epred.device import accuracy, card, charge, fit, playback, probe, sweep
 from epred.spice import runner
 from epred.stage import characterize, delay, driver, netlist, reference, switching
 
@@ -112,7 +112,11 @@ def say(message):
 
 
 def device_step(corner_name, cells, build="build", progress=say):
-    """Sweeps, C-V runs and fits of every device the cells use, with the accuracy check."""
+    """Sweeps, C-V runs and fits of every device the cells use, and the corner's card.
+
+    The device gate is not part of this step: it runs in the check step, so that a build
+    always runs to the end and shows its effect on the arcs.
+    """
     corner = kit.corner(corner_name)
     folder = device_folder(build, corner_name)
     folder.mkdir(parents=True, exist_ok=True)
@@ -140,12 +144,21 @@ def device_step(corner_name, cells, build="build", progress=say):
         done.append(key)
         progress(f"fitted {key} ({len(done)} of {total})")
 
+    started = cpu_seconds()
     with ProcessPoolExecutor(max_workers=workers()) as pool:
         for kind in ("n", "p"):
             fitted.update(fit.fit_kind(sweep.read_iv(folder / f"iv_{kind}.csv"), corner.vdd, corner.temp,
                                        pool.map, fitted_one))
+    fit_cpu = cpu_seconds() - started
     fit.write_params(folder / "params.json", fitted)
-    return device_check(corner_name, build)
+    card.write_card(card_path(build, corner_name), corner, fitted, sorted({g.ng for g in instances}))
+    report = [[key, f"{entry['record']['worst_share']:.3f}", f"{entry['record']['rms_share']:.3f}",
+               str(entry["record"]["evaluations"])] for key, entry in sorted(fitted.items())]
+    return report, fit_cpu
+
+
+def card_path(build, corner_name):
+    return device_folder(build, corner_name) / "card.lib"
 
 
 def device_check(corner_name, build="build", rows=None):
@@ -178,6 +191,96 @@ def device_check(corner_name, build="build", rows=None):
     write_csv(folder / "accuracy.csv", ["geometry"] + [f"{grid}_{name}" for grid in ("unseen", "held") for name in
                                          ("worst_above_threshold_pct", "worst_below_threshold_pct_idsat",
                                           "delay_region_pct", "verdict")], report)
+    return report, problems
+
+
+def playback_check(corner_name, build="build", rows=None):
+    """The corner's card in ngspice over the unseen and held-out grids: against the equations
+    (the same model, so any gap past a fraction of a percent is a transcription fault) and
+    against PSP to the device bound."""
+    corner = kit.corner(corner_name)
+    folder = device_folder(build, corner_name)
+    rows = pending.read() if rows is None else rows
+    listed = {r.key for r in rows}
+    params = fit.read_params(folder / "params.json")
+    path = card_path(build, corner_name)
+    if not path.is_file():
+        raise FlowError(f"{path}: card missing (make device writes it)")
+    kinds = {kind: sorted((k, e) for k, e in params.items() if k.startswith(kind + "_")) for kind in ("n", "p")}
+    jobs = [playback.iv_job(corner, kind, entries, path, Path(build) / "check" / corner_name / "runs" / f"card_iv_{kind}")
+            for kind, entries in kinds.items()]
+    started = child_cpu_seconds()
+    runs = runner.run_many(jobs, workers())
+    cpu = child_cpu_seconds() - started
+    report, problems, worst_same = [], [], 0.0
+    for (kind, entries), run in zip(kinds.items(), runs):
+        if isinstance(run, Exception):
+            raise run
+        warned = playback.warnings(run)
+        if warned:
+            raise FlowError(f"{path}: ngspice warns about the card: {warned[0]}")
+        currents = playback.read_iv_run(run.folder, kind, [k for k, _ in entries])
+        tables = sweep.read_iv(folder / f"iv_{kind}.csv")
+        for key, entry in entries:
+            for row in playback.geometry_rows(tables[key], entry, currents[key], corner.vdd, corner.temp):
+                figures = row["psp"]
+                worst_same = max(worst_same, row["same_above_pct"] / (100 * playback.SAME_ABOVE),
+                                 row["same_below_pct_idsat"] / (100 * playback.SAME_BELOW))
+                if not figures["passed"]:
+                    problems.append(f"card {key} misses the device bound on the {row['grid']} grid: "
+                                    f"{figures['summary']}")
+                report.append([key, row["grid"], f"{row['same_above_pct']:.4f}", f"{row['same_below_pct_idsat']:.5f}",
+                               "same" if row["same"] else "differs", f"{figures['worst_above_pct']:.2f}",
+                               f"{figures['worst_below_pct_idsat']:.3f}", "pass" if figures["passed"] else "miss"])
+    same = all(r[4] == "same" for r in report)
+    key = "own:device:card-playback"
+    problem = verdict(same, key, listed, "the card differs from the equations (a transcription fault): "
+                      + ", ".join(f"{r[0]} {r[1]}" for r in report if r[4] != "same"))
+    problems += [problem] if problem else []
+    write_csv(Path(build) / "check" / corner_name / "card_playback.csv",
+              ["geometry", "grid", "card_vs_equations_above_pct", "card_vs_equations_below_pct_idsat", "same",
+               "card_vs_psp_above_pct", "card_vs_psp_below_pct_idsat", "device_bound"], report)
+    line = (f"card playback: {status(same, key, listed)}, worst gap to the equations {worst_same:.2g} of its "
+            f"allowance ({100 * playback.SAME_ABOVE:g}% above threshold, {100 * playback.SAME_BELOW:g}% of Idsat "
+            f"below), {cpu:.1f} s of ngspice CPU")
+    return report, line, problems
+
+
+def probe_check(corner_name, build="build", rows=None):
+    """The equations against PSP at bias points off every grid of the device step.
+
+    These points are no grid of the device gate. A geometry past the device bound there is a
+    weakness found by a probe and stands in signoff/pending by name until it passes.
+    """
+    corner = kit.corner(corner_name)
+    folder = device_folder(build, corner_name)
+    rows = pending.read() if rows is None else rows
+    listed = {r.key for r in rows}
+    params = fit.read_params(folder / "params.json")
+    kinds = {kind: sorted((k, e) for k, e in params.items() if k.startswith(kind + "_")) for kind in ("n", "p")}
+    jobs = [probe.job(corner, kind, entries, Path(build) / "check" / corner_name / "runs" / f"probe_{kind}")
+            for kind, entries in kinds.items()]
+    runs = runner.run_many(jobs, workers())
+    report, problems = [], []
+    for (kind, entries), run in zip(kinds.items(), runs):
+        if isinstance(run, Exception):
+            raise run
+        tables = probe.read_run(run.folder, kind, [k for k, _ in entries])
+        sweeps = sweep.read_iv(folder / f"iv_{kind}.csv")
+        for key, entry in entries:
+            figures = probe.worst(tables[key], entry, accuracy.idsat(sweeps[key], corner.vdd), corner.temp)
+            row_key = f"own:device:probe:{corner_name}/{key}"
+            problem = verdict(figures["passed"], row_key, listed,
+                              f"{key} misses the device bound at the probe's points: {figures['above_pct']:.2f}% "
+                              f"at Vgs, Vds = {figures['above_at']}, Vbs = {probe.BULK}")
+            problems += [problem] if problem else []
+            report.append([key, f"{figures['above_pct']:.2f}", f"{figures['above_at'][0]:.3f}",
+                           f"{figures['above_at'][1]:.3f}", f"{figures['model'] * 1e9:.1f}",
+                           f"{figures['psp'] * 1e9:.1f}", f"{figures['below_pct_idsat']:.3f}",
+                           status(figures["passed"], row_key, listed)])
+    write_csv(Path(build) / "check" / corner_name / "probe.csv",
+              ["geometry", "above_threshold_pct", "vgs", "vds", "epred_na", "psp_na", "below_threshold_pct_idsat",
+               "probe"], report)
     return report, problems
 
 
@@ -350,7 +453,7 @@ def stage_check(corner_name, cells, build="build", rows=None):
     header = liberty.read_header(kit.stdcell_liberty(corner_name))
     thresholds = delay.Thresholds.from_header(header.attributes)
     folder = Path(build) / "check" / corner_name
-    report, problems, benchmark, summary = [], [], [], []
+    report, problems, benchmark, summary, slowest = [], [], [], [], {}
     for cell_name in cells:
         cell = netlist.read_cell(cell_name)
         models = load_models(cell, corner, build)
@@ -379,6 +482,8 @@ def stage_check(corner_name, cells, build="build", rows=None):
                                   f"{1e3 * model_cpu / len(points):.2f}", f"{1e3 * spice_cpu / len(points):.1f}",
                                   f"{spice_cpu / model_cpu:.1f}"])
                 groups = characterize.output_groups(arc, input_rising)
+                # the first check point is the slowest slew into the lightest load
+                slowest.setdefault((cell_name, arc.name), []).append((spice[0][0], transitions[0], input_rising))
                 for quantity, ours, theirs in zip(groups, model, spice):
                     for k in range(len(points)):
                         share = share_of_bound(ours[k], theirs[k])
@@ -398,36 +503,60 @@ def stage_check(corner_name, cells, build="build", rows=None):
     write_csv(folder / "benchmark.csv",
               ["cell", "arc", "input", "points", "epred_ms_per_point", "ngspice_ms_per_point", "ngspice_over_epred"],
               benchmark)
-    return report, problems, benchmark, summary
+    return report, problems, benchmark, summary, slowest
 
 
-# The DC switching point sets where on a slow input ramp the output starts to move, so a few mV
-# of error there moves a slow-input delay by several percent while the currents stay in bound.
-SWITCHING_BOUND = 2e-3           # V, model against PSP
+# The DC switching point sets where on a slow input ramp the output starts to move, so a
+# fraction of a millivolt there moves a slow-input delay by a percent while the currents stay
+# in bound. Each arc's limit is half its stage bound at the slowest slew into the lightest
+# load, turned into volts by the input ramp's slope there; the tighter edge sets it.
+
+def switching_limit(delays, vdd, thresholds):
+    """delays: (ngspice delay, input transition, input rising) of each edge at that point."""
+    if not delays:
+        return float("nan")
+    limits = []
+    for delay_value, transition, input_rising in delays:
+        slope = vdd / thresholds.full_swing(transition, input_rising)
+        limits.append(0.5 * max(STAGE_BOUND * abs(delay_value), STAGE_FLOOR) * slope)
+    return min(limits)
 
 
 def switching_judged(corner_name, report, rows):
-    """Each arc's status and problem (or None). A switching point more than SWITCHING_BOUND from
-    PSP, or one not found, fails unless listed."""
+    """Each arc's status and problems, for the equations and for the card against PSP.
+
+    A point that was not found, or a limit that is not known, fails unless listed.
+    """
     listed = {r.key for r in rows}
     judged = []
-    for cell_name, arc_name, ours, theirs, _ in report:
-        difference = abs(float(ours) - float(theirs)) * 1e-3
-        passed = bool(np.isfinite(difference)) and difference <= SWITCHING_BOUND
-        key = f"own:switching:{cell_name}/{corner_name}/{arc_name}"
-        judged.append((status(passed, key, listed), verdict(
-            passed, key, listed, f"{cell_name} {arc_name}: switching point {ours} mV against PSP {theirs} mV")))
+    for cell_name, arc_name, ours, theirs, card_point, limit in report:
+        states, problems = [], []
+        for source, value, prefix in (("EPRED", ours, "own:switching"), ("card", card_point, "own:card-switching")):
+            difference = abs(float(value) - float(theirs))
+            passed = bool(np.isfinite(difference) and np.isfinite(float(limit))) and difference <= float(limit)
+            key = f"{prefix}:{cell_name}/{corner_name}/{arc_name}"
+            states.append(status(passed, key, listed))
+            problem = verdict(passed, key, listed, f"{cell_name} {arc_name}: {source} switching point {value} mV "
+                                                   f"against PSP {theirs} mV, limit {limit} mV")
+            problems += [problem] if problem else []
+        judged.append((states, problems))
     return judged
 
 
 def switching_verdicts(corner_name, report, rows):
-    return [problem for _, problem in switching_judged(corner_name, report, rows) if problem]
+    return [problem for _, problems in switching_judged(corner_name, report, rows) for problem in problems]
 
 
-def switching_report(corner_name, cells, build="build"):
-    """Each arc's DC switching point in the model and in PSP."""
+def switching_report(corner_name, cells, build="build", slowest=None):
+    """Each arc's DC switching point in the equations, in PSP and on the card, with its limit."""
     corner = kit.corner(corner_name)
     folder = Path(build) / "check" / corner_name
+    header = liberty.read_header(kit.stdcell_liberty(corner_name))
+    thresholds = delay.Thresholds.from_header(header.attributes)
+    slowest = slowest or {}
+    path = card_path(build, corner_name)
+    if not path.is_file():
+        raise FlowError(f"{path}: card missing (make device writes it)")
     jobs, entries = [], []
     for cell_name in cells:
         cell = netlist.read_cell(cell_name)
@@ -439,15 +568,19 @@ def switching_report(corner_name, cells, build="build"):
                 ours = float("nan")
             entries.append((cell, arc, ours))
             jobs.append(switching.spice_job(cell, arc, corner, folder / "runs"))
+            jobs.append(switching.spice_job(cell, arc, corner, folder / "runs", card=path))
     runs = runner.run_many(jobs, workers())
     report = []
-    for (cell, arc, ours), run in zip(entries, runs):
-        if isinstance(run, Exception):
-            raise run
-        theirs = run.results["switching_point"]
-        report.append([cell.name, arc.name, f"{ours * 1e3:.2f}", f"{theirs * 1e3:.2f}",
-                       f"{(ours - theirs) * 1e3:+.2f}"])
-    write_csv(folder / "switching.csv", ["cell", "arc", "epred_mv", "psp_mv", "difference_mv"], report)
+    for k, (cell, arc, ours) in enumerate(entries):
+        for run in runs[2 * k:2 * k + 2]:
+            if isinstance(run, Exception):
+                raise run
+        theirs = runs[2 * k].results["switching_point"]
+        card_point = runs[2 * k + 1].results["switching_point"]
+        limit = switching_limit(slowest.get((cell.name, arc.name), []), corner.vdd, thresholds)
+        report.append([cell.name, arc.name, f"{ours * 1e3:.3f}", f"{theirs * 1e3:.3f}", f"{card_point * 1e3:.3f}",
+                       f"{limit * 1e3:.3f}"])
+    write_csv(folder / "switching.csv", ["cell", "arc", "epred_mv", "psp_mv", "card_mv", "limit_mv"], report)
     return report
 
 

@@ -43,31 +43,41 @@ def test_swing_is_reported_beside_the_manual(p, capsys):
 
 
 def hand_current(p, width, length, vgs, vds, temp_c):
-    """Drain current at Vbs = 0 for RDSW = 0, A1 = 0 and A2 = 1, in scalar steps as the manual
-    writes them, kept apart from the vectorised implementation."""
-    vt = 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
+    """Drain current at Vbs = 0 for RDSW = 0, A1 = 0, A2 = 1, K3 = 0 and NLX = 0, in scalar steps
+    as the manual writes them, with the model code's constants, kept apart from the vectorised
+    implementation."""
+    q, eps_si, eps_ox = 1.60219e-19, 1.03594e-10, 3.453133e-11
     t = temp_c + 273.15
+    vt = 8.617087e-5 * t
     gap = 1.16 - 7.02e-4 * t * t / (t + 1108.0)
     ni = 1.45e10 * (t / 300.15) ** 1.5 * math.exp(21.5565981 - gap / (2.0 * vt))
-    eps_si, eps_ox = 11.7 * 8.8541878128e-12, 3.9 * 8.8541878128e-12
     cox = eps_ox / p["TOX"]
-    phis = 2.0 * vt * math.log(p["NCH"] / ni)
+    phi = 2.0 * vt * math.log(p["NCH"] / ni)
     vbi = vt * math.log(p["NCH"] * 1e20 / ni ** 2)
-    xdep = math.sqrt(2.0 * eps_si * phis / (1.602176634e-19 * p["NCH"] * 1e6))
-    lt = math.sqrt(eps_si * p["TOX"] * xdep / eps_ox)
+    # Vbseff at Vbs = 0 with Vbsc at its floor of -30 V lies 5e-8 V above zero
+    vbsc = -30.0
+    t0 = 0.0 - vbsc - 0.001
+    vbseff = vbsc + 0.5 * (t0 + math.sqrt(t0 * t0 - 0.004 * vbsc))
+    sqrt_phis = phi * math.sqrt(phi) / (phi + 0.5 * vbseff)
+    xdep0 = math.sqrt(2.0 * eps_si * phi / (q * p["NCH"] * 1e6))
+    xdep = xdep0 * sqrt_phis / math.sqrt(phi)
+    lt = math.sqrt(eps_si * p["TOX"] * xdep / eps_ox) * (1 + p["DVT2"] * vbseff)
+    lt0 = math.sqrt(eps_si * p["TOX"] * xdep0 / eps_ox)
     theta = math.exp(-p["DVT1"] * length / (2 * lt)) + 2 * math.exp(-p["DVT1"] * length / lt)
-    theta_dibl = math.exp(-p["DSUB"] * length / (2 * lt)) + 2 * math.exp(-p["DSUB"] * length / lt)
-    vth = p["VTH0"] - p["DVT0"] * theta * (vbi - phis) - theta_dibl * p["ETA0"] * vds
-    n = 1 + p["NFACTOR"] * eps_si / xdep / cox + p["CDSC"] * theta / cox
+    theta_dibl = math.exp(-p["DSUB"] * length / (2 * lt0)) + 2 * math.exp(-p["DSUB"] * length / lt0)
+    eta = p["ETA0"] + p["ETAB"] * vbseff
+    vth = (p["VTH0"] + p["K1"] * (sqrt_phis - math.sqrt(phi)) - p["K2"] * vbseff
+           - p["DVT0"] * theta * (vbi - phi) - theta_dibl * eta * vds)
+    n = 1 + p["NFACTOR"] * eps_si / xdep / cox + (p["CDSC"] + p["CDSCB"] * vbseff) * theta / cox
     vgst = vgs - vth
-    cdep0 = math.sqrt(1.602176634e-19 * eps_si * p["NCH"] * 1e6 / (2 * phis))
+    cdep0 = math.sqrt(q * eps_si * p["NCH"] * 1e6 / (2 * phi))
     vgsteff = (2 * n * vt * math.log(1 + math.exp(vgst / (2 * n * vt)))
                / (1 + 2 * n * cox / cdep0 * math.exp(-(vgst - 2 * p["VOFF"]) / (2 * n * vt))))
-    ueff = p["U0"] * 1e-4 / (1 + p["UA"] * (vgsteff + 2 * vth) / p["TOX"]
-                             + p["UB"] * ((vgsteff + 2 * vth) / p["TOX"]) ** 2)
+    field = (vgsteff + 2 * vth) / p["TOX"]
+    ueff = p["U0"] * 1e-4 / (1 + (p["UA"] + p["UC"] * vbseff) * field + p["UB"] * field ** 2)
     esat_l = 2 * p["VSAT"] / ueff * length
     depth = length / (length + 2 * math.sqrt(p["XJ"] * xdep))
-    abulk = 1 + p["K1"] / (2 * math.sqrt(phis)) * (p["A0"] * depth * (1 - p["AGS"] * vgsteff * depth ** 2))
+    abulk = 1 + p["K1"] / (2 * sqrt_phis) * (p["A0"] * depth * (1 - p["AGS"] * vgsteff * depth ** 2))
     drive = vgsteff + 2 * vt
     vdsat = esat_l * drive / (abulk * esat_l + drive)
     t1 = vdsat - vds - p["DELTA"]
@@ -76,9 +86,9 @@ def hand_current(p, width, length, vgs, vds, temp_c):
             / (length * (1 + vdseff / esat_l)))
     excess = vds - vdseff
     vasat = (esat_l + vdsat) / 1.0
-    litl = math.sqrt(eps_si * p["TOX"] * p["XJ"] / eps_ox)
+    litl = math.sqrt(3.0 * p["TOX"] * p["XJ"])
     vaclm = (abulk * esat_l + vgsteff) / (p["PCLM"] * abulk * esat_l / length * litl) * excess
-    theta_rout = (p["PDIBLC1"] * (math.exp(-p["DROUT"] * length / (2 * lt)) + 2 * math.exp(-p["DROUT"] * length / lt))
+    theta_rout = (p["PDIBLC1"] * (math.exp(-p["DROUT"] * length / (2 * lt0)) + 2 * math.exp(-p["DROUT"] * length / lt0))
                   + p["PDIBLC2"])
     vadibl = drive / theta_rout * (1 - abulk * vdsat / (abulk * vdsat + drive))
     early = vasat + vaclm * vadibl / (vaclm + vadibl)
@@ -88,7 +98,7 @@ def hand_current(p, width, length, vgs, vds, temp_c):
 
 @pytest.mark.parametrize("vgs, vds", [(2.0, 0.1), (2.0, 3.0), (1.0, 1.5)])
 def test_one_current_worked_by_hand(p, vgs, vds):
-    p.update({"RDSW": 0.0, "A1": 0.0, "A2": 1.0, "KETA": 0.0})
+    p.update({"RDSW": 0.0, "A1": 0.0, "A2": 1.0, "KETA": 0.0, "K3": 0.0, "NLX": 0.0})
     found = float(bsim3.drain_current(p, 10e-6, 1e-6, vgs, vds, 0.0, TEMP))
     assert found == pytest.approx(hand_current(p, 10e-6, 1e-6, vgs, vds, TEMP), rel=1e-9)
 
@@ -98,8 +108,8 @@ def test_worked_current_in_figures(p):
     Vth = 0.6954 V, Vgsteff = 1.3046 V, ueff = 0.04707 m2/Vs, Cox = 2.3021e-3 F/m2, Abulk = 1.237,
     Vdseff = 0.09865 V and EsatL = 2 VSAT L / ueff = 3.399 V give
     10 * 0.04707 * 2.3021e-3 * 1.3046 * (1 - 1.237 * 0.09865 / (2 * 1.3563)) * 0.09865 / (1 + 0.09865 / 3.399)
-    = 0.1294 mA; the Early factor over the 1.35 mV beyond Vdseff adds 0.03%."""
-    p.update({"RDSW": 0.0, "A1": 0.0, "A2": 1.0, "KETA": 0.0})
+    = 0.1294 mA; the Early factor over the 1.35 mV beyond Vdseff adds 0.03%. K3 and NLX are off."""
+    p.update({"RDSW": 0.0, "A1": 0.0, "A2": 1.0, "KETA": 0.0, "K3": 0.0, "NLX": 0.0})
     found = float(bsim3.drain_current(p, 10e-6, 1e-6, 2.0, 0.1, 0.0, TEMP))
     assert found == pytest.approx(0.1295e-3, rel=0.002)
 

@@ -121,21 +121,47 @@ def test_built_cells_refuse_a_listed_corner(flow):
 
 # SWITCHING POINT GATE
 
-@pytest.mark.parametrize("difference, passed", [(1.99, True), (2.01, False), (-2.01, False)])
-def test_switching_gate_on_either_side_of_its_bound(flow, difference, passed):
-    report = [["sg13g2_inv_1", "A-Y", f"{605.0 + difference:.2f}", "605.00", f"{difference:+.2f}"]]
+def switching_row(arc, ours, theirs, card, limit="0.740"):
+    return ["sg13g2_inv_1" if arc == "A-Y" else "sg13g2_nand2_1", arc, ours, theirs, card, limit]
+
+
+@pytest.mark.parametrize("difference, passed", [(0.739, True), (0.741, False), (-0.741, False)])
+def test_switching_gate_on_either_side_of_its_limit(flow, difference, passed):
+    report = [switching_row("A-Y", f"{605.0 + difference:.3f}", "605.000", "605.000")]
+    assert (flow.switching_verdicts("typ_1p20V_25C", report, rows=[]) == []) is passed
+    report = [switching_row("A-Y", "605.000", "605.000", f"{605.0 + difference:.3f}")]
     problems = flow.switching_verdicts("typ_1p20V_25C", report, rows=[])
     assert (problems == []) is passed
+    assert all("card switching point" in p for p in problems)
 
 
-def test_switching_gate_fails_a_point_not_found(flow):
-    report = [["sg13g2_inv_1", "A-Y", "nan", "605.00", "nan"]]
-    assert flow.switching_verdicts("typ_1p20V_25C", report, rows=[]) != []
+def test_switching_gate_fails_a_point_or_limit_not_found(flow):
+    for row in (switching_row("A-Y", "nan", "605.000", "605.000"),
+                switching_row("A-Y", "605.000", "605.000", "nan"),
+                switching_row("A-Y", "605.000", "605.000", "605.000", limit="nan")):
+        assert flow.switching_verdicts("typ_1p20V_25C", [row], rows=[]) != []
 
 
 def test_switching_gate_picks_the_miss_in_either_order(flow):
-    good = ["sg13g2_nand2_1", "A-Y", "613.00", "613.50", "-0.50"]
-    bad = ["sg13g2_nand2_1", "B-Y", "609.00", "612.00", "-3.00"]
+    good = switching_row("A-Y", "613.000", "613.500", "613.200")
+    bad = switching_row("B-Y", "609.000", "612.000", "609.100")
     for report in ([good, bad], [bad, good]):
         problems = flow.switching_verdicts("typ_1p20V_25C", report, rows=[])
-        assert len(problems) == 1 and "B-Y" in problems[0]
+        assert len(problems) == 2 and all("B-Y" in p for p in problems)
+
+
+def test_switching_limit_by_hand(flow):
+    """The fast corner's inv_1 rise of the plan: 51 ps at 2.5074 ns, 1.32 V and a 20 to 80% ramp.
+    The ramp moves 1.32 * 0.6 / 2.5074 ns = 0.3159 V/ns and half of 5% of 51 ps is 1.275 ps,
+    so the limit is 0.403 mV."""
+    from epred.stage.delay import Thresholds
+
+    thresholds = Thresholds(50.0, 50.0, 50.0, 50.0, 20.0, 80.0, 20.0, 80.0, 1.0)
+    limit = flow.switching_limit([(51e-12, 2.5074e-9, True)], 1.32, thresholds)
+    assert limit == pytest.approx(0.403e-3, rel=2e-3)
+    # the 2 ps floor under short delays, and the tighter edge in either order
+    assert flow.switching_limit([(10e-12, 2.5074e-9, True)], 1.32, thresholds) == pytest.approx(0.316e-3, rel=2e-3)
+    edges = [(51e-12, 2.5074e-9, True), (80e-12, 2.5074e-9, False)]
+    assert flow.switching_limit(edges, 1.32, thresholds) == flow.switching_limit(edges[::-1], 1.32, thresholds)
+    assert flow.switching_limit(edges, 1.32, thresholds) == pytest.approx(0.403e-3, rel=2e-3)
+    assert np.isnan(flow.switching_limit([], 1.32, thresholds))

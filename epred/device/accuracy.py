@@ -51,8 +51,12 @@ def regions(table, width, length, vdd):
     return live, above, delay
 
 
-def check(table, params, width, length, vdd, temp_c, grid="unseen"):
-    """Model against PSP on the unseen or the held-out grid only."""
+def check(table, params, width, length, vdd, temp_c, grid="unseen", currents=None):
+    """Model against PSP on the unseen or the held-out grid only.
+
+    currents, one per row of the table, stand in for the equations when given (the card's
+    currents from its playback).
+    """
     for name in ("vgs", "vds", "vbs", "ids"):
         if name not in table or len(table[name]) == 0:
             raise AccuracyError(f"sweep table has no {name}")
@@ -67,11 +71,14 @@ def check(table, params, width, length, vdd, temp_c, grid="unseen"):
     if not (points & above).any() or not (points & ~above).any():
         raise AccuracyError(f"the {grid} grid holds no points on one side of the threshold")
     saturation = idsat(table, vdd)
-    model = bsim3.drain_current(params, width, length, table["vgs"][points], table["vds"][points],
-                                table["vbs"][points], temp_c)
+    if currents is None:
+        model = bsim3.drain_current(params, width, length, table["vgs"][points], table["vds"][points],
+                                    table["vbs"][points], temp_c)
+    else:
+        model = np.asarray(currents, float)[points]
     psp = table["ids"][points]
     if not np.all(np.isfinite(model)):
-        raise AccuracyError(f"the model gives a non-finite current on the {grid} grid")
+        raise AccuracyError(f"the model gives no finite current at some points of the {grid} grid")
     relative = np.abs(model - psp) / np.abs(psp)
     absolute = np.abs(model - psp) / saturation
     up, slow = above[points], delay[points]

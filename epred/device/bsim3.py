@@ -1,77 +1,108 @@
 import numpy as np
 
-# PHYSICAL CONSTANTS
-Q = 1.602176634e-19
-K_BOLTZMANN = 1.380649e-23
-EPS0 = 8.8541878128e-12
-EPS_SI = 11.7 * EPS0
-EPS_OX = 3.9 * EPS0
+# CONSTANTS
+# ngspice's BSIM3v3.2 code carries its own rounded constants; the card is played back there,
+# so the same values are used here rather than CODATA's.
+Q = 1.60219e-19
+KB_OVER_Q = 8.617087e-5
+EPS_SI = 1.03594e-10
+EPS_OX = 3.453133e-11
+KELVIN = 273.15
+EXP_THRESHOLD = 34.0
+MAX_EXP = 5.834617425e14
+MIN_EXP = 1.713908431e-15
 NDS = 1e20                        # cm-3, source/drain doping for Vbi
 
 # BSIM3v3.2.2 manual defaults, in the manual's units (TOX m, NCH cm-3, U0 cm2/Vs)
 DEFAULTS = {
-    "TOX": 150e-10, "NCH": 1.7e17, "XJ": 1.5e-7,
-    "VTH0": 0.7, "K1": 0.53, "K2": -0.0186,
-    "DVT0": 2.2, "DVT1": 0.53, "DVT2": -0.032,
+    "TOX": 150e-10, "NCH": 1.7e17, "XJ": 1.5e-7, "VBM": -3.0,
+    "VTH0": 0.7, "K1": 0.53, "K2": -0.0186, "K3": 80.0, "K3B": 0.0, "W0": 2.5e-6, "NLX": 1.74e-7,
+    "DVT0": 2.2, "DVT1": 0.53, "DVT2": -0.032, "DVT0W": 0.0, "DVT1W": 5.3e6, "DVT2W": -0.032,
     "ETA0": 0.08, "ETAB": -0.07, "DSUB": 0.56,
     "NFACTOR": 1.0, "VOFF": -0.08, "CDSC": 2.4e-4, "CDSCD": 0.0, "CDSCB": 0.0, "CIT": 0.0,
     "U0": 670.0, "UA": 2.25e-9, "UB": 5.87e-19, "UC": -4.65e-11,
     "VSAT": 8.0e4, "A0": 1.0, "AGS": 0.0, "B0": 0.0, "B1": 0.0, "KETA": -0.047,
-    "A1": 0.0, "A2": 1.0, "RDSW": 0.0, "PRWG": 0.0, "PRWB": 0.0, "WR": 1.0,
+    "A1": 0.0, "A2": 1.0, "RDSW": 0.0, "PRWG": 0.0, "PRWB": 0.0, "WR": 1.0, "DWG": 0.0, "DWB": 0.0,
     "DELTA": 0.01, "PCLM": 1.3, "PDIBLC1": 0.39, "PDIBLC2": 0.0086, "PDIBLCB": 0.0,
-    "DROUT": 0.56, "PVAG": 0.0, "PSCBE1": 4.24e8, "PSCBE2": 1.0e-5,
-    "DVTP0": 0.0, "DVTP1": 0.0, "MOBMOD": 1,
+    "DROUT": 0.56, "PVAG": 0.0, "PSCBE1": 4.24e8, "PSCBE2": 1.0e-5, "MOBMOD": 1,
 }
 
 
 # GUARDS
-# The BSIM3v3 load code bends a few factors where a parameter could drive them through zero;
-# the same bends are used here so that the equations stay smooth for the fit and match the card.
+# The model code bends a few factors where a parameter could drive them through zero. The same
+# bends are used here, knot for knot, so that the card and these equations agree everywhere.
 
 def bent_reciprocal(x):
-    """1 / (1 + x), continued smoothly below x = -0.9 towards a bounded value."""
+    """1 / (1 + x), continued below x = -0.9 as (17 + 20x) / (0.8 + x)."""
     below = (17.0 + 20.0 * x) / (0.8 + np.minimum(x, -0.9))
     return np.where(x >= -0.9, 1.0 / (1.0 + np.maximum(x, -0.9)), below)
 
 
 def bent_factor(x):
-    """1 + x, continued smoothly below x = -0.9 so that it stays positive."""
+    """1 + x, continued below x = -0.9 as (0.8 + x) / (17 + 20x), so that it stays positive."""
     below = (0.8 + x) / (17.0 + 20.0 * np.minimum(x, -0.9))
     return np.where(x >= -0.9, 1.0 + x, below)
 
 
 def smooth_floor(value):
-    """Values below 0.1 bent smoothly towards a positive limit, as the code bends Abulk."""
+    """Values below 0.1 bent towards a positive limit, as Abulk is."""
     low = (0.2 - value) / (3.0 - 20.0 * np.minimum(value, 0.1))
     return np.where(value >= 0.1, value, low)
 
 
+def bent_half(x):
+    """1 + x, continued below x = -0.5 as (1 + 3x) / (3 + 8x), as DVT2, DVT2W and n are."""
+    below = (1.0 + 3.0 * x) / (3.0 + 8.0 * np.minimum(x, -0.5))
+    return np.where(x >= -0.5, 1.0 + x, below)
+
+
+def limited_exp(x):
+    return np.exp(np.clip(x, -700.0, 700.0))
+
+
+def short_channel_factor(argument):
+    """exp(-x/2) + 2 exp(-x) for argument -x/2, with the code's floor far down."""
+    t1 = np.where(argument > -EXP_THRESHOLD, limited_exp(argument), MIN_EXP)
+    return t1 * (1.0 + 2.0 * t1)
+
+
 def thermal_voltage(temp_c):
-    return K_BOLTZMANN * (temp_c + 273.15) / Q
+    return KB_OVER_Q * (temp_c + KELVIN)
 
 
 def intrinsic_density(temp_c):
-    """ni in cm-3, as the BSIM3 manual computes it from the band gap."""
-    t = temp_c + 273.15
+    """ni in cm-3 from the band gap at the temperature."""
+    t = temp_c + KELVIN
     gap = 1.16 - 7.02e-4 * t * t / (t + 1108.0)
-    return 1.45e10 * (t / 300.15) ** 1.5 * np.exp(21.5565981 - gap / (2.0 * thermal_voltage(temp_c)))
+    return 1.45e10 * (t / 300.15) * np.sqrt(t / 300.15) * np.exp(21.5565981 - gap / (2.0 * thermal_voltage(temp_c)))
 
 
 class Process:
-    """Doping-dependent quantities shared by every bias point."""
+    """Quantities that depend on the parameters and temperature but not on bias or size.
+
+    TNOM is the temperature itself, so every temperature coefficient drops out, and TOXM
+    equals TOX, so that K1ox and K2ox are K1 and K2.
+    """
 
     def __init__(self, p, temp_c):
         self.vt = thermal_voltage(temp_c)
         ni = intrinsic_density(temp_c)
-        nch = p["NCH"] * 1e6                                       # m-3
         self.cox = EPS_OX / p["TOX"]
-        self.phis = 2.0 * self.vt * np.log(p["NCH"] / ni)
-        self.vbi = self.vt * np.log(p["NCH"] * NDS / (ni * ni))
-        self.xdep0 = np.sqrt(2.0 * EPS_SI * self.phis / (Q * nch))
-        self.lt0 = np.sqrt(EPS_SI * p["TOX"] * self.xdep0 / EPS_OX)
-        self.cdep0 = np.sqrt(Q * EPS_SI * nch / (2.0 * self.phis))
-        self.litl = np.sqrt(EPS_SI * p["TOX"] * p["XJ"] / EPS_OX)
-        self.nch = nch
+        self.phi = 2.0 * self.vt * np.log(p["NCH"] / ni)
+        self.sqrt_phi = np.sqrt(self.phi)
+        self.phis3 = self.sqrt_phi * self.phi
+        self.xdep0 = np.sqrt(2.0 * EPS_SI / (Q * p["NCH"] * 1e6)) * self.sqrt_phi
+        self.litl = np.sqrt(3.0 * p["XJ"] * p["TOX"])
+        self.vbi = self.vt * np.log(NDS * p["NCH"] / (ni * ni))
+        self.cdep0 = np.sqrt(Q * EPS_SI * p["NCH"] * 1e6 / 2.0 / self.phi)
+        self.factor1 = np.sqrt(EPS_SI / EPS_OX * p["TOX"])
+        self.lt0 = self.factor1 * np.sqrt(self.xdep0)
+        # lower end of the effective body bias
+        vbsc = -30.0
+        if p["K2"] < 0.0:
+            half = 0.5 * p["K1"] / p["K2"]
+            vbsc = float(np.clip(0.9 * (self.phi - half * half), -30.0, -3.0))
+        self.vbsc = min(vbsc, p.get("VBM", -3.0))
 
 
 def esat(p, ueff):
@@ -79,132 +110,176 @@ def esat(p, ueff):
     return 2.0 * p["VSAT"] / ueff
 
 
-def short_channel_factor(length, lt, coefficient):
-    return np.exp(-coefficient * length / (2.0 * lt)) + 2.0 * np.exp(-coefficient * length / lt)
+def effective_bulk(proc, vbs):
+    """Vbseff, bounded below by Vbsc and never below Vbs."""
+    t0 = vbs - proc.vbsc - 0.001
+    vbseff = proc.vbsc + 0.5 * (t0 + np.sqrt(t0 * t0 - 0.004 * proc.vbsc))
+    return np.maximum(vbseff, vbs)
 
 
-def threshold(p, proc, length, vds, vbseff):
-    """Vth with body effect, roll-off and DIBL; also returns the roll-off and DIBL parts and Xdep."""
-    depletion = np.maximum(proc.phis - vbseff, 1e-3)
-    xdep = np.sqrt(2.0 * EPS_SI * depletion / (Q * proc.nch))
-    lt = np.sqrt(EPS_SI * p["TOX"] * xdep / EPS_OX) * (1.0 + p["DVT2"] * vbseff)
-    theta = short_channel_factor(length, lt, p["DVT1"])
-    rolloff = p["DVT0"] * theta * (proc.vbi - proc.phis)
+def surface_terms(proc, vbseff):
+    """Phis, its root and the depletion depth; forward body bias takes the code's bounded forms."""
+    forward = vbseff > 0.0
+    phis = np.where(forward, proc.phi * proc.phi / (proc.phi + vbseff), proc.phi - vbseff)
+    sqrt_phis = np.where(forward, proc.phis3 / (proc.phi + 0.5 * np.maximum(vbseff, 0.0)),
+                         np.sqrt(np.maximum(proc.phi - vbseff, 0.0)))
+    return phis, sqrt_phis, proc.xdep0 * sqrt_phis / proc.sqrt_phi
+
+
+def threshold(p, proc, width, length, vds, vbseff):
+    """Vth with body effect, NLX, narrow width, roll-off and DIBL.
+
+    Returns Vth, the roll-off factor Theta0 (which n uses too), the roll-off and DIBL shifts and Xdep.
+    """
+    _, sqrt_phis, xdep = surface_terms(proc, vbseff)
+    root = np.sqrt(xdep)
+    lt1 = proc.factor1 * root * bent_half(p["DVT2"] * vbseff)
+    ltw = proc.factor1 * root * bent_half(p["DVT2W"] * vbseff)
+    theta0 = short_channel_factor(-0.5 * p["DVT1"] * length / lt1)
+    rolloff = p["DVT0"] * theta0 * (proc.vbi - proc.phi)
+    narrow_rolloff = p["DVT0W"] * short_channel_factor(-0.5 * p["DVT1W"] * width * length / ltw) * (proc.vbi - proc.phi)
+    lateral = p["K1"] * (np.sqrt(1.0 + p["NLX"] / length) - 1.0) * proc.sqrt_phi
+    narrow = (p["K3"] + p["K3B"] * vbseff) * p["TOX"] * proc.phi / (width + p["W0"])
     eta = p["ETA0"] + p["ETAB"] * vbseff
-    eta = np.where(eta >= 1e-4, eta, (2e-4 - eta) / (3.0 - 2e4 * np.minimum(eta, 1e-4)))
-    dibl = short_channel_factor(length, proc.lt0, p["DSUB"]) * eta * vds
-    vth = (p["VTH0"] + p["K1"] * (np.sqrt(depletion) - np.sqrt(proc.phis))
-           - p["K2"] * vbseff - rolloff - dibl)
-    return vth, rolloff, dibl, xdep, theta
+    eta = np.where(eta < 1e-4, (2e-4 - eta) / (3.0 - 2e4 * np.minimum(eta, 1e-4)), eta)
+    t0 = np.exp(-0.5 * p["DSUB"] * length / proc.lt0)
+    dibl = eta * (t0 + 2.0 * t0 * t0) * vds
+    vth = (p["VTH0"] - p["K1"] * proc.sqrt_phi + p["K1"] * sqrt_phis - p["K2"] * vbseff
+           - rolloff - narrow_rolloff + narrow + lateral - dibl)
+    return vth, theta0, rolloff, dibl, xdep
 
 
-def effective_bulk(p, proc, vbs):
-    """Smooth Vbseff: follows Vbs, bounded below by Vbc and above short of Phis."""
-    k2 = p["K2"]
-    vbc = np.where(k2 < 0, 0.9 * (proc.phis - p["K1"] ** 2 / (4.0 * np.where(k2 < 0, k2, -1.0) ** 2)), -30.0)
-    delta = 1e-3
-    t = vbs - vbc - delta
-    vbseff = vbc + 0.5 * (t + np.sqrt(t * t - 4.0 * delta * vbc))
-    top = 0.9 * proc.phis
-    t = top - vbseff - delta
-    return top - 0.5 * (t + np.sqrt(t * t + 4.0 * delta * top))
-
-
-def swing_factor(p, proc, vds, vbseff, xdep, theta):
-    cd = EPS_SI / xdep
-    n = (1.0 + p["NFACTOR"] * cd / proc.cox
-         + (p["CDSC"] + p["CDSCD"] * vds + p["CDSCB"] * vbseff) * theta / proc.cox
-         + p["CIT"] / proc.cox)
-    excess = n - 1.0
-    return np.where(excess >= -0.5, n, (1.0 + 3.0 * excess) / (3.0 + 8.0 * np.minimum(excess, -0.5)))
+def swing_factor(p, proc, vds, vbseff, xdep, theta0):
+    excess = (p["NFACTOR"] * EPS_SI / xdep + (p["CDSC"] + p["CDSCB"] * vbseff + p["CDSCD"] * vds) * theta0
+              + p["CIT"]) / proc.cox
+    return bent_half(excess)
 
 
 def effective_overdrive(p, proc, vgst, n):
-    """The unified Vgsteff joining subthreshold and strong inversion."""
+    """The unified Vgsteff, with the code's strong-inversion and deep-subthreshold branches."""
     scale = 2.0 * n * proc.vt
-    upper = scale * np.logaddexp(0.0, vgst / scale)
-    lower = 1.0 + 2.0 * n * proc.cox / proc.cdep0 * np.exp(np.minimum((2.0 * p["VOFF"] - vgst) / scale, 700.0))
-    return upper / lower
+    ratio = vgst / scale
+    exparg = (2.0 * p["VOFF"] - vgst) / scale
+    # log(1 + e) rather than log1p, to round as the card does far below threshold
+    middle = (scale * np.log(1.0 + limited_exp(np.minimum(ratio, EXP_THRESHOLD)))
+              / (1.0 + 2.0 * n * proc.cox / proc.cdep0 * limited_exp(np.minimum(exparg, EXP_THRESHOLD))))
+    deep = proc.vt * proc.cdep0 / proc.cox * limited_exp((vgst - p["VOFF"]) / (n * proc.vt))
+    return np.where(ratio > EXP_THRESHOLD, vgst, np.where(exparg > EXP_THRESHOLD, deep, middle))
 
 
 def mobility(p, vgsteff, vth, vbseff):
-    """Effective mobility in m2/Vs by the manual's mobMod 1, 2 or 3."""
+    """Effective mobility in m2/Vs by mobMod 1, 2 or 3."""
     mode = int(p.get("MOBMOD", 1))
     if mode == 2:
         field = vgsteff / p["TOX"]
-        t5 = (p["UA"] + p["UC"] * vbseff) * field + p["UB"] * field * field
+        t5 = field * (p["UA"] + p["UC"] * vbseff + p["UB"] * field)
     elif mode == 3:
         field = (vgsteff + 2.0 * vth) / p["TOX"]
-        t5 = (p["UA"] * field + p["UB"] * field * field) * (1.0 + p["UC"] * vbseff)
+        t5 = field * (p["UA"] + p["UB"] * field) * (1.0 + p["UC"] * vbseff)
     elif mode == 1:
         field = (vgsteff + 2.0 * vth) / p["TOX"]
-        t5 = (p["UA"] + p["UC"] * vbseff) * field + p["UB"] * field * field
+        t5 = field * (p["UA"] + p["UC"] * vbseff + p["UB"] * field)
     else:
         raise ValueError(f"mobMod {mode} is not one of the manual's 1, 2 and 3")
-    # below -0.8 the denominator is bent smoothly towards 0.1 instead of crossing zero
+    # below -0.8 the denominator is bent towards 0.1 instead of crossing zero
     denominator = np.where(t5 >= -0.8, 1.0 + t5, (0.6 + t5) / (7.0 + 10.0 * np.minimum(t5, -0.8)))
     return p["U0"] * 1e-4 / denominator
 
 
-def bulk_charge_factor(p, proc, length, width, vgsteff, vbseff, xdep):
+def bulk_charge_factor(p, proc, length, width, vgsteff, vbseff, sqrt_phis, xdep):
+    body = 0.5 * p["K1"] / sqrt_phis
     depth = length / (length + 2.0 * np.sqrt(p["XJ"] * xdep))
-    body = p["K1"] / (2.0 * np.sqrt(np.maximum(proc.phis - vbseff, 1e-3)))
-    abulk = 1.0 + body * (p["A0"] * depth * (1.0 - p["AGS"] * vgsteff * depth * depth)
-                          + p["B0"] / (width + p["B1"]))
+    abulk = 1.0 + body * (p["A0"] * depth * (1.0 - p["AGS"] * vgsteff * depth * depth) + p["B0"] / (width + p["B1"]))
     return smooth_floor(abulk) * bent_reciprocal(p["KETA"] * vbseff)
 
 
-def saturation_voltage(p, proc, esat_l, abulk, vgsteff, rds, width, lam=1.0):
-    """Vdsat with series resistance; the root is taken in its cancellation-free form."""
-    drive = vgsteff + 2.0 * proc.vt
-    wvcrds = width * p["VSAT"] * proc.cox * rds
-    a = abulk * abulk * wvcrds + (1.0 / lam - 1.0) * abulk
-    b = -(drive * (2.0 / lam - 1.0) + abulk * esat_l + 3.0 * abulk * drive * wvcrds)
-    c = drive * esat_l + 2.0 * drive * drive * wvcrds
-    return 2.0 * c / (-b + np.sqrt(np.maximum(b * b - 4.0 * a * c, 0.0)))
+def saturation_slope(p, vgsteff):
+    """Lambda from A1 and A2, smoothed towards its limits as the code does."""
+    a1, a2 = p["A1"], p["A2"]
+    if a1 == 0.0:
+        return np.full_like(vgsteff, a2)
+    if a1 > 0.0:
+        t0 = 1.0 - a2
+        t1 = t0 - a1 * vgsteff - 1e-4
+        return a2 + t0 - 0.5 * (t1 + np.sqrt(t1 * t1 + 4e-4 * t0))
+    t1 = a2 + a1 * vgsteff - 1e-4
+    return 0.5 * (t1 + np.sqrt(t1 * t1 + 4e-4 * a2))
+
+
+def saturation_voltage(esat_l, abulk, vgst2vtm, wvcoxrds, lam):
+    """Vdsat with series resistance. The root is taken in its cancellation-free form, which
+    equals the code's (T1 - T3) / T0 and its closed form for Rds = 0 and Lambda = 1."""
+    t9 = abulk * wvcoxrds
+    t0 = 2.0 * abulk * (t9 - 1.0 + 1.0 / lam)
+    t1 = vgst2vtm * (2.0 / lam - 1.0) + abulk * esat_l + 3.0 * vgst2vtm * t9
+    t2 = vgst2vtm * (esat_l + 2.0 * vgst2vtm * wvcoxrds)
+    return 2.0 * t2 / (t1 + np.sqrt(np.maximum(t1 * t1 - 2.0 * t0 * t2, 0.0)))
 
 
 def effective_drain(p, vds, vdsat):
-    t = vdsat - vds - p["DELTA"]
-    return np.minimum(vdsat - 0.5 * (t + np.sqrt(t * t + 4.0 * p["DELTA"] * vdsat)), vds)
+    t1 = vdsat - vds - p["DELTA"]
+    vdseff = vdsat - 0.5 * (t1 + np.sqrt(t1 * t1 + 4.0 * p["DELTA"] * vdsat))
+    return np.where(vds == 0.0, 0.0, vdseff)
+
+
+def series_resistance(p, width, vgsteff, sqrt_phis, sqrt_phi):
+    rds0 = p["RDSW"] / (width * 1e6) ** p["WR"]
+    if 0.0 < rds0 < 1e-3:
+        rds0 = 0.0               # the code zeroes it too, with a warning that fails the card
+    return rds0 * bent_factor(p["PRWG"] * vgsteff + p["PRWB"] * (sqrt_phis - sqrt_phi))
 
 
 def forward_current(p, proc, width, length, vgs, vds, vbs):
-    """Drain current for Vds >= 0, with every mechanism the model carries."""
-    vbseff = effective_bulk(p, proc, vbs)
-    vth, _, _, xdep, theta = threshold(p, proc, length, vds, vbseff)
-    n = swing_factor(p, proc, vds, vbseff, xdep, theta)
-    vth = vth - n * proc.vt * np.log(length / (length + p["DVTP0"] * (1.0 + np.exp(-p["DVTP1"] * vds))))
+    """Drain current for Vds >= 0."""
+    vbseff = effective_bulk(proc, vbs)
+    _, sqrt_phis, _ = surface_terms(proc, vbseff)
+    vth, theta0, _, _, xdep = threshold(p, proc, width, length, vds, vbseff)
+    n = swing_factor(p, proc, vds, vbseff, xdep, theta0)
     vgsteff = effective_overdrive(p, proc, vgs - vth, n)
-    drive = vgsteff + 2.0 * proc.vt
 
+    # width and series resistance
+    weff = width - 2.0 * (p["DWG"] * vgsteff + p["DWB"] * (sqrt_phis - proc.sqrt_phi))
+    weff = np.where(weff < 2e-8, 2e-8 * (4e-8 - weff) / (6e-8 - 2.0 * np.minimum(weff, 2e-8)), weff)
+    rds = series_resistance(p, width, vgsteff, sqrt_phis, proc.sqrt_phi)
+
+    # saturation
+    abulk = bulk_charge_factor(p, proc, length, width, vgsteff, vbseff, sqrt_phis, xdep)
     ueff = mobility(p, vgsteff, vth, vbseff)
     esat_l = esat(p, ueff) * length
-    abulk = bulk_charge_factor(p, proc, length, width, vgsteff, vbseff, xdep)
-    bias = p["PRWG"] * vgsteff + p["PRWB"] * (np.sqrt(np.maximum(proc.phis - vbseff, 1e-3)) - np.sqrt(proc.phis))
-    rds = p["RDSW"] * bent_factor(bias) / (width * 1e6) ** p["WR"]
-    lam = p["A1"] * vgsteff + p["A2"]
-    vdsat = saturation_voltage(p, proc, esat_l, abulk, vgsteff, rds, width, lam)
+    wvcoxrds = weff * p["VSAT"] * proc.cox * rds
+    lam = saturation_slope(p, vgsteff)
+    vgst2vtm = vgsteff + 2.0 * proc.vt
+    vdsat = saturation_voltage(esat_l, abulk, vgst2vtm, wvcoxrds, lam)
     vdseff = effective_drain(p, vds, vdsat)
-
-    # linear and saturation current through the series resistance
-    core = (width * ueff * proc.cox * vgsteff * (1.0 - abulk * vdseff / (2.0 * drive)) * vdseff
-            / (length * (1.0 + vdseff / esat_l)))
-    ids0 = core / (1.0 + rds * core / np.maximum(vdseff, 1e-30))
+    vasat = ((esat_l + vdsat + 2.0 * wvcoxrds * vgsteff * (1.0 - 0.5 * abulk * vdsat / vgst2vtm))
+             / (2.0 / lam - 1.0 + wvcoxrds * abulk))
+    vdseff = np.minimum(vdseff, vds)
+    excess = vds - vdseff
 
     # Early voltages: CLM and DIBL in parallel on top of VAsat, SCBE as its own factor
-    excess = np.maximum(vds - vdseff, 0.0)
-    vasat = ((esat_l + vdsat + 2.0 * rds * p["VSAT"] * proc.cox * width * vgsteff
-              * (1.0 - abulk * vdsat / (2.0 * drive)))
-             / (2.0 / lam - 1.0 + rds * p["VSAT"] * proc.cox * width * abulk))
-    vaclm = (abulk * esat_l + vgsteff) / (p["PCLM"] * abulk * esat(p, ueff) * proc.litl) * excess
-    theta_rout = (p["PDIBLC1"] * short_channel_factor(length, proc.lt0, p["DROUT"]) + p["PDIBLC2"])
-    vadibl = (drive / theta_rout * bent_reciprocal(p["PDIBLCB"] * vbseff)
-              * (1.0 - abulk * vdsat / (abulk * vdsat + drive)))
-    parallel = vaclm * vadibl / np.maximum(vaclm + vadibl, 1e-30)
-    early = vasat + bent_factor(p["PVAG"] * vgsteff / esat_l) * parallel
-    scbe = p["PSCBE2"] / length * np.exp(-p["PSCBE1"] * proc.litl / np.maximum(excess, 1e-12))
-    return ids0 * (1.0 + excess / early) * (1.0 + excess * scbe)
+    clm = (p["PCLM"] > 0.0) & (excess > 1e-10)
+    vaclm = np.where(clm, length * (abulk + vgsteff / esat_l) / (p["PCLM"] * abulk * proc.litl) * excess, MAX_EXP)
+    t0 = np.exp(-0.5 * p["DROUT"] * length / proc.lt0)
+    theta_rout = p["PDIBLC1"] * (t0 + 2.0 * t0 * t0) + p["PDIBLC2"]
+    if theta_rout > 0.0:
+        vadibl = ((vgst2vtm - vgst2vtm * abulk * vdsat / (vgst2vtm + abulk * vdsat)) / theta_rout
+                  * bent_reciprocal(p["PDIBLCB"] * vbseff))
+    else:
+        vadibl = np.full_like(vgsteff, MAX_EXP)
+    early = vasat + bent_factor(p["PVAG"] / esat_l * vgsteff) * vaclm * vadibl / (vaclm + vadibl)
+    if p["PSCBE2"] > 0.0:
+        reach = p["PSCBE1"] * proc.litl
+        far = excess > reach / EXP_THRESHOLD
+        vascbe = np.where(far, length * limited_exp(reach / np.where(far, excess, 1.0)) / p["PSCBE2"],
+                          MAX_EXP * length / p["PSCBE2"])
+    else:
+        vascbe = MAX_EXP
+
+    # linear and saturation current through the series resistance
+    gche = (ueff * proc.cox * weff / length * vgsteff * (1.0 - 0.5 * abulk * vdseff / vgst2vtm)
+            / (1.0 + vdseff / esat_l))
+    idl = gche * vdseff / (1.0 + gche * rds)
+    return idl * (1.0 + excess / early) * (1.0 + excess / vascbe)
 
 
 def drain_current(p, width, length, vgs, vds, vbs, temp_c):
@@ -227,16 +302,16 @@ def vdsat_long_form(p, proc, length, overdrive, abulk=1.0):
     return esat_l * overdrive / (abulk * esat_l + overdrive)
 
 
-def rolloff_and_dibl(p, temp_c, length, vds):
+def rolloff_and_dibl(p, temp_c, length, vds, width=10e-6):
     proc = Process(p, temp_c)
-    _, rolloff, dibl, _, _ = threshold(p, proc, length, vds, 0.0)
+    _, _, rolloff, dibl, _ = threshold(p, proc, width, length, vds, 0.0)
     return rolloff, dibl
 
 
-def subthreshold_swing(p, temp_c, length, vds=0.05):
+def subthreshold_swing(p, temp_c, length, vds=0.05, width=1e-6):
     """mV per decade of the model's current, read from two gate points deep below threshold."""
     proc = Process(p, temp_c)
-    vth = threshold(p, proc, length, vds, 0.0)[0]
+    vth = threshold(p, proc, width, length, vds, 0.0)[0]
     gates = np.array([vth - 0.35, vth - 0.25])
-    currents = drain_current(p, 1e-6, length, gates, vds, 0.0, temp_c)
+    currents = drain_current(p, width, length, gates, vds, 0.0, temp_c)
     return 1e3 * (gates[1] - gates[0]) / np.log10(currents[1] / currents[0])

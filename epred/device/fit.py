@@ -21,17 +21,18 @@ RANGES = {
     "UC": (0.0, -1e-9, 1e-9, 1e-10), "VSAT": (1e5, 1e4, 1e6, 1e5),
     "RDSW": (200.0, 0.0, 5000.0, 100.0), "PRWG": (0.0, -2.0, 5.0, 0.1), "PRWB": (0.0, -1.0, 20.0, 0.1),
     "A0": (1.0, 0.0, 20.0, 1.0), "AGS": (0.0, -10.0, 10.0, 0.1), "KETA": (0.0, -1.0, 1.0, 0.1),
-    "A1": (0.0, -1.0, 1.0, 0.1), "A2": (1.0, 0.3, 1.0, 0.1),
+    "A1": (2.0, -1.0, 50.0, 1.0), "A2": (0.3, 0.02, 1.0, 0.1),
     "DELTA": (0.01, 1e-4, 0.2, 0.01), "PCLM": (1.0, 0.01, 20.0, 1.0),
     "PDIBLC1": (0.1, 0.0, 5.0, 0.1), "PDIBLC2": (0.01, 0.0, 1.0, 0.01), "PDIBLCB": (0.0, -1.0, 1.0, 0.1),
     "DROUT": (0.5, 0.0, 5.0, 1.0), "PVAG": (0.0, -5.0, 20.0, 1.0),
-    "PSCBE1": (4e8, 1e7, 1e10, 1e8), "PSCBE2": (1e-5, 0.0, 1e-2, 1e-5),
-    "DVTP0": (1e-8, 0.0, 1e-6, 1e-8), "DVTP1": (3.0, 0.0, 50.0, 1.0),
+    "PSCBE1": (4e8, 1e7, 1e10, 1e8), "PSCBE2": (1e-5, 1e-9, 1e-2, 1e-5),
 }
 
-# Effects the fit leaves switched off, at the values that switch them off: the width terms,
-# since each geometry is its own bin
-SWITCHED_OFF = {"CIT": 0.0, "B0": 0.0, "B1": 0.0, "WR": 1.0}
+# Effects the fit leaves switched off, at the values that switch them off: the width and
+# lateral-doping terms, since each geometry is its own bin. PSCBE2 stays above zero in
+# RANGES because the card's model warns at zero.
+SWITCHED_OFF = {"CIT": 0.0, "B0": 0.0, "B1": 0.0, "WR": 1.0, "K3": 0.0, "K3B": 0.0, "NLX": 0.0,
+                "DVT0W": 0.0, "DWG": 0.0, "DWB": 0.0}
 
 # Process constants held in every fit; TOX is an electrical thickness. mobMod 2 takes the
 # vertical field from Vgsteff alone, so that body bias reaches the mobility only through UC.
@@ -40,18 +41,19 @@ SWITCHED_OFF = {"CIT": 0.0, "B0": 0.0, "B1": 0.0, "WR": 1.0}
 PROCESS = {"TOX": 3.0e-9, "XJ": 1.5e-7, "MOBMOD": 2}
 # Roll-off and DIBL length terms, from the threshold of the length series
 SERIES = ["VTH0", "DVT0", "DVT1", "ETA0", "DSUB"]
-# Stage 1: threshold, mobility and saturation velocity, UA and UB together with VSAT. DVTP0 and
-# DVTP1 are BSIM4's drain-induced threshold shift of pocket implants, carried because the kit's
-# NMOS threshold is not linear in Vds and BSIM3's DIBL alone left 12 mV at mid drain voltage.
-DRIVE_STAGE = ["VTH0", "K1", "K2", "NCH", "ETA0", "ETAB", "NFACTOR", "VOFF", "DVTP0", "DVTP1",
-               "U0", "UA", "UB", "UC", "VSAT", "RDSW", "A0", "DELTA", "PCLM"]
+# Stage 1: threshold, mobility and saturation velocity, UA and UB together with VSAT. A1 and
+# A2 belong here: the kit's NMOS threshold falls with drain voltage faster at low Vds than at
+# high, which linear DIBL cannot follow, and a small Lambda near threshold rising with Vgsteff
+# (A2 well below 1, A1 positive) lets the saturation factor take up the difference.
+DRIVE_STAGE = ["VTH0", "K1", "K2", "NCH", "ETA0", "ETAB", "NFACTOR", "VOFF",
+               "U0", "UA", "UB", "UC", "VSAT", "RDSW", "A0", "A1", "A2", "DELTA", "PCLM"]
 # Stage 2: every bin parameter together, UA and UB with VSAT among them
 BIN = ["NCH", "VTH0", "K1", "K2", "DVT2", "ETA0", "ETAB", "NFACTOR", "VOFF", "CDSC", "CDSCD", "CDSCB",
        "U0", "UA", "UB", "UC", "VSAT", "RDSW", "PRWG", "PRWB", "A0", "AGS", "KETA", "A1", "A2",
-       "DELTA", "PCLM", "PDIBLC2", "PDIBLCB", "PVAG", "PSCBE1", "PSCBE2", "DVTP0", "DVTP1"]
+       "DELTA", "PCLM", "PDIBLC2", "PDIBLCB", "PVAG", "PSCBE1", "PSCBE2"]
 STAGE_EVALUATIONS = 200
 BIN_EVALUATIONS = 3000
-NEAR_DECADES = 1.0               # below-threshold points held in log down to this far under it
+NEAR_DECADES = 0.5               # below-threshold points held in log down to this far under it
 NEAR_SHARE = 0.1                 # and their aim
 REWEIGHTS = 6                    # rounds that weigh the worst points up; the best round is kept
 SERIES_WIDTH = 1e-6
@@ -182,7 +184,7 @@ def series_threshold(datasets, temp_c):
     def residual(x):
         p = dict(base)
         p.update(dict(zip(names, x)))
-        vth = bsim3.threshold(p, proc, rows[:, 0], rows[:, 1], 0.0)[0]
+        vth = bsim3.threshold(p, proc, SERIES_WIDTH, rows[:, 0], rows[:, 1], 0.0)[0]
         return vth - rows[:, 2]
 
     start = np.clip([base[n] for n in names], lows + 1e-9, highs - 1e-9)
@@ -224,8 +226,8 @@ def fit_geometry(data, shared, temp_c):
 
     The length series' roll-off terms (shared) are reported, not used: with one VTH0 for every
     length they cannot follow the kit's reverse short-channel effect (the NMOS threshold rises
-    towards short lengths), their fit ends on the bounds, and each bin carries its own VTH0,
-    ETA0 and DVTP terms instead.
+    towards short lengths), their fit ends on the bounds, and each bin carries its own VTH0
+    and ETA0 instead.
     """
     start = start_values(data, temp_c)
     start, first = solve([data], start, DRIVE_STAGE, temp_c, STAGE_EVALUATIONS)

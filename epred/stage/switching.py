@@ -43,11 +43,15 @@ def crossing(levels, values, target):
     return levels[k] + (target - values[k]) * (levels[k + 1] - levels[k]) / (values[k + 1] - values[k])
 
 
-def spice_job(cell, arc, corner, folder):
+def spice_job(cell, arc, corner, folder, card=None):
+    """The arc's DC transfer curve on the kit netlist, on PSP or with a card in its place."""
+    models = f".include {Path(card).resolve()}" if card else f".lib cornerMOSlv.lib {corner.section}"
     sources = [f"v{pin.lower()} {pin.lower()} 0 {corner.vdd * level:g}" for pin, level in arc.side.items()]
     pins = " ".join("vdd" if p == "VDD" else "vss" if p == "VSS" else p.lower() for p in cell.ports)
     deck = runner.render("switching.sp", cell=cell.name, pin=arc.pin.lower(), corner=corner.name,
-                         section=corner.section, netlist=str(kit.stdcell_spice()), temp=corner.temp,
+                         models=models, source="card" if card else "PSP", netlist=str(kit.stdcell_spice()),
+                         temp=corner.temp,
                          vdd=corner.vdd, sources="\n".join(sources), pins=pins,
                          output=arc.output.lower(), half=f"{0.5 * corner.vdd:g}")
-    return deck, Path(folder) / f"switching_{cell.name}_{arc.pin}", ("switching_point",)
+    name = f"{'card_' if card else ''}switching_{cell.name}_{arc.pin}"
+    return deck, Path(folder) / name, ("switching_point",)

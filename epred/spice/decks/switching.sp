@@ -1,7 +1,8 @@
-EPRED DC switching point %{cell} %{pin} %{corner}
-.lib cornerMOSlv.lib %{section}
+EPRED DC switching point %{cell} %{pin} %{corner} %{source}
+%{models}
 .include %{netlist}
 .temp %{temp}
+.options reltol=1e-6
 
 vdd vdd 0 %{vdd}
 vss vss 0 0

@@ -1,0 +1,129 @@
+"""The probe at bias points off every grid, and where the device gate runs."""
+import numpy as np
+import pytest
+
+from epred import cli, flow
+from epred.device import accuracy, bsim3, fit, probe
+from epred.spice import runner
+
+VDD, TEMP = 1.2, 25.0
+WIDTH, LENGTH = 1e-6, 0.5e-6
+
+
+def reference_params():
+    p = dict(bsim3.DEFAULTS)
+    p.update(fit.SWITCHED_OFF)
+    p.update(fit.PROCESS)
+    p.update({"NCH": 1e18, "VTH0": 0.35, "K1": 0.5, "K2": -0.05, "U0": 300.0, "UA": 1e-9, "UB": 1e-19,
+              "VSAT": 1e5, "RDSW": 200.0, "NFACTOR": 1.2, "VOFF": -0.08, "CDSC": 0.0, "DVT0": 1.0})
+    return p
+
+
+ENTRY = {"params": reference_params(), "width": WIDTH, "length": LENGTH}
+SATURATION = float(bsim3.drain_current(reference_params(), WIDTH, LENGTH, VDD, VDD, 0.0, TEMP))
+
+
+def probe_table():
+    values = np.arange(0, VDD + 1e-9, 0.025)
+    vgs, vds = (a.ravel() for a in np.meshgrid(values, values, indexing="ij"))
+    vbs = np.full(len(vgs), probe.BULK)
+    ids = bsim3.drain_current(reference_params(), WIDTH, LENGTH, vgs, vds, vbs, TEMP)
+    return {"vgs": vgs, "vds": vds, "vbs": vbs, "ids": np.where(vds == 0, 0.0, ids)}
+
+
+def pick(table, above):
+    vth = accuracy.threshold(table, WIDTH, LENGTH)
+    mask = (table["vds"] > 0.5) & ((table["vgs"] > vth + 0.1) if above else (table["vgs"] < vth - 0.05))
+    return np.flatnonzero(mask)[:2]
+
+
+def test_the_equations_pass_their_own_probe():
+    figures = probe.worst(probe_table(), ENTRY, SATURATION, TEMP)
+    assert figures["passed"] and figures["above_pct"] < 1e-9
+
+
+@pytest.mark.parametrize("factor, passed", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_probe_bound_above_threshold(factor, passed):
+    table = probe_table()
+    k = pick(table, True)[0]
+    table["ids"][k] /= factor
+    assert probe.worst(table, ENTRY, SATURATION, TEMP)["passed"] is passed
+
+
+@pytest.mark.parametrize("offset, passed", [(0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_probe_bound_below_threshold(monkeypatch, offset, passed):
+    # the model is moved rather than PSP, whose threshold the probe reads from the same table
+    table = probe_table()
+    k = pick(table, False)[0]
+    equations = bsim3.drain_current
+
+    def moved(*args):
+        result = np.array(equations(*args), float)
+        result[k] += offset * SATURATION
+        return result
+
+    monkeypatch.setattr(probe.bsim3, "drain_current", moved)
+    assert probe.worst(table, ENTRY, SATURATION, TEMP)["passed"] is passed
+
+
+def test_probe_reports_the_worst_point_in_either_order():
+    for first, second in ((1.02, 1.04), (1.04, 1.02)):
+        table = probe_table()
+        a, b = pick(table, True)
+        table["ids"][a] /= first
+        table["ids"][b] /= second
+        worst = probe.worst(table, ENTRY, SATURATION, TEMP)
+        assert worst["above_pct"] == pytest.approx(4.0, rel=1e-6)
+        assert worst["above_at"] == (float(table["vgs"][a if first > second else b]),
+                                     float(table["vds"][a if first > second else b]))
+
+
+def test_probe_refuses_a_model_without_current():
+    entry = dict(ENTRY, params=dict(reference_params(), TOX=float("nan")))
+    with pytest.raises(accuracy.AccuracyError, match="no finite current"):
+        probe.worst(probe_table(), entry, SATURATION, TEMP)
+
+
+def test_probe_run_with_a_missing_column_or_a_garbled_line_fails(tmp_path):
+    (tmp_path / "probe").write_text(" v-sweep v(g) v(d) vm0#branch\n 0 0 0 1e-12\n")
+    with pytest.raises(accuracy.AccuracyError, match="no current of n_b"):
+        probe.read_run(tmp_path, "n", ["n_a", "n_b"])
+    (tmp_path / "probe").write_text(" v-sweep v(g) v(d) vm0#branch\n 0 0 x 1e-12\n")
+    with pytest.raises(runner.SpiceError, match="garbled"):
+        probe.read_run(tmp_path, "n", ["n_a"])
+
+
+def test_probe_flips_the_pmos_run_to_nmos_convention(tmp_path):
+    (tmp_path / "probe").write_text(" v-sweep v(g) v(d) vm0#branch\n -0.1 -1.2 -0.1 -2e-6\n")
+    table = probe.read_run(tmp_path, "p", ["p_a"])["p_a"]
+    assert (table["vgs"][0], table["vds"][0], table["ids"][0]) == (1.2, 0.1, 2e-6)
+
+
+# THE DEVICE GATE RUNS IN THE CHECK STEP (design review P4)
+
+def test_the_device_step_prints_fits_and_never_judges_them(capsys, monkeypatch, tmp_path):
+    def gate(*args, **kw):
+        raise AssertionError("the device step ran the device gate")
+
+    monkeypatch.setattr(flow, "device_check", gate)
+    monkeypatch.setattr(flow, "device_step", lambda *a, **k: ([["n_w1p000_l0p130_ng1", "3.2", "0.4", "100"]], 12.0))
+    assert cli.main(["device", "--build", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "n_w1p000_l0p130_ng1" in out and "card.lib" in out
+
+
+def test_the_check_step_runs_the_device_gate_first(capsys, monkeypatch, tmp_path):
+    class Stop(Exception):
+        pass
+
+    def gate(*args, **kw):
+        return [["n_w1p000_l0p130_ng1", "6.0", "0.1", "5", "miss", "4", "0.1", "4", "pass"]], ["n misses"]
+
+    def playback(*args, **kw):
+        raise Stop
+
+    monkeypatch.setattr(flow, "device_check", gate)
+    monkeypatch.setattr(flow, "playback_check", playback)
+    with pytest.raises(Stop):
+        cli.main(["check", "--build", str(tmp_path)])
+    assert "n_w1p000_l0p130_ng1" in capsys.readouterr().out
