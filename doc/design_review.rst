@@ -147,8 +147,9 @@ specification, the plan and the method note reviewed those changes.
        8%. The 2 mV switching-point target was only reported.
      - high
      - The stage gate stays the guard for delay, and the slowest slew with the lightest load is a check point
-       of every arc. The DC switching point is now gated at 2 mV against PSP. The 1% delay-region aim is
-       not restored, because with it the NMOS study devices missed the device bound near threshold.
+       of every arc. The DC switching point is gated against PSP, first at 2 mV and now at each arc's own
+       limit (P2 below). The 1% delay-region aim is not restored, because with it the NMOS study devices
+       missed the device bound near threshold.
      - ``make check`` (``stage_accuracy.csv``, ``switching.csv``), ``flow.switching_verdicts`` and its tests
    * - D2
      - The fit's settings were chosen while looking at the unseen grid, so its figures are those of a
@@ -162,9 +163,9 @@ specification, the plan and the method note reviewed those changes.
      - BSIM3 (level 8) has no DVTP0 and DVTP1, so a BSIM3 card would either be refused or lose the pocket term
        that every bin's VTH0 has absorbed.
      - high
-     - The card is not built yet. It must be written for ngspice's BSIM4 or without the term and with its own
-       error on the unseen grid. DVTP0 is bounded at zero and above.
-     - pending ``own:device:card-playback``
+     - The pocket term has left the fit, and Lambda (A1, A2) takes up the bend of the NMOS threshold in Vds.
+       The card is written for ngspice's BSIM3 (level 8, version 3.2.2) and played back (P1 below).
+     - ``make check`` (``card_playback.csv``), ``tests/test_card.py``
    * - D4
      - The stated reason for mobMod 2 read the body-bias figure the wrong way round.
      - medium
@@ -188,5 +189,62 @@ specification, the plan and the method note reviewed those changes.
        typ bins n falls to 0.61 (NMOS) and 0.76 (PMOS) within the swept bias range, and in five of the seven
        NMOS bins the mobility denominator reaches its bent region (up to 784 of 21609 points of a 25 mV grid).
      - low
-     - Still open. No parameter set is yet held to n of at least 1, and guard activity is not reported.
+     - Still open. No parameter set is yet held to n of at least 1, and guard activity is not reported. The
+       bins fitted without the pocket term reach n = 0.68 (NMOS) and 0.69 (PMOS), and two bins the bent
+       mobility denominator, at points of the fit grid.
      - pending ``own:device:guards``
+
+Review of the plan after the first slice
+----------------------------------------
+
+The plan was reviewed once more after the first slice, by one reviewer who had only the specification and the
+plan. Its rows are kept here with what covers them. P3 and P5 belong to later parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A BSIM4 (level 54) card cannot play back BSIM3 forms. Its roll-off factor,
+       0.5 / (cosh(DVT1 Leff / lt) - 1), makes the roll-off at 0.18 um at least 7.7 times that at 0.5 um,
+       where the manual's 312 and 49 mV need 6.4, so the 0.5% playback fails on the length series.
+     - high
+     - The card is the model. ``bsim3.py`` computes what ngspice's level 8 (version 3.2.2) computes, guards,
+       branches and constants included, and the pocket term has left the fit.
+     - ``tests/test_card.py`` (equations against ngspice on six parameter sets), ``make check`` (card
+       against the equations and against PSP on the unseen and held-out grids, ``card_playback.csv``)
+   * - P2
+     - The 2 mV switching-point gate is looser than the point it guards. For inv_1's rise at
+       fast_1p32V_m40C, 2.5074 ns into 1 fF, 1 mV moves the delay 3.2 ps against a 2.57 ps bound.
+     - high
+     - Each arc's limit is half its stage bound at the slowest slew and lightest load, in volts through the
+       ramp's slope, for the equations and for the card on the kit netlist. At typ the switching points
+       hold it without an extra fit weight.
+     - ``flow.switching_limit`` and its hand case (0.403 mV for the fast-corner figures), ``make check``
+       (``switching.csv``, limit column)
+   * - P3
+     - Pin capacitance taken from the written Liberty is read before the stage step writes it, and a cell
+       left out of the Liberty takes its pin capacitance off every net it loads.
+     - high
+     - Pin capacitance of every pin of every library cell is measured per built corner into its own file
+       before the wire step, and the Liberty writer reads that file.
+     - the wire step: pending ``own:wire:pin-capacitance``
+   * - P4
+     - With one parameter set across geometries, the length-doubled NMOS fault leaves data that no set can
+       fit, so its build stops in the device gate, which signoff counts as a crash.
+     - medium
+     - The device gate runs in ``make check``, not in ``make device``, so a fault's build runs to the end.
+     - ``tests/test_probe.py`` (the device step never judges, the check step runs the gate), signoff faults
+   * - P5
+     - Seven cells at three corners with the faults' device refits come to about 120 CPU-minutes, against
+       about 90 that 60 minutes on 2 cores give.
+     - medium
+     - Fit under 5 CPU-minutes a section, stage at 5 ms a point, fault builds of one cell at one corner, and
+       CPU by step and by fault recorded at every landing.
+     - ``doc/results.rst`` (CPU by step of this landing); the three-corner budget with the slow and fast
+       Liberty: pending ``epred:liberty:slow_1p08V_125C/present`` and ``epred:liberty:fast_1p32V_m40C/present``

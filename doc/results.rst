@@ -2,17 +2,17 @@ Results
 =======
 
 We built sg13g2_inv_1 and sg13g2_nand2_1 at typ_1p20V_25C. Unless a figure says otherwise it comes from one
-CI run, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit d1750a2 with a
+CI run, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 949e262 with a
 copy of shared/ beside it, on two cores of this machine. That run ended with ``SIGNOFF OPEN`` and only rows of
 ``signoff/pending`` failing, so CI passed.
 
 Device currents
 ---------------
 
-Worst errors of the fitted BSIM3-style currents against PSP (``make device``, ``accuracy.csv``). "Above" is
-the worst relative error above the constant-current threshold, "below" the worst absolute error below it as a
-share of Idsat, and "delay" the worst relative error in the delay-setting region (Vgs from 0.4 V, Vds from
-VDD/2). The bounds are 5% above and 1% of Idsat below, on both grids.
+Worst errors of the fitted BSIM3 currents against PSP (``make check``, ``accuracy.csv``). "Above" is the worst
+relative error above the constant-current threshold, "below" the worst absolute error below it as a share of
+Idsat, and "delay" the worst relative error in the delay-setting region (Vgs from 0.4 V, Vds from VDD/2). The
+bounds are 5% above and 1% of Idsat below, on both grids. The equations carry no pocket term.
 
 .. list-table::
    :header-rows: 1
@@ -25,124 +25,253 @@ VDD/2). The bounds are 5% above and 1% of Idsat below, on both grids.
      - held-out below %
      - held-out delay %
    * - n_w0p740_l0p130_ng1
-     - 3.47
-     - 0.008
-     - 3.33
-     - 3.75
-     - 0.008
-     - 3.75
-   * - n_w1p000_l0p130_ng1
-     - 3.61
-     - 0.009
-     - 3.61
-     - 4.40
-     - 0.009
-     - 4.40
-   * - n_w1p000_l0p180_ng1
-     - 4.44
-     - 0.005
-     - 3.75
-     - 4.37
-     - 0.007
-     - 4.16
-   * - n_w1p000_l0p250_ng1
-     - 3.29
-     - 0.004
-     - 3.29
-     - 4.40
-     - 0.004
-     - 3.71
-   * - n_w1p000_l0p500_ng1
-     - 3.75
-     - 0.003
-     - 2.40
-     - 3.06
-     - 0.004
-     - 2.75
-   * - n_w1p000_l1p000_ng1
-     - 4.06
-     - 0.003
-     - 2.14
-     - 4.71
-     - 0.004
-     - 3.25
-   * - n_w1p000_l2p000_ng1
      - 3.80
+     - 0.006
+     - 3.80
+     - 4.64
+     - 0.008
+     - 4.64
+   * - n_w1p000_l0p130_ng1
+     - 3.73
+     - 0.006
+     - 3.32
+     - 4.64
+     - 0.007
+     - 4.14
+   * - n_w1p000_l0p180_ng1
+     - 4.34
+     - 0.005
+     - 3.36
+     - 4.94
+     - 0.005
+     - 4.06
+   * - n_w1p000_l0p250_ng1
+     - 3.56
+     - 0.004
+     - 2.24
+     - 4.13
+     - 0.004
+     - 3.19
+   * - n_w1p000_l0p500_ng1
+     - 3.56
      - 0.002
-     - 2.34
-     - 4.41
+     - 2.09
+     - 4.49
      - 0.003
-     - 3.21
+     - 2.72
+   * - n_w1p000_l1p000_ng1
+     - 3.32
+     - 0.002
+     - 2.37
+     - 3.17
+     - 0.003
+     - 2.80
+   * - n_w1p000_l2p000_ng1
+     - 3.09
+     - 0.002
+     - 1.97
+     - 4.49
+     - 0.002
+     - 3.00
    * - p_w1p000_l0p130_ng1
-     - 1.39
-     - 0.006
-     - 1.07
-     - 1.50
-     - 0.006
-     - 1.48
+     - 1.13
+     - 0.005
+     - 0.93
+     - 1.53
+     - 0.005
+     - 0.88
    * - p_w1p000_l0p180_ng1
-     - 1.40
-     - 0.008
-     - 1.24
-     - 1.95
-     - 0.008
-     - 1.20
-   * - p_w1p000_l0p250_ng1
-     - 1.49
-     - 0.004
-     - 1.19
-     - 1.66
-     - 0.007
-     - 1.25
-   * - p_w1p000_l0p500_ng1
-     - 1.70
-     - 0.007
-     - 1.67
-     - 2.53
-     - 0.008
-     - 2.14
-   * - p_w1p000_l1p000_ng1
-     - 2.86
-     - 0.008
-     - 2.15
-     - 3.17
+     - 1.31
      - 0.010
-     - 2.40
-   * - p_w1p000_l2p000_ng1
-     - 2.59
-     - 0.004
-     - 1.64
-     - 3.17
+     - 1.17
+     - 2.10
+     - 0.010
+     - 1.42
+   * - p_w1p000_l0p250_ng1
+     - 1.77
+     - 0.006
+     - 1.69
+     - 1.73
+     - 0.010
+     - 1.71
+   * - p_w1p000_l0p500_ng1
+     - 1.31
      - 0.008
-     - 2.46
+     - 1.15
+     - 1.90
+     - 0.009
+     - 1.14
+   * - p_w1p000_l1p000_ng1
+     - 2.03
+     - 0.012
+     - 1.43
+     - 2.37
+     - 0.014
+     - 1.77
+   * - p_w1p000_l2p000_ng1
+     - 2.61
+     - 0.007
+     - 1.99
+     - 3.56
+     - 0.009
+     - 2.55
    * - p_w1p120_l0p130_ng1
-     - 1.28
+     - 1.24
+     - 0.005
+     - 1.24
+     - 1.64
+     - 0.005
+     - 0.99
+
+Every device passes on both grids. The NMOS margin is small, 4.94% at worst on the held-out grid
+(n_w1p000_l0p180_ng1). As the method note says, both grids at typ were read while the A1 and A2 ranges were
+chosen, so at typ they are validation grids.
+
+Refitted without the pocket term but with the first slice's fit settings (a ``make device`` run of the new
+equations that no commit keeps), four NMOS study devices missed the held-out grid: 5.78% (L = 0.13 um),
+7.27% (0.18 um), 5.74% (0.25 um) and 5.18% (0.5 um), all just above threshold at Vds near 1.2 V.
+
+The length series' roll-off fit is reported in ``params.json`` and, as before, cannot follow the kit's NMOS
+threshold, which rises towards short lengths, so each geometry is its own bin. The manual's default-parameter
+figures are recomputed in ``tests/test_bsim3.py`` with the model code's constants: Esat 2.39 V/um, Vdsat 0.70
+and 0.30 V, roll-off 312, 49 and 4.5 mV and DIBL 64, 9.3 and 0.8 mV all match.
+
+Card playback
+-------------
+
+``make check`` ran the mos_tt card in ngspice over the unseen and held-out grids of all fourteen geometries,
+one run a device kind (``card_playback.csv``). Against the equations the worst gap was 2.4e-5% above
+threshold and 7.9e-8% of Idsat below, 4.7e-5 of the allowance of 0.5% and 0.1% of Idsat. Against PSP the
+card gives the table above to its last digit. ngspice printed no warning about the card, and the two runs
+took 1.9 s of ngspice CPU.
+
+The DC transfer curves of inv_1 and nand2_1 on the kit netlist, with the card in place of PSP, put every
+switching point within 1 uV of the equations' own (table below).
+
+Probe
+-----
+
+The equations against PSP at Vbs = -0.2 V in 5 mV steps of Vgs and Vds, points on no grid of the device step
+(``make check``, ``probe.csv``). The bounds are those of the device gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - geometry
+     - worst above %
+     - at Vgs (V)
+     - at Vds (V)
+     - EPRED (nA)
+     - PSP (nA)
+     - below % of Idsat
+   * - n_w0p740_l0p130_ng1
+     - 3.67
+     - 0.410
+     - 1.200
+     - 660.6
+     - 637.3
+     - 0.007
+   * - n_w1p000_l0p130_ng1
+     - 4.27
+     - 1.040
+     - 0.005
+     - 5419.0
+     - 5197.3
+     - 0.008
+   * - n_w1p000_l0p180_ng1
+     - 4.26
+     - 0.350
+     - 1.200
+     - 677.6
+     - 649.9
      - 0.006
-     - 1.16
-     - 1.52
-     - 0.006
-     - 1.52
+   * - n_w1p000_l0p250_ng1
+     - 4.07
+     - 0.360
+     - 0.055
+     - 415.2
+     - 432.8
+     - 0.005
+   * - n_w1p000_l0p500_ng1
+     - 4.76
+     - 0.250
+     - 1.200
+     - 246.6
+     - 235.3
+     - 0.004
+   * - n_w1p000_l1p000_ng1
+     - 3.21
+     - 0.270
+     - 0.025
+     - 106.2
+     - 102.9
+     - 0.002
+   * - n_w1p000_l2p000_ng1
+     - 4.68
+     - 0.200
+     - 1.200
+     - 55.5
+     - 53.0
+     - 0.003
+   * - p_w1p000_l0p130_ng1
+     - 1.25
+     - 1.040
+     - 0.005
+     - 2042.3
+     - 2017.1
+     - 0.004
+   * - p_w1p000_l0p180_ng1
+     - 2.84
+     - 0.450
+     - 0.090
+     - 544.6
+     - 560.5
+     - 0.011
+   * - p_w1p000_l0p250_ng1
+     - 1.82
+     - 0.545
+     - 0.105
+     - 2442.3
+     - 2398.5
+     - 0.005
+   * - p_w1p000_l0p500_ng1
+     - 1.89
+     - 0.405
+     - 0.095
+     - 197.4
+     - 201.3
+     - 0.008
+   * - p_w1p000_l1p000_ng1
+     - 2.48
+     - 0.400
+     - 0.100
+     - 121.9
+     - 125.0
+     - 0.011
+   * - p_w1p000_l2p000_ng1
+     - 2.49
+     - 0.475
+     - 0.235
+     - 298.8
+     - 291.5
+     - 0.008
+   * - p_w1p120_l0p130_ng1
+     - 1.26
+     - 0.605
+     - 0.095
+     - 6052.5
+     - 5977.1
+     - 0.004
 
-Every device passes on both grids, and the NMOS margin is small (4.71% at worst on the held-out grid). As the
-method note says, the unseen grid guided the fit's settings, while the held-out grid was first read in this
-run. The NMOS misses that the earlier settings left were all within a few tens of millivolts above threshold,
-most at Vds = 25 mV.
-
-The length series' roll-off fit (one VTH0 with DVT0, DVT1, ETA0 and DSUB for all lengths) misses the
-constant-current thresholds by up to 202 mV (NMOS) and 97 mV (PMOS), read from ``params.json`` after
-``make device`` of the same commit. The kit's NMOS threshold rises towards short lengths, which that form
-cannot follow, so each geometry is its own bin.
-
-The manual's default-parameter figures are recomputed in ``tests/test_bsim3.py``: Esat 2.39 V/um, Vdsat 0.70
-and 0.30 V, roll-off 312, 49 and 4.5 mV and DIBL 64, 9.3 and 0.8 mV all match. The subthreshold swing of the
-stated equations with the defaults is 95.2 mV/decade against the manual's 71
-(``pytest -s tests/test_bsim3.py -k swing``), because n = 1 + NFACTOR Cd / Cox is about 1.6 for the defaults.
+Every geometry passes. The probe of the first slice's fits (commit d824fb1) had found n_w1p000_l0p180_ng1 at
+5.46% and n_w1p000_l1p000_ng1 at 5.23%. The fits without the pocket term hold them at 4.26% and 3.21%, so
+neither stands in ``signoff/pending``.
 
 Switching points
 ----------------
 
-DC switching point of each arc with the side inputs at the arc's state (``make check``, ``switching.csv``),
-gated at 2 mV.
+DC switching point of each arc with the side inputs at the arc's state (``make check``, ``switching.csv``).
+The limit is half the arc's stage bound at 2.5074 ns into 1 fF, turned into volts by the ramp's slope.
 
 .. list-table::
    :header-rows: 1
@@ -150,29 +279,37 @@ gated at 2 mV.
    * - cell
      - arc
      - EPRED (mV)
+     - card (mV)
      - PSP (mV)
-     - difference (mV)
+     - EPRED - PSP (mV)
+     - limit (mV)
    * - sg13g2_inv_1
      - A-Y
-     - 605.62
-     - 605.90
-     - -0.28
+     - 606.023
+     - 606.023
+     - 605.898
+     - +0.125
+     - 0.741
    * - sg13g2_nand2_1
      - A-Y
-     - 613.33
-     - 613.47
-     - -0.14
+     - 613.535
+     - 613.535
+     - 613.465
+     - +0.070
+     - 0.812
    * - sg13g2_nand2_1
      - B-Y
-     - 609.27
-     - 609.46
-     - -0.20
+     - 609.401
+     - 609.402
+     - 609.470
+     - -0.069
+     - 1.222
 
 Stage delays
 ------------
 
 The own stage check (``make check``, ``stage_accuracy.csv``) runs six points per arc and edge against direct
-ngspice runs of the kit's netlist into a lumped load. The worst error of each cell is below half of its
+ngspice runs of the kit's netlist into a lumped load. The worst error of each cell is below a third of its
 allowance (5% or 2 ps).
 
 .. list-table::
@@ -183,18 +320,21 @@ allowance (5% or 2 ps).
      - EPRED (ps)
      - ngspice (ps)
      - error
+     - share of bound
    * - sg13g2_inv_1
-     - fall_transition, 2.5074 ns, 1 fF
-     - 223.96
-     - 220.53
-     - +1.56%
+     - cell_fall, 0.0186 ns, 0.3 pF
+     - 684.27
+     - 674.68
+     - +1.42%
+     - 0.284
    * - sg13g2_nand2_1
-     - B-Y fall_transition, 0.18217 ns, 3.217 fF
-     - 48.21
-     - 49.27
-     - -2.15%
+     - A-Y cell_rise, 2.5074 ns, 1 fF
+     - 114.27
+     - 113.05
+     - +1.07%
+     - 0.215
 
-The written Liberty grids are 18 by 19 points (inv_1) and 20 by 19 (nand2_1), refined from the kit's 7 by 7
+The written Liberty grids are 18 by 19 points (inv_1) and 19 by 19 (nand2_1), refined from the kit's 7 by 7
 until the midpoint interpolation error was within its share or five rounds had passed. For inv_1 the last
 round left a midpoint error of 1.17 times its share.
 
@@ -205,44 +345,47 @@ Sign-off
 the liberty check failed only on the five cells and two corners that ``signoff/pending`` lists as not built.
 From ``build/signoff/epred/report.json``:
 
-- arcs: 27 of 27 items passed. The largest table error was sg13g2_nand2_1 B-Y falling slew, 56.52 ps against
-  57.60 ps in ngspice (1.9%).
-- reference: the median error against the kit's shipped tables is 5.24% over 4408 entries (bound 25%),
-  furthest for sg13g2_inv_1 at 6.5%.
+- arcs: 27 of 27 items passed. The largest table error was sg13g2_inv_1 falling slew between grid points,
+  632.5 ps against 643.3 ps in ngspice (-1.67%).
+- reference: the median error against the kit's shipped tables is 5.46% over 4256 entries (bound 25%),
+  furthest for sg13g2_inv_1 at 6.51%.
 - capacitance: inv_1 A 3.749 fF, nand2_1 A 3.749 fF and B 3.647 fF, which signoff compares only roughly
   with charge over swing in ngspice.
 - faults: both were caught on arcs:sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/fall. VSAT times 1000 gave
-  163.8 ps against 259 ps (-36.8%) and the doubled NMOS length gave 295.4 ps (+14.1%).
+  146.6 ps against 258.9 ps (-43.4%) and the doubled NMOS length gave 297.6 ps (+14.9%). The length fault's
+  build now runs to the end, because the device gate is no longer part of ``make device``.
 
 Performance
 -----------
 
-The stage step integrates every point of an arc together. In this run it cost 7.2 ms of CPU a grid point for
-inv_1 (2590 points) and 11.7 ms for nand2_1 (5772 points), against the aim of 5 ms. ``make check`` measures
-both sides in one run at its six points per arc and edge (``benchmark.csv``): EPRED took 205 to 437 ms a
-point and ngspice 608 to 942 ms, a ratio of 2.2 to 3.0. Six points share too few array steps to spread the
-integrator's per-step cost, so the check's figure is the upper end of EPRED's cost. Each ngspice figure
-includes its process start and model load.
+The device step on one core, ``EPRED_WORKERS=1 taskset -c 2 make device`` on a clean clone of 949e262, took
+390 s of user and 2 s of system CPU and 6 min 32 s of wall time, of which the fits of the fourteen geometries
+took 370 CPU-s (26 CPU-s a geometry). At commit d824fb1 the same step took 312 CPU-s. The card playback took
+1.9 s of ngspice CPU in the CI run.
+
+The stage step cost 9.3 ms of CPU a grid point for inv_1 (2590 points) and 13.7 ms for nand2_1 (5476 points)
+in the CI run, against the aim of 5 ms. A ``make stage`` run of the same code on eight cores gave 8.2 and
+12.2 ms. ``make check`` measures both sides in one run at its six points per arc and
+edge (``benchmark.csv``): EPRED took 230 to 772 ms a point and ngspice 750 to 1350 ms, a ratio of 1.7 to 3.3.
+Six points share too few array steps to spread the integrator's per-step cost, so the check's figure is the
+upper end of EPRED's cost. Each ngspice figure includes its process start and model load.
 
 CI time
 -------
 
-The whole run took 536 s of wall time, of which ``make test`` took 510 s, and 13 min 35 s of user and 12 s of
-system CPU, on two cores. The signoff faults check, which rebuilds the device step and inv_1 twice, took
-191 s of it.
-
-At commit a579031 the same command took 601 s of wall time, of which ``make test`` took 600 s (the virtualenv
-is now made by ``make test``), and 14 min 49 s of user and 13 s of system CPU, on two cores. The faults check
-took 259 s. Its length fault now stages nand2_1 again as well as inv_1, because the refit changes the
-parameters of the NMOS that both cells use and a stage result made from other inputs is never assembled.
+The whole run took 12 min 32 s of wall time, of which ``make test`` took 752 s, and 18 min 37 s of user and
+16 s of system CPU, on two cores (150% of one core on average). The signoff faults check, which runs the
+device step and stages inv_1 and nand2_1 again for the length fault and stages inv_1 for the VSAT fault, took
+304 s of it. At commit a579031 the same command took 601 s of wall time and 14 min 49 s of user CPU, with a
+faults check of 259 s. The check step now also runs the card's playback, the probe and the card's DC
+transfer curves.
 
 Receiver case
 -------------
 
 sg13g2_inv_1 drives 20 um of Metal2 (50.7 ohm, 3.38 fF in ten segments) into a second inv_1, at an input
-transition of 0.0966 ns. The figures below are from ``make check`` in the CI run of commit a579031
-(``build/check/typ_1p20V_25C/receiver.csv``). The lumped run puts a capacitor of the written pin capacitance
-(3.749 fF) in place of the receiver.
+transition of 0.0966 ns (``build/check/typ_1p20V_25C/receiver.csv``). The lumped run puts a capacitor of the
+written pin capacitance (3.749 fF) in place of the receiver.
 
 .. list-table::
    :header-rows: 1
@@ -256,17 +399,17 @@ transition of 0.0966 ns. The figures below are from ``make check`` in the CI run
    * - fall
      - 60.94 ps
      - 64.75 ps
-     - 64.34 ps
-     - +5.59%
-     - 1.117
+     - 64.25 ps
+     - +5.43%
+     - 1.085
    * - rise
      - 64.87 ps
      - 68.91 ps
-     - 68.79 ps
-     - +6.03%
-     - 1.207
+     - 68.64 ps
+     - +5.81%
+     - 1.162
 
-OpenSTA stays within 0.6% of the lumped ngspice run, so the error lies in the pin capacitance and not in the
+OpenSTA stays within 0.8% of the lumped ngspice run, so the error lies in the pin capacitance and not in the
 tables. The case misses the stage bound and stands in ``signoff/pending``
 (``own:liberty:pin-capacitance:sg13g2_inv_1/typ_1p20V_25C``).
 
@@ -276,11 +419,11 @@ What missed
 - Yosys's abc refuses a library of two cell classes, so the written typ Liberty cannot map a design
   (pending ``own:yosys:map:typ_1p20V_25C``). The project's tests map a small design onto a toy library of
   more cells written by the same writer.
-- The fitted bins reach unphysical values of n and the bent mobility denominator inside the swept bias range
-  (pending ``own:device:guards``), and the length terms are not carried in one parameter set (pending
-  ``own:device:length-terms``).
+- The fitted bins reach n = 0.68 (NMOS) and 0.69 (PMOS), and two of them the bent mobility denominator, at
+  points of the fit grid (pending ``own:device:guards``). The length terms are not carried in one parameter
+  set (pending ``own:device:length-terms``).
 - The stage step's cost per point misses the 5 ms aim.
-- OpenSTA with the written Liberty is 6.03% slow against ngspice when inv_1 drives a real inv_1 over 20 um
+- OpenSTA with the written Liberty is 5.81% slow against ngspice when inv_1 drives a real inv_1 over 20 um
   of Metal2, because the written pin capacitance holds the receiver's Miller charge (pending
   ``own:liberty:pin-capacitance:sg13g2_inv_1/typ_1p20V_25C``).
 - inv_1's tables end five refinement rounds with a midpoint interpolation error of 1.17 times its share

@@ -194,6 +194,11 @@ def device_check(corner_name, build="build", rows=None):
     return report, problems
 
 
+def by_kind(params):
+    """Fitted geometries as sorted (key, entry) pairs of each device kind."""
+    return {kind: sorted((k, e) for k, e in params.items() if k.startswith(kind + "_")) for kind in ("n", "p")}
+
+
 def playback_check(corner_name, build="build", rows=None):
     """The corner's card in ngspice over the unseen and held-out grids: against the equations
     (the same model, so any gap past a fraction of a percent is a transcription fault) and
@@ -206,8 +211,9 @@ def playback_check(corner_name, build="build", rows=None):
     path = card_path(build, corner_name)
     if not path.is_file():
         raise FlowError(f"{path}: card missing (make device writes it)")
-    kinds = {kind: sorted((k, e) for k, e in params.items() if k.startswith(kind + "_")) for kind in ("n", "p")}
-    jobs = [playback.iv_job(corner, kind, entries, path, Path(build) / "check" / corner_name / "runs" / f"card_iv_{kind}")
+    kinds = by_kind(params)
+    runs_folder = Path(build) / "check" / corner_name / "runs"
+    jobs = [playback.iv_job(corner, kind, entries, path, runs_folder / f"card_iv_{kind}")
             for kind, entries in kinds.items()]
     started = child_cpu_seconds()
     runs = runner.run_many(jobs, workers())
@@ -229,9 +235,10 @@ def playback_check(corner_name, build="build", rows=None):
                 if not figures["passed"]:
                     problems.append(f"card {key} misses the device bound on the {row['grid']} grid: "
                                     f"{figures['summary']}")
-                report.append([key, row["grid"], f"{row['same_above_pct']:.4f}", f"{row['same_below_pct_idsat']:.5f}",
-                               "same" if row["same"] else "differs", f"{figures['worst_above_pct']:.2f}",
-                               f"{figures['worst_below_pct_idsat']:.3f}", "pass" if figures["passed"] else "miss"])
+                report.append([key, row["grid"], f"{row['same_above_pct']:.4f}",
+                               f"{row['same_below_pct_idsat']:.5f}", "same" if row["same"] else "differs",
+                               f"{figures['worst_above_pct']:.2f}", f"{figures['worst_below_pct_idsat']:.3f}",
+                               "pass" if figures["passed"] else "miss"])
     same = all(r[4] == "same" for r in report)
     key = "own:device:card-playback"
     problem = verdict(same, key, listed, "the card differs from the equations (a transcription fault): "
@@ -257,7 +264,7 @@ def probe_check(corner_name, build="build", rows=None):
     rows = pending.read() if rows is None else rows
     listed = {r.key for r in rows}
     params = fit.read_params(folder / "params.json")
-    kinds = {kind: sorted((k, e) for k, e in params.items() if k.startswith(kind + "_")) for kind in ("n", "p")}
+    kinds = by_kind(params)
     jobs = [probe.job(corner, kind, entries, Path(build) / "check" / corner_name / "runs" / f"probe_{kind}")
             for kind, entries in kinds.items()]
     runs = runner.run_many(jobs, workers())

@@ -1,6 +1,6 @@
 """The card: bins, its text, the playback comparison, and the equations against ngspice's own
 BSIM3v3.2.2 on a card written from them."""
-import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -137,7 +137,6 @@ BIASES = [(1.2, 1.2, 0.0), (0.6, 0.6, -0.3), (0.35, 1.2, 0.0), (0.2, 0.05, -1.2)
           (1.2, -0.6, -0.6), (0.8, 1.3, 0.15), (0.5, 0.0125, -0.6), (1.4, 0.3, 0.2)]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for the card's second computation")
 @pytest.mark.parametrize("name", sorted(VARIANTS))
 def test_equations_equal_ngspice_bsim3(tmp_path, name):
     p = VARIANTS[name]
@@ -163,7 +162,6 @@ def test_equations_equal_ngspice_bsim3(tmp_path, name):
         assert theirs == pytest.approx(ours - junction, rel=6e-6, abs=1e-13), (name, vgs, vds, vbs)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed to read the card")
 @pytest.mark.parametrize("changes, warned", [({}, False), ({"PSCBE2": 0.0}, True)])
 def test_a_card_that_ngspice_warns_about_is_caught(tmp_path, changes, warned):
     fitted = {"n_w0p740_l0p130_ng1": {"params": params(**changes), "width": 0.74e-6, "length": 0.13e-6}}
@@ -175,7 +173,6 @@ def test_a_card_that_ngspice_warns_about_is_caught(tmp_path, changes, warned):
     assert bool(playback.warnings(run)) is warned
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed to expand the wrapper")
 def test_kit_names_resolve_to_the_card_with_repeated_fingers(tmp_path):
     """sg13_lv_nmos with ng = 3 and W = 2.22 um carries three times the current of one 0.74 um
     finger; a finger count the cells do not use stops ngspice."""
@@ -212,3 +209,16 @@ def test_playback_aligns_card_currents_and_marks_the_missing():
     table = {"vgs": np.array([0.5, 0.6]), "vds": np.array([0.1, 0.1]), "vbs": np.array([-0.15, -0.15])}
     currents = playback.aligned(table, {(0.5, 0.1, -0.15): 2e-6})
     assert currents[0] == 2e-6 and np.isnan(currents[1])
+
+
+SAMPLE = Path(__file__).resolve().parent.parent / "doc" / "samples" / "card_mos_tt.lib"
+
+
+def test_the_sample_card_runs_the_kit_netlist_without_warnings(tmp_path):
+    deck = "\n".join(["sample card", f".include {SAMPLE}", f".include {kit.stdcell_spice()}", ".temp 25",
+                      "vdd vdd 0 1.2", "vss vss 0 0", "va a 0 0.6", "xdut y a vdd vss sg13g2_inv_1",
+                      ".control", "set num_threads=1", "op", "let out = v(y)", "echo \"output = $&out\"",
+                      "echo \"epred_done = 1\"", ".endc", ".end"])
+    run = runner.run_deck(deck, tmp_path / "run", ["output"])
+    assert playback.warnings(run) == []
+    assert 0.0 < run.results["output"] < 1.2

@@ -3,21 +3,10 @@ import numpy as np
 import pytest
 
 from epred import cli, flow
-from epred.device import accuracy, bsim3, fit, probe
+from epred.device import accuracy, bsim3, probe
 from epred.spice import runner
 
-VDD, TEMP = 1.2, 25.0
-WIDTH, LENGTH = 1e-6, 0.5e-6
-
-
-def reference_params():
-    p = dict(bsim3.DEFAULTS)
-    p.update(fit.SWITCHED_OFF)
-    p.update(fit.PROCESS)
-    p.update({"NCH": 1e18, "VTH0": 0.35, "K1": 0.5, "K2": -0.05, "U0": 300.0, "UA": 1e-9, "UB": 1e-19,
-              "VSAT": 1e5, "RDSW": 200.0, "NFACTOR": 1.2, "VOFF": -0.08, "CDSC": 0.0, "DVT0": 1.0})
-    return p
-
+from test_device_fit import LENGTH, TEMP, VDD, WIDTH, reference_params
 
 ENTRY = {"params": reference_params(), "width": WIDTH, "length": LENGTH}
 SATURATION = float(bsim3.drain_current(reference_params(), WIDTH, LENGTH, VDD, VDD, 0.0, TEMP))
@@ -99,7 +88,8 @@ def test_probe_flips_the_pmos_run_to_nmos_convention(tmp_path):
     assert (table["vgs"][0], table["vds"][0], table["ids"][0]) == (1.2, 0.1, 2e-6)
 
 
-# THE DEVICE GATE RUNS IN THE CHECK STEP (design review P4)
+# WHERE THE DEVICE GATE RUNS
+# A fault build must run to the end and show on an arc, so the gate belongs to the check step.
 
 def test_the_device_step_prints_fits_and_never_judges_them(capsys, monkeypatch, tmp_path):
     def gate(*args, **kw):

@@ -137,7 +137,8 @@ def threshold(p, proc, width, length, vds, vbseff):
     ltw = proc.factor1 * root * bent_half(p["DVT2W"] * vbseff)
     theta0 = short_channel_factor(-0.5 * p["DVT1"] * length / lt1)
     rolloff = p["DVT0"] * theta0 * (proc.vbi - proc.phi)
-    narrow_rolloff = p["DVT0W"] * short_channel_factor(-0.5 * p["DVT1W"] * width * length / ltw) * (proc.vbi - proc.phi)
+    narrow_factor = short_channel_factor(-0.5 * p["DVT1W"] * width * length / ltw)
+    narrow_rolloff = p["DVT0W"] * narrow_factor * (proc.vbi - proc.phi)
     lateral = p["K1"] * (np.sqrt(1.0 + p["NLX"] / length) - 1.0) * proc.sqrt_phi
     narrow = (p["K3"] + p["K3B"] * vbseff) * p["TOX"] * proc.phi / (width + p["W0"])
     eta = p["ETA0"] + p["ETAB"] * vbseff

@@ -25,7 +25,8 @@ def iv_job(corner, kind, entries, card_path, folder):
     lines, currents = [], []
     for index, (key, entry) in enumerate(entries):
         lines.append(f"vm{index} d d{index} 0")
-        lines.append(f"m{index} d{index} g 0 b {card.MODEL_NAMES[kind]} w={entry['width']:.6g} l={entry['length']:.6g}")
+        lines.append(f"m{index} d{index} g 0 b {card.MODEL_NAMES[kind]} "
+                     f"w={entry['width']:.6g} l={entry['length']:.6g}")
         currents.append(f"vm{index}#branch")
     deck = runner.render(
         "card_iv.sp", kind=card.TYPES[kind], section=corner.section, temp=corner.temp,
@@ -46,7 +47,8 @@ def read_iv_run(folder, kind, keys):
     """Card currents by geometry, keyed by (Vgs, Vds, Vbs) rounded to 0.1 mV, NMOS convention."""
     sign = 1 if kind == "n" else -1
     result = {key: {} for key in keys}
-    names = [(f"iv_{sign * v:g}", v) for v in sweep.UNSEEN_BULK] + [(f"held_{sign * v:g}", v) for v in sweep.HELD_BULK]
+    names = ([(f"iv_{sign * v:g}", v) for v in sweep.UNSEEN_BULK]
+             + [(f"held_{sign * v:g}", v) for v in sweep.HELD_BULK])
     for name, vbs in names:
         table = runner.read_table(Path(folder) / name)
         for index, key in enumerate(keys):

@@ -1,8 +1,9 @@
 # EPRED
 
 EPRED computes stage delays of the IHP SG13G2 standard cells for library teams who add cells to
-sg13g2_stdcell and need delays before a full characterisation run. It fits BSIM3-style DC equations to
-ngspice sweeps of the kit's PSP low-voltage MOSFETs, takes node charges from its own ngspice C-V runs, drives
+sg13g2_stdcell and need delays before a full characterisation run. It fits BSIM3 DC equations to ngspice
+sweeps of the kit's PSP low-voltage MOSFETs, writes them as a binned ngspice BSIM3 card (level 8, version
+3.2.2) that computes exactly the same currents, takes node charges from its own ngspice C-V runs, drives
 each cell's load with the fitted transistor currents and writes the result as an NLDM Liberty that OpenSTA and
 Yosys read. Every number in the written files comes from the project's own ngspice runs. The kit's Liberty is
 read only for its header (units, thresholds and slew derate) and for each cell's table grid.
@@ -53,9 +54,9 @@ PyPI, so none is replaced.
 
 | step | command | writes |
 | --- | --- | --- |
-| device | `make device` | `build/devices/CORNER/`: I-V and C-V tables, `params.json`, `accuracy.csv` |
+| device | `make device` | `build/devices/CORNER/`: I-V and C-V tables, `params.json`, `card.lib` |
 | stage | `make stage` (`CELLS=...` for some cells only) | `build/stage/CORNER/CELL.json`, `build/lib/epred_sg13g2_CORNER.lib` |
-| check | `make check` | `build/check/CORNER/stage_accuracy.csv`, `switching.csv`, `benchmark.csv`, `receiver.csv` |
+| check | `make check` | `build/devices/CORNER/accuracy.csv`, `build/check/CORNER/card_playback.csv`, `probe.csv`, `stage_accuracy.csv`, `switching.csv`, `benchmark.csv`, `receiver.csv` |
 | signoff | `make signoff` | `build/signoff/epred/report.json` |
 
 Each step reads the files of the step before, so any step can be run again alone. Each stage result records a
@@ -65,19 +66,26 @@ stages again every built cell whose result is missing or was made from other inp
 step removes the old Liberty when it starts and writes the new one under a temporary name, which is moved into
 place only when the file is whole. A killed run therefore leaves no Liberty behind.
 
-`make device` fails when any fitted device misses its bound on the unseen bias grid, and that gate is never
-listed in `signoff/pending`. `make check` fails when an arc misses the stage bound against ngspice and does not
-stand in `signoff/pending` by name, and an arc so listed is left out of the written Liberty. A listed miss
+`make check` fails when any fitted device misses its bound on the unseen or held-out bias grid, and that gate
+is never listed in `signoff/pending`. The gate runs in the check step and not in `make device`, so that every
+build runs to the end. The check step also plays the card back in ngspice, against the equations and against
+PSP, and runs each arc's DC transfer curve on the kit netlist with the card in place of PSP. It fails when an
+arc misses the stage bound against ngspice or its switching-point limit and does not stand in
+`signoff/pending` by name, and an arc so listed is left out of the written Liberty. A listed miss
 prints as listed, with its row of `signoff/pending`, so that it can be told from a new miss.
 
 The device step prints a line for each finished geometry (k of n), and the stage step one for each finished
 cell. A user error prints one line that names the problem and exits non-zero. User errors are an unknown corner
-or cell, a missing kit file, ngspice or another tool missing from PATH, and a missing or bad `params.json`. A
+or cell, a missing kit file, ngspice or another tool missing from PATH, a missing or bad `params.json` or
+card, and a card that ngspice warns about. A
 cell named in `CELLS` that is not a built library cell is refused before any work starts.
 
 ## What is built
 
-The typical corner (typ_1p20V_25C) is built for sg13g2_inv_1 and sg13g2_nand2_1. Power and leakage are not
+The typical corner (typ_1p20V_25C) is built for sg13g2_inv_1 and sg13g2_nand2_1. Its card is kept as a
+sample in `doc/samples/card_mos_tt.lib`; a user simulates a cell on it by including the card in place of
+`.lib cornerMOSlv.lib mos_tt`, since the card defines `sg13_lv_nmos` and `sg13_lv_pmos` itself. The card
+carries DC currents only. Power and leakage are not
 written yet, and neither are the other cells, the slow and fast corners, the wire step (SPEF, moments, pi
 models), SDF and the peer comparison with OpenSTA. Each such item stands in `signoff/pending` with its reason,
 and `make pending` prints the list. The notes in `doc/` describe the method and the measured results.
