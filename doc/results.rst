@@ -380,6 +380,10 @@ device step and stages inv_1 and nand2_1 again for the length fault and stages i
 faults check of 259 s. The check step now also runs the card's playback, the probe and the card's DC
 transfer curves.
 
+On all eight cores, the same command on a clean clone of commit d8aec51 (this code with the notes) took
+7 min 25 s of wall time, of which ``make test`` took 445 s, and 18 min 7 s of user and 15 s of system CPU.
+Its faults check took 184 s. It ended ``SIGNOFF OPEN`` with the same open items.
+
 Receiver case
 -------------
 
