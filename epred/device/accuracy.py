@@ -51,6 +51,12 @@ def regions(table, width, length, vdd):
     return live, above, delay
 
 
+def worst_point(values, mask):
+    """The largest value where mask holds, and its index."""
+    k = int(np.argmax(np.where(mask, values, -1.0)))
+    return float(values[k]), k
+
+
 def check(table, params, width, length, vdd, temp_c, grid="unseen", currents=None):
     """Model against PSP on the unseen or the held-out grid only.
 
@@ -85,8 +91,8 @@ def check(table, params, width, length, vdd, temp_c, grid="unseen", currents=Non
     where = {name: table[name][points] for name in ("vgs", "vds", "vbs")}
 
     def worst(values, mask):
-        k = int(np.argmax(np.where(mask, values, -1.0)))
-        return float(values[k]), (float(where["vgs"][k]), float(where["vds"][k]), float(where["vbs"][k]))
+        value, k = worst_point(values, mask)
+        return value, (float(where["vgs"][k]), float(where["vds"][k]), float(where["vbs"][k]))
 
     above_error, above_at = worst(relative, up)
     below_error, below_at = worst(absolute, ~up)

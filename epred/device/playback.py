@@ -92,10 +92,10 @@ def geometry_rows(table, entry, card_currents, vdd, temp_c):
         chosen = (sweep.split(table, vdd)[1] if grid == "unseen" else sweep.held_out(table, vdd)) & live
         ours = bsim3.drain_current(entry["params"], entry["width"], entry["length"], table["vgs"][chosen],
                                    table["vds"][chosen], table["vbs"][chosen], temp_c)
+        missing = int((~np.isfinite(currents[chosen])).sum())
+        if missing:
+            raise PlaybackError(f"the card playback has no current at {missing} points of the {grid} grid")
         worst_above, worst_below, same = sameness(ours, currents[chosen], above[chosen], saturation)
-        if not np.all(np.isfinite(currents[chosen])):
-            raise PlaybackError(f"the card playback has no current at {int((~np.isfinite(currents[chosen])).sum())} "
-                                f"points of the {grid} grid")
         figures = accuracy.check(table, entry["params"], entry["width"], entry["length"], vdd, temp_c, grid,
                                  currents=currents)
         rows.append({"grid": grid, "same_above_pct": 100 * worst_above, "same_below_pct_idsat": 100 * worst_below,

@@ -49,9 +49,9 @@ def worst(table, entry, saturation, temp_c):
                                 table["vbs"], temp_c)
     if not np.all(np.isfinite(model[live])):
         raise accuracy.AccuracyError("the model gives no finite current at some probe points")
-    relative = np.where(above, np.abs(model - table["ids"]) / np.maximum(np.abs(table["ids"]), 1e-30), -1.0)
-    absolute = np.where(live & ~above, np.abs(model - table["ids"]) / saturation, -1.0)
-    k, j = int(np.argmax(relative)), int(np.argmax(absolute))
-    return {"above_pct": 100 * relative[k], "above_at": (float(table["vgs"][k]), float(table["vds"][k])),
-            "model": float(model[k]), "psp": float(table["ids"][k]), "below_pct_idsat": 100 * absolute[j],
-            "passed": bool(relative[k] <= accuracy.ABOVE_BOUND and absolute[j] <= accuracy.BELOW_BOUND)}
+    gap = np.abs(model - table["ids"])
+    above_error, k = accuracy.worst_point(gap / np.maximum(np.abs(table["ids"]), 1e-30), above)
+    below_error, _ = accuracy.worst_point(gap / saturation, live & ~above)
+    return {"above_pct": 100 * above_error, "above_at": (float(table["vgs"][k]), float(table["vds"][k])),
+            "model": float(model[k]), "psp": float(table["ids"][k]), "below_pct_idsat": 100 * below_error,
+            "passed": bool(above_error <= accuracy.ABOVE_BOUND and below_error <= accuracy.BELOW_BOUND)}
