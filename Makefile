@@ -9,7 +9,10 @@ export PDK = ihp-sg13g2
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 
-.PHONY: help run test device stage check pending signoff unit setup
+# Device sections judged besides CORNER: the other Liberty corners and the skewed sections
+SECTIONS ?= slow_1p08V_125C fast_1p32V_m40C sf_1p20V_25C fs_1p20V_25C
+
+.PHONY: help run test device stage check sections pending signoff unit setup
 
 help:
 	@echo "make run        device, stage and check at CORNER, into build/"
@@ -17,12 +20,14 @@ help:
 	@echo "make device     sweeps, C-V runs and fits of every device the built cells use, and the card"
 	@echo "make stage      stage tables and the Liberty (CELLS=... restages some cells only)"
 	@echo "make check      device gate, card playback, probe, stage accuracy, switching points, mapping"
+	@echo "make sections   device step and device checks of every section in SECTIONS"
 	@echo "make pending    print signoff/pending"
 	@echo "make signoff    signoff run signoff/epred.toml"
 	@echo "make unit       pytest"
 	@echo "make setup      create $(VENV) with the project and its test packages"
 	@echo ""
-	@echo "CORNER=$(CORNER)  one of typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C"
+	@echo "CORNER=$(CORNER)  one of typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C, or for device and check sf_1p20V_25C fs_1p20V_25C"
+	@echo "SECTIONS=$(SECTIONS)"
 	@echo "CELLS=...  library cells for make stage, default every built cell"
 	@echo "PYTHON=$(PYTHON)"
 
@@ -48,6 +53,14 @@ stage: setup
 check: setup
 	$(PYTHON) -m epred check --corner $(CORNER)
 
+sections: setup
+	@status=0; \
+	for section in $(SECTIONS); do \
+	  $(PYTHON) -m epred device --corner $$section || status=1; \
+	  $(PYTHON) -m epred check --corner $$section --device-only || status=1; \
+	done; \
+	exit $$status
+
 pending: setup
 	$(PYTHON) -m epred pending
 
@@ -64,6 +77,7 @@ test: setup
 	$(MAKE) unit || status=1; \
 	rm -rf build; \
 	$(MAKE) run || status=1; \
+	$(MAKE) sections || status=1; \
 	$(MAKE) pending || status=1; \
 	$(MAKE) signoff || status=1; \
 	exit $$status

@@ -1,7 +1,7 @@
 Method
 ======
 
-EPRED replaces the transistors of a cell by fitted BSIM3-style equations and its nodes by charge tables, both
+EPRED replaces the transistors of a cell by fitted BSIM3 equations and its nodes by charge tables, both
 taken from our own ngspice runs of the kit's PSP models. It integrates the cell in time for every point of a
 Liberty table at once and writes the tables as an NLDM Liberty. We build the typ_1p20V_25C corner for
 sg13g2_inv_1 and sg13g2_nand2_1.
@@ -9,34 +9,58 @@ sg13g2_inv_1 and sg13g2_nand2_1.
 Device step
 -----------
 
-We sweep each corner's section of ``cornerMOSlv.lib`` in one ngspice process per device kind. The process holds
-every geometry as its own instance behind a 0 V source, so the model is loaded once, and a ``.control`` loop
-steps the bulk voltage with ``alter`` around a two-level ``dc`` sweep. PMOS sweeps are mirrored, and all tables
-are stored in NMOS sign convention.
+We sweep each section of ``cornerMOSlv.lib`` in one ngspice process per device kind. The process holds every
+geometry as its own instance behind a 0 V source, so the model is loaded once, and a ``.control`` loop steps
+the bulk voltage with ``alter`` around a two-level ``dc`` sweep. PMOS sweeps are mirrored, and all tables are
+stored in NMOS sign convention.
 
-The geometries are the per-finger width and length of every transistor in the built cells, plus a length series
-at W = 1 um (L = 0.13, 0.18, 0.25, 0.5, 1 and 2 um). Each sweep yields three grids.
+Five sections are swept. The three Liberty corners use their own supply and temperature, and mos_sf and mos_fs,
+which have no Liberty corner, run at 1.2 V and 25 C as the device-only corners ``sf_1p20V_25C`` and
+``fs_1p20V_25C``.
+
+The geometries are every distinct per-finger width and length of the transistors of the seven library cells
+(inv_1, nand2_1, buf_8, nand3_1, a21oi_1, mux2_1 and dfrbp_1), read from the kit netlist, plus a length series
+at W = 1 um (L = 0.13, 0.18, 0.25, 0.5, 1 and 2 um) and a width series at L = 0.13 um (W = 0.15, 1 and 10 um).
+That is 11 NMOS and 11 PMOS geometries. Each sweep yields these grids.
 
 .. list-table::
    :header-rows: 1
 
    * - grid
-     - Vgs and Vds
+     - Vgs
+     - Vds
      - Vbs
    * - fit
      - even multiples of VDD/48 (50 mV at 1.2 V)
+     - even multiples of VDD/48, and VDD/96
      - 0, -0.3, -0.6, -0.9, -1.2 V
+   * - fit band
+     - steps of VDD/120 off the fit grid, 0.05 V under to 0.15 V over the threshold
+     - VDD/24 to VDD in steps of VDD/12
+     - as the fit grid
    * - unseen
+     - odd multiples of VDD/48
      - odd multiples of VDD/48
      - -0.15, -0.45, -0.75 V
    * - held-out
      - odd multiples of VDD/96 from 3 VDD/96 upward
+     - odd multiples of VDD/96 from 3 VDD/96 upward
      - -0.05, -0.375, -1.05 V
+   * - held-out band
+     - steps of VDD/240, 0.1 V under to 0.15 V over the threshold
+     - odd multiples of VDD/48
+     - -0.1, -0.25, -0.7 V
+   * - past the rails
+     - from at least 0.2 V under 0 to as far over VDD, steps of VDD/24
+     - as Vgs
+     - +0.2, +0.1, 0, -0.6 V
 
-The held-out grid comes from a finer ``dc`` of the same run. The fit grid also holds one low-drain row at
-Vds = VDD/96 (12.5 mV at 1.2 V), at the fit grid's gate and bulk values, written by a second ``dc`` of the same
-run. That row lies below the lowest drain voltage of the unseen grid (VDD/48), so it shares no point with it.
-Neither the unseen nor the held-out grid enters a fit.
+The threshold of the two bands is the constant-current threshold of each (Vds, Vbs) curve of the same run.
+The held-out band looks at the region just above threshold, where a probe had found two fitted geometries past
+the bound between the coarse grids. Of the rail sweep only the points outside the box of the other grids are
+kept (Vgs or Vds outside 0 to VDD, or Vbs above 0). A last sweep at Vbs = 0 steps Vgs by VDD/240 at
+Vds = 0.05 V and VDD for the swing, the off-current and the short-channel figures. Neither the unseen grid nor
+the held-out grid and band enters a fit.
 
 The equations are in ``epred/device/bsim3.py``. They compute what ngspice's BSIM3 (level 8, version 3.2.2,
 the ``bsim3v32`` device) computes for every term that the fit uses, with its guards, its smoothing functions
@@ -46,6 +70,7 @@ effects, with the manual's parameter names:
 
 - threshold with body effect (K1, K2), lateral doping (NLX), narrow width (K3, K3B, W0, DVT0W, DVT1W, DVT2W),
   and roll-off (DVT0, DVT1, DVT2) and DIBL (ETA0, ETAB, DSUB) through the characteristic length
+- Leff and Weff from the drawn sizes through LINT and WINT
 - the bounded effective body bias Vbseff with Vbsc, and the code's forms of Phis and its root under forward
   body bias
 - the smoothed gate overdrive Vgsteff with NFACTOR, CDSC, CDSCD, CDSCB, CIT and VOFF, including the code's
@@ -73,38 +98,47 @@ the vertical field from Vgsteff alone. Under mobMod 1 the field also carries 2 V
 dependence with a negative UA and a positive UB, whose combined slope made the mobility rise with reverse body
 bias. At Vgs = 1.2 V and Vds = 50 mV the NMOS at L = 0.13 um loses 25.6% of its current from Vbs = 0 to -1.2 V
 in PSP, 13% in the mobMod 1 fit and 21.7% in the mobMod 2 fit, where UC alone carries the body bias.
-mobMod 1 and 3 stay in the code, and the manual's figures are computed with mobMod 1.
+mobMod 3 was tried on two NMOS bins and fitted no better (worst share of the bound 3.21 against 3.23 for
+W = 0.74 um at mos_ff, 2.58 against 1.79 for W = 0.42 um at typ).
 
-We stay with BSIM3 rather than BSIM4. BSIM4 (level 54) computes the roll-off factor as
-0.5 / (cosh(DVT1 Leff / lt) - 1), which cannot give the manual's ratio of roll-off at 0.18 and 0.5 um, and its
-mobility modes differ, so its card could not carry these equations. BSIM3 has no pocket term (BSIM4's DVTP0
-and DVTP1), which the first slice used for the kit's NMOS threshold. That threshold falls by about 45 mV from
-Vds = 0.05 to 0.6 V and by 19 mV from 0.6 to 1.2 V (L = 0.18 um, Vbs = 0), while BSIM3's DIBL is linear in Vds.
-Refitted without the pocket term by ``make device`` with the first slice's settings, four NMOS study devices
-missed the bound on the held-out grid (up to 7.27% at L = 0.18 um, Vgs = 0.3375 V, Vds = 1.1875 V). The model was too steep just
-below threshold at high drain voltage, and CDSCD had gone negative to shorten the swing there.
+BSIM3 has no drain-induced threshold shift of pocket implants (BSIM4's DVTP0 and DVTP1), which the first slice
+carried. The kit's NMOS threshold falls by about 45 mV from Vds = 0.05 to 0.6 V and by 19 mV from 0.6 to
+1.2 V (L = 0.18 um, Vbs = 0), while BSIM3's DIBL is linear in Vds. BSIM3 takes up part of the bend through
+Lambda. With A2 well below 1, Vasat is small near threshold, and the factor 1 + (Vds - Vdseff) / Va raises the
+current less and less as Vds grows. With A1 positive, Lambda rises towards 1 as Vgsteff grows. A1 and A2 are
+therefore fitted in the drive stage, A2 may fall to 0.02 and A1 may reach 50.
 
-BSIM3 can take up a threshold shift that saturates with Vds through Lambda. With A2 well below 1, Vasat is small
-near threshold, and the factor 1 + (Vds - Vdseff) / Va raises the current less and less as Vds grows. With A1
-positive, Lambda rises towards 1 as Vgsteff grows, so the output conductance at high overdrive is left to the
-other Early terms. A1 and A2 are therefore fitted in the drive stage, A2 may fall to 0.02 and A1 may reach 50.
-In the run that the Results note reports, the NMOS bins end with A2 between 0.02 and 0.11 and A1 between 1.7
-and 4.7, and four of the seven PMOS bins, whose threshold has no such bend, at A2 = 1.
-
-Each geometry is its own bin, and every bin parameter is fitted per geometry. The length series still sets
-DVT0, DVT1, ETA0 and DSUB from its constant-current thresholds, and that fit is reported. With one VTH0 for all
-lengths it cannot follow the kit's reverse short-channel effect (the NMOS threshold rises towards short
-lengths), so its terms are not carried into the bins.
+That is not enough everywhere. At mos_ff (1.32 V, -40 C) the NMOS at L = 0.13 um misses by 12 to 18% at low
+drain voltage in moderate inversion, whatever the fit's settings (with and without the rail points, the
+guards, CDSC below zero, mobMod 1 or 3, a fitted TOX and XJ, or twice the evaluations). The error changes
+sign twice along the gate sweep at Vds = 14 mV, which no BSIM3 mobility or series-resistance term follows.
+The way forward is a BSIM4 card with the pocket terms, whose equations the project would compute exactly as
+it does BSIM3's now. The sections that miss stand in ``signoff/pending`` with their figures.
 
 Fit
 ---
 
-``epred/device/fit.py`` fits each geometry with lmfit's least squares in two stages.
+``epred/device/fit.py`` fits each device kind of a section in one process.
 
-- The drive stage fits threshold, mobility and saturation. UA and UB are fitted together with VSAT, and RDSW,
-  A0, A1, A2, DELTA and PCLM are fitted with them.
-- The bin stage then fits every bin parameter together. Six more rounds weigh up the points with the largest
-  share of their bound, and we keep the round whose worst share over the fit grid is least.
+First one set is fitted over every geometry of the kind together, with the geometry terms: NLX, K3, K3B, W0,
+DVT0W, DVT1W, DVT2W, DSUB, LINT, WINT, DWG, DWB, PDIBLC1 and DROUT beside every bin parameter. It runs on every
+third fit point, in the drive stage and then in the bin stage with the worst points weighed up. A geometry
+whose worst share of its bound under this set passes 0.8 would get a bin of its own, and any other would use
+the shared set. In every section so far the shared set misses at every geometry (``bins.csv`` gives its
+unseen-grid error at each), so every geometry carries its own bin. ``own:device:length-terms`` stands in
+``signoff/pending`` for this.
+
+The bins are fitted in a chain. The first is the W = 1 um device at the shortest length, and each next one is
+the unfitted geometry nearest in log width and log length to a fitted one. A bin starts from whichever set
+scores best on its own fit points (the root mean square of its shares, guards included): its own drive-stage
+start, the shared set or any bin fitted before it. Neighbouring widths at one length start each other well,
+which neither the shared set nor a bin of another length does. Where the result's worst share passes 0.9, the
+next start is tried, up to four starts, and the best result is kept.
+
+Each solve is lmfit's least squares. The drive stage fits threshold, mobility and saturation, UA and UB
+together with VSAT, and RDSW, A0, A1, A2, DELTA and PCLM with them. The bin stage fits every bin parameter
+together, then three more rounds weigh up the points with the largest share of their bound, and the round whose
+worst share over the fit points within the rails is least is kept.
 
 Each point's residual is its error over its bound, in one of three forms:
 
@@ -113,29 +147,63 @@ Each point's residual is its error over its bound, in one of three forms:
   gets the slope right where the current enters the threshold
 - further down, the absolute error over 1% of Idsat
 
-TOX (3 nm, electrical) and XJ are held. CIT, B0, B1, WR, K3, K3B, NLX, DVT0W, DWG and DWB are switched off,
-because each bin has one width and one length. PSCBE2 is kept above zero, where the card's model would warn.
+Points past the rails enter the fit where the stage step's driver goes (Vgs from 0.05 V under 0 to 0.1 V over
+VDD, Vds 0.2 V past either rail, Vbs up to +0.1 V), every other point of the rail sweep, at four times the
+bound. They keep the model sane there without pulling it off inside the rails, where the bound applies. The
+stage step records the terminal voltages its driver evaluates each device kind at (Newton's trial voltages
+included), and the check step fails when they leave that region.
+
+The physical guards join the residual as one penalty per guard: the root sum of squares, over the fit points,
+of how far each point lies past the guard's knot, over 0.01. The guards are n of at least 1, the mobility
+denominator at least 0.1 short of its bend, Abulk at least 0.05 short of its floor, the ETA, DVT2, KETA, PRWG,
+PDIBLCB and PVAG factors short of their bends, and Vdsat and each Early voltage positive.
+
+TOX (3 nm, electrical) and XJ are held. CIT, B0, B1 and WR are switched off. PSCBE2 is kept above zero, where
+the card's model would warn. The lower limits of NFACTOR, CDSC, ETA0, DVT0, NLX, PDIBLC1, PDIBLC2 and DROUT
+are zero, where the model code's parameter check warns. CDSCD may fall below zero, so that the swing can fall
+with drain voltage as the kit's does, and the n guard keeps n at 1 or more.
 
 The first slice's settings (the stages, the rounds, the near-threshold rows and the low-drain row) were chosen
 while looking at the unseen-grid figures of the typ_1p20V_25C sweep. The A1 and A2 ranges, their place in the
 drive stage and the half decade were chosen while reading both the unseen and the held-out figures of five
-NMOS study devices at typ. At typ both grids are therefore validation grids. No unseen or held-out point enters
-any residual. The probe's points were first read after these settings were fixed, and the other corners'
-sweeps have not been run.
+NMOS study devices at typ. This issue's settings (the chain, the four starts, the 0.9 retry share, three
+reweighting rounds of 1200 evaluations and the aim of 10% just below threshold) were chosen while reading the
+unseen and held-out figures, band included, of every NMOS geometry at typ and of some at the other sections.
+Every grid of every section is therefore a validation grid now, not a held-out one. No unseen or held-out
+point enters any residual.
 
-The DC switching points hold their limits at typ without any extra weight on the cells' switching biases
-(inv_1 0.13 mV against a limit of 0.74 mV), so the fit carries no such weight yet. The fast corner, where the
-limit is about 0.4 mV, will show whether it needs one.
+The DC switching points hold their limits at typ without any extra weight on the cells' switching biases, so
+the fit carries no such weight yet.
 
 Device accuracy
 ---------------
 
-The accuracy check runs on the unseen and the held-out grid alike. Above the constant-current threshold
-(100 nA times W/L, found per Vds and Vbs from the PSP data) the worst relative error must be at most 5%. Below
-it the worst absolute error must be at most 1% of the device's Idsat. This device gate runs in ``make check``
-and not in ``make device`` (design review P4), so that a planted fault's build runs to the end and shows its
-effect on an arc. It is an accuracy gate, and a device that misses fails the check and is never listed in
-``signoff/pending``.
+The accuracy check runs on the unseen and the held-out grid alike, the held-out band included. Above the
+constant-current threshold (100 nA times W/L, found per Vds and Vbs from the PSP data) the worst relative
+error must be at most 5%. Below it the worst absolute error must be at most 1% of the device's Idsat. The bound
+applies inside the rails. Past them the worst errors are reported per device (``rails.csv``) and not gated.
+
+This device gate runs in ``make check`` and not in ``make device`` (design review P4), so that a planted
+fault's build runs to the end and shows its effect on an arc. It is an accuracy gate. At a built corner a
+device that misses fails the check and is never listed in ``signoff/pending``. A section whose corner is not
+built, or that has none (mos_sf and mos_fs), may stand in ``signoff/pending`` as a whole
+(``own:device:section:mos_ff`` and so on) with its measured errors. Its misses then print without failing the
+check, and once it passes everywhere the listed row fails the check until it leaves.
+
+The check step also writes the figures beside the gate, for every geometry:
+
+- ``bins.csv``: the bin each geometry uses and the shared set's worst unseen-grid errors there
+- ``short_channel.csv``: the constant-current threshold at Vds = 0.05 V, its roll-off against the longest length
+  and the DIBL between 0.05 V and VDD, kit beside EPRED, over the length series
+- ``swing.csv``: the subthreshold swing over the decade centred one decade under the threshold current, at
+  Vds = 0.05 V and VDD, and the off-current at Vgs = 0 and Vds = VDD, kit beside EPRED
+- ``rails.csv``: the worst errors past the rails
+- ``guards.csv``: the points of each bin's whole swept box, rails included, past each guard, and the points where
+  the current falls as Vds rises by 1 mV
+- ``ranges.csv``: every parameter against the ranges at which ngspice's BSIM3v3.2 parameter check warns or stops
+
+A guard count above zero or a parameter outside its range without a written reason fails the check unless
+``own:device:guards:CORNER`` stands in ``signoff/pending``. The written reason so far is CDSCD's.
 
 A probe in ``make check`` sweeps PSP at Vbs = -0.2 V in 5 mV steps of Vgs and Vds for every fitted geometry,
 points that lie on no grid of the device step, and holds the equations there to the same bounds. A geometry
@@ -148,22 +216,24 @@ Card
 one model of a binned set (``epred_lv_nmos.1`` and so on, level 8, version 3.2.2), and LMIN, LMAX, WMIN and WMAX
 let ngspice pick the bin by the instance's per-finger size. The widths split the plane into columns at the
 geometric means of neighbouring widths, and each column's lengths split it into bins the same way, so that
-every size falls into exactly one bin. Every parameter that the equations carry is written, and the effects
-that they do not carry are set to the values that switch them off: the junction and overlap capacitances,
-the temperature coefficients, LINT, WINT, NGATE, RSH and the substrate current. The card is a DC model, and
-the stage step takes its charges from its own C-V tables.
+every size falls into exactly one bin. A bin's comment line says whether it carries the shared set or a set of
+its own. Every parameter that the equations carry is written, LINT and WINT among them, and the effects that
+they do not carry are set to the values that switch them off: the junction and overlap capacitances, the
+temperature coefficients, NGATE, RSH and the substrate current. The card is a DC model, and the stage step
+takes its charges from its own C-V tables.
 
 Subcircuits ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with the kit's instance parameters wrap the binned models,
 so the kit's cell netlists run on the card unchanged. Each finger is its own instance of the per-finger width,
-repeated for the finger counts that the built cells use, because no m= is put on the card's own devices. Any
-other finger count names a model that does not exist, and ngspice stops. The mos_tt card of the built cells
-is kept as a sample in ``doc/samples/card_mos_tt.lib``.
+repeated for the finger counts that the library cells use (1, 3 and 8), because no m= is put on the card's own
+devices. Any other finger count names a model that does not exist, and ngspice stops. The mos_tt card is kept
+as a sample in ``doc/samples/card_mos_tt.lib``.
 
 The card is played back in ``make check``, one ngspice run a device kind over the unseen and held-out bulk
 voltages at the steps of the PSP sweep, with ``reltol`` at 1e-6 because the default of 1e-3 leaves 0.1% in
 the currents of a DC sweep. The card must equal the equations within 0.5% above threshold and 0.1% of Idsat
 below, since both are one model and a larger gap is a transcription fault. The card against PSP must meet the
 device bound on both grids. A warning from ngspice about the card fails the check as a refusal would.
+
 Charges
 -------
 

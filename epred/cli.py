@@ -38,9 +38,13 @@ def parser():
                                formatter_class=argparse.ArgumentDefaultsHelpFormatter)
         if step == "pending":
             continue
-        sub.add_argument("--corner", default=kit.DEFAULT_CORNER, choices=list(kit.CORNERS),
-                         help="Liberty corner")
+        corners = list(kit.CORNERS) + (list(kit.DEVICE_CORNERS) if step in ("device", "check") else [])
+        sub.add_argument("--corner", default=kit.DEFAULT_CORNER, choices=corners,
+                         help="Liberty corner, or for device and check a device-only section")
         sub.add_argument("--build", default="build", help="build folder")
+        if step == "check":
+            sub.add_argument("--device-only", action="store_true",
+                             help="check the devices and the card only (a section with no built cells)")
         if step == "stage":
             sub.add_argument("--cells", nargs="+", metavar="CELL", choices=flow.LIBRARY_CELLS,
                              help="stage these library cells (and any built cell whose result is stale), "
@@ -66,13 +70,17 @@ def run(args):
         return 0
 
     flow.preflight(args.step, args.corner)
-    corner_built = args.corner not in pending.left_out_corners(rows)
+    corner_built = args.corner in kit.CORNERS and args.corner not in pending.left_out_corners(rows)
     cells = flow.built_cells(args.corner, flow.LIBRARY_CELLS, rows) if corner_built else []
     problems = []
     if args.step == "device":
-        report, fit_cpu = flow.device_step(args.corner, flow.SLICE_CELLS, args.build)
-        print(table(["geometry", "worst of aim", "rms of aim", "evaluations"], report))
-        print(f"fits: {fit_cpu:.0f} s CPU; wrote {flow.card_path(args.build, args.corner)}")
+        report, fit_cpu = flow.device_step(args.corner, flow.LIBRARY_CELLS, args.build, rows=rows)
+        print(table(["geometry", "bin", "shared set worst of aim", "worst of aim"], report))
+        if flow.section_left_out(kit.corner(args.corner), rows):
+            print(f"fits: {fit_cpu:.0f} s CPU; no card, since {flow.section_key(kit.corner(args.corner))} "
+                  "stands in signoff/pending")
+        else:
+            print(f"fits: {fit_cpu:.0f} s CPU; wrote {flow.card_path(args.build, args.corner)}")
     elif args.step == "stage":
         problems = stage(args, cells, rows)
     elif args.step == "check":
@@ -111,6 +119,26 @@ def check(args, rows):
     report, problems = flow.device_check(args.corner, args.build, rows)
     print(table(["geometry", "unseen above Vth %", "below Vth % Idsat", "delay region %", "verdict",
                  "held-out above Vth %", "below Vth % Idsat", "delay region %", "verdict"], report))
+    summary, report_problems = flow.device_report(args.corner, args.build, rows)
+    left_out = flow.section_left_out(kit.corner(args.corner), rows)
+    # a section left out as a whole is measured for its row of signoff/pending, not judged
+    problems += [] if left_out else report_problems
+    print(table(["geometry", "bin", "shared set unseen above Vth %", "below % Idsat", "fit worst of aim"],
+                summary["bins"]))
+    print(f"{summary['sets']} parameter sets, {summary['own_bins']} geometries of their own bin "
+          f"({summary['length_status']}); physical guards: {summary['guard_status']}")
+    print(table(["geometry", "points past the rails", "above Vth %", "Vgs", "Vds", "Vbs", "below Vth % Idsat",
+                 "Vgs", "Vds", "Vbs"], [[r[0]] + [f"{x:.3g}" if isinstance(x, float) else x for x in r[1:]]
+                                         for r in summary["rails"]]))
+    print(table(["geometry", "kit Vth V", "EPRED Vth V", "error mV", "kit roll-off mV", "EPRED", "error mV",
+                 "kit DIBL mV", "EPRED", "error mV"],
+                [[r[0]] + [f"{x:.4g}" for x in r[2:]] for r in summary["short"]]))
+    print(table(["geometry", "kit swing 50 mV", "EPRED", "kit swing VDD", "EPRED", "kit Ioff A", "EPRED",
+                 "ratio"], [[r[0]] + [f"{x:.4g}" for x in r[1:]] for r in summary["swing"]]))
+    if left_out:
+        print(f"{flow.section_key(kit.corner(args.corner))} stands in signoff/pending: no card was written, so "
+              "the card playback, the probe and every later check are not run at this section")
+        return problems
     playback_report, line, playback_problems = flow.playback_check(args.corner, args.build, rows)
     print(table(["geometry", "grid", "card to equations above %", "below % Idsat", "same",
                  "card to PSP above %", "below % Idsat", "device bound"], playback_report))
@@ -120,6 +148,8 @@ def check(args, rows):
     print(table(["geometry", "probe above Vth %", "at Vgs", "Vds", "EPRED nA", "PSP nA", "below Vth % Idsat",
                  "probe"], probe_report))
     problems += probe_problems
+    if args.device_only or args.corner not in kit.CORNERS:
+        return problems
 
     report, stage_problems, benchmark, summary, slowest = flow.stage_check(args.corner, flow.SLICE_CELLS,
                                                                            args.build, rows)
@@ -127,6 +157,9 @@ def check(args, rows):
     print(table(["cell", "arc", "table", "ns", "pF", "EPRED ps", "ngspice ps", "error %", "of bound"], report))
     print(table(["cell", "arc", "worst of bound", "stage check"], summary))
     print(table(["cell", "arc", "input", "points", "EPRED ms a point", "ngspice ms a point", "ratio"], benchmark))
+    visited, visited_problems = flow.visited_check(args.corner, flow.SLICE_CELLS, args.build)
+    print(table(["kind", "voltage", "driver lowest V", "highest V", "fitted from V", "to V"], visited))
+    problems += visited_problems
 
     switching = flow.switching_report(args.corner, flow.SLICE_CELLS, args.build, slowest)
     judged = flow.switching_judged(args.corner, switching, rows)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from epred import kit, liberty, pending
-from epred.device import accuracy, card, charge, fit, playback, probe, sweep
+from epred.device import accuracy, card, charge, fit, guards, playback, probe, report, sweep
 from epred.spice import runner
 from epred.stage import characterize, delay, driver, netlist, reference, switching
 
@@ -96,7 +96,7 @@ def preflight(step, corner_name):
     kit.spiceinit()
     kit.mos_lv_lib()
     kit.stdcell_spice()
-    if step in ("stage", "check"):
+    if step == "stage" or (step == "check" and corner_name in kit.CORNERS):
         kit.stdcell_liberty(corner_name)
         kit.stdcell_lef()
 
@@ -111,63 +111,92 @@ def say(message):
     print(message, flush=True)
 
 
-def device_step(corner_name, cells, build="build", progress=say):
+def device_step(corner_name, cells, build="build", progress=say, rows=None):
     """Sweeps, C-V runs and fits of every device the cells use, and the corner's card.
 
     The device gate is not part of this step: it runs in the check step, so that a build
-    always runs to the end and shows its effect on the arcs.
+    always runs to the end and shows its effect on the arcs. A section left out in
+    signoff/pending gets no card, since its model misses.
     """
     corner = kit.corner(corner_name)
     folder = device_folder(build, corner_name)
+    rows = pending.read() if rows is None else rows
+    card_path(build, corner_name).unlink(missing_ok=True)
+    geometries, instances = device_sweeps(corner, cells, folder, progress)
+
+    # one process a kind: each kind's bins are fitted in turn, each starting from those before it
+    fitted = {}
+    started = cpu_seconds()
+    with ProcessPoolExecutor(max_workers=min(2, workers())) as pool:
+        futures = {kind: pool.submit(fit.fit_kind, sweep.read_iv(folder / f"iv_{kind}.csv"), corner.vdd,
+                                     corner.temp) for kind in ("n", "p")}
+        for kind, future in futures.items():
+            fitted.update(future.result())
+            progress(f"fitted the {len(geometries[kind])} {kind.upper()}MOS geometries")
+    fit_cpu = cpu_seconds() - started
+    fit.write_params(folder / "params.json", fitted)
+    if not section_left_out(corner, rows):
+        card.write_card(card_path(build, corner_name), corner, fitted, sorted({g.ng for g in instances}))
+    report = [[key, entry["record"]["bin"], f"{entry['record']['shared_worst_share']:.3f}",
+               f"{entry['record']['worst_share']:.3f}"] for key, entry in sorted(fitted.items())]
+    return report, fit_cpu
+
+
+def device_sweeps(corner, cells, folder, progress=say):
+    """PSP sweeps of every geometry by kind, and C-V tables of every cell instance's geometry."""
     folder.mkdir(parents=True, exist_ok=True)
     geometries = sweep.sweep_geometries(cells)
     instances = sweep.cell_geometries(cells)
-
     jobs = [sweep.iv_job(corner, kind, geometries[kind], folder / "runs" / f"iv_{kind}") for kind in ("n", "p")]
     jobs += [charge.cv_job(corner, g, folder / "runs" / f"cv_{g.instance_key}") for g in instances]
-    progress(f"{corner_name}: {len(jobs)} ngspice runs (I-V sweeps and C-V tables)")
+    progress(f"{corner.name}: {len(jobs)} ngspice runs (I-V sweeps and C-V tables)")
     runs = runner.run_many(jobs, workers())
     failed = [r for r in runs if isinstance(r, Exception)]
     if failed:
         raise failed[0]
     for kind in ("n", "p"):
-        rows = sweep.read_iv_run(folder / "runs" / f"iv_{kind}", kind, geometries[kind])
-        sweep.write_iv(folder / f"iv_{kind}.csv", rows)
+        run = folder / "runs" / f"iv_{kind}"
+        sweep.write_iv(folder / f"iv_{kind}.csv", sweep.read_iv_run(run, kind, geometries[kind]))
+        sweep.write_iv(folder / f"swing_{kind}.csv", sweep.read_swing_run(run, kind, geometries[kind]))
     for g in instances:
         charge.write_cv(folder / f"cv_{g.instance_key}.csv",
                         charge.read_cv_run(corner, g, folder / "runs" / f"cv_{g.instance_key}"))
-
-    fitted, done = {}, []
-    total = sum(len(geometries[kind]) for kind in ("n", "p"))
-
-    def fitted_one(key):
-        done.append(key)
-        progress(f"fitted {key} ({len(done)} of {total})")
-
-    started = cpu_seconds()
-    with ProcessPoolExecutor(max_workers=workers()) as pool:
-        for kind in ("n", "p"):
-            fitted.update(fit.fit_kind(sweep.read_iv(folder / f"iv_{kind}.csv"), corner.vdd, corner.temp,
-                                       pool.map, fitted_one))
-    fit_cpu = cpu_seconds() - started
-    fit.write_params(folder / "params.json", fitted)
-    card.write_card(card_path(build, corner_name), corner, fitted, sorted({g.ng for g in instances}))
-    report = [[key, f"{entry['record']['worst_share']:.3f}", f"{entry['record']['rms_share']:.3f}",
-               str(entry["record"]["evaluations"])] for key, entry in sorted(fitted.items())]
-    return report, fit_cpu
+    return geometries, instances
 
 
 def card_path(build, corner_name):
     return device_folder(build, corner_name) / "card.lib"
 
 
+LENGTH_TERMS = "own:device:length-terms"
+
+
+def section_key(corner):
+    return f"own:device:section:{corner.section}"
+
+
+def section_left_out(corner, rows):
+    return section_key(corner) in {r.key for r in rows}
+
+
 def device_check(corner_name, build="build", rows=None):
-    """Every swept geometry against PSP on the unseen grid; any miss fails."""
+    """Every swept geometry against PSP on the unseen and held-out grids; any miss fails.
+
+    The one exception is a section left out as a whole: a section whose Liberty corner is not
+    built, or that has none, may stand in signoff/pending by name with its measured errors, and
+    its misses are then reported without failing (and its passing all fails, so that the row
+    leaves). The section of a built corner is never listed.
+    """
     corner = kit.corner(corner_name)
     folder = device_folder(build, corner_name)
     rows = pending.read() if rows is None else rows
     listed = {r.key for r in rows}
     params = fit.read_params(folder / "params.json")
+    built = corner_name in kit.CORNERS and corner_name not in pending.left_out_corners(rows)
+    left_out = section_key(corner) in listed
+    if built and left_out:
+        raise FlowError(f"{section_key(corner)} stands in signoff/pending, but {corner_name} is a built corner "
+                        "and its device gate is never listed")
     report, problems = [], []
     for kind in ("n", "p"):
         tables = sweep.read_iv(folder / f"iv_{kind}.csv")
@@ -191,6 +220,102 @@ def device_check(corner_name, build="build", rows=None):
     write_csv(folder / "accuracy.csv", ["geometry"] + [f"{grid}_{name}" for grid in ("unseen", "held") for name in
                                          ("worst_above_threshold_pct", "worst_below_threshold_pct_idsat",
                                           "delay_region_pct", "verdict")], report)
+    if left_out:
+        problem = verdict(not problems, section_key(corner), listed, None)
+        problems = [problem] if problem else []
+    return report, problems
+
+
+def device_report(corner_name, build="build", rows=None):
+    """Bins, short-channel figures, swing and off-current, errors past the rails, guard counts
+    and parameter ranges of every fitted geometry, each into its own CSV beside the sweeps.
+
+    A bin past a physical guard or a parameter outside the model check's range without a
+    written reason is a problem unless own:device:guards:CORNER stands in signoff/pending.
+    """
+    corner = kit.corner(corner_name)
+    folder = device_folder(build, corner_name)
+    rows = pending.read() if rows is None else rows
+    listed = {r.key for r in rows}
+    params = fit.read_params(folder / "params.json")
+    bins, rails, counts, ranges, short, swing, problems = [], [], [], [], [], [], []
+    for kind in ("n", "p"):
+        tables = sweep.read_iv(folder / f"iv_{kind}.csv")
+        swings = sweep.read_iv(folder / f"swing_{kind}.csv")
+        short += report.short_channel(swings, params, corner.vdd, corner.temp, kind)
+        swing += report.swing_and_leakage(swings, params, corner.vdd, corner.temp)
+        for key, table in sorted(tables.items()):
+            entry = params[key]
+            record = entry["record"]
+            if "shared_params" not in record:
+                raise FlowError(f"{key}: the fit record holds no shared set; run make device again")
+            single = accuracy.check(table, record["shared_params"], entry["width"], entry["length"], corner.vdd,
+                                    corner.temp)
+            bins.append([key, record["bin"], f"{single['worst_above_pct']:.2f}",
+                         f"{single['worst_below_pct_idsat']:.3f}", f"{record['worst_share']:.3f}"])
+            rails.append([key] + report.rail_errors(table, entry["params"], entry["width"], entry["length"],
+                                                    corner.vdd, corner.temp))
+            found = report.guard_counts(table, entry["params"], entry["width"], entry["length"], corner.vdd,
+                                        corner.temp)
+            counts.append([key] + list(found.values()))
+            checked, outside = report.parameter_ranges(entry["params"], entry["width"], entry["length"])
+            ranges += [[key] + row for row in checked]
+            problems += [f"{key}: {text}" for text in outside]
+            problems += [f"{key}: {count} points past the guard '{name}'" for name, count in found.items() if count]
+    guard_key = f"own:device:guards:{corner_name}"
+    clean = not problems
+    problem = verdict(clean, guard_key, listed, "; ".join(problems))
+    problems = [problem] if problem else []
+    sets = {json.dumps(params[k]["params"], sort_keys=True) for k in params}
+    # one set over every geometry is the aim; each geometry of its own bin is a listed miss
+    own = [row[0] for row in bins if row[1] != "shared"]
+    problem = verdict(not own, LENGTH_TERMS, listed,
+                      f"{len(own)} of {len(bins)} geometries need a bin of their own: {', '.join(own)}")
+    problems += [problem] if problem else []
+    write_csv(folder / "bins.csv", ["geometry", "bin", "shared_set_unseen_above_pct",
+                                    "shared_set_unseen_below_pct_idsat", "worst_share_of_aim"], bins)
+    write_csv(folder / "short_channel.csv", report.SHORT_CHANNEL_HEADER, short)
+    write_csv(folder / "swing.csv", report.SWING_HEADER, swing)
+    write_csv(folder / "rails.csv", ["geometry"] + report.RAIL_HEADER, rails)
+    write_csv(folder / "guards.csv", ["geometry"] + list(guards.GUARDS) + [report.SLOPE_GUARD], counts)
+    write_csv(folder / "ranges.csv", ["geometry"] + report.RANGE_HEADER, ranges)
+    summary = {"bins": bins, "rails": rails, "guards": counts, "short": short, "swing": swing, "sets": len(sets),
+               "guard_status": status(clean, guard_key, listed), "own_bins": len(own),
+               "length_status": status(not own, LENGTH_TERMS, listed)}
+    return summary, problems
+
+
+def visited_check(corner_name, cells, build="build"):
+    """The terminal voltages the stage step's driver reached, against the region the fit covers.
+
+    Returns report rows (kind, quantity, lowest, highest, covered from, covered to) and problems.
+    """
+    corner = kit.corner(corner_name)
+    folder = Path(build) / "stage" / corner_name
+    reached = {}
+    for cell_name in cells:
+        path = folder / f"{cell_name}.json"
+        if not path.is_file():
+            raise FlowError(f"{path}: stage result missing")
+        record = json.loads(path.read_text()).get("visited")
+        if not record:
+            raise FlowError(f"{path}: no record of the voltages the driver reached; stage {cell_name} again")
+        for kind, values in record.items():
+            for name, (low, high) in values.items():
+                now = reached.setdefault(kind, {}).setdefault(name, [np.inf, -np.inf])
+                now[0], now[1] = min(now[0], low), max(now[1], high)
+    covered = {"vgs": (fit.VISITED["vgs"][0], corner.vdd + fit.VISITED["vgs"][1]),
+               "vds": (fit.VISITED["vds"][0], corner.vdd + fit.VISITED["vds"][1]),
+               "vbs": (-np.inf, fit.VISITED["vbs"])}
+    report, problems = [], []
+    for kind in sorted(reached):
+        for name in ("vgs", "vds", "vbs"):
+            low, high = reached[kind][name]
+            first, last = covered[name]
+            report.append([kind, name, f"{low:.3f}", f"{high:.3f}", f"{first:.3f}", f"{last:.3f}"])
+            if low < first or high > last:
+                problems.append(f"the driver took {kind.upper()}MOS {name} to {low:.3f} .. {high:.3f} V, past the "
+                                f"fitted region {first:.3f} .. {last:.3f} V")
     return report, problems
 
 
@@ -293,7 +418,7 @@ def probe_check(corner_name, build="build", rows=None):
 
 # STAGE STEP
 
-def load_models(cell, corner, build):
+def load_models(cell, corner, build, visited=None):
     folder = device_folder(build, corner.name)
     params = {key: entry["params"] for key, entry in fit.read_params(folder / "params.json").items()}
     charges, models, shared = {}, {}, {}
@@ -301,7 +426,7 @@ def load_models(cell, corner, build):
         key = device.geometry.instance_key
         if key not in charges:
             charges[key] = charge.ChargeModel.read(folder / f"cv_{key}.csv")
-        models[device.name] = delay.device_model(device, params, charges, corner.temp, shared)
+        models[device.name] = delay.device_model(device, params, charges, corner.temp, shared, visited)
     return models
 
 
@@ -373,7 +498,8 @@ def stage_cell(corner_name, cell_name, build="build", rows=None):
     cell = netlist.read_cell(cell_name)
     left_out = pending.left_out_arcs(rows, corner_name)
     cell_arcs = [a for a in delay.arcs(cell) if (cell_name, a.name) not in left_out]
-    models = load_models(cell, corner, build)
+    visited = {}
+    models = load_models(cell, corner, build, visited)
     index_1, index_2, max_capacitance = kit.cell_grid(corner_name, cell_name)
     inputs = stage_digest(corner_name, cell_name, build, rows)
 
@@ -400,6 +526,7 @@ def stage_cell(corner_name, cell_name, build="build", rows=None):
         "points": result.points,
         "rounds": result.rounds,
         "model_cpu_seconds": model_cpu,
+        "visited": {kind: seen.record() for kind, seen in sorted(visited.items())},
         "notes": result.notes,
     }
     folder.mkdir(parents=True, exist_ok=True)

@@ -22,6 +22,13 @@ CORNERS = {
     "fast_1p32V_m40C": Corner("fast_1p32V_m40C", "mos_ff", 1.32, -40.0),
 }
 
+# Sections of cornerMOSlv.lib with no Liberty corner of their own: the device step fits them
+# and the check step judges their devices, at the typical supply and temperature.
+DEVICE_CORNERS = {
+    "sf_1p20V_25C": Corner("sf_1p20V_25C", "mos_sf", 1.20, 25.0),
+    "fs_1p20V_25C": Corner("fs_1p20V_25C", "mos_fs", 1.20, 25.0),
+}
+
 DEFAULT_CORNER = "typ_1p20V_25C"
 
 
@@ -62,9 +69,10 @@ def stdcell_liberty(corner):
 
 def corner(name):
     try:
-        return CORNERS[name]
+        return CORNERS[name] if name in CORNERS else DEVICE_CORNERS[name]
     except KeyError:
-        raise KitError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None
+        raise KitError(f"unknown corner {name!r}; known: {', '.join(list(CORNERS) + list(DEVICE_CORNERS))}") \
+            from None
 
 
 def cell_area(cell, lef_path=None):

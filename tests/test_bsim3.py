@@ -126,12 +126,12 @@ def test_mobility_modes(p):
     p.update({"UA": 1e-9, "UB": 1e-19, "UC": -5e-11})
     field = (0.5 + 0.8) / p["TOX"]
     one = p["U0"] * 1e-4 / (1 + (1e-9 - 5e-11 * -0.5) * field + 1e-19 * field ** 2)
-    assert bsim3.mobility(dict(p, MOBMOD=1), vgsteff, vth, -0.5)[0] == pytest.approx(one, rel=1e-12)
+    assert bsim3.mobility(dict(p, MOBMOD=1), vgsteff, vth, -0.5)[0][0] == pytest.approx(one, rel=1e-12)
     field2 = 0.5 / p["TOX"]
     two = p["U0"] * 1e-4 / (1 + (1e-9 - 5e-11 * -0.5) * field2 + 1e-19 * field2 ** 2)
-    assert bsim3.mobility(dict(p, MOBMOD=2), vgsteff, vth, -0.5)[0] == pytest.approx(two, rel=1e-12)
+    assert bsim3.mobility(dict(p, MOBMOD=2), vgsteff, vth, -0.5)[0][0] == pytest.approx(two, rel=1e-12)
     three = p["U0"] * 1e-4 / (1 + (1e-9 * field + 1e-19 * field ** 2) * (1 - 5e-11 * -0.5))
-    assert bsim3.mobility(dict(p, MOBMOD=3), vgsteff, vth, -0.5)[0] == pytest.approx(three, rel=1e-12)
+    assert bsim3.mobility(dict(p, MOBMOD=3), vgsteff, vth, -0.5)[0][0] == pytest.approx(three, rel=1e-12)
     with pytest.raises(ValueError, match="mobMod 4"):
         bsim3.mobility(dict(p, MOBMOD=4), vgsteff, vth, -0.5)
 
@@ -146,5 +146,5 @@ def test_guards_are_continuous_and_positive(guard):
 
 def test_mobility_denominator_never_crosses_zero(p):
     p.update({"MOBMOD": 2, "UA": -1e-8, "UB": 0.0})
-    ueff = bsim3.mobility(p, np.linspace(0, 2.0, 50), np.full(50, 0.4), 0.0)
+    ueff, _ = bsim3.mobility(p, np.linspace(0, 2.0, 50), np.full(50, 0.4), 0.0)
     assert np.all(np.isfinite(ueff)) and np.all(ueff > 0) and np.all(ueff <= 10 * p["U0"] * 1e-4 + 1e-12)

@@ -71,8 +71,27 @@ def test_card_text_carries_the_model_and_the_corner():
     nmos, pmos = text.split("* PMOS")
     assert " vth0=0.35 " in nmos + " " and " vth0=-0.35" in pmos
     assert "tnom=25" in nmos and "mobmod=2" in nmos and "toxm=3e-09" in nmos
-    for name in ("k3=0", "nlx=0", "dvt0w=0", "cj=0", "cgso=0", "kt1=0", "ute=0"):
-        assert name in nmos
+    for name in ("cit=0", "b0=0", "b1=0", "wr=1", "cj=0", "cgso=0", "kt1=0", "ute=0"):
+        assert f" {name} " in nmos.replace("\n", " \n")
+
+
+def test_card_text_carries_the_fitted_size_terms():
+    corner = kit.corner("typ_1p20V_25C")
+    fitted = {"n_0": {"params": params(K3=12.5, NLX=2e-7, DVT0W=0.3, LINT=1e-8, WINT=-5e-9, DWG=2e-9, DWB=-1e-9),
+                      "width": 1e-6, "length": 0.13e-6}}
+    text = card.card_text(corner, fitted)
+    for name in ("k3=12.5", "nlx=2e-07", "dvt0w=0.3", "lint=1e-08", "wint=-5e-09", "dwg=2e-09", "dwb=-1e-09"):
+        assert f" {name} " in text.replace("\n", " \n")
+
+
+def test_bin_lines_say_whether_a_bin_carries_the_shared_set():
+    corner = kit.corner("typ_1p20V_25C")
+    fitted = entries(SIZES[:2])
+    fitted["n_0"]["record"] = {"bin": "shared"}
+    fitted["n_1"]["record"] = {"bin": "n_1"}
+    text = card.card_text(corner, fitted)
+    assert "* bin 1: n_0, the shared set\n" in text
+    assert "* bin 2: n_1, its own bin\n" in text
 
 
 def test_wrapper_repeats_fingers_and_stops_on_others():

@@ -29,6 +29,23 @@ def test_an_unknown_corner_is_refused(capsys):
     assert "invalid choice: 'nokit_1p20V_25C'" in capsys.readouterr().err
 
 
+def test_a_device_section_is_refused_by_the_stage_step_only(capsys, monkeypatch, tmp_path):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(["stage", "--corner", "sf_1p20V_25C"])
+    assert caught.value.code != 0
+    assert "invalid choice: 'sf_1p20V_25C'" in capsys.readouterr().err
+
+    called = []
+
+    def device_step(corner_name, cells, build, rows=None):
+        called.append(corner_name)
+        return [], 0.0
+
+    monkeypatch.setattr(flow, "device_step", device_step)
+    assert cli.main(["device", "--corner", "fs_1p20V_25C", "--build", str(tmp_path)]) == 0
+    assert called == ["fs_1p20V_25C"]
+
+
 def test_an_unknown_cell_is_refused_before_any_work(capsys, monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "stage_cell", never)
     with pytest.raises(SystemExit) as caught:
@@ -98,15 +115,19 @@ def test_the_fit_reports_each_geometry_as_it_comes_back(monkeypatch):
             self.width, self.length = width, length
 
     keys = ["n_w1p000_l0p130_ng1", "n_w1p000_l0p500_ng1", "n_w1p000_l2p000_ng1", "n_w0p740_l0p130_ng1"]
+    shared = {"VSAT": 1e5}
     monkeypatch.setattr(fit, "Data", Placeholder)
-    monkeypatch.setattr(fit, "series_threshold", lambda series, temp_c: ({}, 0.0))
-
-    def mapper(function, datasets, shared, temps):
-        return [({"VSAT": 1e5}, {}) for _ in datasets]
+    monkeypatch.setattr(fit, "fit_shared", lambda datasets, temp_c: (shared, {}))
+    # the long device passes on the shared set, the others get bins of their own
+    monkeypatch.setattr(fit, "worst_share", lambda data, params, temp_c: 0.5 if data.length > 1e-6 else 2.0)
+    monkeypatch.setattr(fit, "fit_bin", lambda data, others, temp_c: ({"VSAT": 2e5}, {"worst_share": 0.9}))
 
     seen = []
-    fit.fit_kind({key: None for key in keys}, 1.2, 25.0, mapper, seen.append)
-    assert seen == sorted(keys)
+    result = fit.fit_kind({key: None for key in keys}, 1.2, 25.0, seen.append)
+    assert seen == ["n_w1p000_l0p130_ng1", "n_w0p740_l0p130_ng1", "n_w1p000_l0p500_ng1", "n_w1p000_l2p000_ng1"]
+    assert result["n_w1p000_l2p000_ng1"]["record"]["bin"] == "shared"
+    assert result["n_w1p000_l2p000_ng1"]["params"] is shared
+    assert result["n_w0p740_l0p130_ng1"]["record"]["bin"] == "n_w0p740_l0p130_ng1"
 
 
 # LISTED MISSES

@@ -264,8 +264,14 @@ FINE = 4                         # reference step and step limit divided by this
 class TableCurrent:
     """Bilinear drain current in (Vgs, Vds), mirrored for negative Vds."""
 
-    def __init__(self, rows):
+    def __init__(self, rows, vdd):
         data = np.array([row[1:] for row in rows if abs(row[3]) < 1e-9])
+        # Keep the fit grid and its low-drain row only, because the fit band's gate steps and
+        # the rail sweep's frame do not fill a rectangle with it.
+        step = vdd / sweep.STEPS
+        on_grid = np.isclose(data[:, 0] / step, np.rint(data[:, 0] / step), rtol=0, atol=1e-6)
+        inside = np.all((data[:, :2] >= -1e-9) & (data[:, :2] <= vdd + 1e-9), axis=1)
+        data = data[on_grid & inside]
         self.gate = np.unique(np.round(data[:, 0], 6))
         self.drain = np.unique(np.round(data[:, 1], 6))
         order = np.lexsort((data[:, 1], data[:, 0]))
@@ -312,7 +318,7 @@ def inverter(tmp_path_factory):
             kind, geometry = device.geometry.kind, device.geometry
             rows = sweep.read_iv_run(folder / f"iv_{kind}", kind, [sweep.iv_key(geometry)])
             charge.write_cv(folder / f"cv_{kind}.csv", charge.read_cv_run(corner, geometry, folder / f"cv_{kind}"))
-            models[device.name] = driver.DeviceModel(1 if kind == "n" else -1, TableCurrent(rows),
+            models[device.name] = driver.DeviceModel(1 if kind == "n" else -1, TableCurrent(rows, corner.vdd),
                                                      charge.ChargeModel.read(folder / f"cv_{kind}.csv"))
 
         # both edges

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from epred import cli, flow
+from epred import cli, flow, pending
 from epred.device import accuracy, bsim3, probe
 from epred.spice import runner
 
@@ -96,24 +96,79 @@ def test_the_device_step_prints_fits_and_never_judges_them(capsys, monkeypatch, 
         raise AssertionError("the device step ran the device gate")
 
     monkeypatch.setattr(flow, "device_check", gate)
-    monkeypatch.setattr(flow, "device_step", lambda *a, **k: ([["n_w1p000_l0p130_ng1", "3.2", "0.4", "100"]], 12.0))
+    fitted = [["n_w1p000_l0p130_ng1", "shared", "0.612", "0.612"]]
+    monkeypatch.setattr(flow, "device_step", lambda *a, **k: (fitted, 12.0))
     assert cli.main(["device", "--build", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "n_w1p000_l0p130_ng1" in out and "card.lib" in out
+
+
+SUMMARY = {"bins": [["n_w1p000_l0p130_ng1", "shared", "6.00", "0.100", "0.612"]], "sets": 1,
+           "guard_status": "pass", "rails": [], "short": [], "swing": [], "own_bins": 0, "length_status": "pass"}
+
+
+def recorded_device_checks(monkeypatch, calls):
+    def gate(*args, **kw):
+        calls.append("device_check")
+        return [["n_w1p000_l0p130_ng1", "6.0", "0.1", "5", "miss", "4", "0.1", "4", "pass"]], ["n misses"]
+
+    def device_report(*args, **kw):
+        calls.append("device_report")
+        return SUMMARY, []
+
+    def playback(*args, **kw):
+        calls.append("playback_check")
+        return [], "card playback: pass", []
+
+    def probe_check(*args, **kw):
+        calls.append("probe_check")
+        return [], []
+
+    monkeypatch.setattr(flow, "device_check", gate)
+    monkeypatch.setattr(flow, "device_report", device_report)
+    monkeypatch.setattr(flow, "playback_check", playback)
+    monkeypatch.setattr(flow, "probe_check", probe_check)
 
 
 def test_the_check_step_runs_the_device_gate_first(capsys, monkeypatch, tmp_path):
     class Stop(Exception):
         pass
 
-    def gate(*args, **kw):
-        return [["n_w1p000_l0p130_ng1", "6.0", "0.1", "5", "miss", "4", "0.1", "4", "pass"]], ["n misses"]
+    calls = []
 
-    def playback(*args, **kw):
+    def stage_check(*args, **kw):
+        calls.append("stage_check")
         raise Stop
 
-    monkeypatch.setattr(flow, "device_check", gate)
-    monkeypatch.setattr(flow, "playback_check", playback)
+    recorded_device_checks(monkeypatch, calls)
+    monkeypatch.setattr(flow, "stage_check", stage_check)
     with pytest.raises(Stop):
         cli.main(["check", "--build", str(tmp_path)])
+    assert calls == ["device_check", "device_report", "playback_check", "probe_check", "stage_check"]
     assert "n_w1p000_l0p130_ng1" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("argv", [["--corner", "sf_1p20V_25C"], ["--device-only"]])
+def test_a_device_only_check_ends_after_the_probe(capsys, monkeypatch, tmp_path, argv):
+    def stage_check(*args, **kw):
+        raise AssertionError("a device-only check reached the stage check")
+
+    calls = []
+    recorded_device_checks(monkeypatch, calls)
+    monkeypatch.setattr(flow, "stage_check", stage_check)
+    monkeypatch.setattr(pending, "read", lambda: [])
+    assert cli.main(["check", "--build", str(tmp_path)] + argv) == 1
+    assert calls == ["device_check", "device_report", "playback_check", "probe_check"]
+    assert "FAIL n misses" in capsys.readouterr().err
+
+
+def test_a_section_left_out_is_measured_and_not_judged(capsys, monkeypatch, tmp_path):
+    calls = []
+    recorded_device_checks(monkeypatch, calls)
+    monkeypatch.setattr(flow, "device_check", lambda *args, **kw: calls.append("device_check") or ([], []))
+    monkeypatch.setattr(flow, "device_report",
+                        lambda *args, **kw: calls.append("device_report") or (SUMMARY, ["a guard miss"]))
+    monkeypatch.setattr(pending, "read", lambda: [pending.Row("own:device:section:mos_sf", "left out")])
+    assert cli.main(["check", "--corner", "sf_1p20V_25C", "--build", str(tmp_path)]) == 0
+    assert calls == ["device_check", "device_report"]
+    assert "no card was written" in capsys.readouterr().out

@@ -33,7 +33,10 @@ Note: Simulation executed from .control section
 
 IV_KEYS = dict(device="sg13_lv_nmos", section="mos_tt", temp=25.0, instances="x0 d0 g 0 b sg13_lv_nmos w=1e-6 l=1.3e-7",
                bulk_values="0 -0.3", drain_stop="1.2", step="0.025", low_drain="0.0125", held_values="-0.05",
-               fine_step="0.0125",
+               fine_step="0.0125", bulk_fit_values="0 -0.3", fit_band_drain_start="0.05", fit_band_drain_step="0.1",
+               fit_band_gate_step="0.01", band_values="-0.1", band_drain_start="0.025", band_drain_stop="1.2",
+               band_drain_step="0.05", band_gate_stop="0.9", band_gate_step="0.005", rail_values="0.2 -0.6",
+               rail_start="-0.2", rail_stop="1.4", rail_step="0.05", swing_drains="0.05 1.2",
                currents="vm0#branch")
 
 
@@ -70,6 +73,13 @@ def test_render_fills_every_field():
     assert "wrdata iv_$vbs v(g) v(d) vm0#branch" in text
     assert "alter vd dc = 0.0125" in text and "wrdata low_$vbs v(g) v(d) vm0#branch" in text
     assert "foreach vbs -0.05" in text and "dc vd 0 1.2 0.0125 vg 0 1.2 0.0125" in text
+    assert "dc vd 0.05 1.2 0.1 vg 0 0.9 0.01" in text and "wrdata fitband_$vbs v(g) v(d) vm0#branch" in text
+    assert "foreach vbs -0.1" in text and "dc vd 0.025 1.2 0.05 vg 0 0.9 0.005" in text
+    assert "wrdata band_$vbs v(g) v(d) vm0#branch" in text
+    assert "foreach vbs 0.2 -0.6" in text and "dc vd -0.2 1.4 0.05 vg -0.2 1.4 0.05" in text
+    assert "wrdata rail_$vbs v(g) v(d) vm0#branch" in text
+    assert "foreach vds 0.05 1.2" in text and "dc vg 0 1.2 0.005" in text
+    assert "wrdata swing_$vds v(g) v(d) vm0#branch" in text
 
 
 def test_render_refuses_a_missing_field():

@@ -20,34 +20,49 @@ def idsat(table, vdd):
     return float(abs(table["ids"][at][0]))
 
 
-def threshold(table, width, length):
-    """Constant-current threshold of the PSP data per point, found per (Vds, Vbs) in log Id."""
+def threshold(table, width, length, rows=None):
+    """Constant-current threshold of the PSP data per point, found per (Vds, Vbs) in log Id.
+
+    rows, when given, limits the search to those points (the others get NaN); Vds <= 0 is
+    never searched.
+    """
     target = np.log(THRESHOLD_CURRENT * width / length)
     result = np.full(len(table["vgs"]), np.nan)
-    vds_values = np.round(table["vds"], 9)
-    vbs_values = np.round(table["vbs"], 9)
-    for vds in np.unique(vds_values):
-        if vds <= 0:
-            continue
-        for vbs in np.unique(vbs_values):
-            at = (vds_values == vds) & (vbs_values == vbs)
-            if not at.any():
-                continue                 # the grids step Vds differently at their own bulk voltages
-            order = np.argsort(table["vgs"][at])
-            gate = table["vgs"][at][order]
-            current = np.log(np.maximum(np.abs(table["ids"][at][order]), 1e-30))
-            if not (current[0] < target < current[-1]):
-                raise AccuracyError(f"no threshold crossing at Vds {vds:g}, Vbs {vbs:g}")
-            rising = np.maximum.accumulate(current)
-            result[at] = np.interp(target, rising, gate)
+    rows = np.ones(len(result), bool) if rows is None else np.asarray(rows, bool)
+    chosen = np.flatnonzero(rows & (table["vds"] > 1e-9))
+    if len(chosen) == 0:
+        return result
+    pairs = np.stack([np.round(table["vds"][chosen], 9), np.round(table["vbs"][chosen], 9)], axis=1)
+    groups, which = np.unique(pairs, axis=0, return_inverse=True)
+    which = np.ravel(which)
+    for number, (vds, vbs) in enumerate(groups):
+        at = chosen[which == number]
+        order = np.argsort(table["vgs"][at])
+        gate = table["vgs"][at][order]
+        current = np.log(np.maximum(np.abs(table["ids"][at][order]), 1e-30))
+        if not (current[0] < target < current[-1]):
+            raise AccuracyError(f"no threshold crossing at Vds {vds:g}, Vbs {vbs:g}")
+        rising = np.maximum.accumulate(current)
+        result[at] = np.interp(target, rising, gate)
     return result
 
 
 def regions(table, width, length, vdd):
-    """Masks above threshold and of the delay-setting region; Vds = 0 belongs to neither."""
-    live = table["vds"] > 0
-    above = live & (table["vgs"] > threshold(table, width, length))
-    delay = above & (table["vgs"] >= DELAY_GATE - 1e-9) & (table["vds"] >= vdd / 2 - 1e-9)
+    """Masks of live points, of points above threshold and of the delay-setting region.
+
+    Vds = 0 belongs to none. Within the rails a point is above threshold when its gate is
+    above the constant-current threshold at its drain and bulk voltages; past the rails,
+    where the sweeps do not cross the threshold at every drain voltage, when its current is
+    above the constant current.
+    """
+    box = sweep.inside(table, vdd)
+    # the rail sweep steps through zero drain voltage with a rounding remainder
+    live = np.abs(table["vds"]) > 1e-9
+    vth = threshold(table, width, length, box)
+    with np.errstate(invalid="ignore"):
+        above = live & np.where(box, table["vgs"] > vth,
+                                np.abs(table["ids"]) > THRESHOLD_CURRENT * width / length)
+    delay = box & above & (table["vgs"] >= DELAY_GATE - 1e-9) & (table["vds"] >= vdd / 2 - 1e-9)
     return live, above, delay
 
 

@@ -25,6 +25,7 @@ DEFAULTS = {
     "A1": 0.0, "A2": 1.0, "RDSW": 0.0, "PRWG": 0.0, "PRWB": 0.0, "WR": 1.0, "DWG": 0.0, "DWB": 0.0,
     "DELTA": 0.01, "PCLM": 1.3, "PDIBLC1": 0.39, "PDIBLC2": 0.0086, "PDIBLCB": 0.0,
     "DROUT": 0.56, "PVAG": 0.0, "PSCBE1": 4.24e8, "PSCBE2": 1.0e-5, "MOBMOD": 1,
+    "LINT": 0.0, "WINT": 0.0,
 }
 
 
@@ -98,11 +99,10 @@ class Process:
         self.factor1 = np.sqrt(EPS_SI / EPS_OX * p["TOX"])
         self.lt0 = self.factor1 * np.sqrt(self.xdep0)
         # lower end of the effective body bias
-        vbsc = -30.0
-        if p["K2"] < 0.0:
-            half = 0.5 * p["K1"] / p["K2"]
-            vbsc = float(np.clip(0.9 * (self.phi - half * half), -30.0, -3.0))
-        self.vbsc = min(vbsc, p.get("VBM", -3.0))
+        negative = np.asarray(p["K2"]) < 0.0
+        half = 0.5 * p["K1"] / np.where(negative, p["K2"], -1.0)
+        vbsc = np.where(negative, np.clip(0.9 * (self.phi - half * half), -30.0, -3.0), -30.0)
+        self.vbsc = np.minimum(vbsc, p.get("VBM", -3.0))
 
 
 def esat(p, ueff):
@@ -184,27 +184,26 @@ def mobility(p, vgsteff, vth, vbseff):
         raise ValueError(f"mobMod {mode} is not one of the manual's 1, 2 and 3")
     # below -0.8 the denominator is bent towards 0.1 instead of crossing zero
     denominator = np.where(t5 >= -0.8, 1.0 + t5, (0.6 + t5) / (7.0 + 10.0 * np.minimum(t5, -0.8)))
-    return p["U0"] * 1e-4 / denominator
+    return p["U0"] * 1e-4 / denominator, t5
 
 
 def bulk_charge_factor(p, proc, length, width, vgsteff, vbseff, sqrt_phis, xdep):
+    """Abulk, and its value before the floor at 0.1 bends it."""
     body = 0.5 * p["K1"] / sqrt_phis
     depth = length / (length + 2.0 * np.sqrt(p["XJ"] * xdep))
     abulk = 1.0 + body * (p["A0"] * depth * (1.0 - p["AGS"] * vgsteff * depth * depth) + p["B0"] / (width + p["B1"]))
-    return smooth_floor(abulk) * bent_reciprocal(p["KETA"] * vbseff)
+    return smooth_floor(abulk) * bent_reciprocal(p["KETA"] * vbseff), abulk
 
 
 def saturation_slope(p, vgsteff):
     """Lambda from A1 and A2, smoothed towards its limits as the code does."""
     a1, a2 = p["A1"], p["A2"]
-    if a1 == 0.0:
-        return np.full_like(vgsteff, a2)
-    if a1 > 0.0:
-        t0 = 1.0 - a2
-        t1 = t0 - a1 * vgsteff - 1e-4
-        return a2 + t0 - 0.5 * (t1 + np.sqrt(t1 * t1 + 4e-4 * t0))
+    t0 = 1.0 - a2
+    t1 = t0 - a1 * vgsteff - 1e-4
+    rising = a2 + t0 - 0.5 * (t1 + np.sqrt(t1 * t1 + 4e-4 * t0))
     t1 = a2 + a1 * vgsteff - 1e-4
-    return 0.5 * (t1 + np.sqrt(t1 * t1 + 4e-4 * a2))
+    falling = 0.5 * (t1 + np.sqrt(t1 * t1 + 4e-4 * a2))
+    return np.where(np.asarray(a1) == 0.0, a2 + 0.0 * vgsteff, np.where(np.asarray(a1) > 0.0, rising, falling))
 
 
 def saturation_voltage(esat_l, abulk, vgst2vtm, wvcoxrds, lam):
@@ -225,13 +224,26 @@ def effective_drain(p, vds, vdsat):
 
 def series_resistance(p, width, vgsteff, sqrt_phis, sqrt_phi):
     rds0 = p["RDSW"] / (width * 1e6) ** p["WR"]
-    if 0.0 < rds0 < 1e-3:
-        rds0 = 0.0               # the code zeroes it too, with a warning that fails the card
+    rds0 = np.where((rds0 > 0.0) & (rds0 < 1e-3), 0.0, rds0)   # the code zeroes it too, with a warning
     return rds0 * bent_factor(p["PRWG"] * vgsteff + p["PRWB"] * (sqrt_phis - sqrt_phi))
+
+
+def effective_size(p, width, length):
+    """Weff and Leff from the drawn sizes: W - 2 WINT and L - 2 LINT."""
+    return width - 2.0 * p.get("WINT", 0.0), length - 2.0 * p.get("LINT", 0.0)
 
 
 def forward_current(p, proc, width, length, vgs, vds, vbs):
     """Drain current for Vds >= 0."""
+    return forward_terms(p, proc, width, length, vgs, vds, vbs)["ids"]
+
+
+def forward_terms(p, proc, width, length, vgs, vds, vbs):
+    """Drain current for Vds >= 0 with the quantities the physical guards look at.
+
+    width and length are drawn; the equations use Weff and Leff.
+    """
+    width, length = effective_size(p, width, length)
     vbseff = effective_bulk(proc, vbs)
     _, sqrt_phis, _ = surface_terms(proc, vbseff)
     vth, theta0, _, _, xdep = threshold(p, proc, width, length, vds, vbseff)
@@ -244,8 +256,8 @@ def forward_current(p, proc, width, length, vgs, vds, vbs):
     rds = series_resistance(p, width, vgsteff, sqrt_phis, proc.sqrt_phi)
 
     # saturation
-    abulk = bulk_charge_factor(p, proc, length, width, vgsteff, vbseff, sqrt_phis, xdep)
-    ueff = mobility(p, vgsteff, vth, vbseff)
+    abulk, abulk_raw = bulk_charge_factor(p, proc, length, width, vgsteff, vbseff, sqrt_phis, xdep)
+    ueff, mobility_excess = mobility(p, vgsteff, vth, vbseff)
     esat_l = esat(p, ueff) * length
     wvcoxrds = weff * p["VSAT"] * proc.cox * rds
     lam = saturation_slope(p, vgsteff)
@@ -262,36 +274,51 @@ def forward_current(p, proc, width, length, vgs, vds, vbs):
     vaclm = np.where(clm, length * (abulk + vgsteff / esat_l) / (p["PCLM"] * abulk * proc.litl) * excess, MAX_EXP)
     t0 = np.exp(-0.5 * p["DROUT"] * length / proc.lt0)
     theta_rout = p["PDIBLC1"] * (t0 + 2.0 * t0 * t0) + p["PDIBLC2"]
-    if theta_rout > 0.0:
-        vadibl = ((vgst2vtm - vgst2vtm * abulk * vdsat / (vgst2vtm + abulk * vdsat)) / theta_rout
-                  * bent_reciprocal(p["PDIBLCB"] * vbseff))
-    else:
-        vadibl = np.full_like(vgsteff, MAX_EXP)
+    positive = theta_rout > 0.0
+    vadibl = np.where(positive, (vgst2vtm - vgst2vtm * abulk * vdsat / (vgst2vtm + abulk * vdsat))
+                      / np.where(positive, theta_rout, 1.0) * bent_reciprocal(p["PDIBLCB"] * vbseff), MAX_EXP)
     early = vasat + bent_factor(p["PVAG"] / esat_l * vgsteff) * vaclm * vadibl / (vaclm + vadibl)
-    if p["PSCBE2"] > 0.0:
-        reach = p["PSCBE1"] * proc.litl
-        far = excess > reach / EXP_THRESHOLD
-        vascbe = np.where(far, length * limited_exp(reach / np.where(far, excess, 1.0)) / p["PSCBE2"],
-                          MAX_EXP * length / p["PSCBE2"])
-    else:
-        vascbe = MAX_EXP
+    positive = np.asarray(p["PSCBE2"]) > 0.0
+    pscbe2 = np.where(positive, p["PSCBE2"], 1.0)
+    reach = p["PSCBE1"] * proc.litl
+    far = excess > reach / EXP_THRESHOLD
+    vascbe = np.where(far, length * limited_exp(reach / np.where(far, excess, 1.0)) / pscbe2,
+                      MAX_EXP * length / pscbe2)
+    vascbe = np.where(positive, vascbe, MAX_EXP)
 
     # linear and saturation current through the series resistance
     gche = (ueff * proc.cox * weff / length * vgsteff * (1.0 - 0.5 * abulk * vdseff / vgst2vtm)
             / (1.0 + vdseff / esat_l))
     idl = gche * vdseff / (1.0 + gche * rds)
-    return idl * (1.0 + excess / early) * (1.0 + excess / vascbe)
+    ids = idl * (1.0 + excess / early) * (1.0 + excess / vascbe)
+    return {"ids": ids, "n": n, "mobility_excess": mobility_excess, "abulk": abulk_raw,
+            "keta_excess": p["KETA"] * vbseff, "dvt2_excess": p["DVT2"] * vbseff,
+            "eta": p["ETA0"] + p["ETAB"] * vbseff,
+            "rds_excess": p["PRWG"] * vgsteff + p["PRWB"] * (sqrt_phis - proc.sqrt_phi),
+            "pvag_excess": p["PVAG"] / esat_l * vgsteff, "pdiblcb_excess": p["PDIBLCB"] * vbseff,
+            "vdsat": vdsat, "vasat": vasat, "vaclm": vaclm, "vadibl": vadibl * np.ones_like(vgsteff),
+            "vascbe": vascbe * np.ones_like(vgsteff), "weff": weff, "vth": vth, "vgsteff": vgsteff}
 
 
 def drain_current(p, width, length, vgs, vds, vbs, temp_c):
-    """NMOS-convention drain current; a reversed device is solved with source and drain swapped."""
+    """NMOS-convention drain current; a reversed device is solved with source and drain swapped.
+
+    width and length may be arrays of one size per point.
+    """
+    return drain_terms(p, width, length, vgs, vds, vbs, temp_c)["ids"]
+
+
+def drain_terms(p, width, length, vgs, vds, vbs, temp_c):
+    """drain_current with the quantities the physical guards look at, the latter taken on the
+    side of the device that acts as source."""
     proc = Process(p, temp_c)
     vgs, vds, vbs = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (vgs, vds, vbs)))
     reverse = vds < 0
     gate = np.where(reverse, vgs - vds, vgs)
     bulk = np.where(reverse, vbs - vds, vbs)
-    current = forward_current(p, proc, width, length, gate, np.abs(vds), bulk)
-    return np.where(reverse, -current, current)
+    terms = forward_terms(p, proc, width, length, gate, np.abs(vds), bulk)
+    terms["ids"] = np.where(reverse, -terms["ids"], terms["ids"])
+    return terms
 
 
 # FIGURES OF THE MANUAL'S EXAMPLES

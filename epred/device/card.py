@@ -19,7 +19,7 @@ CARD_NAMES = {"PDIBLC1": "pdiblc1", "PDIBLC2": "pdiblc2", "MOBMOD": "mobmod"}
 SWITCHED_OFF = {
     "cgso": 0.0, "cgdo": 0.0, "cgbo": 0.0, "cgsl": 0.0, "cgdl": 0.0, "cf": 0.0, "cj": 0.0, "cjsw": 0.0,
     "cjswg": 0.0, "kt1": 0.0, "kt1l": 0.0, "kt2": 0.0, "ute": 0.0, "ua1": 0.0, "ub1": 0.0, "uc1": 0.0,
-    "at": 0.0, "prt": 0.0, "alpha0": 0.0, "alpha1": 0.0, "lint": 0.0, "wint": 0.0, "ngate": 0.0, "rsh": 0.0,
+    "at": 0.0, "prt": 0.0, "alpha0": 0.0, "alpha1": 0.0, "ngate": 0.0, "rsh": 0.0,
 }
 
 
@@ -81,7 +81,8 @@ def card_text(corner, fitted):
         lines.append("")
         lines.append(f"* {TYPES[kind].upper()}")
         for number, (key, lmin, lmax, wmin, wmax) in enumerate(bins(entries), 1):
-            lines.append(f"* bin {number}: {key}")
+            served = "the shared set" if entries[key].get("record", {}).get("bin") == "shared" else "its own bin"
+            lines.append(f"* bin {number}: {key}, {served}")
             lines.append(f".model {MODEL_NAMES[kind]}.{number} {TYPES[kind]} level={LEVEL} version={VERSION}")
             lines.append(f"+ lmin={lmin:.6g} lmax={lmax:.6g} wmin={wmin:.6g} wmax={wmax:.6g}")
             lines += parameter_lines(entries[key]["params"], kind, corner.temp)

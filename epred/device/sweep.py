@@ -16,8 +16,30 @@ UNSEEN_BULK = (-0.15, -0.45, -0.75)
 # settings, so it counts only as a validation grid.
 HELD_BULK = (-0.05, -0.375, -1.05)
 HELD_STEPS = 96
+# A band of the held-out grid just above the constant-current threshold, where the fit and
+# unseen grids step coarsely: gate steps of VDD/240 at bulk voltages between the fit grid's,
+# drain voltages at odd multiples of VDD/48. Kept from BAND_BELOW under the threshold to
+# BAND_ABOVE over it.
+BAND_BULK = (-0.1, -0.25, -0.7)
+BAND_STEPS = 240
+BAND_GATE_STOP = 0.75            # of VDD
+BAND_BELOW = 0.1                 # V
+BAND_ABOVE = 0.15                # V
+# The fit grid's own band near threshold: gate steps of VDD/120 at the fit grid's bulk
+# voltages and every other of its drain voltages from VDD/24, kept from FIT_BAND_BELOW under
+# the constant-current threshold to BAND_ABOVE over it, off the fit grid's own gate steps.
+FIT_BAND_STEPS = 120
+FIT_BAND_BELOW = 0.05            # V
+# Past the rails: Vgs and Vds from at least RAIL_PAST under 0 to as far over VDD in steps of
+# VDD/24, at RAIL_BULK, which reaches RAIL_PAST into forward body bias. Only the points outside
+# the box of the other grids are kept.
+RAIL_PAST = 0.2                  # V
+RAIL_STEPS = 24
+RAIL_BULK = (0.2, 0.1, 0.0, -0.6)
+SWING_DRAIN = 0.05               # V; the swing sweep runs at this Vds and at VDD, Vbs = 0
 STUDY_LENGTHS = (0.13e-6, 0.18e-6, 0.25e-6, 0.5e-6, 1e-6, 2e-6)
 STUDY_WIDTH = 1e-6
+STUDY_WIDTHS = (0.15e-6, 1e-6, 10e-6)          # the width series, at the shortest length
 
 
 class SweepError(RuntimeError):
@@ -25,8 +47,9 @@ class SweepError(RuntimeError):
 
 
 def iv_key(geometry):
-    """Geometry as the I-V sweep sees it: one finger, no junction areas."""
-    return netlist.Geometry(geometry.kind, geometry.w / geometry.ng, geometry.l)
+    """Geometry as the I-V sweep sees it: one finger, no junction areas, sizes to the picometre
+    (3.36 um over three fingers is the 1.12 um finger)."""
+    return netlist.Geometry(geometry.kind, round(geometry.w / geometry.ng, 12), round(geometry.l, 12))
 
 
 def cell_geometries(cells):
@@ -38,13 +61,15 @@ def cell_geometries(cells):
 
 
 def sweep_geometries(cells):
-    """Per-finger cell geometries and the length series, by device kind."""
+    """Per-finger cell geometries, the length series and the width series, by device kind."""
     result = {}
     for geometry in cell_geometries(cells):
         result.setdefault(geometry.kind, set()).add(iv_key(geometry))
     for kind in ("n", "p"):
         for length in STUDY_LENGTHS:
             result.setdefault(kind, set()).add(netlist.Geometry(kind, STUDY_WIDTH, length))
+        for width in STUDY_WIDTHS:
+            result.setdefault(kind, set()).add(netlist.Geometry(kind, width, STUDY_LENGTHS[0]))
     return {kind: sorted(found, key=lambda g: (g.w, g.l)) for kind, found in result.items()}
 
 
@@ -65,7 +90,30 @@ def iv_deck(corner, kind, geometries):
         low_drain=f"{sign * corner.vdd * LOW_DRAIN / STEPS:.6g}",
         held_values=" ".join(f"{sign * v:g}" for v in HELD_BULK),
         fine_step=f"{sign * corner.vdd / HELD_STEPS:.6g}",
+        bulk_fit_values=" ".join(f"{sign * v:g}" for v in FIT_BULK),
+        fit_band_drain_start=f"{sign * 2 * corner.vdd / STEPS:.6g}",
+        fit_band_drain_step=f"{sign * 4 * corner.vdd / STEPS:.6g}",
+        fit_band_gate_step=f"{sign * corner.vdd / FIT_BAND_STEPS:.6g}",
+        band_values=" ".join(f"{sign * v:g}" for v in BAND_BULK),
+        band_drain_start=f"{sign * corner.vdd / STEPS:.6g}", band_drain_stop=f"{sign * corner.vdd:.6g}",
+        band_drain_step=f"{sign * 2 * corner.vdd / STEPS:.6g}",
+        band_gate_stop=f"{sign * BAND_GATE_STOP * corner.vdd:.6g}",
+        band_gate_step=f"{sign * corner.vdd / BAND_STEPS:.6g}",
+        rail_values=" ".join(f"{sign * v:g}" for v in RAIL_BULK),
+        rail_start=f"{-sign * rail_past(corner.vdd) * corner.vdd / RAIL_STEPS:.6g}",
+        rail_stop=f"{sign * (RAIL_STEPS + rail_past(corner.vdd)) * corner.vdd / RAIL_STEPS:.6g}",
+        rail_step=f"{sign * corner.vdd / RAIL_STEPS:.6g}",
+        swing_drains=" ".join(f"{sign * v:g}" for v in swing_drains(corner.vdd)),
         currents=" ".join(currents))
+
+
+def rail_past(vdd):
+    """Rail-sweep steps beyond each rail: the fewest that reach RAIL_PAST."""
+    return int(np.ceil(RAIL_PAST / (vdd / RAIL_STEPS) - 1e-9))
+
+
+def swing_drains(vdd):
+    return (SWING_DRAIN, vdd)
 
 
 def iv_job(corner, kind, geometries, folder):
@@ -100,7 +148,79 @@ def read_iv_run(folder, kind, geometries):
             ids = sign * table[f"vm{index}#branch"]
             for a, b, c in zip(vgs[keep], vds[keep], ids[keep]):
                 rows.append((geometry.key, a, b, vbs, c))
+    vdd = float(np.max(sign * runner.read_table(Path(folder) / f"iv_{sign * FIT_BULK[0]:g}")["v(d)"]))
+    for vbs in FIT_BULK:
+        table = runner.read_table(Path(folder) / f"fitband_{sign * vbs:g}")
+        expected = (int(round(BAND_GATE_STOP * FIT_BAND_STEPS)) + 1) * STEPS // 4
+        if len(table["v(g)"]) != expected:
+            raise SweepError(f"{folder}: {len(table['v(g)'])} fit band points at Vbs {vbs}, expected {expected}")
+        vgs, vds = sign * table["v(g)"], sign * table["v(d)"]
+        _, on_grid = grid_index(vgs, vdd / STEPS)
+        for index, geometry in enumerate(geometries):
+            ids = sign * table[f"vm{index}#branch"]
+            keep = band_rows(vgs, vds, ids, geometry, FIT_BAND_BELOW) & ~on_grid
+            for a, b, c in zip(vgs[keep], vds[keep], ids[keep]):
+                rows.append((geometry.key, a, b, vbs, c))
+    for vbs in BAND_BULK:
+        table = runner.read_table(Path(folder) / f"band_{sign * vbs:g}")
+        expected = (int(round(BAND_GATE_STOP * BAND_STEPS)) + 1) * STEPS // 2
+        if len(table["v(g)"]) != expected:
+            raise SweepError(f"{folder}: {len(table['v(g)'])} band points at Vbs {vbs}, expected {expected}")
+        vgs, vds = sign * table["v(g)"], sign * table["v(d)"]
+        for index, geometry in enumerate(geometries):
+            ids = sign * table[f"vm{index}#branch"]
+            keep = band_rows(vgs, vds, ids, geometry)
+            for a, b, c in zip(vgs[keep], vds[keep], ids[keep]):
+                rows.append((geometry.key, a, b, vbs, c))
+    side = RAIL_STEPS + 2 * rail_past(vdd) + 1
+    for vbs in RAIL_BULK:
+        table = runner.read_table(Path(folder) / f"rail_{sign * vbs:g}")
+        if len(table["v(g)"]) != side * side:
+            raise SweepError(f"{folder}: {len(table['v(g)'])} rail points at Vbs {vbs}, expected {side * side}")
+        vgs, vds = sign * table["v(g)"], sign * table["v(d)"]
+        keep = ~inside_box(vgs, vds, np.full(len(vgs), vbs), vdd)
+        for index, geometry in enumerate(geometries):
+            ids = sign * table[f"vm{index}#branch"]
+            for a, b, c in zip(vgs[keep], vds[keep], ids[keep]):
+                rows.append((geometry.key, a, b, vbs, c))
     return rows
+
+
+def band_rows(vgs, vds, ids, geometry, below=BAND_BELOW):
+    """Points of one geometry's band sweep from `below` under its constant-current threshold
+    to BAND_ABOVE over it, at each drain voltage."""
+    from epred.device import accuracy
+    table = {"vgs": vgs, "vds": vds, "vbs": np.zeros(len(vgs)), "ids": ids}
+    vth = accuracy.threshold(table, geometry.w, geometry.l)
+    return (vgs >= vth - below) & (vgs <= vth + BAND_ABOVE)
+
+
+def read_swing_run(folder, kind, geometries):
+    """Rows of the swing sweep (Vbs = 0, Vds at SWING_DRAIN and VDD), NMOS convention."""
+    sign = 1 if kind == "n" else -1
+    vdd = float(np.max(sign * runner.read_table(Path(folder) / f"iv_{sign * FIT_BULK[0]:g}")["v(d)"]))
+    rows = []
+    for vds in swing_drains(vdd):
+        table = runner.read_table(Path(folder) / f"swing_{sign * vds:g}")
+        if len(table["v(g)"]) != BAND_STEPS + 1:
+            raise SweepError(f"{folder}: {len(table['v(g)'])} swing points at Vds {vds:g}, "
+                             f"expected {BAND_STEPS + 1}")
+        for index, geometry in enumerate(geometries):
+            ids = sign * table[f"vm{index}#branch"]
+            for a, c in zip(sign * table["v(g)"], ids):
+                rows.append((geometry.key, a, vds, 0.0, c))
+    return rows
+
+
+def inside_box(vgs, vds, vbs, vdd):
+    """Points with Vgs and Vds within the rails and no forward body bias."""
+    tolerance = 1e-6 * vdd
+    return ((vgs >= -tolerance) & (vgs <= vdd + tolerance) & (vds >= -tolerance) & (vds <= vdd + tolerance)
+            & (vbs <= tolerance))
+
+
+def inside(table, vdd):
+    return inside_box(table["vgs"], table["vds"], table["vbs"], vdd)
 
 
 def grid_index(values, step):
@@ -163,18 +283,33 @@ def split(table, vdd):
     """Masks of the fit grid and the unseen grid of one geometry's sweep.
 
     The low-drain row belongs to the fit grid at the fit grid's gate and bulk values; it lies
-    below the unseen grid's lowest drain voltage and never on it.
+    below the unseen grid's lowest drain voltage and never on it. So does the fit band, whose
+    gate steps lie off the fit grid's and whose drain voltages are every other of its own.
     """
     step = vdd / STEPS
     low = np.isclose(table["vds"] / step, LOW_DRAIN, atol=1e-6)
     gate_index, gate_on = grid_index(table["vgs"], step)
     drain_index, drain_on = grid_index(table["vds"], step)
-    fit = (at_bulk(table, FIT_BULK) & gate_on & (gate_index % 2 == 0)
-           & ((drain_on & (drain_index % 2 == 0)) | low))
-    unseen = at_bulk(table, UNSEEN_BULK) & gate_on & (gate_index % 2 == 1) & drain_on & (drain_index % 2 == 1)
+    box = inside(table, vdd)
+    fit = (box & at_bulk(table, FIT_BULK)
+           & ((gate_on & (gate_index % 2 == 0) & ((drain_on & (drain_index % 2 == 0)) | low))
+              | (~gate_on & drain_on & (drain_index % 4 == 2))))
+    unseen = (box & at_bulk(table, UNSEEN_BULK) & gate_on & (gate_index % 2 == 1) & drain_on
+              & (drain_index % 2 == 1))
     return fit, unseen
 
 
 def held_out(table, vdd):
-    """Mask of the held-out grid of one geometry's sweep."""
-    return at_bulk(table, HELD_BULK) & held_position(table["vgs"], table["vds"], vdd)
+    """Mask of the held-out grid of one geometry's sweep, its band above threshold included."""
+    box = inside(table, vdd)
+    return box & ((at_bulk(table, HELD_BULK) & held_position(table["vgs"], table["vds"], vdd))
+                  | at_bulk(table, BAND_BULK))
+
+
+def band(table, vdd):
+    return inside(table, vdd) & at_bulk(table, BAND_BULK)
+
+
+def rail(table, vdd):
+    """Mask of the points past the rails or in forward body bias."""
+    return ~inside(table, vdd)

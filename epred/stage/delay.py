@@ -75,8 +75,30 @@ def arcs(cell):
 
 # DEVICE MODELS
 
-def device_model(device, params, charges, temp_c, shared=None):
-    """Model of one transistor; devices of one geometry share it when `shared` is given."""
+class Visited:
+    """Extremes of the terminal voltages the driver evaluates one device kind at, NMOS convention.
+
+    Newton's trial voltages count too, so the extremes are never narrower than the converged waveforms.
+    """
+
+    def __init__(self):
+        self.low = {name: np.inf for name in ("vgs", "vds", "vbs")}
+        self.high = {name: -np.inf for name in ("vgs", "vds", "vbs")}
+
+    def add(self, **values):
+        for name, value in values.items():
+            self.low[name] = min(self.low[name], float(np.min(value)))
+            self.high[name] = max(self.high[name], float(np.max(value)))
+
+    def record(self):
+        return {name: [self.low[name], self.high[name]] for name in self.low}
+
+
+def device_model(device, params, charges, temp_c, shared=None, visited=None):
+    """Model of one transistor; devices of one geometry share it when `shared` is given.
+
+    visited, a dict by device kind, collects the terminal voltages the model is evaluated at.
+    """
     geometry = device.geometry
     if shared is not None and geometry in shared:
         return shared[geometry]
@@ -88,7 +110,11 @@ def device_model(device, params, charges, temp_c, shared=None):
     p = params[key]
     width, length, fingers = geometry.w / geometry.ng, geometry.l, geometry.ng
 
+    seen = visited.setdefault(geometry.kind, Visited()) if visited is not None else None
+
     def current(vgs, vds, vbs):
+        if seen is not None:
+            seen.add(vgs=vgs, vds=vds, vbs=vbs)
         return fingers * bsim3.drain_current(p, width, length, vgs, vds, vbs, temp_c)
 
     sign = 1 if geometry.kind == "n" else -1

@@ -13,6 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* fit and unseen grids: Vgs and Vds from 0 to VDD
 foreach vbs %{bulk_values}
   alter vb dc = $vbs
   dc vd 0 %{drain_stop} %{step} vg 0 %{drain_stop} %{step}
@@ -24,10 +25,40 @@ foreach vbs %{bulk_values}
   destroy all
   alter vd dc = 0
 end
+* fit band: fine gate steps near threshold at the fit grid's bulk voltages
+foreach vbs %{bulk_fit_values}
+  alter vb dc = $vbs
+  dc vd %{fit_band_drain_start} %{drain_stop} %{fit_band_drain_step} vg 0 %{band_gate_stop} %{fit_band_gate_step}
+  wrdata fitband_$vbs v(g) v(d) %{currents}
+  destroy all
+end
+* held-out grid
 foreach vbs %{held_values}
   alter vb dc = $vbs
   dc vd 0 %{drain_stop} %{fine_step} vg 0 %{drain_stop} %{fine_step}
   wrdata held_$vbs v(g) v(d) %{currents}
+  destroy all
+end
+* held-out band just above threshold: fine gate steps at bulk voltages between the fit grid's
+foreach vbs %{band_values}
+  alter vb dc = $vbs
+  dc vd %{band_drain_start} %{band_drain_stop} %{band_drain_step} vg 0 %{band_gate_stop} %{band_gate_step}
+  wrdata band_$vbs v(g) v(d) %{currents}
+  destroy all
+end
+* past the rails in Vgs and Vds, and into forward body bias
+foreach vbs %{rail_values}
+  alter vb dc = $vbs
+  dc vd %{rail_start} %{rail_stop} %{rail_step} vg %{rail_start} %{rail_stop} %{rail_step}
+  wrdata rail_$vbs v(g) v(d) %{currents}
+  destroy all
+end
+* subthreshold swing, off-current and constant-current threshold at Vbs = 0
+alter vb dc = 0
+foreach vds %{swing_drains}
+  alter vd dc = $vds
+  dc vg 0 %{drain_stop} %{band_gate_step}
+  wrdata swing_$vds v(g) v(d) %{currents}
   destroy all
 end
 echo "epred_done = 1"

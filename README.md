@@ -17,7 +17,7 @@ On a fresh clone, with the tools listed below on the machine, these two commands
 
 ```
 make run      # the main job: typical corner, every cell of the written library, into build/
-make test     # unit tests, the CI sample built afresh, the project's own checks, then signoff
+make test     # unit tests, the CI sample built afresh, every device section, the project's checks, signoff
 ```
 
 The Makefile creates the virtualenv `.venv` (`python3 -m venv`, then `pip install -e ".[test]"`) when it is
@@ -27,7 +27,8 @@ calls `make test`. `make help` lists the targets and these variables:
 
 | variable | default | meaning |
 | --- | --- | --- |
-| `CORNER` | `typ_1p20V_25C` | corner to build, one of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C |
+| `CORNER` | `typ_1p20V_25C` | corner to build, one of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; for `make device` and `make check` also sf_1p20V_25C and fs_1p20V_25C |
+| `SECTIONS` | the other four | device sections that `make sections` fits and checks |
 | `CELLS` | every built cell | library cells for `make stage` |
 | `PYTHON` | `.venv/bin/python` | interpreter for the steps |
 
@@ -54,9 +55,10 @@ PyPI, so none is replaced.
 
 | step | command | writes |
 | --- | --- | --- |
-| device | `make device` | `build/devices/CORNER/`: I-V and C-V tables, `params.json`, `card.lib` |
+| device | `make device` | `build/devices/CORNER/`: I-V, swing and C-V tables, `params.json`, `card.lib` |
+| sections | `make sections` | the device step and the device checks of every section in `SECTIONS` |
 | stage | `make stage` (`CELLS=...` for some cells only) | `build/stage/CORNER/CELL.json`, `build/lib/epred_sg13g2_CORNER.lib` |
-| check | `make check` | `build/devices/CORNER/accuracy.csv`, `build/check/CORNER/card_playback.csv`, `probe.csv`, `stage_accuracy.csv`, `switching.csv`, `benchmark.csv`, `receiver.csv` |
+| check | `make check` (`--device-only` for a section without cells) | `build/devices/CORNER/accuracy.csv`, `bins.csv`, `short_channel.csv`, `swing.csv`, `rails.csv`, `guards.csv`, `ranges.csv`, `build/check/CORNER/card_playback.csv`, `probe.csv`, `stage_accuracy.csv`, `switching.csv`, `benchmark.csv`, `receiver.csv` |
 | signoff | `make signoff` | `build/signoff/epred/report.json` |
 
 Each step reads the files of the step before, so any step can be run again alone. Each stage result records a
@@ -66,15 +68,22 @@ stages again every built cell whose result is missing or was made from other inp
 step removes the old Liberty when it starts and writes the new one under a temporary name, which is moved into
 place only when the file is whole. A killed run therefore leaves no Liberty behind.
 
+The device step sweeps every transistor size of the seven library cells, a length series at W = 1 um and a
+width series at L = 0.13 um, in each of the five sections of `cornerMOSlv.lib`. The sf and fs sections have
+no Liberty corner, so they run as `sf_1p20V_25C` and `fs_1p20V_25C` in `make device` and `make check` only.
+`make run` builds the typical corner; `make test` (and so CI) also runs `make sections`, the device step and
+device checks of the other four sections.
+
 `make check` fails when any fitted device misses its bound on the unseen or held-out bias grid, and that gate
-is never listed in `signoff/pending`. The gate runs in the check step and not in `make device`, so that every
+is never listed in `signoff/pending` for a built corner. A section whose corner is not built may stand there
+as a whole, by name and with its measured errors, until its devices pass. The gate runs in the check step and not in `make device`, so that every
 build runs to the end. The check step also plays the card back in ngspice, against the equations and against
 PSP, and runs each arc's DC transfer curve on the kit netlist with the card in place of PSP. It fails when an
 arc misses the stage bound against ngspice or its switching-point limit and does not stand in
 `signoff/pending` by name, and an arc so listed is left out of the written Liberty. A listed miss
 prints as listed, with its row of `signoff/pending`, so that it can be told from a new miss.
 
-The device step prints a line for each finished geometry (k of n), and the stage step one for each finished
+The device step prints a line as each device kind's fits finish, and the stage step one for each finished
 cell. A user error prints one line that names the problem and exits non-zero. User errors are an unknown corner
 or cell, a missing kit file, ngspice or another tool missing from PATH, a missing or bad `params.json` or
 card, and a card that ngspice warns about. A
