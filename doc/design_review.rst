@@ -176,9 +176,10 @@ specification, the plan and the method note reviewed those changes.
      - Per-geometry bins leave roll-off and DIBL through the characteristic length outside the written
        parameters, and NLX (BSIM3's reverse short-channel term) was not tried before binning.
      - medium
-     - Still open. The length series is swept, fitted per bin and reported; a single set across lengths with
-       NLX, binned only where it misses, is not built.
-     - pending ``own:device:length-terms``, ``own:device:width-series``
+     - One set over every geometry of a kind, with NLX, K3, W0, LINT, WINT and the other geometry terms, is
+       now fitted first, and a geometry gets a bin only where that set misses. It misses at every geometry of
+       every section, so every geometry still carries its own bin.
+     - ``bins.csv`` of ``make check``, pending ``own:device:length-terms``
    * - D6
      - The fit aimed at ln(ratio) / 0.05, so a share of one was already 5.13% above PSP.
      - low
@@ -189,10 +190,10 @@ specification, the plan and the method note reviewed those changes.
        typ bins n falls to 0.61 (NMOS) and 0.76 (PMOS) within the swept bias range, and in five of the seven
        NMOS bins the mobility denominator reaches its bent region (up to 784 of 21609 points of a 25 mV grid).
      - low
-     - Still open. No parameter set is yet held to n of at least 1, and guard activity is not reported. The
-       bins fitted without the pocket term reach n = 0.68 (NMOS) and 0.69 (PMOS), and two bins the bent
-       mobility denominator, at points of the fit grid.
-     - pending ``own:device:guards``
+     - The guards join the fit as penalties, and ``make check`` counts every bin's points past each guard
+       over its whole swept box. n now stays above 0.9995, but small counts remain at typ and fs.
+     - ``guards.csv`` of ``make check``, pending ``own:device:guards:typ_1p20V_25C`` and
+       ``own:device:guards:fs_1p20V_25C``
 
 Review of the plan after the first slice
 ----------------------------------------
@@ -248,3 +249,88 @@ plan. Its rows are kept here with what covers them. P3 and P5 belong to later pa
        CPU by step and by fault recorded at every landing.
      - ``doc/results.rst`` (CPU by step of this landing); the three-corner budget with the slow and fast
        Liberty: pending ``epred:liberty:slow_1p08V_125C/present`` and ``epred:liberty:fast_1p32V_m40C/present``
+
+Review of the device step at every section
+------------------------------------------
+
+The device step was changed to sweep every section, fit one shared set before the bins, add the bands, the
+rail and swing sweeps and the guards, and let a section whose model misses be left out. One reviewer who had
+only the specification and the plan, and a description of the change, reviewed it. The table keeps each row
+with what we did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - A section's device misses can stand in ``signoff/pending`` while CI passes, and the cards of mos_sf and
+       mos_fs are models that nothing else checks.
+     - high
+     - A built corner's device gate is never listed and fails CI. A section whose model misses is left out as
+       the project's rules allow for a corner: it stands by name with its measured errors, gets no card, and
+       runs no playback or later check. A listed section that passes fails the check until its row leaves.
+       We keep the listing rather than failing CI on a section that is not built.
+     - ``flow.device_check``, ``flow.device_step``, ``tests/test_probe.py``, pending
+       ``own:device:section:mos_ss``, ``mos_ff`` and ``mos_sf``
+   * - Q2
+     - The settings were chosen while reading the unseen and held-out figures, so no grid is untouched.
+     - high
+     - The notes call every grid a validation grid. A fresh grid read once after the settings are frozen is
+       not swept yet.
+     - pending ``own:device:untouched-grid``
+   * - Q3
+     - With a bin per geometry nothing between the swept sizes is checked, and the roll-off and DIBL figures are
+       those of each length's own bin, not of characteristic-length terms.
+     - high
+     - The short-channel report says that EPRED's figures are each bin's own. Sizes between the swept ones
+       are not checked yet.
+     - pending ``own:device:between-sizes`` and ``own:device:length-terms``
+   * - Q4
+     - A set past a guard (n below 1, the current falling with Vds) is still written and used.
+     - medium
+     - The guards are penalties of the fit and are counted over every bin's swept box. Counts above zero
+       fail the check unless the corner's guard row stands in ``signoff/pending``, where they stand now
+       with their figures. The largest counts are the current falling with Vds deep below threshold (at most
+       1.6 pA per mV) and n just under 1 (down to 0.9995).
+     - ``guards.csv``, pending ``own:device:guards:typ_1p20V_25C`` and ``own:device:guards:fs_1p20V_25C``
+   * - Q5
+     - Only typ is built in CI, and five sections of fits may not fit the budget.
+     - medium
+     - CI runs the device step and device checks of all five sections (``make sections``), and the CPU by
+       step is recorded. The slow and fast Liberty corners belong to the next issue.
+     - ``doc/results.rst``, pending ``own:perf:device-step``
+   * - Q6
+     - The sweeps take one finger, so ng = 3 and 8 are taken as repeated single fingers unchecked.
+     - medium
+     - Not built. The card repeats one instance per finger.
+     - pending ``own:device:finger-count``
+   * - Q7
+     - The error past the rails comes partly from fit points and could be read as accuracy.
+     - medium
+     - ``rails.csv`` is named as a report over the whole rail sweep, of which every other point within the
+       region the driver visits is a fit point. It is never gated.
+     - ``doc/method.rst``
+   * - Q8
+     - The grid behind the bin decision and the choice of start is not stated.
+     - medium
+     - Both use fit points only (the fit grid and fit band within the rails, and for the start's score the
+       rail points of the fit too).
+     - ``fit.worst_share``, ``fit.objective_share``, ``tests/test_fit_chain.py``
+   * - Q9
+     - The new checks need their own tests.
+     - medium
+     - Tests cover the worst share and the chosen start in both orders, the guard and the visited-voltage
+       limits on both sides, missing inputs, and a swing of 80 mV per decade and a DIBL of 30 mV by hand.
+     - ``tests/test_fit_chain.py``, ``tests/test_device_report.py``, ``tests/test_sweep_grids.py``
+   * - Q10
+     - The log aim stops half a decade under the threshold current, the band's drain voltages were not
+       stated, and every bin must carry its version.
+     - low
+     - The half decade is the first slice's setting and stays. The bands' drain voltages are in the method
+       note. Every model line of the card carries ``version=3.2.2``.
+     - ``doc/method.rst``, ``tests/test_card.py``

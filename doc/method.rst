@@ -194,10 +194,12 @@ The check step also writes the figures beside the gate, for every geometry:
 
 - ``bins.csv``: the bin each geometry uses and the shared set's worst unseen-grid errors there
 - ``short_channel.csv``: the constant-current threshold at Vds = 0.05 V, its roll-off against the longest length
-  and the DIBL between 0.05 V and VDD, kit beside EPRED, over the length series
+  and the DIBL between 0.05 V and VDD, kit beside EPRED, over the length series. EPRED's figures are those of
+  each length's own bin, not of characteristic-length terms.
 - ``swing.csv``: the subthreshold swing over the decade centred one decade under the threshold current, at
   Vds = 0.05 V and VDD, and the off-current at Vgs = 0 and Vds = VDD, kit beside EPRED
-- ``rails.csv``: the worst errors past the rails
+- ``rails.csv``: the worst errors over the whole rail sweep past the rails, of which every other point within
+  the region the driver visits is a fit point
 - ``guards.csv``: the points of each bin's whole swept box, rails included, past each guard, and the points where
   the current falls as Vds rises by 1 mV
 - ``ranges.csv``: every parameter against the ranges at which ngspice's BSIM3v3.2 parameter check warns or stops

@@ -71,7 +71,7 @@ def write_run(folder):
     for vbs in sweep.RAIL_BULK:
         write_grid(folder / f"rail_{vbs:g}", rail, rail, vbs)
 
-    swing = swept(0, VDD, VDD / sweep.BAND_STEPS)
+    swing = swept(-sweep.SWING_BELOW * VDD / sweep.BAND_STEPS, VDD, VDD / sweep.BAND_STEPS)
     for vds in sweep.swing_drains(VDD):
         write_table(folder / f"swing_{vds:g}", swing, swing, np.full(len(swing), vds), 0.0)
 
@@ -189,7 +189,7 @@ def test_a_short_table_fails_naming_its_kind(run, tmp_path, name, kind):
 
 def test_swing_rows(run):
     rows = sweep.read_swing_run(run, "n", [DEVICE])
-    assert len(rows) == 2 * (sweep.BAND_STEPS + 1)
+    assert len(rows) == 2 * (sweep.BAND_STEPS + sweep.SWING_BELOW + 1)
     assert {row[2] for row in rows} == {sweep.SWING_DRAIN, VDD}
     assert {row[3] for row in rows} == {0.0}
 

@@ -20,7 +20,7 @@ class PlaybackError(RuntimeError):
 
 def iv_job(corner, kind, entries, card_path, folder):
     """One ngspice run of every fitted geometry of a kind on the card, over the unseen and
-    held-out bulk voltages at the steps of the PSP sweep."""
+    held-out bulk voltages and the held-out band at the steps of the PSP sweep."""
     sign = 1 if kind == "n" else -1
     lines, currents = [], []
     for index, (key, entry) in enumerate(entries):
@@ -34,7 +34,8 @@ def iv_job(corner, kind, entries, card_path, folder):
         bulk_values=" ".join(f"{sign * v:g}" for v in sweep.UNSEEN_BULK),
         held_values=" ".join(f"{sign * v:g}" for v in sweep.HELD_BULK),
         drain_stop=f"{sign * corner.vdd:g}", step=f"{sign * corner.vdd / sweep.STEPS:.6g}",
-        fine_step=f"{sign * corner.vdd / sweep.HELD_STEPS:.6g}", currents=" ".join(currents))
+        fine_step=f"{sign * corner.vdd / sweep.HELD_STEPS:.6g}", currents=" ".join(currents),
+        **sweep.band_fields(corner, sign))
     return deck, Path(folder), ()
 
 
@@ -48,7 +49,8 @@ def read_iv_run(folder, kind, keys):
     sign = 1 if kind == "n" else -1
     result = {key: {} for key in keys}
     names = ([(f"iv_{sign * v:g}", v) for v in sweep.UNSEEN_BULK]
-             + [(f"held_{sign * v:g}", v) for v in sweep.HELD_BULK])
+             + [(f"held_{sign * v:g}", v) for v in sweep.HELD_BULK]
+             + [(f"band_{sign * v:g}", v) for v in sweep.BAND_BULK])
     for name, vbs in names:
         table = runner.read_table(Path(folder) / name)
         for index, key in enumerate(keys):

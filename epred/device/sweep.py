@@ -37,6 +37,9 @@ RAIL_PAST = 0.2                  # V
 RAIL_STEPS = 24
 RAIL_BULK = (0.2, 0.1, 0.0, -0.6)
 SWING_DRAIN = 0.05               # V; the swing sweep runs at this Vds and at VDD, Vbs = 0
+# The swing sweep starts VDD/4 under 0 V, so that the decade under the threshold current lies
+# within it even where the off-current is high (125 C).
+SWING_BELOW = 60                 # steps of VDD/240
 STUDY_LENGTHS = (0.13e-6, 0.18e-6, 0.25e-6, 0.5e-6, 1e-6, 2e-6)
 STUDY_WIDTH = 1e-6
 STUDY_WIDTHS = (0.15e-6, 1e-6, 10e-6)          # the width series, at the shortest length
@@ -94,17 +97,23 @@ def iv_deck(corner, kind, geometries):
         fit_band_drain_start=f"{sign * 2 * corner.vdd / STEPS:.6g}",
         fit_band_drain_step=f"{sign * 4 * corner.vdd / STEPS:.6g}",
         fit_band_gate_step=f"{sign * corner.vdd / FIT_BAND_STEPS:.6g}",
-        band_values=" ".join(f"{sign * v:g}" for v in BAND_BULK),
-        band_drain_start=f"{sign * corner.vdd / STEPS:.6g}", band_drain_stop=f"{sign * corner.vdd:.6g}",
-        band_drain_step=f"{sign * 2 * corner.vdd / STEPS:.6g}",
-        band_gate_stop=f"{sign * BAND_GATE_STOP * corner.vdd:.6g}",
-        band_gate_step=f"{sign * corner.vdd / BAND_STEPS:.6g}",
+        **band_fields(corner, sign),
         rail_values=" ".join(f"{sign * v:g}" for v in RAIL_BULK),
         rail_start=f"{-sign * rail_past(corner.vdd) * corner.vdd / RAIL_STEPS:.6g}",
         rail_stop=f"{sign * (RAIL_STEPS + rail_past(corner.vdd)) * corner.vdd / RAIL_STEPS:.6g}",
         rail_step=f"{sign * corner.vdd / RAIL_STEPS:.6g}",
         swing_drains=" ".join(f"{sign * v:g}" for v in swing_drains(corner.vdd)),
+        swing_start=f"{-sign * SWING_BELOW * corner.vdd / BAND_STEPS:.6g}",
         currents=" ".join(currents))
+
+
+def band_fields(corner, sign):
+    """Deck fields of the held-out band's sweep, shared by the PSP deck and the card's playback."""
+    return {"band_values": " ".join(f"{sign * v:g}" for v in BAND_BULK),
+            "band_drain_start": f"{sign * corner.vdd / STEPS:.6g}", "band_drain_stop": f"{sign * corner.vdd:.6g}",
+            "band_drain_step": f"{sign * 2 * corner.vdd / STEPS:.6g}",
+            "band_gate_stop": f"{sign * BAND_GATE_STOP * corner.vdd:.6g}",
+            "band_gate_step": f"{sign * corner.vdd / BAND_STEPS:.6g}"}
 
 
 def rail_past(vdd):
@@ -202,9 +211,9 @@ def read_swing_run(folder, kind, geometries):
     rows = []
     for vds in swing_drains(vdd):
         table = runner.read_table(Path(folder) / f"swing_{sign * vds:g}")
-        if len(table["v(g)"]) != BAND_STEPS + 1:
+        if len(table["v(g)"]) != BAND_STEPS + SWING_BELOW + 1:
             raise SweepError(f"{folder}: {len(table['v(g)'])} swing points at Vds {vds:g}, "
-                             f"expected {BAND_STEPS + 1}")
+                             f"expected {BAND_STEPS + SWING_BELOW + 1}")
         for index, geometry in enumerate(geometries):
             ids = sign * table[f"vm{index}#branch"]
             for a, c in zip(sign * table["v(g)"], ids):

@@ -25,6 +25,12 @@ foreach vbs %{held_values}
   wrdata held_$vbs v(g) v(d) %{currents}
   destroy all
 end
+foreach vbs %{band_values}
+  alter vb dc = $vbs
+  dc vd %{band_drain_start} %{band_drain_stop} %{band_drain_step} vg 0 %{band_gate_stop} %{band_gate_step}
+  wrdata band_$vbs v(g) v(d) %{currents}
+  destroy all
+end
 echo "epred_done = 1"
 .endc
 .end

@@ -57,7 +57,7 @@ end
 alter vb dc = 0
 foreach vds %{swing_drains}
   alter vd dc = $vds
-  dc vg 0 %{drain_stop} %{band_gate_step}
+  dc vg %{swing_start} %{drain_stop} %{band_gate_step}
   wrdata swing_$vds v(g) v(d) %{currents}
   destroy all
 end
