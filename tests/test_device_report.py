@@ -1,6 +1,3 @@
-"""The device report: threshold, roll-off, DIBL, swing and off current read by hand from
-synthetic curves, the model against its own sweeps, errors past the rails, guard counts and
-the ranges of ngspice's BSIM3v3.2 check."""
 import numpy as np
 import pytest
 

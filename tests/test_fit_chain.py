@@ -39,7 +39,7 @@ def test_chain_starts_at_the_short_micron_device_and_takes_the_nearest_next():
              "w1_l0p13": (1e-6, 0.13e-6)}
     datasets = {key: sized(*size) for key, size in sizes.items()}
 
-    # by hand, in log width and log length
+    # nearest in log width and log length, worked out from the sizes
     assert fit.chain(datasets) == ["w1_l0p13", "w0p74_l0p13", "w1_l0p18", "w1_l0p5", "w1_l2", "w0p15_l0p13",
                                    "w10_l0p13"]
 

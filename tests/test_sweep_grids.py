@@ -4,22 +4,15 @@ import shutil
 import numpy as np
 import pytest
 
-from epred.device import accuracy, bsim3, fit, sweep
+from epred.device import accuracy, bsim3, sweep
 from epred.stage import netlist
 from epred.stage.netlist import Geometry
+
+from test_device_fit import reference_params as params
 
 VDD, TEMP = 1.2, 25.0
 DEVICE = Geometry("n", 1e-6, 0.5e-6)
 LIMIT = accuracy.THRESHOLD_CURRENT * DEVICE.w / DEVICE.l
-
-
-def params():
-    p = dict(bsim3.DEFAULTS)
-    p.update(fit.SWITCHED_OFF)
-    p.update(fit.PROCESS)
-    p.update({"NCH": 1e18, "VTH0": 0.35, "K1": 0.5, "K2": -0.05, "U0": 300.0, "UA": 1e-9, "UB": 1e-19,
-              "VSAT": 1e5, "RDSW": 200.0, "NFACTOR": 1.2, "VOFF": -0.08, "CDSC": 0.0, "DVT0": 1.0})
-    return p
 
 
 # FAKE NGSPICE TABLES

@@ -3,7 +3,6 @@ from pathlib import Path
 
 import numpy as np
 
-from epred import kit
 from epred.spice import runner
 from epred.stage import netlist
 
@@ -146,52 +145,38 @@ def read_iv_run(folder, kind, geometries):
                 ids = sign * part[f"vm{index}#branch"]
                 for a, b, c in zip(sign * part["v(g)"], sign * part["v(d)"], ids):
                     rows.append((geometry.key, a, b, vbs, c))
-    for vbs in HELD_BULK:
-        table = runner.read_table(Path(folder) / f"held_{sign * vbs:g}")
-        if len(table["v(g)"]) != (HELD_STEPS + 1) ** 2:
-            raise SweepError(f"{folder}: {len(table['v(g)'])} held-out points at Vbs {vbs}, "
-                             f"expected {(HELD_STEPS + 1) ** 2}")
-        vgs, vds = sign * table["v(g)"], sign * table["v(d)"]
-        keep = held_position(vgs, vds, float(np.max(vgs)))     # the sweep ends at VDD
-        for index, geometry in enumerate(geometries):
-            ids = sign * table[f"vm{index}#branch"]
-            for a, b, c in zip(vgs[keep], vds[keep], ids[keep]):
-                rows.append((geometry.key, a, b, vbs, c))
     vdd = float(np.max(sign * runner.read_table(Path(folder) / f"iv_{sign * FIT_BULK[0]:g}")["v(d)"]))
+    for vbs in HELD_BULK:
+        rows += table_rows(folder, f"held_{sign * vbs:g}", (HELD_STEPS + 1) ** 2, "held-out", vbs, sign, geometries,
+                           lambda vgs, vds, ids, geometry: held_position(vgs, vds, vdd))
     for vbs in FIT_BULK:
-        table = runner.read_table(Path(folder) / f"fitband_{sign * vbs:g}")
-        expected = (int(round(BAND_GATE_STOP * FIT_BAND_STEPS)) + 1) * STEPS // 4
-        if len(table["v(g)"]) != expected:
-            raise SweepError(f"{folder}: {len(table['v(g)'])} fit band points at Vbs {vbs}, expected {expected}")
-        vgs, vds = sign * table["v(g)"], sign * table["v(d)"]
-        _, on_grid = grid_index(vgs, vdd / STEPS)
-        for index, geometry in enumerate(geometries):
-            ids = sign * table[f"vm{index}#branch"]
-            keep = band_rows(vgs, vds, ids, geometry, FIT_BAND_BELOW) & ~on_grid
-            for a, b, c in zip(vgs[keep], vds[keep], ids[keep]):
-                rows.append((geometry.key, a, b, vbs, c))
+        # the fit band's points on the fit grid's own gate steps are that grid's already
+        rows += table_rows(folder, f"fitband_{sign * vbs:g}",
+                           (int(round(BAND_GATE_STOP * FIT_BAND_STEPS)) + 1) * STEPS // 4, "fit band", vbs, sign,
+                           geometries, lambda vgs, vds, ids, geometry: band_rows(vgs, vds, ids, geometry, FIT_BAND_BELOW)
+                           & ~grid_index(vgs, vdd / STEPS)[1])
     for vbs in BAND_BULK:
-        table = runner.read_table(Path(folder) / f"band_{sign * vbs:g}")
-        expected = (int(round(BAND_GATE_STOP * BAND_STEPS)) + 1) * STEPS // 2
-        if len(table["v(g)"]) != expected:
-            raise SweepError(f"{folder}: {len(table['v(g)'])} band points at Vbs {vbs}, expected {expected}")
-        vgs, vds = sign * table["v(g)"], sign * table["v(d)"]
-        for index, geometry in enumerate(geometries):
-            ids = sign * table[f"vm{index}#branch"]
-            keep = band_rows(vgs, vds, ids, geometry)
-            for a, b, c in zip(vgs[keep], vds[keep], ids[keep]):
-                rows.append((geometry.key, a, b, vbs, c))
+        rows += table_rows(folder, f"band_{sign * vbs:g}", (int(round(BAND_GATE_STOP * BAND_STEPS)) + 1) * STEPS // 2,
+                           "band", vbs, sign, geometries, band_rows)
     side = RAIL_STEPS + 2 * rail_past(vdd) + 1
     for vbs in RAIL_BULK:
-        table = runner.read_table(Path(folder) / f"rail_{sign * vbs:g}")
-        if len(table["v(g)"]) != side * side:
-            raise SweepError(f"{folder}: {len(table['v(g)'])} rail points at Vbs {vbs}, expected {side * side}")
-        vgs, vds = sign * table["v(g)"], sign * table["v(d)"]
-        keep = ~inside_box(vgs, vds, np.full(len(vgs), vbs), vdd)
-        for index, geometry in enumerate(geometries):
-            ids = sign * table[f"vm{index}#branch"]
-            for a, b, c in zip(vgs[keep], vds[keep], ids[keep]):
-                rows.append((geometry.key, a, b, vbs, c))
+        rows += table_rows(folder, f"rail_{sign * vbs:g}", side * side, "rail", vbs, sign, geometries,
+                           lambda vgs, vds, ids, geometry: ~inside_box(vgs, vds, np.full(len(vgs), vbs), vdd))
+    return rows
+
+
+def table_rows(folder, name, expected, what, vbs, sign, geometries, keep):
+    """Rows of one table of a sweep run, after checking its point count; keep(vgs, vds, ids,
+    geometry) picks each geometry's points."""
+    table = runner.read_table(Path(folder) / name)
+    if len(table["v(g)"]) != expected:
+        raise SweepError(f"{folder}: {len(table['v(g)'])} {what} points at Vbs {vbs}, expected {expected}")
+    vgs, vds = sign * table["v(g)"], sign * table["v(d)"]
+    rows = []
+    for index, geometry in enumerate(geometries):
+        ids = sign * table[f"vm{index}#branch"]
+        chosen = keep(vgs, vds, ids, geometry)
+        rows += [(geometry.key, a, b, vbs, c) for a, b, c in zip(vgs[chosen], vds[chosen], ids[chosen])]
     return rows
 
 
