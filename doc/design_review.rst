@@ -325,7 +325,8 @@ with what we did about it.
      - The new checks need their own tests.
      - medium
      - Tests cover the worst share and the chosen start in both orders, the guard and the visited-voltage
-       limits on both sides, missing inputs, and a swing of 80 mV per decade and a DIBL of 30 mV by hand.
+       limits on both sides, missing inputs, and hand calculations of a swing of 80 mV per decade and a DIBL
+       of 30 mV.
      - ``tests/test_fit_chain.py``, ``tests/test_device_report.py``, ``tests/test_sweep_grids.py``
    * - Q10
      - The log aim stops half a decade under the threshold current, the band's drain voltages were not

@@ -1,8 +1,6 @@
 import math
 from pathlib import Path
 
-from epred.device import bsim3
-
 MODEL_NAMES = {"n": "epred_lv_nmos", "p": "epred_lv_pmos"}
 KIT_NAMES = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 TYPES = {"n": "nmos", "p": "pmos"}

@@ -91,7 +91,10 @@ cell named in `CELLS` that is not a built library cell is refused before any wor
 
 ## What is built
 
-The typical corner (typ_1p20V_25C) is built for sg13g2_inv_1 and sg13g2_nand2_1. Its card is kept as a
+The typical corner (typ_1p20V_25C) is built for sg13g2_inv_1 and sg13g2_nand2_1. The devices of all seven
+library cells are fitted at every section, and the mos_tt and mos_fs fits meet the device bound; the mos_ss,
+mos_ff and mos_sf NMOS fits do not yet, so those sections stand in `signoff/pending` with their errors and
+get no card. The mos_tt card is kept as a
 sample in `doc/samples/card_mos_tt.lib`; a user simulates a cell on it by including the card in place of
 `.lib cornerMOSlv.lib mos_tt`, since the card defines `sg13_lv_nmos` and `sg13_lv_pmos` itself. The card
 carries DC currents only. Power and leakage are not
