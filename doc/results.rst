@@ -3,10 +3,10 @@ Results
 
 We built sg13g2_inv_1 and sg13g2_nand2_1 at typ_1p20V_25C and fitted the devices of all seven library cells at
 every section of ``cornerMOSlv.lib``. Unless a figure says otherwise it comes from one CI run,
-``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone of commit 9064195 with a copy of shared/ beside it,
-on the eight cores of this machine. That run ended with ``SIGNOFF OPEN`` and only rows of ``signoff/pending``
-failing, so CI passed. The device figures are the same in every run of this code, since the sweeps and fits
-are deterministic.
+``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 118d1df with a copy of
+shared/ beside it, on two cores of this machine. That run ended with ``SIGNOFF OPEN`` and only rows of
+``signoff/pending`` failing, so CI passed. The device figures are the same in every run of this code, since the
+sweeps and fits are deterministic, and an earlier run of commit 9064195 on eight cores gave the same.
 
 Sections
 --------
@@ -686,12 +686,14 @@ runs), each kind's fits in a process of its own:
 
 These are the process CPU times of ``fit.fit_kind`` for each section and kind, run one process each and eight
 at a time on this machine with this commit's fit settings, and of ``flow.device_sweeps``. The CI run's device
-steps printed fits of 358 (mos_tt), 447 (mos_ss), 612 (mos_ff), 367 (mos_sf) and 404 (mos_fs) CPU-s for
-both kinds together. A section costs 390 to 610 CPU-s on one core against the aim of 300 (pending
-``own:perf:device-step``). The NMOS fits cost more because their bins often need a second or later start.
+steps printed fits of 346 (mos_tt), 405 (mos_ss), 576 (mos_ff), 354 (mos_sf) and 380 (mos_fs) CPU-s for
+both kinds together. On one core, ``EPRED_WORKERS=1 taskset -c 2 make device`` on a clean clone of
+commit 118d1df took 374 s of user and 2 s of system CPU (6 min 17 s of wall time, fits 335 CPU-s) at
+typ_1p20V_25C and 584 s and 2 s (9 min 47 s, fits 549 CPU-s) with ``CORNER=fast_1p32V_m40C``. A section thus
+costs 377 to 587 CPU-s against the aim of 300 (pending ``own:perf:device-step``). The NMOS fits cost more because their bins often need a second or later start.
 
-The stage step cost 9.1 ms of CPU a grid point for inv_1 (2590 points) and 13.2 ms for nand2_1 (5772 points)
-in the run on eight cores, against the aim of 5 ms. The driver now also records the
+The stage step cost 8.5 ms of CPU a grid point for inv_1 (2590 points) and 13.2 ms for nand2_1 (5772 points)
+in the CI run, against the aim of 5 ms. The driver now also records the
 terminal voltages it evaluates each device kind at. ``make check`` measures both sides in one run at its six
 points per arc and edge (``benchmark.csv``): EPRED took 259 to 669 ms a point and ngspice 788 to 1142 ms, a
 ratio of 1.7 to 3.3.
@@ -699,9 +701,15 @@ ratio of 1.7 to 3.3.
 CI time
 -------
 
-The run on eight cores took 39 min 28 s of wall time, of which ``make test`` took 2368 s, and 56 min 29 s of
-user and 40 s of system CPU. Another CI run of the code before the playback's band (commit 19e7301) ran at the
-same time for most of it. Its signoff faults check took 409 s.
+The whole run took 37 min 40 s of wall time, of which ``make test`` took 2260 s, and 52 min 10 s of user and
+35 s of system CPU, on two cores. The device steps and device checks of the five sections are most of it, the
+mos_ff fits alone about 5 minutes of wall time with one process a device kind. The signoff faults check, which
+runs the device step and stages inv_1 and nand2_1 again for the length fault and stages inv_1 for the VSAT
+fault, took 408 s. At commit 2c0e562, with one section and two cells' devices, the same command took 11 min
+41 s.
+
+On eight cores, commit 9064195 took 39 min 28 s of wall time (``make test`` 2368 s) and 56 min 29 s of user
+CPU, while another CI run shared the machine for most of it. Its faults check took 409 s.
 
 Receiver case
 -------------
@@ -746,8 +754,8 @@ What missed
   (``own:device:between-sizes``).
 - Guards remain active in the typ and fs bins (n just under 1, the ETA floor, the current falling with Vds
   deep below threshold), pending ``own:device:guards:typ_1p20V_25C`` and ``own:device:guards:fs_1p20V_25C``.
-- The device step of one section costs 390 to 610 CPU-s against 300 (``own:perf:device-step``), and the
-  stage step's cost per point misses the 5 ms aim.
+- The device step of one section costs 377 to 587 CPU-s on one core against 300
+  (``own:perf:device-step``), and the stage step's cost per point misses the 5 ms aim.
 - Every device grid is a validation grid now (``own:device:untouched-grid``).
 - Yosys's abc refuses a library of two cell classes, so the written typ Liberty cannot map a design
   (pending ``own:yosys:map:typ_1p20V_25C``). The project's tests map a small design onto a toy library of
