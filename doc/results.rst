@@ -703,7 +703,7 @@ CI time
 
 The whole run took 37 min 40 s of wall time, of which ``make test`` took 2260 s, and 52 min 10 s of user and
 35 s of system CPU, on two cores. The device steps and device checks of the five sections are most of it, the
-mos_ff fits alone about 5 minutes of wall time with one process a device kind. The signoff faults check, which
+mos_ff fits alone about 7 minutes of wall time with one process a device kind. The signoff faults check, which
 runs the device step and stages inv_1 and nand2_1 again for the length fault and stages inv_1 for the VSAT
 fault, took 408 s. At commit 2c0e562, with one section and two cells' devices, the same command took 11 min
 41 s.
