@@ -11,6 +11,8 @@ export OPENBLAS_NUM_THREADS = 1
 
 # Device sections judged besides CORNER: the other Liberty corners and the skewed sections
 SECTIONS ?= slow_1p08V_125C fast_1p32V_m40C sf_1p20V_25C fs_1p20V_25C
+# device steps and device checks that run at once
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 .PHONY: help run test device stage check sections pending signoff unit setup
 
@@ -28,6 +30,7 @@ help:
 	@echo ""
 	@echo "CORNER=$(CORNER)  one of typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C, or for device and check sf_1p20V_25C fs_1p20V_25C"
 	@echo "SECTIONS=$(SECTIONS)"
+	@echo "JOBS=$(JOBS)  device steps and device checks run at once by make sections and make test"
 	@echo "CELLS=...  library cells for make stage, default every built cell"
 	@echo "PYTHON=$(PYTHON)"
 
@@ -53,12 +56,18 @@ stage: setup
 check: setup
 	$(PYTHON) -m epred check --corner $(CORNER)
 
+# One device step or device check a corner or section. Several run at once and share the
+# cores: one section's fits keep a core busy long after the other kind has finished.
+device-%: setup
+	$(PYTHON) -m epred device --corner $*
+
+check-device-%: setup
+	$(PYTHON) -m epred check --corner $* --device-only
+
 sections: setup
 	@status=0; \
-	for section in $(SECTIONS); do \
-	  $(PYTHON) -m epred device --corner $$section || status=1; \
-	  $(PYTHON) -m epred check --corner $$section --device-only || status=1; \
-	done; \
+	$(MAKE) -k -O -j$(JOBS) $(addprefix device-,$(SECTIONS)) || status=1; \
+	$(MAKE) -k -O -j$(JOBS) $(addprefix check-device-,$(SECTIONS)) || status=1; \
 	exit $$status
 
 pending: setup
@@ -76,8 +85,9 @@ test: setup
 	@status=0; \
 	$(MAKE) unit || status=1; \
 	rm -rf build; \
-	$(MAKE) run || status=1; \
-	$(MAKE) sections || status=1; \
+	$(MAKE) -k -O -j$(JOBS) device-$(CORNER) $(addprefix device-,$(SECTIONS)) || status=1; \
+	$(MAKE) stage check || status=1; \
+	$(MAKE) -k -O -j$(JOBS) $(addprefix check-device-,$(SECTIONS)) || status=1; \
 	$(MAKE) pending || status=1; \
 	$(MAKE) signoff || status=1; \
 	exit $$status

@@ -163,8 +163,10 @@ specification, the plan and the method note reviewed those changes.
      - BSIM3 (level 8) has no DVTP0 and DVTP1, so a BSIM3 card would either be refused or lose the pocket term
        that every bin's VTH0 has absorbed.
      - high
-     - The pocket term has left the fit, and Lambda (A1, A2) takes up the bend of the NMOS threshold in Vds.
-       The card is written for ngspice's BSIM3 (level 8, version 3.2.2) and played back (P1 below).
+     - The pocket term left the fit, and Lambda (A1, A2) took up the bend of the NMOS threshold in Vds.
+       The card is written for ngspice's BSIM3 (level 8, version 3.2.2) and played back (P1 below). The
+       pocket shift has since come back as a term of our own that the card carries as a gate source (Q11
+       to Q15 below).
      - ``make check`` (``card_playback.csv``), ``tests/test_card.py``
    * - D4
      - The stated reason for mobMod 2 read the body-bias figure the wrong way round.
@@ -216,7 +218,8 @@ plan. Its rows are kept here with what covers them. P3 and P5 belong to later pa
        where the manual's 312 and 49 mV need 6.4, so the 0.5% playback fails on the length series.
      - high
      - The card is the model. ``bsim3.py`` computes what ngspice's level 8 (version 3.2.2) computes, guards,
-       branches and constants included, and the pocket term has left the fit.
+       branches and constants included. The pocket shift, which level 8 lacks, is a gate source in the
+       card's kit-name wrapper.
      - ``tests/test_card.py`` (equations against ngspice on six parameter sets), ``make check`` (card
        against the equations and against PSP on the unseen and held-out grids, ``card_playback.csv``)
    * - P2
@@ -335,3 +338,58 @@ with what we did about it.
      - The half decade is the first slice's setting and stays. The bands' drain voltages are in the method
        note. Every model line of the card carries ``version=3.2.2``.
      - ``doc/method.rst``, ``tests/test_card.py``
+
+Review of the pocket shift
+--------------------------
+
+The pocket shift DITS0 exp(-DITS1 |Vds|) joined the equations, and the card carries it as a behavioural source
+in series with the gate of every finger, with the value of the finger's bin. One reviewer who had only the
+specification, the plan, the model part of the method note and a description of the change reviewed it, with
+ngspice runs on cards of its own. It showed the bin choice of the wrapper equal to ngspice's binning, the signs
+right for a PMOS and a reversed device, and a nand3 transfer curve converging through Vds = 0 with the largest
+shift.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q11
+     - The wrapper takes ``m`` and ignores it, so a kit netlist with m = 2 would get the current of one
+       device without a message.
+     - high
+     - The finger branches hold only for m = 1. Any other multiplier falls to the branch that names a missing
+       model, and ngspice stops. Finger counts were already handled by one branch a count.
+     - ``tests/test_card.py`` (m = 2 stops ngspice, ng = 3 gives three times one finger)
+   * - Q12
+     - With DITS1 up to 100 /V the shift changes mostly below the fit's lowest drain voltage. On a card of
+       the reviewer's, DITS0 = 0.3 V and DITS1 = 100 /V moved the current 7.5% at 11.7 mV, where the stack
+       devices of nand3_1 sit at its switching point.
+     - high
+     - DITS1 stops at 40 /V, so that the shift fades over no less than twice the fit's low-drain row
+       (12.5 mV at 1.2 V). A held-out band below that row is not swept.
+     - ``fit.RANGES``, pending ``own:device:low-drain-band``
+   * - Q13
+     - Every geometry has its own bin, so roll-off and DIBL cannot be told apart from VTH0 at one length, a
+       new size takes its nearest bin's set, and DITS0 steps at every bin edge.
+     - medium
+     - No fix yet. The shared set over every geometry misses the bound, so the bins stay.
+     - pending ``own:device:length-terms`` and ``own:device:between-sizes``
+   * - Q14
+     - The switching-point gate runs on the card while the stage integrates the equations, and the playback
+       allowed 0.5% between them. At mos_ff, 0.5% more NMOS and 0.5% less PMOS current move inv_1's switching
+       point by 0.69 mV in PSP, against a limit of 0.4 mV.
+     - medium
+     - The playback allowance is now 0.05% above threshold and 0.01% of Idsat below. The card and the
+       equations agree to about 1e-6 at typ.
+     - ``playback.SAME_ABOVE``, ``SAME_BELOW`` and their tests, ``make check`` (``card_playback.csv``)
+   * - Q15
+     - The method note wrote the shift with Vds, not |Vds|. A reversed device at Vds = -0.2 V and
+       DITS1 = 100 /V would get a shift of about 1.5e8 V from the note's form.
+     - low
+     - The note gives |Vds| in NMOS convention, with the gate taken from the acting source.
+     - ``doc/method.rst``, ``tests/test_bsim3.py`` (a reversed device with the shift is antisymmetric)

@@ -101,19 +101,41 @@ in PSP, 13% in the mobMod 1 fit and 21.7% in the mobMod 2 fit, where UC alone ca
 mobMod 3 was tried on two NMOS bins and fitted no better (worst share of the bound 3.21 against 3.23 for
 W = 0.74 um at mos_ff, 2.58 against 1.79 for W = 0.42 um at typ).
 
-BSIM3 has no drain-induced threshold shift of pocket implants (BSIM4's DVTP0 and DVTP1), which the first slice
-carried. The kit's NMOS threshold falls by about 45 mV from Vds = 0.05 to 0.6 V and by 19 mV from 0.6 to
-1.2 V (L = 0.18 um, Vbs = 0), while BSIM3's DIBL is linear in Vds. BSIM3 takes up part of the bend through
-Lambda. With A2 well below 1, Vasat is small near threshold, and the factor 1 + (Vds - Vdseff) / Va raises the
-current less and less as Vds grows. With A1 positive, Lambda rises towards 1 as Vgsteff grows. A1 and A2 are
-therefore fitted in the drive stage, A2 may fall to 0.02 and A1 may reach 50.
+BSIM3 has no drain-induced threshold shift of pocket implants. The kit's NMOS threshold falls by about 45 mV
+from Vds = 0.05 to 0.6 V and by 19 mV from 0.6 to 1.2 V (L = 0.18 um, Vbs = 0), while BSIM3's DIBL is linear
+in Vds. We add one term of our own, the pocket shift
 
-That is not enough everywhere. At mos_ff (1.32 V, -40 C) the NMOS at L = 0.13 um misses by 12 to 18% at low
-drain voltage in moderate inversion, whatever the fit's settings (with and without the rail points, the
-guards, CDSC below zero, mobMod 1 or 3, a fitted TOX and XJ, or twice the evaluations). The error changes
-sign twice along the gate sweep at Vds = 14 mV, which no BSIM3 mobility or series-resistance term follows.
-The way forward is a BSIM4 card with the pocket terms, whose equations the project would compute exactly as
-it does BSIM3's now. The sections that miss stand in ``signoff/pending`` with their figures.
+    dVth = DITS0 exp(-DITS1 |Vds|)
+
+which raises the threshold at low drain voltage and fades as |Vds| grows. Vds is taken in NMOS convention, and
+a reversed device takes its gate from the acting source. It is not BSIM4's DVTP form, which
+needs the swing factor n inside a logarithm. Because mobMod 2 takes Vgs only through Vgs - Vth, the shift is
+exactly a gate shift, and the card carries it as a behavioural voltage source in series with the gate of each
+finger (``bpocket`` in the kit-name wrapper), with the value of the finger's bin picked by the same LMIN, LMAX,
+WMIN and WMAX as ngspice's binning. DITS0 lies between 0 and 0.3 V and DITS1 between 0.5 and 40 /V in the
+fit, so that the shift fades over no less than twice the fit's low-drain row (12.5 mV at 1.2 V).
+
+A1 and A2 are fitted in the drive stage too. With A2 well below 1, Vasat is small near threshold and the
+factor 1 + (Vds - Vdseff) / Va raises the current less and less as Vds grows, and with A1 positive Lambda
+rises towards 1 as Vgsteff grows, which takes up what the shift leaves.
+
+Without the pocket shift the NMOS at L = 0.13 um missed the bound at mos_ss (up to 6.34%) and mos_sf (5.18%).
+With it every NMOS geometry of mos_tt, mos_ss, mos_sf and mos_fs passes. At mos_ff (1.32 V, -40 C) seven NMOS
+still miss, by up to 10.6%, at Vds = 27.5 and 41 mV in moderate inversion. At -40 C those drain voltages are
+1.4 and 2 vt. Between Vgs = 0.5 and 0.66 V the ratio of the currents at Vds = 27.5 and 110 mV falls from
+0.49 to 0.36 in PSP but only from 0.47 to 0.40 in a fit without the shift (n_w1p000_l0p130_ng1, Vbs = 0). We
+take BSIM3's moderate-inversion transition, set by Vgsteff + 2 vt in Vdsat and in the bulk-charge factor, to
+be the cause. These were tried at mos_ff and none passed every geometry:
+
+- in single-geometry fits of n_w1p000_l0p130_ng1: the shift in this form and in a logarithmic one, DELTA up to
+  0.5, and mobMod 1 and 3 with the shift
+- in a whole-section fit: the shift in every drive stage and every solve of both kinds, with the second pass
+  from 1 and no limit on the solves. Four NMOS missed, by up to 5.97%, but at mos_fs three NMOS and two PMOS
+  then missed, by up to 5.67%.
+- in the earlier fits without the shift: no rail points, no guards, CDSC below zero, mobMod 1 or 3, a fitted
+  TOX and XJ, and twice the evaluations
+
+mos_ff stands in ``signoff/pending`` with its figures.
 
 Fit
 ---
@@ -132,8 +154,11 @@ The bins are fitted in a chain. The first is the W = 1 um device at the shortest
 the unfitted geometry nearest in log width and log length to a fitted one. A bin starts from whichever set
 scores best on its own fit points (the root mean square of its shares, guards included): its own drive-stage
 start, the shared set or any bin fitted before it. Neighbouring widths at one length start each other well,
-which neither the shared set nor a bin of another length does. Where the result's worst share passes 0.9, the
-next start is tried, up to four starts, and the best result is kept.
+which neither the shared set nor a bin of another length does. Each start is fitted first without the pocket
+shift. For the NMOS, where that result's worst share passes 0.9, the same start is fitted again with the shift.
+While the result passes 0.9, the next attempt is made, up to four solves in all, and the best result is kept.
+When the chain is done, a bin whose worst share still passes 1 is fitted once more from the other bins, those
+fitted after it among them, and keeps the better result.
 
 Each solve is lmfit's least squares. The drive stage fits threshold, mobility and saturation, UA and UB
 together with VSAT, and RDSW, A0, A1, A2, DELTA and PCLM with them. The bin stage fits every bin parameter
@@ -166,9 +191,11 @@ with drain voltage as the kit's does, and the n guard keeps n at 1 or more.
 The first slice's settings (the stages, the rounds, the near-threshold rows and the low-drain row) were chosen
 while looking at the unseen-grid figures of the typ_1p20V_25C sweep. The A1 and A2 ranges, their place in the
 drive stage and the half decade were chosen while reading both the unseen and the held-out figures of five
-NMOS study devices at typ. This issue's settings (the chain, the four starts, the 0.9 retry share, three
-reweighting rounds of 1200 evaluations and the aim of 10% just below threshold) were chosen while reading the
-unseen and held-out figures, band included, of every NMOS geometry at typ and of some at the other sections.
+NMOS study devices at typ. The settings of the device step at every section (the chain, the four starts, the 0.9 retry
+share, three reweighting rounds of 1200 evaluations and the aim of 10% just below threshold) were chosen while
+reading the unseen and held-out figures, band included, of every NMOS geometry at typ and of some at the other
+sections. The pocket shift, its ranges, its order in the attempts, the NMOS-only choice and the second pass
+were chosen while reading the unseen and held-out figures of every NMOS geometry at all five sections.
 Every grid of every section is therefore a validation grid now, not a held-out one. No unseen or held-out
 point enters any residual.
 
@@ -227,14 +254,18 @@ takes its charges from its own C-V tables.
 Subcircuits ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with the kit's instance parameters wrap the binned models,
 so the kit's cell netlists run on the card unchanged. Each finger is its own instance of the per-finger width,
 repeated for the finger counts that the library cells use (1, 3 and 8), because no m= is put on the card's own
-devices. Any other finger count names a model that does not exist, and ngspice stops. The mos_tt card is kept
+devices. Any other finger count, and any multiplier other than 1, names a model that does not exist, and
+ngspice stops. The gate source of the pocket shift sits between the subcircuit's gate and the fingers' gates.
+The playback runs every geometry through these subcircuits. The mos_tt card is kept
 as a sample in ``doc/samples/card_mos_tt.lib``.
 
 The card is played back in ``make check``, one ngspice run a device kind over the unseen and held-out bulk
 voltages at the steps of the PSP sweep, with ``reltol`` at 1e-6 because the default of 1e-3 leaves 0.1% in
-the currents of a DC sweep. The card must equal the equations within 0.5% above threshold and 0.1% of Idsat
-below, since both are one model and a larger gap is a transcription fault. The card against PSP must meet the
-device bound on both grids. A warning from ngspice about the card fails the check as a refusal would.
+the currents of a DC sweep. The card must equal the equations within 0.05% above threshold and 0.01% of Idsat
+below, since both are one model and a larger gap is a transcription fault. That is a tenth of the plan's 0.5%,
+because the switching-point gate runs on the card while the stage step integrates the equations, and 0.5% in
+both devices can move inv_1's switching point at mos_ff past its limit (design review Q14). The card against
+PSP must meet the device bound on both grids. A warning from ngspice about the card fails the check as a refusal would.
 
 Charges
 -------

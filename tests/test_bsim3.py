@@ -121,6 +121,29 @@ def test_reversed_device_is_antisymmetric(p):
     assert float(reverse) == pytest.approx(-float(forward), rel=1e-12)
 
 
+def test_pocket_shift_is_a_gate_shift_worked_by_hand(p):
+    """DITS0 = 50 mV and DITS1 = 2 /V at Vds = 0.3 V lower the gate by 50 exp(-0.6) = 27.44 mV."""
+    shifted = dict(p, DITS0=0.05, DITS1=2.0)
+    found = float(bsim3.drain_current(shifted, 1e-6, 0.5e-6, 0.9, 0.3, 0.0, TEMP))
+    assert found == pytest.approx(float(bsim3.drain_current(p, 1e-6, 0.5e-6, 0.9 - 0.027441, 0.3, 0.0, TEMP)),
+                                  rel=1e-5)
+    assert found < float(bsim3.drain_current(p, 1e-6, 0.5e-6, 0.9, 0.3, 0.0, TEMP))
+
+
+def test_pocket_shift_falls_with_drain_voltage(p):
+    shifted = dict(p, DITS0=0.05, DITS1=2.0)
+    low, high = (float(bsim3.drain_current(shifted, 1e-6, 0.5e-6, 0.9, vds, 0.0, TEMP))
+                 / float(bsim3.drain_current(p, 1e-6, 0.5e-6, 0.9, vds, 0.0, TEMP)) for vds in (0.05, 1.0))
+    assert low < high < 1.0
+
+
+def test_reversed_device_with_pocket_shift_is_antisymmetric(p):
+    p.update(DITS0=0.05, DITS1=2.0)
+    forward = bsim3.drain_current(p, 1e-6, 1e-6, 1.5, 0.3, 0.0, TEMP)
+    reverse = bsim3.drain_current(p, 1e-6, 1e-6, 1.5 - 0.3, -0.3, -0.3, TEMP)
+    assert float(reverse) == pytest.approx(-float(forward), rel=1e-12)
+
+
 def test_mobility_modes(p):
     vgsteff, vth = np.array([0.5]), np.array([0.4])
     p.update({"UA": 1e-9, "UB": 1e-19, "UC": -5e-11})

@@ -95,7 +95,7 @@ def test_bin_lines_say_whether_a_bin_carries_the_shared_set():
 
 
 def test_wrapper_repeats_fingers_and_stops_on_others():
-    text = card.wrapper_text([1, 3])
+    text = card.wrapper_text(entries(SIZES), [1, 3])
     block = text.split(".ends sg13_lv_nmos")[0]
     assert block.count("epred_lv_nmos w={w/3}") == 3 and block.count("epred_lv_nmos w={w/1}") == 1
     assert "m=" not in "\n".join(line for line in block.splitlines() if not line.startswith(".subckt"))
@@ -110,7 +110,7 @@ def sample():
     return ours, above, 3e-4
 
 
-@pytest.mark.parametrize("scale, same", [(1.0049, True), (1.0051, False), (0.9951, True), (0.9949, False),
+@pytest.mark.parametrize("scale, same", [(1.00049, True), (1.00051, False), (0.99951, True), (0.99949, False),
                                          (2.0, False), (0.5, False), (-1.0, False)])
 def test_sameness_above_threshold(scale, same):
     ours, above, saturation = sample()
@@ -119,7 +119,7 @@ def test_sameness_above_threshold(scale, same):
     assert playback.sameness(ours, theirs, above, saturation)[2] is same
 
 
-@pytest.mark.parametrize("offset, same", [(0.99e-3, True), (1.01e-3, False), (-1.01e-3, False)])
+@pytest.mark.parametrize("offset, same", [(0.99e-4, True), (1.01e-4, False), (-1.01e-4, False)])
 def test_sameness_below_threshold(offset, same):
     ours, above, saturation = sample()
     theirs = ours.copy()
@@ -194,7 +194,7 @@ def test_a_card_that_ngspice_warns_about_is_caught(tmp_path, changes, warned):
 
 def test_kit_names_resolve_to_the_card_with_repeated_fingers(tmp_path):
     """sg13_lv_nmos with ng = 3 and W = 2.22 um carries three times the current of one 0.74 um
-    finger; a finger count the cells do not use stops ngspice."""
+    finger; a finger count the cells do not use, or a multiplier, stops ngspice."""
     fitted = {"n_w0p740_l0p130_ng1": {"params": params(), "width": 0.74e-6, "length": 0.13e-6}}
     card.write_card(tmp_path / "card.lib", kit.corner("typ_1p20V_25C"), fitted, [1, 3])
 
@@ -212,6 +212,49 @@ def test_kit_names_resolve_to_the_card_with_repeated_fingers(tmp_path):
     with pytest.raises(runner.SpiceError, match="ngspice failed"):
         current("x1 d g 0 0 sg13_lv_nmos w=1.48u l=130.00n ng=2 m=1", "two")
     assert "could not find a valid modelname" in (tmp_path / "two" / "ngspice.out").read_text()
+    with pytest.raises(runner.SpiceError, match="ngspice failed"):
+        current("x1 d g 0 0 sg13_lv_nmos w=740.00n l=130.00n ng=1 m=2", "multiplied")
+
+
+def test_pocket_choice_picks_each_bin_and_zero_outside():
+    fitted = entries([(1e-6, 0.13e-6), (1e-6, 0.5e-6)])
+    fitted["n_0"]["params"] = params(DITS0=0.04)
+    fitted["n_1"]["params"] = params(DITS0=0.01)
+    expression = card.pocket_choice(fitted, "n", "DITS0")
+    assert expression.startswith("{(l >= 1e-07 && l < 2.54951e-07") and expression.count("?") == 2
+    assert "? 0.04 :" in expression and "? 0.01 :" in expression and expression.endswith(": (0))}")
+
+
+# a short NMOS with a strong shift, a long one with a weak shift and a PMOS, through the kit names
+POCKET_DEVICES = {"n_w1p000_l0p130_ng1": (1e-6, 0.13e-6, {"DITS0": 0.04, "DITS1": 3.0}),
+                  "n_w1p000_l0p500_ng1": (1e-6, 0.5e-6, {"DITS0": 0.01, "DITS1": 8.0}),
+                  "p_w1p000_l0p130_ng1": (1e-6, 0.13e-6, {"DITS0": 0.03, "DITS1": 2.0})}
+POCKET_BIASES = [(0.6, 0.05), (0.9, 0.6), (1.2, -0.3)]
+
+
+def test_pocket_shift_through_the_wrapper_equals_the_equations(tmp_path):
+    fitted = {key: {"params": params(**changes), "width": w, "length": l}
+              for key, (w, l, changes) in POCKET_DEVICES.items()}
+    card.write_card(tmp_path / "card.lib", kit.corner("typ_1p20V_25C"), fitted, [1])
+    lines, expected = [f".include {tmp_path / 'card.lib'}", ".temp 25", ".options gmin=1e-15 reltol=1e-7"], []
+    for key, (w, l, _) in POCKET_DEVICES.items():
+        sign = 1.0 if key.startswith("n") else -1.0
+        for vgs, vds in POCKET_BIASES:
+            k = len(expected)
+            lines += [f"vg{k} g{k} 0 {sign * vgs}", f"vd{k} d{k} 0 {sign * vds}",
+                      f"x{k} d{k} g{k} 0 0 sg13_lv_{'nmos' if sign > 0 else 'pmos'} w={w} l={l} ng=1"]
+            # the card's drain junction at zero area carries 1e-14 A of saturation current
+            junction = 1e-14 * (np.exp(-vds / bsim3.thermal_voltage(TEMP)) - 1.0)
+            expected.append(sign * (float(bsim3.drain_current(fitted[key]["params"], w, l, vgs, vds, 0.0, TEMP))
+                                    - junction))
+    deck = "\n".join(["pocket shift second computation"] + lines + [
+        ".control", "set num_threads=1", "op", "option numdgt=12"] +
+        [f"let i{k} = -i(vd{k})" for k in range(len(expected))] +
+        [f"echo \"current_{k} = $&i{k}\"" for k in range(len(expected))] +
+        ["echo \"epred_done = 1\"", ".endc", ".end"])
+    run = runner.run_deck(deck, tmp_path / "run", [f"current_{k}" for k in range(len(expected))])
+    for k, ours in enumerate(expected):
+        assert run.results[f"current_{k}"] == pytest.approx(ours, rel=6e-6, abs=1e-13), k   # six digits
 
 
 def test_playback_run_with_a_missing_table_or_column_fails(tmp_path):
@@ -223,6 +266,13 @@ def test_playback_run_with_a_missing_table_or_column_fails(tmp_path):
     assert playback.read_iv_run(tmp_path, "n", ["n_a"])["n_a"][(0.5, 0.1, -0.15)] == 1e-9
     with pytest.raises(playback.PlaybackError, match="no current of n_b"):
         playback.read_iv_run(tmp_path, "n", ["n_a", "n_b"])
+
+
+def test_playback_deck_runs_the_devices_through_the_kit_names(tmp_path):
+    entries = [("n_w0p740_l0p130_ng1", {"width": 0.74e-6, "length": 0.13e-6})]
+    deck, _, _ = playback.iv_job(kit.corner("typ_1p20V_25C"), "n", entries, tmp_path / "card.lib", tmp_path)
+    assert "x0 d0 g 0 b sg13_lv_nmos w=7.4e-07 l=1.3e-07 ng=1" in deck
+    assert "epred_lv_nmos" not in deck
 
 
 def test_playback_aligns_card_currents_and_marks_the_missing():

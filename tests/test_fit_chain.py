@@ -63,12 +63,12 @@ def test_a_bin_starts_from_the_set_with_the_lower_objective(monkeypatch, data, g
     starts = []
 
     def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None):
-        if names == fit.DRIVE_STAGE:
+        if names == fit.fitted(fit.DRIVE_STAGE, False):
             return own, {}
         starts.append(params)
         return dict(params), {"worst_share": fit.RETRY_AT / 2}
 
-    monkeypatch.setattr(fit, "start_values", lambda data, temp_c: reference_params())
+    monkeypatch.setattr(fit, "start_values", lambda data, temp_c, pocket=True: reference_params())
     monkeypatch.setattr(fit, "solve", solve)
     fit.fit_bin(data, [good, bad] if good_first else [bad, good], TEMP)
     assert len(starts) == 1 and starts[0] is good
@@ -83,16 +83,105 @@ def test_a_bin_past_the_retry_share_tries_the_next_starts_and_keeps_the_best(mon
     starts = []
 
     def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None):
-        if names == fit.DRIVE_STAGE:
+        if names == fit.fitted(fit.DRIVE_STAGE, False):
             return own, {}
         starts.append(params)
         return {"from": len(starts)}, {"worst_share": next(results)}
 
-    monkeypatch.setattr(fit, "start_values", lambda data, temp_c: reference_params())
+    monkeypatch.setattr(fit, "start_values", lambda data, temp_c, pocket=True: reference_params())
     monkeypatch.setattr(fit, "solve", solve)
-    params, record = fit.fit_bin(data, [bad, good], TEMP)
+    params, record = fit.fit_bin(data, [bad, good], TEMP, pocket=False)
     assert starts == [good, bad, own]
     assert params == {"from": 2} and record["attempts"] == shares
+
+
+# SECOND PASS
+
+def test_second_pass_refits_bins_past_the_bound_and_keeps_the_better(monkeypatch):
+    """Keys in chain order; first-pass and second-pass shares by key."""
+    first = {"n_w1p000_l0p130_ng1": fit.SECOND_PASS_AT + 0.2, "n_w1p000_l0p500_ng1": fit.SECOND_PASS_AT,
+             "n_w1p000_l2p000_ng1": fit.SECOND_PASS_AT + 0.3}
+    second = {"n_w1p000_l0p130_ng1": fit.SECOND_PASS_AT - 0.2, "n_w1p000_l2p000_ng1": fit.SECOND_PASS_AT + 0.5}
+    calls = []
+
+    def fit_bin(data, others, temp_c, own_start=True, pocket=True):
+        key = data.key
+        calls.append((key, own_start, len(others)))
+        share = first[key] if own_start else second[key]
+        return {"from": (key, own_start)}, {"worst_share": share, "rms_share": 0.0, "guard_penalty": 0.0,
+                                            "evaluations": 1, "attempts": [share], "start_scores": [0.0]}
+
+    def data(table, width, length, vdd):
+        return SimpleNamespace(key=table, width=width, length=length)
+
+    monkeypatch.setattr(fit, "Data", data)
+    monkeypatch.setattr(fit, "fit_shared", lambda datasets, temp_c, pocket: ({"shared": True}, {}))
+    monkeypatch.setattr(fit, "worst_share", lambda data, params, temp_c: fit.BIN_AT + 1.0)
+    monkeypatch.setattr(fit, "fit_bin", fit_bin)
+    result = fit.fit_kind({key: key for key in first}, VDD, TEMP)
+
+    assert calls[3:] == [("n_w1p000_l0p130_ng1", False, 2), ("n_w1p000_l2p000_ng1", False, 2)]
+    short, middle, long = (result[key] for key in first)
+    assert short["params"] == {"from": ("n_w1p000_l0p130_ng1", False)}
+    assert short["record"]["worst_share"] == second["n_w1p000_l0p130_ng1"]
+    assert "second_pass" not in middle["record"]
+    assert long["params"] == {"from": ("n_w1p000_l2p000_ng1", True)}
+    assert long["record"]["worst_share"] == first["n_w1p000_l2p000_ng1"]
+    assert long["record"]["second_pass"] == second["n_w1p000_l2p000_ng1"]
+
+
+# POCKET SHIFT
+
+def test_the_pocket_terms_are_fitted_for_the_nmos_only(data):
+    assert set(fit.POCKET) <= set(fit.fitted(fit.BIN, True))
+    assert not set(fit.POCKET) & set(fit.fitted(fit.BIN, False))
+    assert set(fit.fitted(fit.BIN, False)) | set(fit.POCKET) == set(fit.BIN)
+    assert fit.start_values(data, TEMP, pocket=False)["DITS0"] == 0.0
+    assert fit.start_values(data, TEMP)["DITS0"] == fit.RANGES["DITS0"][0] > 0.0
+
+
+@pytest.mark.parametrize("kind, pocket", [("n", True), ("p", False)])
+def test_a_kind_passes_its_pocket_choice_to_every_stage(monkeypatch, kind, pocket):
+    seen = []
+
+    def fit_shared(datasets, temp_c, pocket):
+        seen.append(pocket)
+        return {"shared": True}, {}
+
+    def fit_bin(data, others, temp_c, own_start=True, pocket=True):
+        seen.append(pocket)
+        return {}, {"worst_share": 0.5}
+
+    monkeypatch.setattr(fit, "Data", lambda table, width, length, vdd: SimpleNamespace(width=width, length=length))
+    monkeypatch.setattr(fit, "fit_shared", fit_shared)
+    monkeypatch.setattr(fit, "worst_share", lambda data, params, temp_c: fit.BIN_AT + 1.0)
+    monkeypatch.setattr(fit, "fit_bin", fit_bin)
+    keys = [f"{kind}_w1p000_l{length}_ng1" for length in ("0p130", "0p500", "2p000")]
+    fit.fit_kind({key: None for key in keys}, VDD, TEMP)
+    assert seen == [pocket] * 4
+
+
+@pytest.mark.parametrize("without, shifted, tries", [(fit.RETRY_AT - 0.01, fit.RETRY_AT - 0.3, 1),
+                                                      (fit.RETRY_AT + 0.01, fit.RETRY_AT - 0.3, 2),
+                                                      (fit.RETRY_AT + 0.3, fit.RETRY_AT + 0.2, fit.ATTEMPTS)])
+def test_a_bin_tries_the_pocket_shift_only_past_the_retry_share(monkeypatch, data, without, shifted, tries):
+    calls = []
+
+    def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None):
+        if names == fit.fitted(fit.DRIVE_STAGE, False):
+            return dict(reference_params()), {}
+        pocket = "DITS0" in names
+        calls.append((pocket, params["DITS0"]))
+        return {"pocket": pocket}, {"worst_share": shifted if pocket else without}
+
+    monkeypatch.setattr(fit, "solve", solve)
+    others = [dict(reference_params(), DITS0=0.03, VTH0=0.35 + 0.01 * k) for k in range(fit.ATTEMPTS)]
+    params, record = fit.fit_bin(data, others, TEMP)
+    assert len(calls) == tries
+    assert [pocket for pocket, _ in calls] == [False, True] * (tries // 2) + [False] * (tries % 2)
+    assert all(dits == 0.0 for pocket, dits in calls if not pocket)
+    assert all(dits > 0.0 for pocket, dits in calls if pocket)
+    assert params == {"pocket": tries > 1 and shifted < without}
 
 
 # BATCH

@@ -26,6 +26,8 @@ DEFAULTS = {
     "DELTA": 0.01, "PCLM": 1.3, "PDIBLC1": 0.39, "PDIBLC2": 0.0086, "PDIBLCB": 0.0,
     "DROUT": 0.56, "PVAG": 0.0, "PSCBE1": 4.24e8, "PSCBE2": 1.0e-5, "MOBMOD": 1,
     "LINT": 0.0, "WINT": 0.0,
+    # EPRED's pocket shift, not a BSIM3 parameter; zero switches it off
+    "DITS0": 0.0, "DITS1": 10.0,
 }
 
 
@@ -228,6 +230,16 @@ def series_resistance(p, width, vgsteff, sqrt_phis, sqrt_phi):
     return rds0 * bent_factor(p["PRWG"] * vgsteff + p["PRWB"] * (sqrt_phis - sqrt_phi))
 
 
+def pocket_shift(p, vds):
+    """Drain-induced threshold shift of the pocket implants: DITS0 exp(-DITS1 Vds).
+
+    BSIM3 has no such term, so the card carries it as a voltage source in series with the gate.
+    With mobMod 2 the gate enters the equations only through Vgs - Vth, so that a gate shift is
+    exactly a threshold shift.
+    """
+    return p.get("DITS0", 0.0) * np.exp(-p.get("DITS1", 10.0) * vds)
+
+
 def effective_size(p, width, length):
     """Weff and Leff from the drawn sizes: W - 2 WINT and L - 2 LINT."""
     return width - 2.0 * p.get("WINT", 0.0), length - 2.0 * p.get("LINT", 0.0)
@@ -244,6 +256,7 @@ def forward_terms(p, proc, width, length, vgs, vds, vbs):
     width and length are drawn; the equations use Weff and Leff.
     """
     width, length = effective_size(p, width, length)
+    vgs = vgs - pocket_shift(p, vds)
     vbseff = effective_bulk(proc, vbs)
     _, sqrt_phis, _ = surface_terms(proc, vbseff)
     vth, theta0, _, _, xdep = threshold(p, proc, width, length, vds, vbseff)

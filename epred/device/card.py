@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+from epred.device import bsim3
+
 MODEL_NAMES = {"n": "epred_lv_nmos", "p": "epred_lv_pmos"}
 KIT_NAMES = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 TYPES = {"n": "nmos", "p": "pmos"}
@@ -10,6 +12,8 @@ VERSION = "3.2.2"
 SMALLEST = 0.1e-6
 LARGEST = 100e-6
 
+# The pocket shift, which BSIM3 lacks: the wrapper carries it as a source in series with the gate
+POCKET = ("DITS0", "DITS1")
 # Card names of the model's parameters where the card spells them differently
 CARD_NAMES = {"PDIBLC1": "pdiblc1", "PDIBLC2": "pdiblc2", "MOBMOD": "mobmod"}
 # Effects that the equations do not carry, set on the card to the values that switch them off.
@@ -49,7 +53,8 @@ def parameter_lines(params, kind, temp_c):
     """Card lines of one bin: every model parameter the equations use, then those switched off."""
     values = {}
     for name, value in params.items():
-        values[CARD_NAMES.get(name, name.lower())] = value
+        if name not in POCKET:
+            values[CARD_NAMES.get(name, name.lower())] = value
     values["vth0"] = params["VTH0"] if kind == "n" else -params["VTH0"]
     values["toxm"] = params["TOX"]
     values["tnom"] = temp_c
@@ -87,23 +92,43 @@ def card_text(corner, fitted):
     return "\n".join(lines) + "\n"
 
 
-def wrapper_text(fingers):
+def pocket_choice(fitted, kind, name):
+    """A parameter expression that picks the value of the bin a finger falls in, as ngspice's
+    binning does (lmin <= l < lmax, wmin <= w < wmax on the finger's drawn size)."""
+    entries = {k: e for k, e in fitted.items() if k.startswith(kind + "_")}
+    expression = "0"
+    for key, lmin, lmax, wmin, wmax in reversed(bins(entries)):
+        value = entries[key]["params"].get(name, bsim3.DEFAULTS[name])
+        condition = f"l >= {lmin:.6g} && l < {lmax:.6g} && w/ng >= {wmin:.6g} && w/ng < {wmax:.6g}"
+        expression = f"({condition}) ? {format_value(value)} : ({expression})"
+    return "{" + expression + "}"
+
+
+def wrapper_text(fitted, fingers):
     """sg13_lv_nmos and sg13_lv_pmos as the kit netlist calls them, on the card's models.
 
     Each finger is its own instance of the per-finger width, repeated for the finger counts
-    the library cells use, because the card's bins are per finger. Any other finger count
-    names a model that does not exist, so that ngspice stops. ngspice resolves subcircuits
-    before it evaluates .if, so the stop cannot be a missing subcircuit.
+    the library cells use, because the card's bins are per finger. Any other finger count, and
+    any multiplier but 1, names a model that does not exist, so that ngspice stops rather than
+    drop the multiplier. ngspice resolves subcircuits
+    before it evaluates .if, so the stop cannot be a missing subcircuit. The gate source lowers
+    the NMOS gate, and raises the PMOS gate, by the pocket shift of the finger's bin.
     """
     lines = []
     for kind in ("n", "p"):
+        if not any(k.startswith(kind + "_") for k in fitted):
+            continue
+        sign = "-" if kind == "n" else ""
         lines.append(f".subckt {KIT_NAMES[kind]} d g s b w=1e-6 l=1.3e-7 ng=1 m=1 ad=0 as=0 pd=0 ps=0")
+        lines.append(f".param dits0 = {pocket_choice(fitted, kind, 'DITS0')}")
+        lines.append(f".param dits1 = {pocket_choice(fitted, kind, 'DITS1')}")
+        lines.append(f"bpocket gi g v = {sign}{{dits0}} * exp(-{{dits1}} * abs(v(d) - v(s)))")
         for k, count in enumerate(sorted(fingers)):
-            lines.append(f"{'.if' if k == 0 else '.elseif'} (ng == {count})")
+            lines.append(f"{'.if' if k == 0 else '.elseif'} (ng == {count} && m == 1)")
             for finger in range(count):
-                lines.append(f"m{finger + 1} d g s b {MODEL_NAMES[kind]} w={{w/{count}}} l={{l}}")
+                lines.append(f"m{finger + 1} d gi s b {MODEL_NAMES[kind]} w={{w/{count}}} l={{l}}")
         lines.append(".else")
-        lines.append("munsupported d g s b epred_unsupported_finger_count w={w} l={l}")
+        lines.append("munsupported d gi s b epred_unsupported_finger_count w={w} l={l}")
         lines.append(".endif")
         lines.append(f".ends {KIT_NAMES[kind]}")
     return "\n".join(lines) + "\n"
@@ -112,5 +137,5 @@ def wrapper_text(fingers):
 def write_card(path, corner, fitted, fingers):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(card_text(corner, fitted) + "\n" + wrapper_text(fingers))
+    path.write_text(card_text(corner, fitted) + "\n" + wrapper_text(fitted, fingers))
     return path

@@ -9,8 +9,10 @@ from epred.device import accuracy, bsim3, guards, sweep
 
 # name: (start, lowest, highest, scale); starts that the data give are set in start_values.
 # lmfit holds each parameter in units of its scale, so that every variable is of order one.
-# Lower limits of zero on NFACTOR, CDSC, ETA0, DVT0, NLX, PDIBLC1, PDIBLC2 and DROUT are where
-# the model code's parameter check warns or stops. CDSCD may fall below zero, so that the swing
+# DITS1 stops at 40 /V, so that the pocket shift fades over no less than twice the low-drain row
+# (12.5 mV at 1.2 V) and most of its change lies where the fit has points. Lower limits of zero
+# on NFACTOR, CDSC, ETA0, DVT0, NLX, PDIBLC1, PDIBLC2 and DROUT are where the model code's
+# parameter check warns or stops. CDSCD may fall below zero, so that the swing
 # can fall with drain voltage as the kit's does; the n guard keeps n at 1 or more.
 RANGES = {
     "NCH": (1e18, 1e16, 1e19, 1e17),
@@ -33,6 +35,7 @@ RANGES = {
     "PSCBE1": (4e8, 1e7, 1e10, 1e8), "PSCBE2": (1e-5, 1e-9, 1e-2, 1e-5),
     "LINT": (0.0, -2e-8, 3e-8, 1e-8), "WINT": (0.0, -3e-8, 4e-8, 1e-8),
     "DWG": (0.0, -2e-8, 2e-8, 1e-9), "DWB": (0.0, -2e-8, 2e-8, 1e-9),
+    "DITS0": (0.02, 0.0, 0.3, 0.01), "DITS1": (3.0, 0.5, 40.0, 1.0),
 }
 
 # Effects the fit leaves switched off, at the values that switch them off. PSCBE2 stays above
@@ -47,18 +50,24 @@ PROCESS = {"TOX": 3.0e-9, "XJ": 1.5e-7, "MOBMOD": 2}
 # The geometry terms, which only the set shared by every geometry of a kind carries
 GEOMETRY = ["NLX", "K3", "K3B", "W0", "DVT0W", "DVT1W", "DVT2W", "DSUB", "LINT", "WINT", "DWG", "DWB",
             "PDIBLC1", "DROUT"]
-# Stage 1: threshold, mobility and saturation velocity, UA and UB together with VSAT. A1 and
-# A2 belong here: the kit's NMOS threshold falls with drain voltage faster at low Vds than at
-# high, which linear DIBL cannot follow, and a small Lambda near threshold rising with Vgsteff
-# (A2 well below 1, A1 positive) lets the saturation factor take up the difference.
+# Stage 1: threshold, mobility and saturation velocity, UA and UB together with VSAT. The kit's
+# NMOS threshold falls with drain voltage faster at low Vds than at high, which linear DIBL
+# cannot follow. The pocket shift (DITS0, DITS1) carries that bend, and A1 and A2 belong here
+# too: a small Lambda near threshold rising with Vgsteff (A2 well below 1, A1 positive) lets the
+# saturation factor take up what is left.
 DRIVE_STAGE = ["VTH0", "K1", "K2", "NCH", "ETA0", "ETAB", "NFACTOR", "VOFF",
-               "U0", "UA", "UB", "UC", "VSAT", "RDSW", "A0", "A1", "A2", "DELTA", "PCLM"]
+               "U0", "UA", "UB", "UC", "VSAT", "RDSW", "A0", "A1", "A2", "DELTA", "PCLM", "DITS0", "DITS1"]
 # Stage 2: every parameter of a bin together, UA and UB with VSAT among them
 BIN = ["NCH", "VTH0", "K1", "K2", "DVT2", "ETA0", "ETAB", "NFACTOR", "VOFF", "CDSC", "CDSCD", "CDSCB",
        "U0", "UA", "UB", "UC", "VSAT", "RDSW", "PRWG", "PRWB", "A0", "AGS", "KETA", "A1", "A2",
-       "DELTA", "PCLM", "PDIBLC2", "PDIBLCB", "PVAG", "PSCBE1", "PSCBE2", "DVT0", "DVT1"]
+       "DELTA", "PCLM", "PDIBLC2", "PDIBLCB", "PVAG", "PSCBE1", "PSCBE2", "DVT0", "DVT1", "DITS0", "DITS1"]
 SHARED = BIN + GEOMETRY
 SHARED_DRIVE = DRIVE_STAGE + ["NLX", "K3", "W0", "DVT0", "DVT1", "DSUB", "LINT", "WINT"]
+# The pocket shift is fitted for the NMOS only, and a bin tries it only where its fit without the
+# shift passes RETRY_AT. The kit's PMOS threshold has no such bend: fitted with it, no PMOS bin
+# took more than 8 mV of DITS0, and the chain settled in other minima, one of them past the bound
+# at mos_fs.
+POCKET = ["DITS0", "DITS1"]
 STAGE_EVALUATIONS = 200
 SHARED_EVALUATIONS = 400
 BIN_EVALUATIONS = 1200
@@ -69,8 +78,9 @@ REWEIGHT_POWER = 0.5             # each round multiplies a point's weight by (sh
 REWEIGHT_FLOOR = 0.3
 BIN_AT = 0.8                     # a geometry gets its own bin where the shared set's worst share passes this
 SHARED_SAMPLE = 3                # the shared set is fitted on every third fit point
-ATTEMPTS = 4                     # starts a bin may be fitted from
+ATTEMPTS = 4                     # solves a bin may take, from its starts with and without the pocket shift
 RETRY_AT = 0.9                   # a bin whose worst share passes this is fitted again from the next start
+SECOND_PASS_AT = 1.0             # and one that passes this after the chain, from the other bins
 # Past the rails the fit takes the rail sweep's points within the region the stage step
 # visits (Vgs, Vds and Vbs past the rails, V), at RAIL_AIM times the bound, so that they shape
 # the model there without pulling it off inside. The check step holds the visited voltages
@@ -178,10 +188,16 @@ class Batch:
         return np.array(result)
 
 
-def start_values(data, temp_c):
+def fitted(names, pocket):
+    return list(names) if pocket else [n for n in names if n not in POCKET]
+
+
+def start_values(data, temp_c, pocket=True):
     """Starting point from the data: threshold from the constant-current point, mobility from the linear slope."""
     p = dict(bsim3.DEFAULTS)
     p.update({name: value[0] for name, value in RANGES.items()})
+    if not pocket:
+        p["DITS0"] = 0.0
     p.update(SWITCHED_OFF)
     p.update(PROCESS)
     inside = data.gated
@@ -261,7 +277,9 @@ def fit_kind(tables, vdd, temp_c, progress=None):
     are fitted in turn, shortest length and narrowest width first, each from whichever start
     scores best on its own fit points: a start of its own from the drive stage, the shared
     set, or a bin fitted before it. Neighbouring widths at one length start each other well,
-    which the shared set alone does not. progress, when given, is called with each key.
+    which the shared set alone does not. A bin that still passes SECOND_PASS_AT is fitted once
+    more from the other bins, the later ones among them, and keeps the better result. progress,
+    when given, is called with each key.
     """
     datasets = {}
     for key, table in tables.items():
@@ -271,7 +289,8 @@ def fit_kind(tables, vdd, temp_c, progress=None):
     if len(series) < 3:
         raise FitError(f"the length series has {len(series)} geometries, at least 3 are needed")
     keys = chain(datasets)
-    shared, shared_record = fit_shared([datasets[k] for k in keys], temp_c)
+    pocket = all(key.startswith("n_") for key in keys)
+    shared, shared_record = fit_shared([datasets[k] for k in keys], temp_c, pocket)
     result, finished = {}, []
     for key in keys:
         data = datasets[key]
@@ -279,7 +298,7 @@ def fit_kind(tables, vdd, temp_c, progress=None):
         if single <= BIN_AT:
             params, record = shared, {"worst_share": single, "bin": "shared"}
         else:
-            params, record = fit_bin(data, [shared] + finished, temp_c)
+            params, record = fit_bin(data, [shared] + finished, temp_c, pocket=pocket)
             record["bin"] = key
             finished.append(params)
         record["shared_worst_share"] = single
@@ -289,6 +308,19 @@ def fit_kind(tables, vdd, temp_c, progress=None):
         result[key] = {"params": params, "width": data.width, "length": data.length, "record": record}
         if progress:
             progress(key)
+
+    # second pass: a bin past the bound on its own fit points starts again from the other bins
+    for key in keys:
+        entry = result[key]
+        if entry["record"]["bin"] != key or entry["record"]["worst_share"] <= SECOND_PASS_AT:
+            continue
+        others = [result[k]["params"] for k in keys if k != key and result[k]["record"]["bin"] == k]
+        params, record = fit_bin(datasets[key], others, temp_c, own_start=False, pocket=pocket)
+        entry["record"]["second_pass"] = record["worst_share"]
+        if record["worst_share"] < entry["record"]["worst_share"]:
+            entry["params"] = params
+            entry["record"].update({name: record[name] for name in ("worst_share", "rms_share", "guard_penalty",
+                                                                    "evaluations", "attempts", "start_scores")})
     return result
 
 
@@ -304,33 +336,43 @@ def chain(datasets):
     return order
 
 
-def fit_shared(datasets, temp_c):
+def fit_shared(datasets, temp_c, pocket=True):
     """One set over every geometry of a kind: the drive stage with the size terms, then every
     parameter with the worst points weighed up, on every SHARED_SAMPLE-th fit point. It starts
     from the W = 1 um device at the shortest length."""
     reference = min((d for d in datasets if np.isclose(d.width, SERIES_WIDTH)), key=lambda d: d.length)
-    start = start_values(reference, temp_c)
+    start = start_values(reference, temp_c, pocket)
     masks = [np.arange(len(d.ids)) % SHARED_SAMPLE == 0 for d in datasets]
-    start, first = solve(datasets, start, SHARED_DRIVE, temp_c, STAGE_EVALUATIONS, masks=masks)
-    params, record = solve(datasets, start, SHARED, temp_c, SHARED_EVALUATIONS, REWEIGHTS, masks=masks)
+    start, first = solve(datasets, start, fitted(SHARED_DRIVE, pocket), temp_c, STAGE_EVALUATIONS, masks=masks)
+    params, record = solve(datasets, start, fitted(SHARED, pocket), temp_c, SHARED_EVALUATIONS, REWEIGHTS,
+                           masks=masks)
     record["drive_stage"] = first
     return params, record
 
 
-def fit_bin(data, others, temp_c):
+def fit_bin(data, others, temp_c, own_start=True, pocket=True):
     """A bin of one geometry: every bin parameter from the best-scoring start.
 
-    The starts are the geometry's own drive stage and the given sets, in order of their score.
-    While the result passes RETRY_AT on the fit points, the next start is tried, up to
-    ATTEMPTS in all, and the best result is kept.
+    The starts are the geometry's own drive stage, unless own_start is false, and the given
+    sets, in order of their score. Each start is fitted without the pocket shift and then,
+    where pocket is true, with it. While the result passes RETRY_AT on the fit points, the
+    next attempt is made, up to ATTEMPTS solves in all, and the best result is kept.
     """
-    own = start_values(data, temp_c)
-    own, _ = solve([data], own, DRIVE_STAGE, temp_c, STAGE_EVALUATIONS)
-    starts = [own] + list(others)
+    starts = list(others)
+    if own_start:
+        own = start_values(data, temp_c, pocket=False)
+        own, _ = solve([data], own, fitted(DRIVE_STAGE, False), temp_c, STAGE_EVALUATIONS)
+        starts.insert(0, own)
     scores = [objective_share(data, p, temp_c) for p in starts]
+    plan = [(k, shifted) for k in np.argsort(scores) for shifted in ((False, True) if pocket else (False,))]
     best, tried = None, []
-    for k in np.argsort(scores)[:ATTEMPTS]:
-        params, record = solve([data], starts[k], BIN, temp_c, BIN_EVALUATIONS, REWEIGHTS)
+    for k, shifted in plan[:ATTEMPTS]:
+        start = starts[k]
+        if not shifted and start.get("DITS0", 0.0) != 0.0:
+            start = dict(start, DITS0=0.0)
+        elif shifted and start.get("DITS0", 0.0) == 0.0:
+            start = dict(start, DITS0=RANGES["DITS0"][0], DITS1=RANGES["DITS1"][0])
+        params, record = solve([data], start, fitted(BIN, shifted), temp_c, BIN_EVALUATIONS, REWEIGHTS)
         tried.append(record["worst_share"])
         if best is None or record["worst_share"] < best[1]["worst_share"]:
             best = params, record

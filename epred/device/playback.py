@@ -7,8 +7,11 @@ from epred.device import accuracy, bsim3, card, sweep
 from epred.spice import runner
 
 # The card and the equations are the same model, so a larger gap is a transcription fault.
-SAME_ABOVE = 0.005               # relative, above threshold
-SAME_BELOW = 0.001               # of Idsat, below threshold
+# A tenth of the plan's 0.5%: the stage integrates the equations while the switching-point gate
+# runs on the card, and 0.5% in both devices can move inv_1's switching point at mos_ff past its
+# 0.4 mV limit.
+SAME_ABOVE = 0.0005              # relative, above threshold
+SAME_BELOW = 0.0001              # of Idsat, below threshold
 
 
 WARNING = re.compile(r"^\s*warning\b", re.IGNORECASE)
@@ -20,13 +23,14 @@ class PlaybackError(RuntimeError):
 
 def iv_job(corner, kind, entries, card_path, folder):
     """One ngspice run of every fitted geometry of a kind on the card, over the unseen and
-    held-out bulk voltages and the held-out band at the steps of the PSP sweep."""
+    held-out bulk voltages and the held-out band at the steps of the PSP sweep. The devices go
+    through the kit names, so that the pocket shift's gate source takes part."""
     sign = 1 if kind == "n" else -1
     lines, currents = [], []
     for index, (key, entry) in enumerate(entries):
         lines.append(f"vm{index} d d{index} 0")
-        lines.append(f"m{index} d{index} g 0 b {card.MODEL_NAMES[kind]} "
-                     f"w={entry['width']:.6g} l={entry['length']:.6g}")
+        lines.append(f"x{index} d{index} g 0 b {card.KIT_NAMES[kind]} "
+                     f"w={entry['width']:.6g} l={entry['length']:.6g} ng=1")
         currents.append(f"vm{index}#branch")
     deck = runner.render(
         "card_iv.sp", kind=card.TYPES[kind], section=corner.section, temp=corner.temp,

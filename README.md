@@ -1,9 +1,10 @@
 # EPRED
 
 EPRED computes stage delays of the IHP SG13G2 standard cells for library teams who add cells to
-sg13g2_stdcell and need delays before a full characterisation run. It fits BSIM3 DC equations to ngspice
-sweeps of the kit's PSP low-voltage MOSFETs, writes them as a binned ngspice BSIM3 card (level 8, version
-3.2.2) that computes exactly the same currents, takes node charges from its own ngspice C-V runs, drives
+sg13g2_stdcell and need delays before a full characterisation run. It fits BSIM3 DC equations, with a pocket-implant
+threshold shift of its own, to ngspice sweeps of the kit's PSP low-voltage MOSFETs, writes them as a binned
+ngspice BSIM3 card (level 8, version 3.2.2, the shift as a source in series with each gate) that computes
+exactly the same currents, takes node charges from its own ngspice C-V runs, drives
 each cell's load with the fitted transistor currents and writes the result as an NLDM Liberty that OpenSTA and
 Yosys read. Every number in the written files comes from the project's own ngspice runs. The kit's Liberty is
 read only for its header (units, thresholds and slew derate) and for each cell's table grid.
@@ -29,6 +30,7 @@ calls `make test`. `make help` lists the targets and these variables:
 | --- | --- | --- |
 | `CORNER` | `typ_1p20V_25C` | corner to build, one of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; for `make device` and `make check` also sf_1p20V_25C and fs_1p20V_25C |
 | `SECTIONS` | the other four | device sections that `make sections` fits and checks |
+| `JOBS` | the cores this process may use | device steps and device checks that `make sections` and `make test` run at once |
 | `CELLS` | every built cell | library cells for `make stage` |
 | `PYTHON` | `.venv/bin/python` | interpreter for the steps |
 
@@ -71,8 +73,9 @@ place only when the file is whole. A killed run therefore leaves no Liberty behi
 The device step sweeps every transistor size of the seven library cells, a length series at W = 1 um and a
 width series at L = 0.13 um, in each of the five sections of `cornerMOSlv.lib`. The sf and fs sections have
 no Liberty corner, so they run as `sf_1p20V_25C` and `fs_1p20V_25C` in `make device` and `make check` only.
-`make run` builds the typical corner; `make test` (and so CI) also runs `make sections`, the device step and
-device checks of the other four sections.
+`make run` builds the typical corner; `make test` (and so CI) also runs the device step and device checks
+of the other four sections. The device steps of all five run at once, `JOBS` at a time, and so do the device
+checks, because one section's NMOS fits keep a core busy long after its PMOS fits have finished.
 
 `make check` fails when any fitted device misses its bound on the unseen or held-out bias grid, and that gate
 is never listed in `signoff/pending` for a built corner. A section whose corner is not built may stand there
@@ -92,9 +95,9 @@ cell named in `CELLS` that is not a built library cell is refused before any wor
 ## What is built
 
 The typical corner (typ_1p20V_25C) is built for sg13g2_inv_1 and sg13g2_nand2_1. The devices of all seven
-library cells are fitted at every section, and the mos_tt and mos_fs fits meet the device bound; the mos_ss,
-mos_ff and mos_sf NMOS fits do not yet, so those sections stand in `signoff/pending` with their errors and
-get no card. The mos_tt card is kept as a
+library cells are fitted at every section. The mos_tt, mos_ss, mos_sf and mos_fs fits meet the device bound;
+the mos_ff NMOS fits do not yet, so that section stands in `signoff/pending` with its errors and gets no
+card. The mos_tt card is kept as a
 sample in `doc/samples/card_mos_tt.lib`; a user simulates a cell on it by including the card in place of
 `.lib cornerMOSlv.lib mos_tt`, since the card defines `sg13_lv_nmos` and `sg13_lv_pmos` itself. The card
 carries DC currents only. Power and leakage are not
