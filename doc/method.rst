@@ -262,9 +262,9 @@ as a sample in ``doc/samples/card_mos_tt.lib``.
 The card is played back in ``make check``, one ngspice run a device kind over the unseen and held-out bulk
 voltages at the steps of the PSP sweep, with ``reltol`` at 1e-6 because the default of 1e-3 leaves 0.1% in
 the currents of a DC sweep. The card must equal the equations within 0.05% above threshold and 0.01% of Idsat
-below, since both are one model and a larger gap is a transcription fault. That is a tenth of the plan's 0.5%,
-because the switching-point gate runs on the card while the stage step integrates the equations, and 0.5% in
-both devices can move inv_1's switching point at mos_ff past its limit (design review Q14). The card against
+below, since both are one model and a larger gap is a transcription fault. The allowance was 0.5% until design
+review Q14 showed that 0.5% in both devices can move inv_1's switching point at mos_ff past its limit, while the
+switching-point gate runs on the card and the stage step integrates the equations. The card against
 PSP must meet the device bound on both grids. A warning from ngspice about the card fails the check as a refusal would.
 
 Charges

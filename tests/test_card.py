@@ -156,6 +156,17 @@ BIASES = [(1.2, 1.2, 0.0), (0.6, 0.6, -0.3), (0.35, 1.2, 0.0), (0.2, 0.05, -1.2)
           (1.2, -0.6, -0.6), (0.8, 1.3, 0.15), (0.5, 0.0125, -0.6), (1.4, 0.3, 0.2)]
 
 
+def operating_currents(title, lines, count, tmp_path):
+    """Currents into the drain sources vd0 .. vd{count - 1} at ngspice's operating point."""
+    deck = "\n".join([title] + lines + [
+        ".control", "set num_threads=1", "op", "option numdgt=12"] +
+        [f"let i{k} = -i(vd{k})" for k in range(count)] +
+        [f"echo \"current_{k} = $&i{k}\"" for k in range(count)] +
+        ["echo \"epred_done = 1\"", ".endc", ".end"])
+    run = runner.run_deck(deck, tmp_path / "run", [f"current_{k}" for k in range(count)])
+    return [run.results[f"current_{k}"] for k in range(count)]
+
+
 @pytest.mark.parametrize("name", sorted(VARIANTS))
 def test_equations_equal_ngspice_bsim3(tmp_path, name):
     p = VARIANTS[name]
@@ -167,15 +178,10 @@ def test_equations_equal_ngspice_bsim3(tmp_path, name):
     for k, (vgs, vds, vbs) in enumerate(BIASES):
         lines += [f"vg{k} g{k} 0 {vgs}", f"vd{k} d{k} 0 {vds}", f"vb{k} b{k} 0 {vbs}",
                   f"m{k} d{k} g{k} 0 b{k} epred_lv_nmos w={width} l={length}"]
-    deck = "\n".join(["card second computation"] + lines + [
-        ".control", "set num_threads=1", "op", "option numdgt=12"] +
-        [f"let i{k} = -i(vd{k})" for k in range(len(BIASES))] +
-        [f"echo \"current_{k} = $&i{k}\"" for k in range(len(BIASES))] +
-        ["echo \"epred_done = 1\"", ".endc", ".end"])
-    run = runner.run_deck(deck, tmp_path / "run", [f"current_{k}" for k in range(len(BIASES))])
+    currents = operating_currents("card second computation", lines, len(BIASES), tmp_path)
     for k, (vgs, vds, vbs) in enumerate(BIASES):
         ours = float(bsim3.drain_current(p, width, length, vgs, vds, vbs, TEMP))
-        theirs = run.results[f"current_{k}"]
+        theirs = currents[k]
         # echo prints six digits, and the card's junctions carry 1e-14 A of saturation current at zero area
         junction = 1e-14 * (np.exp((vbs - vds) / bsim3.thermal_voltage(TEMP)) - 1.0)
         assert theirs == pytest.approx(ours - junction, rel=6e-6, abs=1e-13), (name, vgs, vds, vbs)
@@ -247,14 +253,9 @@ def test_pocket_shift_through_the_wrapper_equals_the_equations(tmp_path):
             junction = 1e-14 * (np.exp(-vds / bsim3.thermal_voltage(TEMP)) - 1.0)
             expected.append(sign * (float(bsim3.drain_current(fitted[key]["params"], w, l, vgs, vds, 0.0, TEMP))
                                     - junction))
-    deck = "\n".join(["pocket shift second computation"] + lines + [
-        ".control", "set num_threads=1", "op", "option numdgt=12"] +
-        [f"let i{k} = -i(vd{k})" for k in range(len(expected))] +
-        [f"echo \"current_{k} = $&i{k}\"" for k in range(len(expected))] +
-        ["echo \"epred_done = 1\"", ".endc", ".end"])
-    run = runner.run_deck(deck, tmp_path / "run", [f"current_{k}" for k in range(len(expected))])
+    currents = operating_currents("pocket shift second computation", lines, len(expected), tmp_path)
     for k, ours in enumerate(expected):
-        assert run.results[f"current_{k}"] == pytest.approx(ours, rel=6e-6, abs=1e-13), k   # six digits
+        assert currents[k] == pytest.approx(ours, rel=6e-6, abs=1e-13), k   # six digits
 
 
 def test_playback_run_with_a_missing_table_or_column_fails(tmp_path):

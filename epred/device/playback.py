@@ -7,9 +7,9 @@ from epred.device import accuracy, bsim3, card, sweep
 from epred.spice import runner
 
 # The card and the equations are the same model, so a larger gap is a transcription fault.
-# A tenth of the plan's 0.5%: the stage integrates the equations while the switching-point gate
-# runs on the card, and 0.5% in both devices can move inv_1's switching point at mos_ff past its
-# 0.4 mV limit.
+# Held to 0.05%, not 0.5%: the stage integrates the equations while the switching-point gate runs
+# on the card, and 0.5% in both devices can move inv_1's switching point at mos_ff past its 0.4 mV
+# limit.
 SAME_ABOVE = 0.0005              # relative, above threshold
 SAME_BELOW = 0.0001              # of Idsat, below threshold
 
