@@ -3,10 +3,11 @@ Results
 
 We built sg13g2_inv_1 and sg13g2_nand2_1 at typ_1p20V_25C and fitted the devices of all seven library cells at
 every section of ``cornerMOSlv.lib``. Unless a figure says otherwise it comes from one CI run,
-``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 118d1df with a copy of
+``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 91b2a28 with a copy of
 shared/ beside it, on two cores of this machine. That run ended with ``SIGNOFF OPEN`` and only rows of
 ``signoff/pending`` failing, so CI passed. The device figures are the same in every run of this code, since the
-sweeps and fits are deterministic, and an earlier run of commit 9064195 on eight cores gave the same.
+sweeps and fits are deterministic, and the device steps of the same code run outside CI on eight cores gave
+the same figures.
 
 Sections
 --------
@@ -20,36 +21,36 @@ Sections
      - state
    * - mos_tt
      - typ_1p20V_25C (1.2 V, 25 C)
-     - every geometry passes
+     - every geometry passes, worst 4.87% held-out (n_w10p000_l0p130)
      - built: card, Liberty of inv_1 and nand2_1
-   * - mos_fs
-     - fs_1p20V_25C (1.2 V, 25 C)
-     - every geometry passes
-     - card, no Liberty corner
-   * - mos_sf
-     - sf_1p20V_25C (1.2 V, 25 C)
-     - n_w1p000_l0p130 5.18% held-out
-     - left out, no card (``own:device:section:mos_sf``)
    * - mos_ss
      - slow_1p08V_125C (1.08 V, 125 C)
-     - five NMOS at L = 0.13 um, up to 6.34% held-out
-     - left out, no card (``own:device:section:mos_ss``)
+     - every geometry passes, worst 4.37% held-out (n_w1p000_l0p180)
+     - card; the Liberty corner is the next issue's
+   * - mos_sf
+     - sf_1p20V_25C (1.2 V, 25 C)
+     - every geometry passes, worst 4.92% held-out (n_w10p000_l0p130)
+     - card, no Liberty corner
+   * - mos_fs
+     - fs_1p20V_25C (1.2 V, 25 C)
+     - every geometry passes, worst 4.47% held-out (n_w10p000_l0p130)
+     - card, no Liberty corner
    * - mos_ff
      - fast_1p32V_m40C (1.32 V, -40 C)
-     - nine NMOS, up to 11.54% held-out
+     - seven NMOS miss, up to 10.62% unseen (n_w1p000_l0p130)
      - left out, no card (``own:device:section:mos_ff``)
 
-Every PMOS of every section passes. The NMOS misses at mos_ss, mos_ff and mos_sf lie in moderate inversion at
-low and middle drain voltage, most of them at L = 0.13 um. The method note gives the reason (BSIM3 has no
-drain-induced threshold shift of pocket implants). A section that is left out stands in ``signoff/pending``
-with these figures and gets no card.
+Every PMOS of every section passes, the worst at 4.18% (p_w0p150_l0p130 at mos_ff). The pocket shift of the
+method note brought mos_ss and mos_sf under the bound, where the NMOS at L = 0.13 um had missed by up to 6.34%
+and 5.18%. The mos_ff misses lie at Vds = 27.5 and 41 mV in moderate inversion. The section stands in
+``signoff/pending`` with these figures and gets no card.
 
 Bins
 ----
 
 At every section the shared set, one set over the eleven geometries of a kind with the geometry terms, misses
-the device bound at every geometry (``bins.csv``). Its worst unseen-grid error at typ is 36.7% (NMOS, W = 0.15
-um) and 20.6% (PMOS). Every geometry therefore carries a bin of its own, 22 parameter sets a section
+the device bound at every geometry (``bins.csv``). Its worst unseen-grid error at typ is 31.37% (NMOS, W = 0.15
+um) and 20.61% (PMOS). Every geometry therefore carries a bin of its own, 22 parameter sets a section
 (pending ``own:device:length-terms``).
 
 Device currents at typ
@@ -79,7 +80,7 @@ the drain 0.2 V under the source.
      - 0.006
      - 4.10
      - 0.006
-     - 36.66
+     - 31.37
      - 51.4
      - 0.04
    * - n_w0p420_l0p130
@@ -87,7 +88,7 @@ the drain 0.2 V under the source.
      - 0.007
      - 4.08
      - 0.008
-     - 27.30
+     - 27.66
      - 36.5
      - 0.05
    * - n_w0p550_l0p130
@@ -95,7 +96,7 @@ the drain 0.2 V under the source.
      - 0.006
      - 3.93
      - 0.008
-     - 23.39
+     - 23.58
      - 36.2
      - 0.05
    * - n_w0p740_l0p130
@@ -103,64 +104,64 @@ the drain 0.2 V under the source.
      - 0.007
      - 4.34
      - 0.009
-     - 20.22
+     - 22.51
      - 34.7
      - 0.05
    * - n_w10p000_l0p130
-     - 3.74
+     - 4.25
      - 0.006
-     - 4.37
-     - 0.007
-     - 30.38
-     - 35.2
+     - 4.87
+     - 0.006
+     - 24.69
+     - 34.8
      - 0.03
    * - n_w1p000_l0p130
-     - 3.98
+     - 3.60
+     - 0.007
+     - 4.13
      - 0.008
-     - 4.74
-     - 0.008
-     - 29.63
-     - 34.9
+     - 23.82
+     - 31.6
      - 0.05
    * - n_w1p000_l0p180
-     - 3.96
+     - 3.74
      - 0.004
-     - 4.39
-     - 0.006
-     - 20.26
-     - 43.7
+     - 4.49
+     - 0.004
+     - 22.83
+     - 42.9
      - 0.04
    * - n_w1p000_l0p250
-     - 3.63
-     - 0.004
-     - 4.24
-     - 0.004
-     - 16.60
-     - 44.4
+     - 3.35
+     - 0.003
+     - 3.97
+     - 0.003
+     - 14.50
+     - 43.2
      - 0.03
    * - n_w1p000_l0p500
-     - 3.69
+     - 3.65
      - 0.002
-     - 3.66
+     - 3.76
      - 0.003
-     - 15.47
-     - 41.2
+     - 13.46
+     - 44.6
      - 0.02
    * - n_w1p000_l1p000
-     - 3.36
+     - 3.67
      - 0.001
-     - 3.74
+     - 3.89
      - 0.002
-     - 17.72
-     - 47.1
+     - 19.22
+     - 48.3
      - 0.02
    * - n_w1p000_l2p000
-     - 3.69
-     - 0.003
-     - 4.37
-     - 0.003
-     - 19.85
-     - 46.1
+     - 2.99
+     - 0.002
+     - 3.41
+     - 0.002
+     - 19.03
+     - 44.8
      - 0.02
    * - p_w0p150_l0p130
      - 2.45
@@ -251,9 +252,11 @@ the drain 0.2 V under the source.
      - 41.7
      - 0.09
 
-At fs_1p20V_25C every geometry passes too. The worst errors above threshold are 4.20% unseen
-(n_w0p740_l0p130) and 4.43% held-out (n_w0p150_l0p130) for NMOS, 2.63% unseen and 3.01% held-out for PMOS,
-and below threshold at most 0.012% of Idsat.
+At mos_ss the worst errors above threshold are 4.05% unseen and 4.37% held-out (NMOS) and 2.63% and 2.69%
+(PMOS). At mos_sf they are 3.62% and 4.92% (NMOS) and 2.65% and 3.43% (PMOS), and at mos_fs 4.42% and 4.47%
+(NMOS) and 2.63% and 3.01% (PMOS). Below threshold no section passes 0.016% of Idsat. Past the rails the worst
+errors are 51% (typ), 65% (mos_ss), 57% (mos_sf), 49% (mos_fs) and 94% (mos_ff), all at +0.2 V of forward
+body bias with the drain under the source.
 
 Short-channel figures at typ
 ----------------------------
@@ -261,8 +264,9 @@ Short-channel figures at typ
 Constant-current threshold at Vds = 0.05 V and Vbs = 0, its roll-off (the longest length's threshold less
 this one's) and DIBL (the threshold at 0.05 V less the one at VDD) over the length series, kit beside EPRED
 (``short_channel.csv``). The kit's NMOS threshold rises by 250 mV towards short lengths, so its roll-off is
-negative. EPRED's figures are those of each length's own bin. At fs the errors stay within 1.3 mV (threshold), 1.8 mV
-(roll-off) and 1.7 mV (DIBL).
+negative. EPRED's figures are those of each length's own bin. Over the other sections the NMOS errors stay within 1.9 mV
+(threshold), 2.5 mV (roll-off) and 2.9 mV (DIBL) at mos_ss, 1.6, 1.3 and 2.1 mV at mos_sf, 1.3, 1.8 and 1.8 mV
+at mos_fs, and 3.3, 2.4 and 4.2 mV at mos_ff, and the PMOS errors within 1.7 mV.
 
 .. list-table::
    :header-rows: 1
@@ -278,51 +282,51 @@ negative. EPRED's figures are those of each length's own bin. At fs the errors s
    * - n_w1p000_l0p130
      - 0.13
      - 453.2
-     - +0.0
+     - -1.0
      - -250.0
-     - +1.2
+     - +1.6
      - 74.0
-     - +1.4
+     - +0.2
    * - n_w1p000_l0p180
      - 0.18
      - 384.0
-     - -0.6
+     - +0.6
      - -180.8
-     - +1.9
+     - -0.0
      - 63.7
-     - +1.0
+     - +1.5
    * - n_w1p000_l0p250
      - 0.25
      - 331.0
-     - -0.2
+     - +0.8
      - -127.8
-     - +1.5
+     - -0.2
      - 55.7
-     - +1.2
+     - +1.6
    * - n_w1p000_l0p500
      - 0.5
      - 263.3
-     - +1.0
-     - -60.1
-     - +0.2
-     - 43.5
      - +1.6
+     - -60.1
+     - -1.0
+     - 43.5
+     - +2.4
    * - n_w1p000_l1p000
-     - 1
+     - 1.0
      - 226.6
-     - +0.4
+     - +0.5
      - -23.4
-     - +0.9
+     - +0.1
      - 35.9
      - +1.4
    * - n_w1p000_l2p000
-     - 2
+     - 2.0
      - 203.2
-     - +1.3
+     - +0.6
      - 0.0
      - +0.0
      - 30.4
-     - +2.7
+     - +1.7
    * - p_w1p000_l0p130
      - 0.13
      - 450.7
@@ -356,7 +360,7 @@ negative. EPRED's figures are those of each length's own bin. At fs the errors s
      - 16.7
      - -0.5
    * - p_w1p000_l1p000
-     - 1
+     - 1.0
      - 363.9
      - -1.5
      - -7.3
@@ -364,7 +368,7 @@ negative. EPRED's figures are those of each length's own bin. At fs the errors s
      - 13.1
      - -0.3
    * - p_w1p000_l2p000
-     - 2
+     - 2.0
      - 356.6
      - -0.9
      - 0.0
@@ -377,7 +381,7 @@ Swing and off-current at typ
 
 Subthreshold swing over the decade centred one decade under the threshold current, in mV per decade, at
 Vds = 0.05 V and VDD, and the off-current at Vgs = 0 and Vds = VDD (``swing.csv``). The fit holds deep
-subthreshold to 1% of Idsat only, so EPRED's off-current is 0.11 to 1.27 times the kit's and any leakage
+subthreshold to 1% of Idsat only, so EPRED's off-current is 0.11 to 0.88 times the kit's and any leakage
 figure must come from PSP.
 
 .. list-table::
@@ -402,98 +406,98 @@ figure must come from PSP.
      - 79.0
      - 84.0
      - 78.2
-     - 7.85e-12
+     - 7.8e-12
      - 0.34
    * - n_w0p550_l0p130
      - 87.4
      - 78.1
      - 83.8
      - 80.0
-     - 1.11e-11
+     - 1.1e-11
      - 0.51
    * - n_w0p740_l0p130
      - 87.2
      - 77.9
      - 83.6
      - 79.3
-     - 1.62e-11
+     - 1.6e-11
      - 0.48
    * - n_w10p000_l0p130
      - 85.1
-     - 76.9
+     - 76.3
      - 81.8
-     - 81.9
+     - 80.6
      - 5.7e-10
-     - 0.96
+     - 0.88
    * - n_w1p000_l0p130
      - 86.9
-     - 77.6
+     - 77.3
      - 83.3
-     - 79.6
-     - 2.39e-11
-     - 0.51
+     - 74.3
+     - 2.4e-11
+     - 0.23
    * - n_w1p000_l0p180
      - 81.8
-     - 71.8
+     - 74.3
      - 78.9
-     - 80.6
-     - 5.18e-11
-     - 1.27
+     - 72.5
+     - 5.2e-11
+     - 0.35
    * - n_w1p000_l0p250
      - 78.9
-     - 71.5
+     - 71.6
      - 76.4
-     - 76.4
-     - 1.05e-10
-     - 0.96
+     - 67.9
+     - 1.0e-10
+     - 0.27
    * - n_w1p000_l0p500
      - 75.7
-     - 73.2
+     - 70.0
      - 73.9
-     - 66.3
-     - 2.19e-10
-     - 0.37
+     - 67.5
+     - 2.2e-10
+     - 0.44
    * - n_w1p000_l1p000
      - 74.4
-     - 68.2
+     - 68.1
      - 72.8
-     - 65.8
+     - 65.6
      - 2.5e-10
-     - 0.47
+     - 0.46
    * - n_w1p000_l2p000
      - 73.8
-     - 69.1
+     - 68.0
      - 72.4
-     - 66.1
-     - 2.14e-10
-     - 0.57
+     - 65.9
+     - 2.1e-10
+     - 0.55
    * - p_w0p150_l0p130
      - 83.3
      - 79.3
      - 81.1
      - 76.2
-     - 2.04e-12
+     - 2.0e-12
      - 0.20
    * - p_w0p420_l0p130
      - 97.3
      - 102.5
      - 92.3
      - 86.0
-     - 2e-11
+     - 2.0e-11
      - 0.16
    * - p_w0p840_l0p130
      - 94.8
      - 101.5
      - 89.4
      - 85.2
-     - 3.66e-11
+     - 3.7e-11
      - 0.24
    * - p_w10p000_l0p130
      - 91.5
      - 97.9
      - 85.4
      - 79.2
-     - 3.17e-10
+     - 3.2e-10
      - 0.13
    * - p_w1p000_l0p130
      - 94.3
@@ -507,35 +511,35 @@ figure must come from PSP.
      - 93.1
      - 83.9
      - 83.9
-     - 1.56e-11
+     - 1.6e-11
      - 0.37
    * - p_w1p000_l0p250
      - 85.1
      - 83.1
      - 80.5
      - 77.8
-     - 9.01e-12
+     - 9.0e-12
      - 0.11
    * - p_w1p000_l0p500
      - 79.7
      - 81.8
      - 76.4
      - 81.3
-     - 4.67e-12
+     - 4.7e-12
      - 0.74
    * - p_w1p000_l1p000
      - 77.3
      - 76.4
      - 74.8
      - 74.1
-     - 3e-12
+     - 3.0e-12
      - 0.18
    * - p_w1p000_l2p000
      - 76.3
      - 76.2
      - 74.3
      - 74.1
-     - 2.09e-12
+     - 2.1e-12
      - 0.16
    * - p_w1p120_l0p130
      - 94.0
@@ -545,18 +549,53 @@ figure must come from PSP.
      - 4.6e-11
      - 0.18
 
+At the other sections the off-current ratio spans 0.13 to 1.43 (mos_ss), 0.09 to 0.89 (mos_sf), 0.12 to 1.28
+(mos_fs) and 0.02 to 0.56 (mos_ff). The swing at VDD is at most 10.9 mV per decade steeper than the kit's
+(mos_sf), and at mos_ff up to 20.3 mV per decade shallower.
+
 Physical guards
 ---------------
 
-``guards.csv`` counts, for every bin, the points of its whole swept box (rails included) past each guard.
-At typ no bin reaches the bent mobility denominator or Abulk floor, and every Vdsat and Early voltage is
-positive. What remains stands in ``signoff/pending`` (``own:device:guards:typ_1p20V_25C``):
+``guards.csv`` counts, for every bin, the points of its whole swept box (rails included) past each guard. At
+every section every Vdsat and Early voltage is positive, and no bin reaches the bent mobility denominator.
+What remains stands in ``signoff/pending`` for each section with a card (``own:device:guards:CORNER``):
 
-- n falls below 1, to 0.9995 at worst, in 8 NMOS and 10 PMOS bins
-- the ETA floor (ETA0 + ETAB Vbseff under 1e-4) acts in 9 NMOS and 2 PMOS bins, where the fit has taken DIBL
-  to zero and left the drain dependence of the threshold to Lambda
-- the DVT2 factor bends in n_w1p000_l0p500, and the PRWG factor at up to 34 points in 3 PMOS bins
-- the current falls with Vds deep below threshold, by at most 1.6 pA per mV, in 6 PMOS bins and one NMOS bin
+.. list-table::
+   :header-rows: 1
+
+   * - guard
+     - typ
+     - mos_ss
+     - mos_sf
+     - mos_fs
+   * - n below 1 (NMOS, PMOS bins)
+     - 5, 10
+     - 9, 9
+     - 7, 8
+     - 6, 9
+   * - ETA floor (NMOS, PMOS bins)
+     - 9, 2
+     - 4, 5
+     - 6, 7
+     - 8, 4
+   * - PRWG factor bent (NMOS, PMOS bins)
+     - 0, 3
+     - 8, 4
+     - 0, 3
+     - 0, 4
+   * - other factors bent
+     - none
+     - DVT2 in one NMOS bin, PVAG in one PMOS bin
+     - PDIBLCB in 6 PMOS bins
+     - Abulk at one point of one NMOS bin
+   * - current falling with Vds deep below threshold (NMOS, PMOS bins)
+     - 0, 6
+     - 7, 4
+     - 1, 6
+     - 0, 2
+
+The ETA floor (ETA0 + ETAB Vbseff under 1e-4) acts where the fit has taken DIBL to zero and left the drain
+dependence of the threshold to the pocket shift and Lambda.
 
 Every parameter lies inside the range of ngspice's BSIM3v3.2 parameter check (``ranges.csv``), CDSCD below zero
 with its written reason.
@@ -568,20 +607,22 @@ to 0.086 V, and the PMOS at Vds from -0.161 to 1.325 V, all inside the region th
 Card playback
 -------------
 
-``make check`` ran the mos_tt card in ngspice over the unseen and held-out grids, the band included, of all
-22 geometries, one run a device kind (``card_playback.csv``). Against the equations the worst gap was
-4.8e-5 of the allowance of 0.5% above threshold and 0.1% of Idsat below. Against PSP the card gives the
-table above. ngspice printed no warning about the card, and the two runs took 3.8 s of ngspice CPU.
-The fs card passes the same playback. No card is written for the sections left out.
+``make check`` ran each card in ngspice over the unseen and held-out grids, the band included, of all 22
+geometries, one run a device kind, every geometry through the kit-name subcircuits and so through the pocket
+shift's gate source (``card_playback.csv``). Against the equations the worst gap was 0.002 of the allowance of
+0.05% above threshold and 0.01% of Idsat below at mos_tt, mos_sf and mos_fs, and 0.0015 at mos_ss. Against PSP
+the cards give the tables above. ngspice printed no warning about any card, and each section's two runs took
+4.2 to 4.5 s of ngspice CPU. No card is written for mos_ff.
 
 Probe
 -----
 
 The equations against PSP at Vbs = -0.2 V in 5 mV steps of Vgs and Vds, points on no grid of the device step
-(``make check``, ``probe.csv``), hold the device bounds at every geometry of typ. The worst are
-n_w1p000_l2p000 4.65% (at Vgs = 0.2 V, Vds = 1.2 V), n_w1p000_l0p180 4.37% and n_w0p740_l0p130 4.32%
-above threshold, and p_w1p000_l0p250 2.77%. The two geometries that an earlier probe found past the bound,
-n_w1p000_l0p180 and n_w1p000_l1p000, are at 4.37% and 3.41%.
+(``make check``, ``probe.csv``), hold the device bounds at every geometry of every section with a card. At typ
+the worst are n_w0p740_l0p130 4.32% (at Vgs = 0.46 V, Vds = 0.185 V) and p_w1p000_l0p250 2.77% above
+threshold. The two geometries that an earlier probe found past the bound, n_w1p000_l0p180 and n_w1p000_l1p000,
+are at 3.89% and 3.59%. The worst NMOS at the other sections are 4.09% (mos_ss), 4.05% (mos_sf) and 4.27%
+(mos_fs).
 
 Switching points
 ----------------
@@ -621,8 +662,8 @@ The limit is half the arc's stage bound at 2.5074 ns into 1 fF, turned into volt
      - +0.337
      - 1.222
 
-Every arc holds its limit, inv_1 with the least margin (0.552 of 0.741 mV). The earlier fit had it at
-0.125 mV, so the new bins, fitted with the band and the rails, sit further from PSP at the switching bias.
+Every arc holds its limit, inv_1 with the least margin (0.552 of 0.741 mV). The bins of the cells' own devices
+are those of the run before the pocket shift, because their fits without the shift already met the retry share.
 
 Stage delays
 ------------
@@ -631,7 +672,7 @@ The own stage check (``make check``, ``stage_accuracy.csv``) runs six points per
 ngspice runs of the kit's netlist into a lumped load. The worst error of each arc, as a share of its allowance
 (5% or 2 ps), is 0.407 for inv_1 A-Y, 0.318 for nand2_1 A-Y and 0.263 for nand2_1 B-Y.
 
-The written Liberty grids are 18 by 19 points (inv_1) and 19 by 19 (nand2_1), refined from the kit's 7 by 7
+The written Liberty grids are 18 by 19 points (inv_1) and 20 by 19 (nand2_1), refined from the kit's 7 by 7
 until the midpoint interpolation error was within its share or five rounds had passed. For inv_1 the last
 round left a midpoint error of 1.17 times its share.
 
@@ -647,69 +688,53 @@ From ``build/signoff/epred/report.json``:
   furthest for sg13g2_inv_1 at 6.68%.
 - capacitance: inv_1 A 3.749 fF, which signoff compares only roughly with charge over swing in ngspice.
 - faults: both were caught on arcs:sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/fall, at 28.35 ps into 108 fF. VSAT
-  times 1000 gave 137.5 ps against 258.9 ps (-46.9%) and the doubled NMOS length of W = 0.74 um gave 295.2 ps
-  (+13.9%).
+  times 1000 gave 137.5 ps against 258.9 ps (-46.9%) and the doubled NMOS length of W = 0.74 um gave 294.7 ps
+  against 259.2 ps (+13.7%).
 
 Performance
 -----------
 
-The device step's CPU by section, from the device steps of one run (``fits:`` lines and the C-V and I-V
-runs), each kind's fits in a process of its own:
+The device step's fits by section in the CI run (``fits:`` lines, both kinds, each kind's fits in a process of
+its own): 533 CPU-s at mos_tt, 478 at mos_ss, 418 at mos_sf, 489 at mos_fs and 955 at mos_ff. On one core,
+``EPRED_WORKERS=1 taskset -c N make device`` on a clean clone of commit 91b2a28 took
 
 .. list-table::
    :header-rows: 1
 
    * - section
-     - sweeps and C-V runs (CPU-s)
-     - NMOS fits (CPU-s)
-     - PMOS fits (CPU-s)
+     - user + system CPU (s)
+     - wall
+     - fits (CPU-s)
    * - mos_tt
-     - 24
-     - 228
-     - 138
+     - 531 + 3
+     - 8 min 54 s
+     - 498
    * - mos_ss
-     - 23
-     - 294
-     - 150
+     - 490 + 3
+     - 8 min 13 s
+     - 458
    * - mos_ff
-     - 27
-     - 408
-     - 178
-   * - mos_sf
-     - 24
-     - 248
-     - 135
-   * - mos_fs
-     - 24
-     - 291
-     - 140
+     - 991 + 3
+     - 16 min 34 s
+     - 954
 
-These are the process CPU times of ``fit.fit_kind`` for each section and kind, run one process each and eight
-at a time on this machine with this commit's fit settings, and of ``flow.device_sweeps``. The CI run's device
-steps printed fits of 346 (mos_tt), 405 (mos_ss), 576 (mos_ff), 354 (mos_sf) and 380 (mos_fs) CPU-s for
-both kinds together. On one core, ``EPRED_WORKERS=1 taskset -c 2 make device`` on a clean clone of
-commit 118d1df took 374 s of user and 2 s of system CPU (6 min 17 s of wall time, fits 335 CPU-s) at
-typ_1p20V_25C and 584 s and 2 s (9 min 47 s, fits 549 CPU-s) with ``CORNER=fast_1p32V_m40C``. A section thus
-costs 377 to 587 CPU-s against the aim of 300 (pending ``own:perf:device-step``). The NMOS fits cost more because their bins often need a second or later start.
+A section thus costs 493 to 994 CPU-s against the aim of 300 (pending ``own:perf:device-step``). The NMOS fits
+cost the most, because a bin past the retry share is fitted again with the pocket shift and from further
+starts, and one past the bound once more after the chain. At mos_ff nearly every NMOS bin takes all of them.
 
-The stage step cost 8.5 ms of CPU a grid point for inv_1 (2590 points) and 13.2 ms for nand2_1 (5772 points)
-in the CI run, against the aim of 5 ms. The driver now also records the
-terminal voltages it evaluates each device kind at. ``make check`` measures both sides in one run at its six
-points per arc and edge (``benchmark.csv``): EPRED took 259 to 669 ms a point and ngspice 788 to 1142 ms, a
-ratio of 1.7 to 3.3.
+The stage step cost 9.5 ms of CPU a grid point for inv_1 (2590 points) and 13.3 ms for nand2_1 (5772 points)
+in the CI run, against the aim of 5 ms. ``make check`` measures both sides in one run at its six points per
+arc and edge (``benchmark.csv``): EPRED took 252 to 556 ms a point and ngspice 580 to 1155 ms, a ratio of 1.7
+to 2.5.
 
 CI time
 -------
 
-The whole run took 37 min 40 s of wall time, of which ``make test`` took 2260 s, and 52 min 10 s of user and
-35 s of system CPU, on two cores. The device steps and device checks of the five sections are most of it, the
-mos_ff fits alone about 7 minutes of wall time with one process a device kind. The signoff faults check, which
-runs the device step and stages inv_1 and nand2_1 again for the length fault and stages inv_1 for the VSAT
-fault, took 408 s. At commit 2c0e562, with one section and two cells' devices, the same command took 11 min
-41 s.
-
-On eight cores, commit 9064195 took 39 min 28 s of wall time (``make test`` 2368 s) and 56 min 29 s of user
-CPU, while another CI run shared the machine for most of it. Its faults check took 409 s.
+The whole run took 42 min 18 s of wall time, of which ``make test`` took 2538 s, and 70 min 10 s of user and
+41 s of system CPU, on two cores. The device steps of the five sections ran at once and took about 30 minutes
+of wall time, the mos_ff fits the longest. The signoff faults check, which runs the device step and stages
+inv_1 and nand2_1 again for the length fault and stages inv_1 for the VSAT fault, took 573 s. At commit
+118d1df, before the pocket shift, with the sections one after another, the same command took 37 min 40 s.
 
 Receiver case
 -------------
@@ -747,14 +772,15 @@ tables. The case misses the stage bound and stands in ``signoff/pending``
 What missed
 -----------
 
-- The NMOS fits of mos_ss, mos_ff and mos_sf miss the device bound, so those sections stand in
-  ``signoff/pending`` by name with their errors and get no card.
+- The NMOS fits of mos_ff miss the device bound by up to 10.62%, so that section stands in
+  ``signoff/pending`` by name with its errors and gets no card.
 - One set over every geometry of a kind misses everywhere, so every geometry carries its own bin
   (pending ``own:device:length-terms``). Sizes between the swept ones are not checked
-  (``own:device:between-sizes``).
-- Guards remain active in the typ and fs bins (n just under 1, the ETA floor, the current falling with Vds
-  deep below threshold), pending ``own:device:guards:typ_1p20V_25C`` and ``own:device:guards:fs_1p20V_25C``.
-- The device step of one section costs 377 to 587 CPU-s on one core against 300
+  (``own:device:between-sizes``), and no held-out points lie below the fit's low-drain row
+  (``own:device:low-drain-band``).
+- Guards remain active in the bins of every section with a card (n just under 1, the ETA floor, the current
+  falling with Vds deep below threshold), pending ``own:device:guards:CORNER``.
+- The device step of one section costs 493 to 994 CPU-s on one core against 300
   (``own:perf:device-step``), and the stage step's cost per point misses the 5 ms aim.
 - Every device grid is a validation grid now (``own:device:untouched-grid``).
 - Yosys's abc refuses a library of two cell classes, so the written typ Liberty cannot map a design
@@ -765,3 +791,4 @@ What missed
   ``own:liberty:pin-capacitance:sg13g2_inv_1/typ_1p20V_25C``).
 - inv_1's tables end five refinement rounds with a midpoint interpolation error of 1.17 times its share
   (pending ``own:liberty:midpoint:sg13g2_inv_1/typ_1p20V_25C``); signoff's arcs between grid points pass.
+
