@@ -9,28 +9,34 @@ export PDK = ihp-sg13g2
 export OMP_NUM_THREADS = 1
 export OPENBLAS_NUM_THREADS = 1
 
-# Device sections judged besides CORNER: the other Liberty corners and the skewed sections
-SECTIONS ?= slow_1p08V_125C fast_1p32V_m40C sf_1p20V_25C fs_1p20V_25C
+# The Liberty corners, each built afresh by make test, and the device-only sections of make run
+CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+SECTIONS ?= sf_1p20V_25C fs_1p20V_25C
 # device steps and device checks that run at once
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+# CPU and wall time of each step, with its ngspice runs, for the results
+TIMED = /usr/bin/time -f "time $@: %U s user, %S s system, %e s wall"
 
-.PHONY: help run test device stage check sections pending signoff unit setup
+.PHONY: help run test device pins stage check corners sections pending signoff unit setup
 
 help:
-	@echo "make run        device, stage and check at CORNER, into build/"
-	@echo "make test       unit tests, the CI sample built afresh, the project's checks, then signoff"
-	@echo "make device     sweeps, C-V runs and fits of every device the built cells use, and the card"
-	@echo "make stage      stage tables and the Liberty (CELLS=... restages some cells only)"
-	@echo "make check      device gate, card playback, probe, stage accuracy, switching points, mapping"
+	@echo "make run        every corner in CORNERS and every section in SECTIONS, into build/"
+	@echo "make test       unit tests, the corners built afresh, the project's checks, then signoff"
+	@echo "make corners    device step, stage step and checks of every corner in CORNERS"
 	@echo "make sections   device step and device checks of every section in SECTIONS"
+	@echo "make device     sweeps, C-V runs and fits of every device the built cells use, and the card, at CORNER"
+	@echo "make pins       pin capacitance of every library cell's inputs at CORNER"
+	@echo "make stage      pins, then stage tables and the Liberty at CORNER (CELLS=... restages some cells only)"
+	@echo "make check      device gate, card playback, probe, stage accuracy, switching points, mapping at CORNER"
 	@echo "make pending    print signoff/pending"
 	@echo "make signoff    signoff run signoff/epred.toml"
 	@echo "make unit       pytest"
 	@echo "make setup      create $(VENV) with the project and its test packages"
 	@echo ""
 	@echo "CORNER=$(CORNER)  one of typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C, or for device and check sf_1p20V_25C fs_1p20V_25C"
+	@echo "CORNERS=$(CORNERS)"
 	@echo "SECTIONS=$(SECTIONS)"
-	@echo "JOBS=$(JOBS)  device steps and device checks run at once by make sections and make test"
+	@echo "JOBS=$(JOBS)  steps of several corners or sections that run at once"
 	@echo "CELLS=...  library cells for make stage, default every built cell"
 	@echo "PYTHON=$(PYTHON)"
 
@@ -45,24 +51,44 @@ $(VENV)/.installed:
 setup: $(VENV)/.installed
 
 # STEPS
-run: device stage check
+run: corners sections
 
 device: setup
-	$(PYTHON) -m epred device --corner $(CORNER)
+	$(TIMED) $(PYTHON) -m epred device --corner $(CORNER)
 
-stage: setup
-	$(PYTHON) -m epred stage --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
+pins: setup
+	$(TIMED) $(PYTHON) -m epred pins --corner $(CORNER)
+
+stage: pins
+	$(TIMED) $(PYTHON) -m epred stage --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
 
 check: setup
-	$(PYTHON) -m epred check --corner $(CORNER)
+	$(TIMED) $(PYTHON) -m epred check --corner $(CORNER)
 
-# One device step or device check a corner or section. Several run at once and share the
-# cores: one section's fits keep a core busy long after the other kind has finished.
+# One step a corner or section. The steps of several run at once and share the cores: one
+# section's NMOS fits keep a core busy long after its PMOS fits have finished. A corner that
+# signoff/pending leaves out gets its device step and device checks, and no Liberty.
 device-%: setup
-	$(PYTHON) -m epred device --corner $*
+	$(TIMED) $(PYTHON) -m epred device --corner $*
+
+pins-%: setup
+	$(TIMED) $(PYTHON) -m epred pins --corner $*
+
+stage-%: pins-%
+	$(TIMED) $(PYTHON) -m epred stage --corner $*
+
+check-%: setup
+	$(TIMED) $(PYTHON) -m epred check --corner $*
 
 check-device-%: setup
-	$(PYTHON) -m epred check --corner $* --device-only
+	$(TIMED) $(PYTHON) -m epred check --corner $* --device-only
+
+corners: setup
+	@status=0; \
+	$(MAKE) -k -O -j$(JOBS) $(addprefix device-,$(CORNERS)) || status=1; \
+	$(MAKE) -k -O -j$(JOBS) $(addprefix stage-,$(CORNERS)) || status=1; \
+	$(MAKE) -k -O -j$(JOBS) $(addprefix check-,$(CORNERS)) || status=1; \
+	exit $$status
 
 sections: setup
 	@status=0; \
@@ -74,20 +100,18 @@ pending: setup
 	$(PYTHON) -m epred pending
 
 signoff:
-	signoff run signoff/epred.toml
+	$(TIMED) signoff run signoff/epred.toml
 
 unit: setup
-	$(PYTHON) -m pytest -q
+	$(TIMED) $(PYTHON) -m pytest -q
 
 # Every part runs even when an earlier one fails, so that CI shows all of them;
-# the target fails when any part failed.
+# the target fails when any part failed. The sf and fs sections run in make run only.
 test: setup
 	@status=0; \
 	$(MAKE) unit || status=1; \
 	rm -rf build; \
-	$(MAKE) -k -O -j$(JOBS) device-$(CORNER) $(addprefix device-,$(SECTIONS)) || status=1; \
-	$(MAKE) stage check || status=1; \
-	$(MAKE) -k -O -j$(JOBS) $(addprefix check-device-,$(SECTIONS)) || status=1; \
+	$(MAKE) corners || status=1; \
 	$(MAKE) pending || status=1; \
 	$(MAKE) signoff || status=1; \
 	exit $$status

@@ -201,7 +201,7 @@ Review of the plan after the first slice
 ----------------------------------------
 
 The plan was reviewed once more after the first slice, by one reviewer who had only the specification and the
-plan. Its rows are kept here with what covers them. P3 and P5 belong to later parts.
+plan. Its rows are kept here with what covers them.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +236,10 @@ plan. Its rows are kept here with what covers them. P3 and P5 belong to later pa
        left out of the Liberty takes its pin capacitance off every net it loads.
      - high
      - Pin capacitance of every pin of every library cell is measured per built corner into its own file
-       before the wire step, and the Liberty writer reads that file.
-     - the wire step: pending ``own:wire:pin-capacitance``
+       before the wire step, and the Liberty writer reads that file. The pin step does so for every cell
+       whose arcs can be found; a21oi_1, mux2_1 and dfrbp_1 wait for their arcs.
+     - ``make pins`` (``build/pins/CORNER.json``), ``tests/test_pins.py``; pending ``own:pins:CELL`` and,
+       for the wire step's use of it, ``own:wire:pin-capacitance``
    * - P4
      - With one parameter set across geometries, the length-doubled NMOS fault leaves data that no set can
        fit, so its build stops in the device gate, which signoff counts as a crash.
@@ -250,8 +252,8 @@ plan. Its rows are kept here with what covers them. P3 and P5 belong to later pa
      - medium
      - Fit under 5 CPU-minutes a section, stage at 5 ms a point, fault builds of one cell at one corner, and
        CPU by step and by fault recorded at every landing.
-     - ``doc/results.rst`` (CPU by step of this landing); the three-corner budget with the slow and fast
-       Liberty: pending ``epred:liberty:slow_1p08V_125C/present`` and ``epred:liberty:fast_1p32V_m40C/present``
+     - ``doc/results.rst`` (CPU by step and by fault of each landing, and the projection to seven cells at
+       three corners); pending ``own:perf:device-step``
 
 Review of the device step at every section
 ------------------------------------------

@@ -313,7 +313,11 @@ or at its centre. An edge that misses splits its interval, and a centre that mis
 the larger edge error. Refinement stops after five rounds, and a miss that remains is printed as a note.
 
 Pin capacitance is charge over swing from an ngspice run of the kit's netlist, for a rising and a falling input
-edge at the second transition index and the lightest load, with the side inputs at the arc's state.
+edge at the second transition index and the lightest load, with the side inputs at the arc's state. The pin step
+(``make pins``) measures it at each built corner for every input pin of every library cell whose arcs can be
+found, built or not (inv_1, nand2_1, nand3_1 and buf_8 so far), into ``build/pins/CORNER.json`` with a digest of
+the corner, the cell and its arcs. The stage step reads that file and refuses one made from other inputs, and
+the stage digest carries the cell's entry, so that the wire step can read the same figures (design review P3).
 
 The written value is the charge of a fully settled input edge over the swing (3.749 fF for inv_1 pin A at typ).
 It therefore includes the Miller charge of the receiver's whole output swing. While the input is still ramping,
@@ -358,7 +362,8 @@ These parts are not built, and each stands in ``signoff/pending`` with its reaso
 
 - the wire step (SPEF, moments, pi models and two-pole sink responses), the driver on the pi model, the
   effective-capacitance iteration, SDF and the peer table with OpenSTA
-- the slow and fast corners
+- the fast corner, whose mos_ff fits miss the device bound
+- the pin capacitance of sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_dfrbp_1, whose arcs are not built
 - the other five library cells, among them cells of several stages and arcs with several side states
 - internal power and leakage
 

@@ -14,6 +14,7 @@ USER_ERRORS = (kit.KitError, fit.FitError, flow.FlowError, pending.PendingError,
 
 STEPS = {
     "device": "sweep and fit the devices of the built cells at a corner and write its card",
+    "pins": "measure the pin capacitance of every library cell's input pins at a corner",
     "stage": "stage the built cells against their loads and write the corner's Liberty",
     "check": "check devices and card against PSP, compare stage delays, switching points and a receiver "
              "case with ngspice, and map with Yosys",
@@ -81,6 +82,12 @@ def run(args):
                   "stands in signoff/pending")
         else:
             print(f"fits: {fit_cpu:.0f} s CPU; wrote {flow.card_path(args.build, args.corner)}")
+    elif args.step == "pins" and not corner_built:
+        flow.pins_path(args.corner, args.build).unlink(missing_ok=True)
+        print(f"{args.corner} is not built (signoff/pending), so no pin capacitance is measured")
+    elif args.step == "pins":
+        _, problems = flow.pins_step(args.corner, flow.LIBRARY_CELLS, args.build, rows)
+        print(f"wrote {flow.pins_path(args.corner, args.build)}")
     elif args.step == "stage":
         problems = stage(args, cells, rows)
     elif args.step == "check":
@@ -159,6 +166,8 @@ def check(args, rows):
     print(table(["cell", "arc", "input", "points", "EPRED ms a point", "ngspice ms a point", "ratio"], benchmark))
     visited, visited_problems = flow.visited_check(args.corner, flow.SLICE_CELLS, args.build)
     print(table(["kind", "voltage", "driver lowest V", "highest V", "fitted from V", "to V"], visited))
+    line, visited_problems = flow.visited_verdict(args.corner, visited_problems, rows)
+    print(f"Driver voltages: {line}")
     problems += visited_problems
 
     switching = flow.switching_report(args.corner, flow.SLICE_CELLS, args.build, slowest)

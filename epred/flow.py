@@ -84,7 +84,7 @@ def status(passed, key, listed):
 
 # PREFLIGHT
 
-STEP_TOOLS = {"device": ["ngspice"], "stage": ["ngspice"], "check": ["ngspice", "yosys", "sta"]}
+STEP_TOOLS = {"device": ["ngspice"], "pins": ["ngspice"], "stage": ["ngspice"], "check": ["ngspice", "yosys", "sta"]}
 
 
 def preflight(step, corner_name):
@@ -96,7 +96,7 @@ def preflight(step, corner_name):
     kit.spiceinit()
     kit.mos_lv_lib()
     kit.stdcell_spice()
-    if step == "stage" or (step == "check" and corner_name in kit.CORNERS):
+    if step in ("pins", "stage") or (step == "check" and corner_name in kit.CORNERS):
         kit.stdcell_liberty(corner_name)
         kit.stdcell_lef()
 
@@ -319,6 +319,19 @@ def visited_check(corner_name, cells, build="build"):
     return report, problems
 
 
+def visited_key(corner_name):
+    return f"own:stage:visited:{corner_name}"
+
+
+def visited_verdict(corner_name, problems, rows):
+    """The visited check's problems as judged against signoff/pending: a listed miss prints
+    without failing, and a listed corner whose driver stays inside fails."""
+    key = visited_key(corner_name)
+    listed = {row.key for row in rows}
+    problem = verdict(not problems, key, listed, "; ".join(problems))
+    return status(not problems, key, listed), [problem] if problem else []
+
+
 def by_kind(params):
     """Fitted geometries as sorted (key, entry) pairs of each device kind."""
     return {kind: sorted((k, e) for k, e in params.items() if k.startswith(kind + "_")) for kind in ("n", "p")}
@@ -439,8 +452,8 @@ def stage_digest(corner_name, cell_name, build="build", rows=None):
     """Digest of everything a cell's stage result is made from.
 
     That is the fitted parameters and charge tables of the cell's devices, the cell as read
-    from the kit netlist, the kit Liberty header and the cell's grid, and the arcs that
-    signoff/pending leaves out.
+    from the kit netlist, the kit Liberty header and the cell's grid, the arcs that
+    signoff/pending leaves out, and the cell's pin capacitances.
     """
     corner = kit.corner(corner_name)
     rows = pending.read() if rows is None else rows
@@ -456,8 +469,17 @@ def stage_digest(corner_name, cell_name, build="build", rows=None):
         "header": [header.library, header.attributes, header.operating_conditions],
         "grid": kit.cell_grid(corner_name, cell_name),
         "left_out": sorted(arc for name, arc in pending.left_out_arcs(rows, corner_name) if name == cell_name),
+        "pins": pin_entry(corner_name, cell_name, build),
     }
     return hashlib.sha256(json.dumps(inputs, sort_keys=True, default=str).encode()).hexdigest()
+
+
+def pin_entry(corner_name, cell_name, build="build"):
+    """A cell's entry of the pin step's file as it stands, or None."""
+    try:
+        return json.loads(pins_path(corner_name, build).read_text()).get(cell_name)
+    except (OSError, json.JSONDecodeError, AttributeError):
+        return None
 
 
 def stage_state(corner_name, cell_name, build="build", rows=None):
@@ -485,6 +507,92 @@ def stage_plan(corner_name, requested, built, build="build", rows=None):
     return plan
 
 
+# PIN STEP
+
+def pins_path(corner_name, build="build"):
+    return Path(build) / "pins" / f"{corner_name}.json"
+
+
+def pin_key(cell_name):
+    return f"own:pins:{cell_name}"
+
+
+def pin_plan(corner_name, cell_name, rows):
+    """A cell's arcs for its pin runs, the transition (ns) and load (pF) they run at, and a
+    digest of everything the pin capacitances are made from."""
+    corner = kit.corner(corner_name)
+    cell = netlist.read_cell(cell_name)
+    left_out = pending.left_out_arcs(rows, corner_name)
+    cell_arcs = [a for a in delay.arcs(cell) if (cell_name, a.name) not in left_out]
+    index_1, index_2, _ = kit.cell_grid(corner_name, cell_name)
+    inputs = {
+        "corner": [corner.name, corner.section, corner.vdd, corner.temp],
+        "cell": repr(cell),
+        "arcs": [[a.pin, a.output, sorted(a.side.items())] for a in cell_arcs],
+        "transition": index_1[1], "load": index_2[0],
+    }
+    digest = hashlib.sha256(json.dumps(inputs, sort_keys=True, default=str).encode()).hexdigest()
+    return cell, cell_arcs, index_1[1], index_2[0], digest
+
+
+def pins_step(corner_name, cells=LIBRARY_CELLS, build="build", rows=None, progress=say):
+    """Rise and fall capacitance of every input pin of every library cell, from ngspice at the
+    corner, into build/pins/CORNER.json before the stage step reads it.
+
+    A pin is measured with its side inputs at its arc's state, at the second transition index
+    and the lightest load of the cell's grid. A cell whose arcs cannot be found yet stands in
+    signoff/pending as own:pins:CELL, and a cell so listed that can be measured fails.
+    """
+    corner = kit.corner(corner_name)
+    rows = pending.read() if rows is None else rows
+    listed = {row.key for row in rows}
+    path = pins_path(corner_name, build)
+    path.unlink(missing_ok=True)
+    result, problems = {}, []
+    for cell_name in cells:
+        try:
+            cell, cell_arcs, transition, load, digest = pin_plan(corner_name, cell_name, rows)
+        except (delay.StageError, netlist.NetlistError) as error:
+            if pin_key(cell_name) not in listed:
+                problems.append(f"{cell_name}: no pin capacitance, since {error}")
+            continue
+        if pin_key(cell_name) in listed:
+            problems.append(f"{pin_key(cell_name)} stands in signoff/pending, but the cell's pins can be measured")
+        found = reference.pin_capacitances(cell, cell_arcs, corner, transition * 1e-9, load * 1e-12,
+                                           Path(build) / "pins" / "runs" / corner_name / cell_name, workers())
+        result[cell_name] = {"inputs": digest, "capacitance": {pin: list(c) for pin, c in found.items()}}
+        progress(f"{cell_name}: " + ", ".join(f"{pin} {1e15 * (rise + fall) / 2:.3f} fF" for pin, (rise, fall)
+                                               in found.items()))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1, sort_keys=True))
+    return result, problems
+
+
+def read_pins(corner_name, cell_name, build="build", rows=None):
+    """A cell's pin capacitances {pin: (rise, fall)} in F from the pin step, which must be made
+    from the current inputs."""
+    rows = pending.read() if rows is None else rows
+    path = pins_path(corner_name, build)
+    if not path.is_file():
+        raise FlowError(f"{path}: missing; the pin step (epred pins) runs before the stage step")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path}:{error.lineno}: unreadable pin capacitances") from None
+    entry = data.get(cell_name)
+    if not isinstance(entry, dict) or not isinstance(entry.get("capacitance"), dict) or not entry["capacitance"]:
+        raise FlowError(f"{path}: no pin capacitances of {cell_name}")
+    if entry.get("inputs") != pin_plan(corner_name, cell_name, rows)[-1]:
+        raise FlowError(f"{path}: {cell_name}'s pin capacitances were made from other inputs; run the pin step again")
+    result = {}
+    for pin, values in entry["capacitance"].items():
+        if (not isinstance(values, list) or len(values) != 2
+                or not all(isinstance(v, (int, float)) and np.isfinite(v) and v > 0 for v in values)):
+            raise FlowError(f"{path}: {cell_name} pin {pin} has capacitance {values!r}, not two positive numbers")
+        result[pin] = tuple(float(v) for v in values)
+    return result
+
+
 def liberty_path(corner_name, build="build"):
     return Path(build) / "lib" / f"{LIBRARY_NAME.format(corner=corner_name)}.lib"
 
@@ -507,8 +615,7 @@ def stage_cell(corner_name, cell_name, build="build", rows=None):
     result = characterize.characterize(cell, cell_arcs, models, corner.vdd, thresholds, index_1, index_2)
     model_cpu = cpu_seconds() - started
     folder = Path(build) / "stage" / corner_name
-    capacitances = reference.pin_capacitances(cell, cell_arcs, corner, index_1[1] * 1e-9, index_2[0] * 1e-12,
-                                              folder / "runs" / cell_name, workers())
+    capacitances = read_pins(corner_name, cell_name, build, rows)
     data = {
         "cell": cell_name,
         "inputs": inputs,

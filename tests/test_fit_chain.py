@@ -292,6 +292,16 @@ def test_the_visited_extremes_over_two_cells_in_either_order(tmp_path, order):
     assert len(problems) == 1 and "NMOS vgs to -0.030 .. 1.350 V" in problems[0]
 
 
+@pytest.mark.parametrize("inside, listed, fails", [(True, False, False), (False, False, True),
+                                                   (False, True, False), (True, True, True)])
+def test_the_visited_verdict_follows_its_row(inside, listed, fails):
+    problems = [] if inside else ["the driver took NMOS vbs to -1.113 .. 0.100 V"]
+    rows = [Row(flow.visited_key(CORNER), "not met")] if listed else []
+    line, found = flow.visited_verdict(CORNER, problems, rows)
+    assert bool(found) is fails
+    assert line.startswith("listed miss" if listed and not inside else "pass" if inside else "miss")
+
+
 def test_a_stage_result_without_visited_voltages_fails(tmp_path):
     write_stage(tmp_path, "sg13g2_inv_1", {"n": middle(), "p": middle()})
     write_stage(tmp_path, "sg13g2_nand2_1", None)

@@ -17,8 +17,8 @@ between the existing points would miss the model by more than 1% (or 0.4 ps).
 On a fresh clone, with the tools listed below on the machine, these two commands are the whole set-up:
 
 ```
-make run      # the main job: typical corner, every cell of the written library, into build/
-make test     # unit tests, the CI sample built afresh, every device section, the project's checks, signoff
+make run      # the main job: the three Liberty corners and the two skewed sections, into build/
+make test     # unit tests, the three Liberty corners built afresh, the project's checks, signoff
 ```
 
 The Makefile creates the virtualenv `.venv` (`python3 -m venv`, then `pip install -e ".[test]"`) when it is
@@ -28,9 +28,10 @@ calls `make test`. `make help` lists the targets and these variables:
 
 | variable | default | meaning |
 | --- | --- | --- |
-| `CORNER` | `typ_1p20V_25C` | corner to build, one of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; for `make device` and `make check` also sf_1p20V_25C and fs_1p20V_25C |
-| `SECTIONS` | the other four | device sections that `make sections` fits and checks |
-| `JOBS` | the cores this process may use | device steps and device checks that `make sections` and `make test` run at once |
+| `CORNER` | `typ_1p20V_25C` | corner of `make device`, `make pins`, `make stage` and `make check`, one of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; for `make device` and `make check` also sf_1p20V_25C and fs_1p20V_25C |
+| `CORNERS` | the three Liberty corners | corners that `make corners` (and so `make run` and `make test`) builds |
+| `SECTIONS` | `sf_1p20V_25C fs_1p20V_25C` | device-only sections that `make sections` (and so `make run`) fits and checks |
+| `JOBS` | the cores this process may use | steps of several corners or sections that run at once |
 | `CELLS` | every built cell | library cells for `make stage` |
 | `PYTHON` | `.venv/bin/python` | interpreter for the steps |
 
@@ -58,14 +59,18 @@ PyPI, so none is replaced.
 | step | command | writes |
 | --- | --- | --- |
 | device | `make device` | `build/devices/CORNER/`: I-V, swing and C-V tables, `params.json`, `card.lib` |
-| sections | `make sections` | the device step and the device checks of every section in `SECTIONS` |
-| stage | `make stage` (`CELLS=...` for some cells only) | `build/stage/CORNER/CELL.json`, `build/lib/epred_sg13g2_CORNER.lib` |
+| pins | `make pins` | `build/pins/CORNER.json`: rise and fall capacitance of every input pin of the library cells |
+| stage | `make stage` (the pin step first; `CELLS=...` for some cells only) | `build/stage/CORNER/CELL.json`, `build/lib/epred_sg13g2_CORNER.lib` |
 | check | `make check` (`--device-only` for a section without cells) | `build/devices/CORNER/accuracy.csv`, `bins.csv`, `short_channel.csv`, `swing.csv`, `rails.csv`, `guards.csv`, `ranges.csv`, `build/check/CORNER/card_playback.csv`, `probe.csv`, `stage_accuracy.csv`, `switching.csv`, `benchmark.csv`, `receiver.csv` |
+| corners | `make corners` | the device, pin, stage and check steps of every corner in `CORNERS` |
+| sections | `make sections` | the device step and the device checks of every section in `SECTIONS` |
 | signoff | `make signoff` | `build/signoff/epred/report.json` |
 
 Each step reads the files of the step before, so any step can be run again alone. Each stage result records a
 digest of what it was made from: the fitted parameters and charge tables of the cell's devices, the cell's kit
-netlist, the kit Liberty header, the cell's grid and the arcs that `signoff/pending` leaves out. `make stage`
+netlist, the kit Liberty header, the cell's grid, the arcs that `signoff/pending` leaves out and the cell's pin
+capacitances. The pin step measures those in ngspice at the corner before the stage step, which reads them from
+its file, so that a later step (the wire step) finds them whether or not the cell's arcs are built. `make stage`
 stages again every built cell whose result is missing or was made from other inputs, and prints why. The stage
 step removes the old Liberty when it starts and writes the new one under a temporary name, which is moved into
 place only when the file is whole. A killed run therefore leaves no Liberty behind.
@@ -73,9 +78,14 @@ place only when the file is whole. A killed run therefore leaves no Liberty behi
 The device step sweeps every transistor size of the seven library cells, a length series at W = 1 um and a
 width series at L = 0.13 um, in each of the five sections of `cornerMOSlv.lib`. The sf and fs sections have
 no Liberty corner, so they run as `sf_1p20V_25C` and `fs_1p20V_25C` in `make device` and `make check` only.
-`make run` builds the typical corner; `make test` (and so CI) also runs the device step and device checks
-of the other four sections. The device steps of all five run at once, `JOBS` at a time, and so do the device
-checks, because one section's NMOS fits keep a core busy long after its PMOS fits have finished.
+| where | runs |
+| --- | --- |
+| `make test` and so CI | unit tests; device, pin, stage and check steps of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, each with its own device fits and card playback; `signoff run` with its planted faults |
+| `make run` | the same three corners, then the device step and device checks of sf_1p20V_25C and fs_1p20V_25C |
+
+A corner that `signoff/pending` leaves out (fast_1p32V_m40C, whose mos_ff fits miss) gets its device step and
+device checks, and no pins, stages or Liberty. The steps of several corners run at once, `JOBS` at a time,
+because one section's NMOS fits keep a core busy long after its PMOS fits have finished.
 
 `make check` fails when any fitted device misses its bound on the unseen or held-out bias grid, and that gate
 is never listed in `signoff/pending` for a built corner. A section whose corner is not built may stand there
@@ -94,13 +104,14 @@ cell named in `CELLS` that is not a built library cell is refused before any wor
 
 ## What is built
 
-The typical corner (typ_1p20V_25C) is built for sg13g2_inv_1 and sg13g2_nand2_1. The devices of all seven
+The typical and slow corners (typ_1p20V_25C and slow_1p08V_125C) are built for sg13g2_inv_1 and
+sg13g2_nand2_1. The devices of all seven
 library cells are fitted at every section. The mos_tt, mos_ss, mos_sf and mos_fs fits meet the device bound;
 the mos_ff NMOS fits do not yet, so that section stands in `signoff/pending` with its errors and gets no
 card. The mos_tt card is kept as a
 sample in `doc/samples/card_mos_tt.lib`; a user simulates a cell on it by including the card in place of
 `.lib cornerMOSlv.lib mos_tt`, since the card defines `sg13_lv_nmos` and `sg13_lv_pmos` itself. The card
 carries DC currents only. Power and leakage are not
-written yet, and neither are the other cells, the slow and fast corners, the wire step (SPEF, moments, pi
+written yet, and neither are the other cells, the fast corner, the wire step (SPEF, moments, pi
 models), SDF and the peer comparison with OpenSTA. Each such item stands in `signoff/pending` with its reason,
 and `make pending` prints the list. The notes in `doc/` describe the method and the measured results.
