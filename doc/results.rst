@@ -1,13 +1,14 @@
 Results
 =======
 
-We built sg13g2_inv_1 and sg13g2_nand2_1 at typ_1p20V_25C and fitted the devices of all seven library cells at
-every section of ``cornerMOSlv.lib``. Unless a figure says otherwise it comes from one CI run,
-``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 91b2a28 with a copy of
-shared/ beside it, on two cores of this machine. That run ended with ``SIGNOFF OPEN`` and only rows of
-``signoff/pending`` failing, so CI passed. The device figures are the same in every run of this code, since the
-sweeps and fits are deterministic, and the device steps of the same code run outside CI on eight cores gave
-the same figures.
+We built sg13g2_inv_1 and sg13g2_nand2_1 at typ_1p20V_25C and slow_1p08V_125C and fitted the devices of all
+seven library cells at every section of ``cornerMOSlv.lib``. Unless a figure says otherwise it comes from one
+CI run, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of commit 8f71539 with a
+copy of shared/ beside it, on two cores of this machine. That run built the three Liberty corners afresh and
+ended with ``SIGNOFF OPEN`` and only rows of ``signoff/pending`` failing, so CI passed. The figures of the
+sf_1p20V_25C and fs_1p20V_25C sections, which CI no longer runs, come from the CI run of commit 91b2a28. The
+device files of typ, slow and fast and the typ Liberty of the two runs are byte for byte the same, since the
+sweeps and fits are deterministic.
 
 Sections
 --------
@@ -26,7 +27,7 @@ Sections
    * - mos_ss
      - slow_1p08V_125C (1.08 V, 125 C)
      - every geometry passes, worst 4.37% held-out (n_w1p000_l0p180)
-     - card; the Liberty corner is the next issue's
+     - built: card, Liberty of inv_1 and nand2_1
    * - mos_sf
      - sf_1p20V_25C (1.2 V, 25 C)
      - every geometry passes, worst 4.92% held-out (n_w10p000_l0p130)
@@ -676,17 +677,111 @@ The written Liberty grids are 18 by 19 points (inv_1) and 20 by 19 (nand2_1), re
 until the midpoint interpolation error was within its share or five rounds had passed. For inv_1 the last
 round left a midpoint error of 1.17 times its share.
 
+Slow corner
+-----------
+
+slow_1p08V_125C is built on the mos_ss card with the thresholds, slew derate and units of the kit's slow
+Liberty and each cell's index from its tables. The grids came out 21 by 19 (inv_1) and 20 by 18 (nand2_1),
+and no midpoint miss remained after refinement. The own checks of ``make check`` at this corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - inv_1 A-Y
+     - nand2_1 A-Y
+     - nand2_1 B-Y
+   * - stage, worst share of the bound over six points an edge
+     - 0.439
+     - 0.190
+     - 0.339
+   * - switching point, EPRED - PSP (mV)
+     - +0.094
+     - +0.075
+     - -0.289
+   * - switching-point limit (mV)
+     - 1.125
+     - 1.316
+     - 1.770
+   * - card on the kit netlist - PSP (mV)
+     - +0.094
+     - +0.075
+     - -0.289
+
+The receiver case misses here too: OpenSTA with the written Liberty is +5.56% (fall) and +5.55% (rise) off
+ngspice with a real receiver, 1.11 of the stage bound, with the written pin capacitance of 3.557 fF
+(``own:liberty:pin-capacitance:sg13g2_inv_1/slow_1p08V_125C``). nand2_1's driver took its NMOS to
+Vgs = 1.1802 V and Vbs = 0.1002 V, 0.2 mV past the region the fit covers, where a stack node dips under
+ground (``own:stage:visited:slow_1p08V_125C``). Yosys's abc refuses the two-cell library as it does at typ
+(``own:yosys:map:slow_1p08V_125C``). fast_1p32V_m40C is not built, because its mos_ff fits miss the device
+bound; CI runs its device step and device checks, which print the listed misses.
+
+Pin capacitance
+---------------
+
+The pin step wrote these rise and fall capacitances (fF) at each built corner (``build/pins/CORNER.json``),
+and the Liberty of each corner carries those of its built cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell pin
+     - typ rise
+     - typ fall
+     - slow rise
+     - slow fall
+   * - sg13g2_inv_1 A
+     - 3.749
+     - 3.749
+     - 3.557
+     - 3.557
+   * - sg13g2_nand2_1 A
+     - 3.749
+     - 3.749
+     - 3.557
+     - 3.557
+   * - sg13g2_nand2_1 B
+     - 3.694
+     - 3.600
+     - 3.497
+     - 3.398
+   * - sg13g2_nand3_1 A
+     - 3.749
+     - 3.749
+     - 3.557
+     - 3.557
+   * - sg13g2_nand3_1 B
+     - 3.694
+     - 3.600
+     - 3.497
+     - 3.398
+   * - sg13g2_nand3_1 C
+     - 3.685
+     - 3.578
+     - 3.485
+     - 3.370
+   * - sg13g2_buf_8 A
+     - 9.690
+     - 9.690
+     - 9.114
+     - 9.114
+
+The A pins of inv_1, nand2_1 and nand3_1 drive the same transistor sizes and settle to the same charge. The
+pins of a21oi_1, mux2_1 and dfrbp_1 wait for their arcs (``own:pins:CELL``).
+
 Sign-off
 --------
 
-``signoff run signoff/epred.toml`` ended ``SIGNOFF OPEN``: lock, logic, reference, arcs and faults passed, and
-the liberty check failed only on the five cells and two corners that ``signoff/pending`` lists as not built.
-From ``build/signoff/epred/report.json``:
+``signoff run signoff/epred.toml`` judged typ_1p20V_25C and slow_1p08V_125C and ended ``SIGNOFF OPEN``: lock,
+logic, reference, arcs and faults passed, and the liberty check failed only on the five cells at both corners
+and the fast corner that ``signoff/pending`` lists as not built. From ``build/signoff/epred/report.json``:
 
-- arcs: 27 of 27 items passed.
-- reference: the median error against the kit's shipped tables is 5.28% over 4408 entries (bound 25%),
-  furthest for sg13g2_inv_1 at 6.68%.
-- capacitance: inv_1 A 3.749 fF, which signoff compares only roughly with charge over swing in ngspice.
+- arcs: 54 of 54 items passed, 27 a corner.
+- reference: the median error against the kit's shipped tables is 5.28% over 4408 entries at typ, furthest
+  for sg13g2_inv_1 at 6.68%, and 4.47% over 4476 entries at slow, furthest for sg13g2_inv_1 at 5.71% (bound
+  25%).
+- capacitance: inv_1 A 3.749 fF at typ and 3.557 fF at slow, which signoff compares only roughly with charge
+  over swing in ngspice.
 - faults: both were caught on arcs:sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/fall, at 28.35 ps into 108 fF. VSAT
   times 1000 gave 137.5 ps against 258.9 ps (-46.9%) and the doubled NMOS length of W = 0.74 um gave 294.7 ps
   against 259.2 ps (+13.7%).
@@ -694,8 +789,9 @@ From ``build/signoff/epred/report.json``:
 Performance
 -----------
 
-The device step's fits by section in the CI run (``fits:`` lines, both kinds, each kind's fits in a process of
-its own): 533 CPU-s at mos_tt, 478 at mos_ss, 418 at mos_sf, 489 at mos_fs and 955 at mos_ff. On one core,
+The device step's fits by section in the CI run of 91b2a28 (``fits:`` lines, both kinds, each kind's fits in a
+process of its own): 533 CPU-s at mos_tt, 478 at mos_ss, 418 at mos_sf, 489 at mos_fs and 955 at mos_ff. The
+run of 8f71539 printed 535, 486 and 985 CPU-s for mos_tt, mos_ss and mos_ff. On one core,
 ``EPRED_WORKERS=1 taskset -c N make device`` on a clean clone of commit 91b2a28 took
 
 .. list-table::
@@ -722,19 +818,67 @@ A section thus costs 493 to 994 CPU-s against the aim of 300 (pending ``own:perf
 cost the most, because a bin past the retry share is fitted again with the pocket shift and from further
 starts, and one past the bound once more after the chain. At mos_ff nearly every NMOS bin takes all of them.
 
-The stage step cost 9.5 ms of CPU a grid point for inv_1 (2590 points) and 13.3 ms for nand2_1 (5772 points)
-in the CI run, against the aim of 5 ms. ``make check`` measures both sides in one run at its six points per
+The stage step cost 11.6 ms of CPU a grid point for inv_1 (2590 points) and 16.0 ms for nand2_1 (5772 points)
+at typ, and 14.7 and 18.0 ms at slow, in the CI run of 8f71539 with three corners' steps sharing two cores
+(9.5 and 13.3 ms at typ in the run of 91b2a28), against the aim of 5 ms. ``make check`` measures both sides in one run at its six points per
 arc and edge (``benchmark.csv``): EPRED took 252 to 556 ms a point and ngspice 580 to 1155 ms, a ratio of 1.7
 to 2.5.
 
 CI time
 -------
 
-The whole run took 42 min 18 s of wall time, of which ``make test`` took 2538 s, and 70 min 10 s of user and
-41 s of system CPU, on two cores. The device steps of the five sections ran at once and took about 30 minutes
-of wall time, the mos_ff fits the longest. The signoff faults check, which runs the device step and stages
-inv_1 and nand2_1 again for the length fault and stages inv_1 for the VSAT fault, took 573 s. At commit
-118d1df, before the pocket shift, with the sections one after another, the same command took 37 min 40 s.
+CI builds the three Liberty corners afresh, each with the device fits its card comes from, and plays back the
+cards of typ and slow. The steps of the three corners run at once (``make corners``), and the make log prints
+each step's time (``time`` lines). On two cores the whole run took 38 min 36 s of wall time, of which
+``make test`` took 2316 s, and 58 min 13 s of user and 33 s of system CPU, so about 1.5 cores were busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - typ_1p20V_25C CPU-s
+     - slow_1p08V_125C CPU-s
+     - fast_1p32V_m40C CPU-s
+   * - device
+     - 572
+     - 521
+     - 1029
+   * - pins
+     - 13
+     - 13
+     - 2 (not built)
+   * - stage
+     - 127
+     - 147
+     - 2 (not built)
+   * - check
+     - 104
+     - 107
+     - 15 (device checks)
+
+The unit tests took 40 CPU-s and ``signoff run`` 810 CPU-s over 624 s of wall time, of which the faults check
+took 622 s. Its two fault builds ran side by side: the length fault's device step took 618 CPU-s (479 s of
+wall time), its pin step 13 and its stage step 128 (inv_1, and nand2_1 whose devices it shares), and the VSAT
+fault's pin step 12 and its stage step 29 CPU-s.
+
+On all eight cores the same command on a clean clone of 8f71539 took 29 min 38 s of wall time (``make test``
+1778 s) and 59 min 52 s of user and 38 s of system CPU. That misses the aim of 15 minutes, because each kind's
+bins are fitted in a chain in one process: the mos_ff device step alone took 879 s of wall time for 1090 CPU-s,
+and the length fault's device step sets most of the faults check's 606 s. More cores do not shorten either
+without a different split of the fit.
+
+Projection to seven cells at three corners. The devices of all seven cells are already swept and fitted at
+every corner, so the device steps stay at about 2120 CPU-s. The kit's tables hold 28 timing groups for the
+seven cells against the 3 built now: 22 delay arcs (among them a21oi_1's and mux2_1's arcs of several side
+states and dfrbp_1's clock and clear arcs) and 6 constraint or pulse-width groups. Taking the stage step at
+about 45 CPU-s an arc, as now, and a constraint at three arcs' worth, each corner's stage step comes to about
+1800 CPU-s and its check step, at about 25 CPU-s an arc, to about 1000. With the unit tests, the pin steps,
+signoff's own runs and fault builds of one cell at one corner (about 900 CPU-s), the whole is about
+11500 CPU-s, or about 127 minutes of wall time at the 1.5 busy cores of this run and 96 minutes at two. That
+misses 60 minutes on two cores. The stage at 5 ms a point instead of 9.5 to 18 would take the stage steps to
+about 2000 CPU-s in all and the whole to about 8150 CPU-s, or about 89 minutes, which still misses. The remaining way is to rebuild
+a fixed sample of cells and corners in CI and hold the committed libraries of the others by signoff's
+``[[rebuilt]]``. That is not built (pending ``own:perf:ci-projection``).
 
 Receiver case
 -------------
@@ -791,4 +935,9 @@ What missed
   ``own:liberty:pin-capacitance:sg13g2_inv_1/typ_1p20V_25C``).
 - inv_1's tables end five refinement rounds with a midpoint interpolation error of 1.17 times its share
   (pending ``own:liberty:midpoint:sg13g2_inv_1/typ_1p20V_25C``); signoff's arcs between grid points pass.
+- The fast corner is not built, because the mos_ff fits miss (``epred:liberty:fast_1p32V_m40C/present``).
+- At the slow corner the receiver case misses (1.11 of the stage bound), nand2_1's driver goes 0.2 mV past
+  the fitted region, and Yosys cannot map the two-cell library, each listed by name.
+- The projection of CI to seven cells at three corners misses 60 minutes on two cores, and no fixed sample
+  with committed libraries is built yet (``own:perf:ci-projection``).
 
