@@ -150,7 +150,7 @@ specification, the plan and the method note reviewed those changes.
        of every arc. The DC switching point is gated against PSP, first at 2 mV and now at each arc's own
        limit (P2 below). The 1% delay-region aim is not restored, because with it the NMOS study devices
        missed the device bound near threshold.
-     - ``make check`` (``stage_accuracy.csv``, ``switching.csv``), ``flow.switching_verdicts`` and its tests
+     - ``make check`` (``stage_accuracy.csv``, ``switching.csv``), ``check.step.switching_verdicts`` and its tests
    * - D2
      - The fit's settings were chosen while looking at the unseen grid, so its figures are those of a
        validation grid and cannot show the bound at points never looked at.
@@ -229,7 +229,7 @@ plan. Its rows are kept here with what covers them.
      - Each arc's limit is half its stage bound at the slowest slew and lightest load, in volts through the
        ramp's slope, for the equations and for the card on the kit netlist. At typ the switching points
        hold it without an extra fit weight.
-     - ``flow.switching_limit`` and its hand case (0.403 mV for the fast-corner figures), ``make check``
+     - ``check.step.switching_limit`` and its hand case (0.403 mV for the fast-corner figures), ``make check``
        (``switching.csv``, limit column)
    * - P3
      - Pin capacitance taken from the written Liberty is read before the stage step writes it, and a cell
@@ -280,7 +280,7 @@ with what we did about it.
        the project's rules allow for a corner: it stands by name with its measured errors, gets no card, and
        runs no playback or later check. A listed section that passes fails the check until its row leaves.
        We keep the listing rather than failing CI on a section that is not built.
-     - ``flow.device_check``, ``flow.device_step``, ``tests/test_probe.py``, pending
+     - ``check.device.device_check``, ``device.step.device_step``, ``tests/test_probe.py``, pending
        ``own:device:section:mos_ss``, ``mos_ff`` and ``mos_sf``
    * - Q2
      - The settings were chosen while reading the unseen and held-out figures, so no grid is untouched.

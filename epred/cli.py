@@ -2,9 +2,13 @@ import argparse
 import sys
 
 from epred import flow, kit, liberty, pending
+from epred.check import device as device_checks
+from epred.check import step as check_step
 from epred.device import accuracy, charge, fit, playback
+from epred.device import step as device_step
 from epred.spice import runner
 from epred.stage import netlist, receiver
+from epred.stage import step as stage_step
 
 # Errors of input, kit or tools: one line and a non-zero exit. Anything else is a fault in
 # the code and keeps its traceback.
@@ -72,22 +76,22 @@ def run(args):
 
     flow.preflight(args.step, args.corner)
     corner_built = args.corner in kit.CORNERS and args.corner not in pending.left_out_corners(rows)
-    cells = flow.built_cells(args.corner, flow.LIBRARY_CELLS, rows) if corner_built else []
+    cells = stage_step.built_cells(args.corner, flow.LIBRARY_CELLS, rows) if corner_built else []
     problems = []
     if args.step == "device":
-        report, fit_cpu = flow.device_step(args.corner, flow.LIBRARY_CELLS, args.build, rows=rows)
+        report, fit_cpu = device_step.device_step(args.corner, flow.LIBRARY_CELLS, args.build, rows=rows)
         print(table(["geometry", "bin", "shared set worst of aim", "worst of aim"], report))
-        if flow.section_left_out(kit.corner(args.corner), rows):
-            print(f"fits: {fit_cpu:.0f} s CPU; no card, since {flow.section_key(kit.corner(args.corner))} "
+        if device_step.section_left_out(kit.corner(args.corner), rows):
+            print(f"fits: {fit_cpu:.0f} s CPU; no card, since {device_step.section_key(kit.corner(args.corner))} "
                   "stands in signoff/pending")
         else:
-            print(f"fits: {fit_cpu:.0f} s CPU; wrote {flow.card_path(args.build, args.corner)}")
+            print(f"fits: {fit_cpu:.0f} s CPU; wrote {device_step.card_path(args.build, args.corner)}")
     elif args.step == "pins" and not corner_built:
-        flow.pins_path(args.corner, args.build).unlink(missing_ok=True)
+        stage_step.pins_path(args.corner, args.build).unlink(missing_ok=True)
         print(f"{args.corner} is not built (signoff/pending), so no pin capacitance is measured")
     elif args.step == "pins":
-        _, problems = flow.pins_step(args.corner, flow.LIBRARY_CELLS, args.build, rows)
-        print(f"wrote {flow.pins_path(args.corner, args.build)}")
+        _, problems = stage_step.pins_step(args.corner, flow.LIBRARY_CELLS, args.build, rows)
+        print(f"wrote {stage_step.pins_path(args.corner, args.build)}")
     elif args.step == "stage":
         problems = stage(args, cells, rows)
     elif args.step == "check":
@@ -107,27 +111,27 @@ def stage(args, cells, rows):
         print(f"no cell is built at {args.corner} (signoff/pending), so no Liberty is written")
         return []
 
-    plan = flow.stage_plan(args.corner, args.cells or cells, cells, args.build, rows)
+    plan = stage_step.stage_plan(args.corner, args.cells or cells, cells, args.build, rows)
     for number, (cell, reason) in enumerate(plan, 1):
         if reason != "requested":
             print(f"{cell}: {reason}, staged again", flush=True)
-        data = flow.stage_cell(args.corner, cell, args.build, rows)
+        data = stage_step.stage_cell(args.corner, cell, args.build, rows)
         print(f"{cell} ({number} of {len(plan)}): {len(data['index_1'])}x{len(data['index_2'])} grid, "
               f"{data['points']} points, {data['model_cpu_seconds']:.1f} s CPU, "
               f"{data['model_cpu_seconds'] / data['points'] * 1e3:.1f} ms a point", flush=True)
         for note in data["notes"]:
             print(f"  note: {note}")
-    path = flow.assemble_liberty(args.corner, cells, args.build, rows)
+    path = stage_step.assemble_liberty(args.corner, cells, args.build, rows)
     print(f"wrote {path}")
     return []
 
 
 def check(args, rows):
-    report, problems = flow.device_check(args.corner, args.build, rows)
+    report, problems = device_checks.device_check(args.corner, args.build, rows)
     print(table(["geometry", "unseen above Vth %", "below Vth % Idsat", "delay region %", "verdict",
                  "held-out above Vth %", "below Vth % Idsat", "delay region %", "verdict"], report))
-    summary, report_problems = flow.device_report(args.corner, args.build, rows)
-    left_out = flow.section_left_out(kit.corner(args.corner), rows)
+    summary, report_problems = device_checks.device_report(args.corner, args.build, rows)
+    left_out = device_step.section_left_out(kit.corner(args.corner), rows)
     # a section left out as a whole is measured for its row of signoff/pending, not judged
     problems += [] if left_out else report_problems
     print(table(["geometry", "bin", "shared set unseen above Vth %", "below % Idsat", "fit worst of aim"],
@@ -143,35 +147,35 @@ def check(args, rows):
     print(table(["geometry", "kit swing 50 mV", "EPRED", "kit swing VDD", "EPRED", "kit Ioff A", "EPRED",
                  "ratio"], [[r[0]] + [f"{x:.4g}" for x in r[1:]] for r in summary["swing"]]))
     if left_out:
-        print(f"{flow.section_key(kit.corner(args.corner))} stands in signoff/pending: no card was written, so "
+        print(f"{device_step.section_key(kit.corner(args.corner))} stands in signoff/pending: no card was written, so "
               "the card playback, the probe and every later check are not run at this section")
         return problems
-    playback_report, line, playback_problems = flow.playback_check(args.corner, args.build, rows)
+    playback_report, line, playback_problems = device_checks.playback_check(args.corner, args.build, rows)
     print(table(["geometry", "grid", "card to equations above %", "below % Idsat", "same",
                  "card to PSP above %", "below % Idsat", "device bound"], playback_report))
     print(line)
     problems += playback_problems
-    probe_report, probe_problems = flow.probe_check(args.corner, args.build, rows)
+    probe_report, probe_problems = device_checks.probe_check(args.corner, args.build, rows)
     print(table(["geometry", "probe above Vth %", "at Vgs", "Vds", "EPRED nA", "PSP nA", "below Vth % Idsat",
                  "probe"], probe_report))
     problems += probe_problems
     if args.device_only or args.corner not in kit.CORNERS:
         return problems
 
-    report, stage_problems, benchmark, summary, slowest = flow.stage_check(args.corner, flow.SLICE_CELLS,
-                                                                           args.build, rows)
+    report, stage_problems, benchmark, summary, slowest = check_step.stage_check(args.corner, flow.SLICE_CELLS,
+                                                                                 args.build, rows)
     problems += stage_problems
     print(table(["cell", "arc", "table", "ns", "pF", "EPRED ps", "ngspice ps", "error %", "of bound"], report))
     print(table(["cell", "arc", "worst of bound", "stage check"], summary))
     print(table(["cell", "arc", "input", "points", "EPRED ms a point", "ngspice ms a point", "ratio"], benchmark))
-    visited, visited_problems = flow.visited_check(args.corner, flow.SLICE_CELLS, args.build)
+    visited, visited_problems = check_step.visited_check(args.corner, flow.SLICE_CELLS, args.build)
     print(table(["kind", "voltage", "driver lowest V", "highest V", "fitted from V", "to V"], visited))
-    line, visited_problems = flow.visited_verdict(args.corner, visited_problems, rows)
+    line, visited_problems = check_step.visited_verdict(args.corner, visited_problems, rows)
     print(f"Driver voltages: {line}")
     problems += visited_problems
 
-    switching = flow.switching_report(args.corner, flow.SLICE_CELLS, args.build, slowest)
-    judged = flow.switching_judged(args.corner, switching, rows)
+    switching = check_step.switching_report(args.corner, flow.SLICE_CELLS, args.build, slowest)
+    judged = check_step.switching_judged(args.corner, switching, rows)
     print(table(["cell", "arc", "EPRED mV", "PSP mV", "card mV", "limit mV", "EPRED", "card"],
                 [row + states for row, (states, _) in zip(switching, judged)]))
     problems += [problem for _, found in judged for problem in found]
@@ -181,7 +185,7 @@ def check(args, rows):
     print(line)
     problems += receiver_problems
 
-    line, problem = flow.mapping_check(args.corner, args.build, rows)
+    line, problem = check_step.mapping_check(args.corner, args.build, rows)
     print(line)
     problems += [problem] if problem else []
     return problems

@@ -1,7 +1,10 @@
 import pytest
 
-from epred import cli, flow
+from epred import cli, flow, pending
+from epred.check import step as check_step
 from epred.device import fit
+from epred.device import step as device_step
+from epred.stage import step as stage_step
 
 CORNER = "typ_1p20V_25C"
 
@@ -36,17 +39,17 @@ def test_a_device_section_is_refused_by_the_stage_step_only(capsys, monkeypatch,
 
     called = []
 
-    def device_step(corner_name, cells, build, rows=None):
+    def recorded_device_step(corner_name, cells, build, rows=None):
         called.append(corner_name)
         return [], 0.0
 
-    monkeypatch.setattr(flow, "device_step", device_step)
+    monkeypatch.setattr(device_step, "device_step", recorded_device_step)
     assert cli.main(["device", "--corner", "fs_1p20V_25C", "--build", str(tmp_path)]) == 0
     assert called == ["fs_1p20V_25C"]
 
 
 def test_an_unknown_cell_is_refused_before_any_work(capsys, monkeypatch, tmp_path):
-    monkeypatch.setattr(flow, "stage_cell", never)
+    monkeypatch.setattr(stage_step, "stage_cell", never)
     with pytest.raises(SystemExit) as caught:
         cli.main(["stage", "--cells", "sg13g2_inv_1", "sg13g2_nokit_1", "--build", str(tmp_path)])
     assert caught.value.code != 0
@@ -54,21 +57,21 @@ def test_an_unknown_cell_is_refused_before_any_work(capsys, monkeypatch, tmp_pat
 
 
 def test_a_library_cell_not_built_is_refused_before_any_work(capsys, monkeypatch, tmp_path):
-    monkeypatch.setattr(flow, "stage_cell", never)
+    monkeypatch.setattr(stage_step, "stage_cell", never)
     assert cli.main(["stage", "--cells", "sg13g2_inv_1", "sg13g2_buf_8", "--build", str(tmp_path)]) == 1
     one_line_error(capsys, "not built at typ_1p20V_25C", "sg13g2_buf_8")
 
 
 def test_a_missing_kit_file_is_one_line(capsys, monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setattr(flow, "stage_cell", never)
+    monkeypatch.setattr(stage_step, "stage_cell", never)
     assert cli.main(["stage", "--build", str(tmp_path / "build")]) == 1
     one_line_error(capsys, "kit file missing", str(tmp_path))
 
 
 def test_ngspice_missing_from_path_is_one_line(capsys, monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
-    monkeypatch.setattr(flow, "device_step", never)
+    monkeypatch.setattr(device_step, "device_step", never)
     assert cli.main(["device", "--build", str(tmp_path / "build")]) == 1
     one_line_error(capsys, "ngspice not found on PATH")
 
@@ -82,7 +85,7 @@ def test_a_fault_in_the_code_keeps_its_traceback(monkeypatch, tmp_path):
     def broken(*args, **kw):
         raise ZeroDivisionError("a fault in the code")
 
-    monkeypatch.setattr(flow, "stage_cell", broken)
+    monkeypatch.setattr(stage_step, "stage_cell", broken)
     with pytest.raises(ZeroDivisionError):
         cli.main(["stage", "--cells", "sg13g2_inv_1", "--build", str(tmp_path)])
 
@@ -144,10 +147,10 @@ def test_a_listed_mapping_miss_prints_as_listed(monkeypatch, tmp_path):
     library = flow.liberty_path(CORNER, tmp_path)
     library.parent.mkdir(parents=True)
     library.write_text("library (x) {}\n")
-    monkeypatch.setattr(flow, "yosys_map", lambda library, folder: (False, "yosys failed: ['ABC: refused']"))
-    listed = [flow.pending.Row(key, "abc refuses two cell classes")]
-    line, problem = flow.mapping_check(CORNER, tmp_path, listed)
+    monkeypatch.setattr(check_step, "yosys_map", lambda library, folder: (False, "yosys failed: ['ABC: refused']"))
+    listed = [pending.Row(key, "abc refuses two cell classes")]
+    line, problem = check_step.mapping_check(CORNER, tmp_path, listed)
     assert problem is None
     assert line == f"Yosys mapping: listed miss ({key}), yosys failed: ['ABC: refused']"
-    line, problem = flow.mapping_check(CORNER, tmp_path, [])
+    line, problem = check_step.mapping_check(CORNER, tmp_path, [])
     assert line.startswith("Yosys mapping: miss,") and problem

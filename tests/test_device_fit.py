@@ -256,30 +256,31 @@ def test_parameter_file_round_trip(tmp_path):
 # THE DEVICE GATE IN THE FLOW
 
 def device_build(tmp_path, table, shift=0.0):
-    from epred import flow
+    from epred.check import device as device_checks
+    from epred.device import step as device_step
 
-    folder = flow.device_folder(tmp_path, "typ_1p20V_25C")
+    folder = device_step.device_folder(tmp_path, "typ_1p20V_25C")
     entries = {}
     for kind in ("n", "p"):
         key = f"{kind}_w1p000_l0p500_ng1"
         write_table(folder / f"iv_{kind}.csv", key, table)
         entries[key] = {"params": dict(reference_params(), VTH0=0.35 + shift), "width": WIDTH, "length": LENGTH}
     fit.write_params(folder / "params.json", entries)
-    return flow
+    return device_checks
 
 
 def test_device_gate_passes_a_clean_fit(tmp_path, table):
-    flow = device_build(tmp_path, table)
-    report, problems = flow.device_check("typ_1p20V_25C", tmp_path, rows=[])
+    device_checks = device_build(tmp_path, table)
+    report, problems = device_checks.device_check("typ_1p20V_25C", tmp_path, rows=[])
     assert problems == [] and [r[-1] for r in report] == ["pass", "pass"]
 
 
 def test_device_gate_fails_a_miss_even_when_listed(tmp_path, table):
     from epred.pending import Row
 
-    flow = device_build(tmp_path, table, shift=0.03)
+    device_checks = device_build(tmp_path, table, shift=0.03)
     listed = [Row("own:device:typ_1p20V_25C/n_w1p000_l0p500_ng1", "listed miss")]
-    _, problems = flow.device_check("typ_1p20V_25C", tmp_path, rows=listed)
+    _, problems = device_checks.device_check("typ_1p20V_25C", tmp_path, rows=listed)
     assert any(p.startswith("n_w1p000_l0p500_ng1 misses") for p in problems)
     assert any("never listed" in p for p in problems)
     assert any(p.startswith("p_w1p000_l0p500_ng1 misses") for p in problems)
@@ -288,8 +289,8 @@ def test_device_gate_fails_a_miss_even_when_listed(tmp_path, table):
 def test_device_gate_refuses_a_listed_pass(tmp_path, table):
     from epred.pending import Row
 
-    flow = device_build(tmp_path, table)
+    device_checks = device_build(tmp_path, table)
     listed = [Row("own:device:typ_1p20V_25C/p_w1p000_l0p500_ng1", "listed")]
-    _, problems = flow.device_check("typ_1p20V_25C", tmp_path, rows=listed)
+    _, problems = device_checks.device_check("typ_1p20V_25C", tmp_path, rows=listed)
     assert problems == ["own:device:typ_1p20V_25C/p_w1p000_l0p500_ng1 stands in signoff/pending, "
                         "but the device accuracy gate is never listed"]

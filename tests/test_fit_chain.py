@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 from epred import flow, kit
+from epred.check import device as device_checks
+from epred.check import step as check_step
 from epred.device import accuracy, bsim3, fit, guards, report, sweep
 from epred.pending import Row
 
@@ -273,11 +275,11 @@ def test_a_visited_voltage_just_inside_its_end_passes_and_just_past_fails(tmp_pa
     edge = covered()[name][end]
     outward = -1e-4 if end == 0 else 1e-4
     write_stage(tmp_path, "sg13g2_inv_1", reached(kind, name, end, edge - outward))
-    rows, problems = flow.visited_check(CORNER, ["sg13g2_inv_1"], tmp_path)
+    rows, problems = check_step.visited_check(CORNER, ["sg13g2_inv_1"], tmp_path)
     assert problems == [] and len(rows) == 6
 
     write_stage(tmp_path, "sg13g2_inv_1", reached(kind, name, end, edge + outward))
-    _, problems = flow.visited_check(CORNER, ["sg13g2_inv_1"], tmp_path)
+    _, problems = check_step.visited_check(CORNER, ["sg13g2_inv_1"], tmp_path)
     assert len(problems) == 1 and f"{kind.upper()}MOS {name} to " in problems[0]
 
 
@@ -287,7 +289,7 @@ def test_the_visited_extremes_over_two_cells_in_either_order(tmp_path, order):
         values = middle()
         values["vgs"] = [-0.03 if high > 1.3 else -0.01, high]
         write_stage(tmp_path, cell_name, {"n": values, "p": middle()})
-    rows, problems = flow.visited_check(CORNER, ["sg13g2_inv_1", "sg13g2_nand2_1"], tmp_path)
+    rows, problems = check_step.visited_check(CORNER, ["sg13g2_inv_1", "sg13g2_nand2_1"], tmp_path)
     assert ["n", "vgs", "-0.030", "1.350", "-0.050", "1.300"] in rows
     assert len(problems) == 1 and "NMOS vgs to -0.030 .. 1.350 V" in problems[0]
 
@@ -296,8 +298,8 @@ def test_the_visited_extremes_over_two_cells_in_either_order(tmp_path, order):
                                                    (False, True, False), (True, True, True)])
 def test_the_visited_verdict_follows_its_row(inside, listed, fails):
     problems = [] if inside else ["the driver took NMOS vbs to -1.113 .. 0.100 V"]
-    rows = [Row(flow.visited_key(CORNER), "not met")] if listed else []
-    line, found = flow.visited_verdict(CORNER, problems, rows)
+    rows = [Row(check_step.visited_key(CORNER), "not met")] if listed else []
+    line, found = check_step.visited_verdict(CORNER, problems, rows)
     assert bool(found) is fails
     assert line.startswith("listed miss" if listed and not inside else "pass" if inside else "miss")
 
@@ -306,13 +308,13 @@ def test_a_stage_result_without_visited_voltages_fails(tmp_path):
     write_stage(tmp_path, "sg13g2_inv_1", {"n": middle(), "p": middle()})
     write_stage(tmp_path, "sg13g2_nand2_1", None)
     with pytest.raises(flow.FlowError, match="sg13g2_nand2_1.json: no record of the voltages"):
-        flow.visited_check(CORNER, ["sg13g2_inv_1", "sg13g2_nand2_1"], tmp_path)
+        check_step.visited_check(CORNER, ["sg13g2_inv_1", "sg13g2_nand2_1"], tmp_path)
 
 
 def test_a_missing_stage_result_fails(tmp_path):
     write_stage(tmp_path, "sg13g2_inv_1", {"n": middle(), "p": middle()})
     with pytest.raises(flow.FlowError, match="sg13g2_nand2_1.json: stage result missing"):
-        flow.visited_check(CORNER, ["sg13g2_inv_1", "sg13g2_nand2_1"], tmp_path)
+        check_step.visited_check(CORNER, ["sg13g2_inv_1", "sg13g2_nand2_1"], tmp_path)
 
 
 # GUARD VERDICT OF THE DEVICE REPORT
@@ -344,24 +346,24 @@ def guard_counts(**found):
 
 def test_a_clean_set_listed_for_its_guards_fails(monkeypatch, tmp_path):
     stub_report(monkeypatch, guard_counts())
-    summary, problems = flow.device_report(CORNER, tmp_path, rows=[Row(GUARD_KEY, "listed")])
+    summary, problems = device_checks.device_report(CORNER, tmp_path, rows=[Row(GUARD_KEY, "listed")])
     assert problems == [f"{GUARD_KEY} passes but stands in signoff/pending"]
     assert summary["guard_status"] == "pass, but listed in signoff/pending"
 
 
 def test_an_unlisted_guard_violation_fails_naming_the_guard(monkeypatch, tmp_path):
     stub_report(monkeypatch, guard_counts(**{"n below 1": 3}))
-    summary, problems = flow.device_report(CORNER, tmp_path, rows=[])
+    summary, problems = device_checks.device_report(CORNER, tmp_path, rows=[])
     assert problems == ["n_w1p000_l0p500_ng1: 3 points past the guard 'n below 1'"]
     assert summary["guard_status"] == "miss"
 
 
 def test_a_listed_guard_violation_stands_and_a_clean_unlisted_set_passes(monkeypatch, tmp_path):
     stub_report(monkeypatch, guard_counts(**{report.SLOPE_GUARD: 2}))
-    summary, problems = flow.device_report(CORNER, tmp_path, rows=[Row(GUARD_KEY, "listed")])
+    summary, problems = device_checks.device_report(CORNER, tmp_path, rows=[Row(GUARD_KEY, "listed")])
     assert problems == [] and summary["guard_status"] == f"listed miss ({GUARD_KEY})"
     stub_report(monkeypatch, guard_counts())
-    summary, problems = flow.device_report(CORNER, tmp_path, rows=[])
+    summary, problems = device_checks.device_report(CORNER, tmp_path, rows=[])
     assert problems == [] and summary["guard_status"] == "pass"
 
 
@@ -383,13 +385,13 @@ def test_an_unknown_corner_fails_listing_the_known_ones():
 
 def test_a_geometry_of_its_own_bin_fails_unless_the_length_terms_are_listed(monkeypatch, tmp_path):
     stub_report(monkeypatch, guard_counts(), own_bin=True)
-    summary, problems = flow.device_report(CORNER, tmp_path, rows=[])
+    summary, problems = device_checks.device_report(CORNER, tmp_path, rows=[])
     assert problems == ["1 of 1 geometries need a bin of their own: n_w1p000_l0p500_ng1"]
-    summary, problems = flow.device_report(CORNER, tmp_path, rows=[Row(flow.LENGTH_TERMS, "listed")])
-    assert problems == [] and summary["length_status"] == f"listed miss ({flow.LENGTH_TERMS})"
+    summary, problems = device_checks.device_report(CORNER, tmp_path, rows=[Row(device_checks.LENGTH_TERMS, "listed")])
+    assert problems == [] and summary["length_status"] == f"listed miss ({device_checks.LENGTH_TERMS})"
 
 
 def test_one_shared_set_listed_for_its_length_terms_fails(monkeypatch, tmp_path):
     stub_report(monkeypatch, guard_counts())
-    summary, problems = flow.device_report(CORNER, tmp_path, rows=[Row(flow.LENGTH_TERMS, "listed")])
-    assert problems == [f"{flow.LENGTH_TERMS} passes but stands in signoff/pending"]
+    summary, problems = device_checks.device_report(CORNER, tmp_path, rows=[Row(device_checks.LENGTH_TERMS, "listed")])
+    assert problems == [f"{device_checks.LENGTH_TERMS} passes but stands in signoff/pending"]

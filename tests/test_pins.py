@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from epred import flow, pending
+from epred import flow, kit, pending
+from epred.stage import step as stage_step
 from epred.stage import reference
 
 CORNER = "typ_1p20V_25C"
@@ -28,63 +29,65 @@ def measured(monkeypatch, calls=None):
 def test_pins_are_measured_at_the_second_transition_and_lightest_load(tmp_path, rows, monkeypatch):
     calls = []
     measured(monkeypatch, calls)
-    result, problems = flow.pins_step(CORNER, [INVERTER, NAND], tmp_path, rows, progress=lambda _: None)
+    result, problems = stage_step.pins_step(CORNER, [INVERTER, NAND], tmp_path, rows, progress=lambda _: None)
     assert problems == []
-    index_1, index_2, _ = flow.kit.cell_grid(CORNER, NAND)
+    index_1, index_2, _ = kit.cell_grid(CORNER, NAND)
     assert calls[1] == (NAND, ["A", "B"], pytest.approx(index_1[1] * 1e-9), pytest.approx(index_2[0] * 1e-12))
-    assert flow.read_pins(CORNER, NAND, tmp_path, rows) == {"A": (3e-15, 4e-15), "B": (3e-15, 4e-15)}
-    assert set(json.loads(flow.pins_path(CORNER, tmp_path).read_text())) == {INVERTER, NAND}
+    assert stage_step.read_pins(CORNER, NAND, tmp_path, rows) == {"A": (3e-15, 4e-15), "B": (3e-15, 4e-15)}
+    assert set(json.loads(stage_step.pins_path(CORNER, tmp_path).read_text())) == {INVERTER, NAND}
 
 
 def test_a_cell_without_arcs_needs_its_row_and_a_listed_cell_that_measures_fails(tmp_path, rows, monkeypatch):
     measured(monkeypatch)
     mux = "sg13g2_mux2_1"
-    unlisted = [r for r in rows if r.key != flow.pin_key(mux)]
-    _, problems = flow.pins_step(CORNER, [mux], tmp_path, unlisted, progress=lambda _: None)
+    unlisted = [r for r in rows if r.key != stage_step.pin_key(mux)]
+    _, problems = stage_step.pins_step(CORNER, [mux], tmp_path, unlisted, progress=lambda _: None)
     assert len(problems) == 1 and "several side states" in problems[0]
-    listed = unlisted + [pending.Row(flow.pin_key(mux), "not built"), pending.Row(flow.pin_key(INVERTER), "x")]
-    _, problems = flow.pins_step(CORNER, [mux, INVERTER], tmp_path, listed, progress=lambda _: None)
-    assert problems == [f"{flow.pin_key(INVERTER)} stands in signoff/pending, but the cell's pins can be measured"]
+    listed = unlisted + [pending.Row(stage_step.pin_key(mux), "not built"),
+                         pending.Row(stage_step.pin_key(INVERTER), "x")]
+    _, problems = stage_step.pins_step(CORNER, [mux, INVERTER], tmp_path, listed, progress=lambda _: None)
+    assert problems == [f"{stage_step.pin_key(INVERTER)} stands in signoff/pending, "
+                        "but the cell's pins can be measured"]
 
 
 # READING
 
 def test_a_missing_or_garbled_pin_file_fails(tmp_path, rows):
     with pytest.raises(flow.FlowError, match="missing"):
-        flow.read_pins(CORNER, INVERTER, tmp_path, rows)
-    path = flow.pins_path(CORNER, tmp_path)
+        stage_step.read_pins(CORNER, INVERTER, tmp_path, rows)
+    path = stage_step.pins_path(CORNER, tmp_path)
     path.parent.mkdir(parents=True)
     path.write_text('{"sg13g2_inv_1": ')
     with pytest.raises(flow.FlowError, match="unreadable"):
-        flow.read_pins(CORNER, INVERTER, tmp_path, rows)
+        stage_step.read_pins(CORNER, INVERTER, tmp_path, rows)
 
 
 @pytest.mark.parametrize("values", [[3e-15], [3e-15, -1e-15], [3e-15, "x"], [3e-15, float("nan")]])
 def test_a_bad_capacitance_fails(tmp_path, rows, monkeypatch, values):
     measured(monkeypatch)
-    flow.pins_step(CORNER, [INVERTER], tmp_path, rows, progress=lambda _: None)
-    path = flow.pins_path(CORNER, tmp_path)
+    stage_step.pins_step(CORNER, [INVERTER], tmp_path, rows, progress=lambda _: None)
+    path = stage_step.pins_path(CORNER, tmp_path)
     data = json.loads(path.read_text())
     data[INVERTER]["capacitance"]["A"] = values
     path.write_text(json.dumps(data))
     with pytest.raises(flow.FlowError, match="not two positive numbers"):
-        flow.read_pins(CORNER, INVERTER, tmp_path, rows)
+        stage_step.read_pins(CORNER, INVERTER, tmp_path, rows)
 
 
 def test_pins_made_from_other_inputs_or_of_another_cell_fail(tmp_path, rows, monkeypatch):
     measured(monkeypatch)
-    flow.pins_step(CORNER, [INVERTER], tmp_path, rows, progress=lambda _: None)
+    stage_step.pins_step(CORNER, [INVERTER], tmp_path, rows, progress=lambda _: None)
     with pytest.raises(flow.FlowError, match="no pin capacitances of sg13g2_nand2_1"):
-        flow.read_pins(CORNER, NAND, tmp_path, rows)
+        stage_step.read_pins(CORNER, NAND, tmp_path, rows)
     listed = rows + [pending.Row(f"own:arc:{INVERTER}/{CORNER}/A-Y", "left out")]
     with pytest.raises(flow.FlowError, match="other inputs"):
-        flow.read_pins(CORNER, INVERTER, tmp_path, listed)
+        stage_step.read_pins(CORNER, INVERTER, tmp_path, listed)
 
 
 def test_the_stage_digest_follows_the_pins(tmp_path, rows, monkeypatch):
     from test_stage_inputs import write_devices
     write_devices(tmp_path)
-    before = flow.stage_digest(CORNER, INVERTER, tmp_path, rows)
+    before = stage_step.stage_digest(CORNER, INVERTER, tmp_path, rows)
     measured(monkeypatch)
-    flow.pins_step(CORNER, [INVERTER], tmp_path, rows, progress=lambda _: None)
-    assert flow.stage_digest(CORNER, INVERTER, tmp_path, rows) != before
+    stage_step.pins_step(CORNER, [INVERTER], tmp_path, rows, progress=lambda _: None)
+    assert stage_step.stage_digest(CORNER, INVERTER, tmp_path, rows) != before

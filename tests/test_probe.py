@@ -2,7 +2,10 @@
 import numpy as np
 import pytest
 
-from epred import cli, flow, pending
+from epred import cli, pending
+from epred.check import device as device_checks
+from epred.check import step as check_step
+from epred.device import step as device_step
 from epred.device import accuracy, bsim3, probe
 from epred.spice import runner
 
@@ -95,9 +98,9 @@ def test_the_device_step_prints_fits_and_never_judges_them(capsys, monkeypatch, 
     def gate(*args, **kw):
         raise AssertionError("the device step ran the device gate")
 
-    monkeypatch.setattr(flow, "device_check", gate)
+    monkeypatch.setattr(device_checks, "device_check", gate)
     fitted = [["n_w1p000_l0p130_ng1", "shared", "0.612", "0.612"]]
-    monkeypatch.setattr(flow, "device_step", lambda *a, **k: (fitted, 12.0))
+    monkeypatch.setattr(device_step, "device_step", lambda *a, **k: (fitted, 12.0))
     assert cli.main(["device", "--build", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "n_w1p000_l0p130_ng1" in out and "card.lib" in out
@@ -124,10 +127,10 @@ def recorded_device_checks(monkeypatch, calls):
         calls.append("probe_check")
         return [], []
 
-    monkeypatch.setattr(flow, "device_check", gate)
-    monkeypatch.setattr(flow, "device_report", device_report)
-    monkeypatch.setattr(flow, "playback_check", playback)
-    monkeypatch.setattr(flow, "probe_check", probe_check)
+    monkeypatch.setattr(device_checks, "device_check", gate)
+    monkeypatch.setattr(device_checks, "device_report", device_report)
+    monkeypatch.setattr(device_checks, "playback_check", playback)
+    monkeypatch.setattr(device_checks, "probe_check", probe_check)
 
 
 def test_the_check_step_runs_the_device_gate_first(capsys, monkeypatch, tmp_path):
@@ -141,7 +144,7 @@ def test_the_check_step_runs_the_device_gate_first(capsys, monkeypatch, tmp_path
         raise Stop
 
     recorded_device_checks(monkeypatch, calls)
-    monkeypatch.setattr(flow, "stage_check", stage_check)
+    monkeypatch.setattr(check_step, "stage_check", stage_check)
     with pytest.raises(Stop):
         cli.main(["check", "--build", str(tmp_path)])
     assert calls == ["device_check", "device_report", "playback_check", "probe_check", "stage_check"]
@@ -155,7 +158,7 @@ def test_a_device_only_check_ends_after_the_probe(capsys, monkeypatch, tmp_path,
 
     calls = []
     recorded_device_checks(monkeypatch, calls)
-    monkeypatch.setattr(flow, "stage_check", stage_check)
+    monkeypatch.setattr(check_step, "stage_check", stage_check)
     monkeypatch.setattr(pending, "read", lambda: [])
     assert cli.main(["check", "--build", str(tmp_path)] + argv) == 1
     assert calls == ["device_check", "device_report", "playback_check", "probe_check"]
@@ -165,8 +168,8 @@ def test_a_device_only_check_ends_after_the_probe(capsys, monkeypatch, tmp_path,
 def test_a_section_left_out_is_measured_and_not_judged(capsys, monkeypatch, tmp_path):
     calls = []
     recorded_device_checks(monkeypatch, calls)
-    monkeypatch.setattr(flow, "device_check", lambda *args, **kw: calls.append("device_check") or ([], []))
-    monkeypatch.setattr(flow, "device_report",
+    monkeypatch.setattr(device_checks, "device_check", lambda *args, **kw: calls.append("device_check") or ([], []))
+    monkeypatch.setattr(device_checks, "device_report",
                         lambda *args, **kw: calls.append("device_report") or (SUMMARY, ["a guard miss"]))
     monkeypatch.setattr(pending, "read", lambda: [pending.Row("own:device:section:mos_sf", "left out")])
     assert cli.main(["check", "--corner", "sf_1p20V_25C", "--build", str(tmp_path)]) == 0

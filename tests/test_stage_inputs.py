@@ -4,6 +4,8 @@ from pathlib import Path
 import pytest
 
 from epred import cli, flow, kit, pending
+from epred.device import step as device_step
+from epred.stage import step as stage_step
 from epred.device import bsim3, fit, sweep
 from epred.stage import delay, netlist
 
@@ -17,7 +19,7 @@ BUILT = [INVERTER, NAND]
 # stage itself is replaced by a stub that writes a small, valid result.
 
 def write_devices(build, vsat=8.0e4):
-    folder = flow.device_folder(build, CORNER)
+    folder = device_step.device_folder(build, CORNER)
     folder.mkdir(parents=True, exist_ok=True)
     params = {}
     for name in BUILT:
@@ -37,7 +39,7 @@ def fake_stage(corner_name, cell_name, build="build", rows=None):
     cell = netlist.read_cell(cell_name)
     data = {
         "cell": cell_name,
-        "inputs": flow.stage_digest(corner_name, cell_name, build, rows),
+        "inputs": stage_step.stage_digest(corner_name, cell_name, build, rows),
         "area": kit.cell_area(cell_name),
         "function": {out: netlist.function(cell, out) for out in cell.outputs},
         "max_capacitance": 0.3,
@@ -72,33 +74,34 @@ def test_results_made_from_the_current_inputs_are_current(tmp_path, rows):
     write_devices(tmp_path)
     for name in BUILT:
         fake_stage(CORNER, name, tmp_path, rows)
-        assert flow.stage_state(CORNER, name, tmp_path, rows) is None
-    assert flow.stage_plan(CORNER, [INVERTER], BUILT, tmp_path, rows) == [(INVERTER, "requested")]
+        assert stage_step.stage_state(CORNER, name, tmp_path, rows) is None
+    assert stage_step.stage_plan(CORNER, [INVERTER], BUILT, tmp_path, rows) == [(INVERTER, "requested")]
 
 
 def test_digest_follows_parameters_charges_and_left_out_arcs(tmp_path, rows):
     write_devices(tmp_path)
-    first = flow.stage_digest(CORNER, INVERTER, tmp_path, rows)
-    assert flow.stage_digest(CORNER, INVERTER, tmp_path, rows) == first
+    first = stage_step.stage_digest(CORNER, INVERTER, tmp_path, rows)
+    assert stage_step.stage_digest(CORNER, INVERTER, tmp_path, rows) == first
 
     write_devices(tmp_path, vsat=4.0e4)
-    halved = flow.stage_digest(CORNER, INVERTER, tmp_path, rows)
+    halved = stage_step.stage_digest(CORNER, INVERTER, tmp_path, rows)
     assert halved != first
 
-    charge_file = next(flow.device_folder(tmp_path, CORNER).glob("cv_n_*.csv"))
+    charge_file = next(device_step.device_folder(tmp_path, CORNER).glob("cv_n_*.csv"))
     charge_file.write_text("changed\n")
-    assert flow.stage_digest(CORNER, INVERTER, tmp_path, rows) != halved
+    assert stage_step.stage_digest(CORNER, INVERTER, tmp_path, rows) != halved
 
     listed = rows + [pending.Row(f"own:arc:{INVERTER}/{CORNER}/A-Y", "left out")]
-    assert flow.stage_digest(CORNER, INVERTER, tmp_path, listed) != flow.stage_digest(CORNER, INVERTER, tmp_path, rows)
+    assert (stage_step.stage_digest(CORNER, INVERTER, tmp_path, listed)
+            != stage_step.stage_digest(CORNER, INVERTER, tmp_path, rows))
 
 
 def test_a_missing_or_garbled_result_is_not_current(tmp_path, rows):
     write_devices(tmp_path)
-    assert flow.stage_state(CORNER, NAND, tmp_path, rows) == "no stage result"
+    assert stage_step.stage_state(CORNER, NAND, tmp_path, rows) == "no stage result"
     fake_stage(CORNER, NAND, tmp_path, rows)
     (tmp_path / "stage" / CORNER / f"{NAND}.json").write_text('{"inputs": ')
-    assert flow.stage_state(CORNER, NAND, tmp_path, rows) == "unreadable stage result"
+    assert stage_step.stage_state(CORNER, NAND, tmp_path, rows) == "unreadable stage result"
 
 
 # THE SEQUENCE OF A KILLED STAGE STEP
@@ -108,7 +111,7 @@ def test_killed_stage_then_one_cell_restages_the_stale_cell(tmp_path, rows, monk
     write_devices(tmp_path)
     for name in BUILT:
         fake_stage(CORNER, name, tmp_path, rows)
-    flow.assemble_liberty(CORNER, BUILT, tmp_path, rows)
+    stage_step.assemble_liberty(CORNER, BUILT, tmp_path, rows)
     library = flow.liberty_path(CORNER, tmp_path)
     assert library.is_file()
 
@@ -121,18 +124,18 @@ def test_killed_stage_then_one_cell_restages_the_stale_cell(tmp_path, rows, monk
         staged.append(cell_name)
         return fake_stage(corner_name, cell_name, build, rows)
 
-    monkeypatch.setattr(flow, "stage_cell", killed_after_inverter)
+    monkeypatch.setattr(stage_step, "stage_cell", killed_after_inverter)
     with pytest.raises(KeyboardInterrupt):
         cli.main(["stage", "--build", str(tmp_path)])
     assert staged == [INVERTER]
     assert not library.exists()
     with pytest.raises(flow.FlowError, match=f"{NAND}.json: stage result made from other inputs"):
-        flow.assemble_liberty(CORNER, BUILT, tmp_path, rows)
+        stage_step.assemble_liberty(CORNER, BUILT, tmp_path, rows)
 
     staged.clear()
-    monkeypatch.setattr(flow, "stage_cell", lambda *args, **kw: staged.append(args[1]) or fake_stage(*args, **kw))
+    monkeypatch.setattr(stage_step, "stage_cell", lambda *args, **kw: staged.append(args[1]) or fake_stage(*args, **kw))
     assert cli.main(["stage", "--cells", INVERTER, "--build", str(tmp_path)]) == 0
     assert staged == [INVERTER, NAND]
     assert library.is_file()
     for name in BUILT:
-        assert flow.stage_state(CORNER, name, tmp_path, rows) is None
+        assert stage_step.stage_state(CORNER, name, tmp_path, rows) is None
