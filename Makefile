@@ -2,6 +2,7 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 CORNER ?= typ_1p20V_25C
 CELLS ?=
+NETS ?=
 export PDK_ROOT ?= /opt/pdk
 # the machine's environment may name another kit
 export PDK = ihp-sg13g2
@@ -17,15 +18,17 @@ JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 # CPU and wall time of each step, with its ngspice runs, for the results
 TIMED = /usr/bin/time -f "time $@: %U s user, %S s system, %e s wall"
 
-.PHONY: help run test device pins stage check corners sections pending signoff unit setup
+.PHONY: help run test device pins wire wire-check stage check corners sections pending signoff unit setup
 
 help:
 	@echo "make run        every corner in CORNERS and every section in SECTIONS, into build/"
 	@echo "make test       unit tests, the corners built afresh, the project's checks, then signoff"
-	@echo "make corners    device step, stage step and checks of every corner in CORNERS"
+	@echo "make corners    device, stage and wire steps and checks of every corner in CORNERS"
 	@echo "make sections   device step and device checks of every section in SECTIONS"
 	@echo "make device     sweeps, C-V runs and fits of every device the built cells use, and the card, at CORNER"
 	@echo "make pins       pin capacitance of every library cell's inputs at CORNER"
+	@echo "make wire       pins, then moments, pi models and sink responses of the test nets at CORNER (NETS=... some nets)"
+	@echo "make wire-check the sink responses against ngspice of each RC net, and the Elmore report, at CORNER"
 	@echo "make stage      pins, then stage tables and the Liberty at CORNER (CELLS=... restages some cells only)"
 	@echo "make check      device gate, card playback, probe, stage accuracy, switching points, mapping at CORNER"
 	@echo "make pending    print signoff/pending"
@@ -38,6 +41,7 @@ help:
 	@echo "SECTIONS=$(SECTIONS)"
 	@echo "JOBS=$(JOBS)  steps of several corners or sections that run at once"
 	@echo "CELLS=...  library cells for make stage, default every built cell"
+	@echo "NETS=...   nets of the test designs for make wire, default every net"
 	@echo "PYTHON=$(PYTHON)"
 
 # VIRTUALENV
@@ -59,6 +63,12 @@ device: setup
 pins: setup
 	$(TIMED) $(PYTHON) -m epred pins --corner $(CORNER)
 
+wire: pins
+	$(TIMED) $(PYTHON) -m epred wire --corner $(CORNER) $(if $(NETS),--nets $(NETS))
+
+wire-check: setup
+	$(TIMED) $(PYTHON) -m epred wire-check --corner $(CORNER)
+
 stage: pins
 	$(TIMED) $(PYTHON) -m epred stage --corner $(CORNER) $(if $(CELLS),--cells $(CELLS))
 
@@ -77,6 +87,10 @@ pins-%: setup
 stage-%: pins-%
 	$(TIMED) $(PYTHON) -m epred stage --corner $*
 
+# after the pin step of the same corner
+wire-%: setup
+	$(TIMED) $(PYTHON) -m epred wire --corner $*
+
 check-%: setup
 	$(TIMED) $(PYTHON) -m epred check --corner $*
 
@@ -87,6 +101,7 @@ corners: setup
 	@status=0; \
 	$(MAKE) -k -O -j$(JOBS) $(addprefix device-,$(CORNERS)) || status=1; \
 	$(MAKE) -k -O -j$(JOBS) $(addprefix stage-,$(CORNERS)) || status=1; \
+	$(MAKE) -k -O -j$(JOBS) $(addprefix wire-,$(CORNERS)) || status=1; \
 	$(MAKE) -k -O -j$(JOBS) $(addprefix check-,$(CORNERS)) || status=1; \
 	exit $$status
 

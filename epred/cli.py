@@ -4,24 +4,31 @@ import sys
 from epred import flow, kit, liberty, pending
 from epred.check import device as device_checks
 from epred.check import step as check_step
+from epred.check import wire as wire_check
 from epred.device import accuracy, charge, fit, playback
 from epred.device import step as device_step
 from epred.spice import runner
 from epred.stage import netlist, receiver
 from epred.stage import step as stage_step
+from epred.wire import reduce, spef, tree
+from epred.wire import step as wire_step
 
 # Errors of input, kit or tools: one line and a non-zero exit. Anything else is a fault in
 # the code and keeps its traceback.
 USER_ERRORS = (kit.KitError, fit.FitError, flow.FlowError, pending.PendingError, liberty.LibertyError,
                runner.SpiceError, netlist.NetlistError, charge.ChargeError, receiver.ReceiverError,
-               accuracy.AccuracyError, playback.PlaybackError)
+               accuracy.AccuracyError, playback.PlaybackError, spef.SpefError, tree.TreeError,
+               reduce.ReduceError)
 
 STEPS = {
     "device": "sweep and fit the devices of the built cells at a corner and write its card",
     "pins": "measure the pin capacitance of every library cell's input pins at a corner",
+    "wire": "reduce every net of the test designs to moments, a pi model and sink responses at a corner",
     "stage": "stage the built cells against their loads and write the corner's Liberty",
     "check": "check devices and card against PSP, compare stage delays, switching points and a receiver "
              "case with ngspice, and map with Yosys",
+    "wire-check": "compare every sink's two-pole delay and slew with ngspice of its RC net, and report "
+                  "where Elmore departs from it",
     "pending": "print the unmet items of signoff/pending",
 }
 
@@ -50,6 +57,13 @@ def parser():
         if step == "check":
             sub.add_argument("--device-only", action="store_true",
                              help="check the devices and the card only (a section with no built cells)")
+        if step == "wire":
+            sub.add_argument("--nets", nargs="+", metavar="NET",
+                             help="reduce these nets again and keep the rest of the current results")
+        if step == "wire-check":
+            sub.add_argument("--figures-only", action="store_true",
+                             help="exit 0 once every run has given its figures, misses included, for signoff's "
+                                  "spec rows to judge")
         if step == "stage":
             sub.add_argument("--cells", nargs="+", metavar="CELL", choices=flow.LIBRARY_CELLS,
                              help="stage these library cells (and any built cell whose result is stale), "
@@ -92,6 +106,14 @@ def run(args):
     elif args.step == "pins":
         _, problems = stage_step.pins_step(args.corner, flow.LIBRARY_CELLS, args.build, rows)
         print(f"wrote {stage_step.pins_path(args.corner, args.build)}")
+    elif args.step == "wire" and not corner_built:
+        for design in wire_step.DESIGNS:
+            wire_step.wire_path(args.corner, design, args.build).unlink(missing_ok=True)
+        print(f"{args.corner} is not built (signoff/pending), so no net is reduced")
+    elif args.step == "wire":
+        wire(args, rows)
+    elif args.step == "wire-check":
+        problems = check_wire(args, rows)
     elif args.step == "stage":
         problems = stage(args, cells, rows)
     elif args.step == "check":
@@ -99,6 +121,49 @@ def run(args):
     for problem in problems:
         print(f"FAIL {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def wire(args, rows):
+    report, failures = wire_step.wire_step(args.corner, args.build, rows, args.nets)
+    print(table(["design", "net", "class", "sinks", "C fF", "pi C1 F, R ohm, C2 F", "largest Elmore ps",
+                 "sink models", "solve"], report))
+    for failure in failures:
+        print(f"no model: {failure}")
+    print(f"wrote {wire_step.wire_path(args.corner, '*', args.build)}"
+          + (f"; {len(failures)} nets or sinks have no model, which wire-check fails" if failures else ""))
+
+
+def check_wire(args, rows):
+    accuracy, departures, figures, problems, cpu = wire_check.wire_check(args.corner, args.build, rows)
+    summary = {}
+    for row in accuracy:
+        entry = summary.setdefault(row["class"], [0, 0.0, 0.0, 0.0, 0.0, 0.0, set()])
+        entry[0] += 1
+        for k, column in enumerate(("delay_error_pct", "slew_error_pct", "two_pole_delay_error_pct",
+                                    "two_pole_slew_error_pct"), 1):
+            entry[k] = max(entry[k], abs(float(row[column])))
+        entry[5] = max(entry[5], float(row["share_of_bound"]))
+        entry[6].add(row["order"])
+    print(table(["class", "sink points", "worst delay error %", "slew %", "two-pole delay %", "two-pole slew %",
+                 "worst of bound", "models"],
+                [[name, e[0], f"{e[1]:.2f}", f"{e[2]:.2f}", f"{e[3]:.2f}", f"{e[4]:.2f}", f"{e[5]:.3f}",
+                  "/".join(sorted(e[6]))] for name, e in sorted(summary.items())]))
+    print(table(["net", "sink", "edge", "transition ns", "Elmore ps", "ngspice ps", "Elmore error %", "reason"],
+                [row[1:2] + row[3:] for row in departures if row[2] != "routed"] or [["none"] + [""] * 7]))
+    print(f"{len(departures)} sink points where Elmore departs from ngspice by more than 10% or 2 ps "
+          f"({sum(1 for row in departures if row[2] == 'routed')} routed); every one in "
+          f"{args.build}/check/{args.corner}/wire_elmore.csv")
+    print(table(["class", "nets", "sink points", "EPRED CPU s", "ngspice CPU s", "ratio"],
+                [[name, nets, points, f"{model:.3f}", f"{spice:.2f}", f"{spice / model:.0f}" if model else ""]
+                 for name, (nets, points, model, spice) in sorted(cpu.items())]))
+    sizes = wire_check.tree_benchmark()
+    print("moment pass on random trees: " + ", ".join(f"{size} nodes {seconds * 1e3:.1f} ms" for size, seconds in sizes)
+          + f", {sizes[-1][1] / sizes[0][1]:.1f} times for {sizes[-1][0] // sizes[0][0]} times the nodes")
+    for problem in problems:
+        print(f"miss: {problem}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return [] if args.figures_only else problems
 
 
 def stage(args, cells, rows):
@@ -180,9 +245,9 @@ def check(args, rows):
                 [row + states for row, (states, _) in zip(switching, judged)]))
     problems += [problem for _, found in judged for problem in found]
 
-    receiver_report, line, receiver_problems = receiver.receiver_check(args.corner, args.build, rows)
+    receiver_report, lines, receiver_problems = receiver.receiver_check(args.corner, args.build, rows)
     print(table(receiver.HEADER, receiver_report))
-    print(line)
+    print("\n".join(lines))
     problems += receiver_problems
 
     line, problem = check_step.mapping_check(args.corner, args.build, rows)

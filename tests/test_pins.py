@@ -17,7 +17,7 @@ def rows():
 
 def measured(monkeypatch, calls=None):
     """Pin runs replaced by 3 fF rising and 4 fF falling for every pin."""
-    def pin_capacitances(cell, cell_arcs, corner, transition, load, folder, workers=None):
+    def pin_capacitances(cell, cell_arcs, corner, thresholds, transition, load, folder, workers=None):
         if calls is not None:
             calls.append((cell.name, [a.pin for a in cell_arcs], transition, load))
         return {arc.pin: (3e-15, 4e-15) for arc in cell_arcs}

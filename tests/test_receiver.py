@@ -100,40 +100,34 @@ def test_miss_names_the_worse_edge(fall_ps, rise_ps, edge):
     assert f"{edge} edge" in problem
 
 
-# LIBERTY PIN CAPACITANCE
+# RECEIVER LOAD
 
-SMALL_LIBERTY = """library (nokit) {
-  cell (sg13g2_inv_1) {
-    area : 5.4432;
-    pin (A) {
-      direction : input;
-      capacitance : 0.00374899;
-    }
-    pin (Y) {
-      direction : output;
-      function : "!(A)";
-    }
-  }
-}
-"""
+@pytest.mark.parametrize("real_ps, lumped_ps, passed", [
+    (100.0, 101.0, True), (100.0, 101.01, False), (100.0, 98.99, False),     # 1% of 100 ps
+    (30.0, 30.4, True), (30.0, 30.41, False),                                # 0.4 ps floor
+])
+def test_load_share_just_past_the_limit(real_ps, lumped_ps, passed):
+    real = {"rise": real_ps * PS, "fall": 50 * PS}
+    lumped = {"rise": lumped_ps * PS, "fall": 50 * PS}
+    _, worst, _, problem = receiver.load_judged(real, lumped, receiver.LOAD_KEY, set(), "case")
+    assert (worst <= 1.0) == passed and (problem is None) == passed
 
 
-def test_pin_capacitance_read(tmp_path):
-    path = tmp_path / "nokit.lib"
-    path.write_text(SMALL_LIBERTY)
-    assert receiver.pin_capacitance(path) == pytest.approx(0.00374899, rel=1e-12)
+@pytest.mark.parametrize("fall_ps, rise_ps, edge", [(101.5, 100.5, "fall"), (100.5, 101.5, "rise")])
+def test_load_names_the_worse_edge(fall_ps, rise_ps, edge):
+    real = {"rise": 100 * PS, "fall": 100 * PS}
+    lumped = {"rise": rise_ps * PS, "fall": fall_ps * PS}
+    found, worst, _, problem = receiver.load_judged(real, lumped, receiver.LOAD_KEY, set(), "case")
+    assert found == edge and worst == pytest.approx(1.5) and f"{edge} edge" in problem
 
 
-def test_pin_capacitance_fails_without_the_pin(tmp_path):
-    path = tmp_path / "nokit.lib"
-    path.write_text(SMALL_LIBERTY.replace("pin (A)", "pin (B)"))
-    with pytest.raises(ReceiverError, match="nokit.lib.*pin A of sg13g2_inv_1"):
-        receiver.pin_capacitance(path)
-
-
-def test_pin_capacitance_fails_without_the_file(tmp_path):
-    with pytest.raises(ReceiverError, match="nokit.lib: Liberty missing"):
-        receiver.pin_capacitance(tmp_path / "nokit.lib")
+def test_load_listed_miss_and_listed_pass():
+    real = {"rise": 100 * PS, "fall": 100 * PS}
+    _, _, state, problem = receiver.load_judged(real, {"rise": 103 * PS, "fall": 100 * PS}, receiver.LOAD_KEY,
+                                                {receiver.LOAD_KEY}, "case")
+    assert problem is None and state.startswith("listed miss")
+    _, _, _, problem = receiver.load_judged(real, dict(real), receiver.LOAD_KEY, {receiver.LOAD_KEY}, "case")
+    assert "passes but stands in signoff/pending" in problem
 
 
 # SPEF CASE
@@ -146,7 +140,7 @@ def test_generator_totals_for_20_um(generator, tmp_path):
     caps, resistors = generator.ladder(resistance, capacitance)
     path = tmp_path / "nokit.spef"
     path.write_text(generator.spef_text(caps, resistors, resistance, capacitance))
-    net = receiver.read_spef(path)
+    net = receiver.read_net(path)
     assert sum(value for _, _, value in net.resistors) == pytest.approx(50.0, rel=1e-9)
     assert sum(value for _, value in net.caps) == pytest.approx(3e-15, rel=1e-9)
     assert (net.driver, net.receiver) == ("u1:Y", "u2:A")
@@ -154,7 +148,7 @@ def test_generator_totals_for_20_um(generator, tmp_path):
 
 def test_committed_spef_holds_the_platform_metal2():
     # setRC.tcl: Metal2 2.53519E-03 kOhm/um and 1.69121E-04 pF/um, so 20 um is 50.7038 ohm and 3.38242 fF
-    net = receiver.read_spef(CASES / "receiver_case.spef")
+    net = receiver.read_net(CASES / "receiver_case.spef")
     assert sum(value for _, _, value in net.resistors) == pytest.approx(50.7038, rel=1e-9)
     assert sum(value for _, value in net.caps) == pytest.approx(3.38242e-15, rel=1e-9)
 
@@ -175,12 +169,21 @@ def test_generator_refuses_missing_or_repeated_layer(generator, text):
         generator.layer_rc(text, "Metal2", "nokit")
 
 
-def test_read_spef_refuses_coupling_capacitance(tmp_path):
+def test_coupling_capacitance_goes_to_ground_at_both_ends(tmp_path):
     text = (CASES / "receiver_case.spef").read_text().replace("2 m2_net:1 0.338242", "2 m2_net:1 u2:A 0.338242")
     path = tmp_path / "nokit.spef"
     path.write_text(text)
-    with pytest.raises(ReceiverError, match="line not read"):
-        receiver.read_spef(path)
+    caps = dict(receiver.read_net(path).caps)
+    assert caps["m2_net:1"] == pytest.approx(0.338242e-15, rel=1e-9)
+    assert caps["u2:A"] == pytest.approx((0.169121 + 0.338242) * 1e-15, rel=1e-9)
+
+
+def test_a_case_of_two_nets_fails(tmp_path):
+    text = (CASES / "receiver_case.spef").read_text()
+    path = tmp_path / "nokit.spef"
+    path.write_text(text + text[text.index("*D_NET"):].replace("m2_net", "other_net"))
+    with pytest.raises(ReceiverError, match="expected one net, found 2"):
+        receiver.read_net(path)
 
 
 # NGSPICE DECKS
@@ -191,7 +194,7 @@ def test_decks_differ_only_in_the_far_end():
 
     corner = kit.corner(CORNER)
     thresholds = delay.Thresholds.from_header(liberty.read_header(kit.stdcell_liberty(CORNER)).attributes)
-    net = receiver.read_spef(CASES / "receiver_case.spef")
+    net = receiver.read_net(CASES / "receiver_case.spef")
     real, lumped = (receiver.receiver_deck(corner, thresholds, 96.6 * PS, net, 3.749e-15, kind)
                     for kind in (False, True))
     assert "xrecv y u2_a vdd vss sg13g2_inv_1" in real.splitlines()

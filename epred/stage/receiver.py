@@ -8,7 +8,9 @@ from pathlib import Path
 from epred import flow, kit, liberty, pending
 from epred.spice import runner
 from epred.stage import delay, netlist
+from epred.stage import step as stage_step
 from epred.stage.reference import DRIVE_OHMS, RESOLUTION, SELF_LOAD
+from epred.wire import spef
 
 CELL = "sg13g2_inv_1"
 PIN = "A"
@@ -16,12 +18,16 @@ CASE = Path(__file__).resolve().parent.parent.parent / "tests" / "cases" / "rece
 DESIGN = "receiver_case"
 STA_SECONDS = 300
 
+LOAD_KEY = "own:wire:pin-capacitance"
 TRANSITION_INDEX = 1             # of the kit's grid, the transition the pin capacitance is taken at
+PROBE_INDEXES = (0, -1)          # the smallest and largest transitions, reported against the same share
+# The receiver's load is one of the charges of the stage bound's budget, so a capacitor of the pin
+# capacitance must stand in for the real receiver to within that share.
+LOAD_SHARE = 0.2                 # of the stage bound: 1% or 0.4 ps
 
 EDGES = {"fall": "A ^ -> Y v", "rise": "A v -> Y ^"}      # driver output edge, report_dcalc arc line
 HEADER = ["driver output", "transition ns", "pin cap fF", "ngspice receiver ps", "ngspice lumped ps",
-          "OpenSTA ps", "lumped error %", "OpenSTA error %", "OpenSTA of bound"]
-SPEF_UNITS = {"*C_UNIT": {"FF": 1e-15, "PF": 1e-12}, "*R_UNIT": {"OHM": 1.0, "KOHM": 1e3}}
+          "OpenSTA ps", "lumped error %", "OpenSTA error %", "lumped of its share", "OpenSTA of bound"]
 
 
 class ReceiverError(RuntimeError):
@@ -36,73 +42,22 @@ class Net:
     resistors: list                  # (node, node, ohm)
 
 
-# LIBERTY
-
-def pin_capacitance(path, cell=CELL, pin=PIN):
-    """The capacitance attribute of one input pin of a written Liberty, in pF."""
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
-    if not path.is_file():
-        raise ReceiverError(f"{path}: Liberty missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise ReceiverError(f"{path}: unreadable Liberty: {error}") from None
-    for group in library.get_groups("cell"):
-        if str(group.args[0]).strip('"') != cell:
-            continue
-        for entry in group.get_groups("pin"):
-            if str(entry.args[0]).strip('"') == pin and "capacitance" in entry:
-                value = float(entry["capacitance"])
-                if not value > 0:
-                    raise ReceiverError(f"{path}: {cell} pin {pin} has capacitance {value}")
-                return value
-    raise ReceiverError(f"{path}: no capacitance for pin {pin} of {cell}")
-
-
 # SPEF
 
-def read_spef(path):
-    """The one net of a SPEF file with ground capacitances and resistors only."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReceiverError(f"{path}: SPEF missing")
-    scale = {}
-    nets, section = [], None
-    conn = {"O": [], "I": []}
-    caps, resistors = [], []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        where = f"{path}:{number}"
-        words = raw.split("//")[0].split()
-        if not words:
-            continue
-        if words[0] in SPEF_UNITS:
-            factor = SPEF_UNITS[words[0]].get(words[2].upper()) if len(words) == 3 else None
-            if factor is None:
-                raise ReceiverError(f"{where}: unreadable unit line")
-            scale[words[0]] = float(words[1]) * factor
-        elif words[0] == "*D_NET":
-            nets.append(words[1])
-        elif words[0] in ("*CONN", "*CAP", "*RES", "*END"):
-            section = words[0]
-        elif section == "*CONN" and words[0] == "*I" and len(words) >= 3 and words[2] in conn:
-            conn[words[2]].append(words[1])
-        elif section == "*CAP" and len(words) == 3:
-            caps.append((words[1], float(words[2])))
-        elif section == "*RES" and len(words) == 4:
-            resistors.append((words[1], words[2], float(words[3])))
-        elif words[0].startswith("*") and section is None:
-            continue
-        else:
-            raise ReceiverError(f"{where}: line not read: {raw.strip()[:80]}")
-    if len(nets) != 1 or len(conn["O"]) != 1 or len(conn["I"]) != 1:
-        raise ReceiverError(f"{path}: expected one net with one driver and one receiver")
-    if set(scale) != set(SPEF_UNITS) or not caps or not resistors:
-        raise ReceiverError(f"{path}: units, *CAP or *RES missing")
-    farads, ohms = scale["*C_UNIT"], scale["*R_UNIT"]
-    return Net(conn["O"][0], conn["I"][0], [(node, value * farads) for node, value in caps],
-               [(first, second, value * ohms) for first, second, value in resistors])
+def read_net(path):
+    """The case's one net: driver and receiver pins, ground capacitances and resistors."""
+    try:
+        parsed = spef.read(path)
+    except spef.SpefError as error:
+        raise ReceiverError(str(error)) from None
+    if len(parsed.nets) != 1:
+        raise ReceiverError(f"{path}: expected one net, found {len(parsed.nets)}")
+    net = next(iter(parsed.nets.values()))
+    if len(net.sinks) != 1:
+        raise ReceiverError(f"{path}: expected one receiver on net {net.name}")
+    ground = spef.ground_capacitance(parsed, net)
+    return Net(net.driver.node, net.sinks[0].node, sorted(ground.items()),
+               [(first, second, ohms) for first, second, ohms, _ in net.resistors])
 
 
 def spice_node(name):
@@ -229,43 +184,89 @@ def judge(real, sta, corner_name, listed):
 
 # CHECK
 
-def receiver_check(corner_name, build="build", rows=None):
-    """OpenSTA with the written Liberty against ngspice with a real receiver at the end of the case net.
+def load_judged(real, lumped, key, listed, what):
+    """The receiver's load: a capacitor of the pin capacitance against the real receiver, edge by edge."""
+    shares = {e: flow.share_of_bound(lumped[e], real[e]) / LOAD_SHARE for e in EDGES}
+    edge, worst = worst_edge(shares)
+    error = 100 * (lumped[edge] - real[edge]) / real[edge]
+    problem = flow.verdict(worst <= 1.0, key, listed,
+                           f"{what}: a capacitor of the pin capacitance puts the driver {error:+.2f}% off the real "
+                           f"receiver on the {edge} edge ({worst:.2f} of the load's share of the stage bound)")
+    return edge, worst, flow.status(worst <= 1.0, key, listed), problem
 
-    Returns the report rows, a verdict line and the problems.
-    """
-    corner = kit.corner(corner_name)
-    rows = pending.read() if rows is None else rows
-    library = flow.liberty_path(corner_name, build)
-    capacitance = pin_capacitance(library) * 1e-12
-    header = liberty.read_header(kit.stdcell_liberty(corner_name))
-    thresholds = delay.Thresholds.from_header(header.attributes)
-    transition = kit.cell_grid(corner_name, CELL)[0][TRANSITION_INDEX]
-    net = read_spef(CASE / f"{DESIGN}.spef")
-    folder = Path(build) / "check" / corner_name
 
-    jobs = [(receiver_deck(corner, thresholds, transition * 1e-9, net, capacitance, kind == "lumped"),
-             folder / "runs" / f"receiver_{kind}", ("fall_delay", "rise_delay")) for kind in ("real", "lumped")]
+def receiver_runs(corner, thresholds, transition, net, capacitance, folder):
+    """Driver delays of each edge with the real receiver, and with a capacitor of the edge's own pin
+    capacitance (rise for a rising net) in its place."""
+    jobs = [(receiver_deck(corner, thresholds, transition * 1e-9, net, value, kind != "real"),
+             folder / f"receiver_{kind}_{transition:g}", ("fall_delay", "rise_delay"))
+            for kind, value in (("real", 0.0), ("rise", capacitance[0]), ("fall", capacitance[1]))]
     runs = runner.run_many(jobs, flow.workers())
     for run in runs:
         if isinstance(run, Exception):
             raise run
-    real, lumped = ({e: run.results[f"{e}_delay"] for e in EDGES} for run in runs)
+    real = {e: runs[0].results[f"{e}_delay"] for e in EDGES}
+    lumped = {"rise": runs[1].results["rise_delay"], "fall": runs[2].results["fall_delay"]}
     for delays in (real, lumped):
         if not all(value > 0 for value in delays.values()):
             raise ReceiverError(f"ngspice delays {delays} are not positive")
-    sta = run_sta(library, transition, folder / "runs" / "receiver_sta")
+    return real, lumped
 
-    report = []
-    for edge in EDGES:
-        report.append([edge, f"{transition:g}", f"{capacitance * 1e15:.4f}", f"{real[edge] * 1e12:.2f}",
-                       f"{lumped[edge] * 1e12:.2f}", f"{sta[edge] * 1e12:.2f}",
-                       f"{100 * (lumped[edge] - real[edge]) / real[edge]:+.2f}",
-                       f"{100 * (sta[edge] - real[edge]) / real[edge]:+.2f}",
-                       f"{flow.share_of_bound(sta[edge], real[edge]):.3f}"])
+
+def receiver_check(corner_name, build="build", rows=None):
+    """The receiver's load on the case net, and OpenSTA with the written Liberty, against ngspice
+    with a real receiver at the end of the net.
+
+    The load is judged at the case's transition and probed at the smallest and largest of the
+    kit's index. Returns the report rows, the verdict lines and the problems.
+    """
+    corner = kit.corner(corner_name)
+    rows = pending.read() if rows is None else rows
+    listed = {r.key for r in rows}
+    library = flow.liberty_path(corner_name, build)
+    capacitance = stage_step.read_pins(corner_name, CELL, build, rows)[PIN]
+    header = liberty.read_header(kit.stdcell_liberty(corner_name))
+    thresholds = delay.Thresholds.from_header(header.attributes)
+    index = kit.cell_grid(corner_name, CELL)[0]
+    net = read_net(CASE / f"{DESIGN}.spef")
+    folder = Path(build) / "check" / corner_name
+
+    report, lines, problems, probes = [], [], [], []
+    for position in (TRANSITION_INDEX,) + PROBE_INDEXES:
+        transition = index[position]
+        real, lumped = receiver_runs(corner, thresholds, transition, net, capacitance, folder / "runs")
+        sta = run_sta(library, transition, folder / "runs" / "receiver_sta") if position == TRANSITION_INDEX else {}
+        for edge in EDGES:
+            report.append([edge, f"{transition:g}", f"{capacitance[0 if edge == 'rise' else 1] * 1e15:.4f}",
+                           f"{real[edge] * 1e12:.2f}", f"{lumped[edge] * 1e12:.2f}",
+                           f"{sta[edge] * 1e12:.2f}" if sta else "",
+                           f"{100 * (lumped[edge] - real[edge]) / real[edge]:+.2f}",
+                           f"{100 * (sta[edge] - real[edge]) / real[edge]:+.2f}" if sta else "",
+                           f"{flow.share_of_bound(lumped[edge], real[edge]) / LOAD_SHARE:.3f}",
+                           f"{flow.share_of_bound(sta[edge], real[edge]):.3f}" if sta else ""])
+        if position == TRANSITION_INDEX:
+            edge, worst, state, problem = load_judged(real, lumped, LOAD_KEY, listed,
+                                                      f"{CELL} into a real {CELL} at {transition:g} ns")
+            lines.append(f"Receiver load: {state}, worst on the {edge} edge at {worst:.3f} of its share")
+            problems += [problem] if problem else []
+            edge, worst, state, problem = judge(real, sta, corner_name, listed)
+            lines.append(f"Receiver case: {state}, worst on the {edge} edge at {worst:.3f} of the stage bound")
+            problems += [problem] if problem else []
+        else:
+            probes.append((transition, real, lumped))
+
+    worst_probe = max((worst_edge({e: flow.share_of_bound(lumped[e], real[e]) / LOAD_SHARE for e in EDGES})[1],
+                       transition) for transition, real, lumped in probes)
+    key = f"{LOAD_KEY}:probe:{corner_name}"
+    problem = flow.verdict(worst_probe[0] <= 1.0, key, listed,
+                           f"receiver load probe: at {worst_probe[1]:g} ns a capacitor of the pin capacitance is "
+                           f"{worst_probe[0]:.2f} of the load's share off the real receiver")
+    lines.append(f"Receiver load at the smallest and largest transitions: "
+                 f"{flow.status(worst_probe[0] <= 1.0, key, listed)}, worst {worst_probe[0]:.3f} of its share at "
+                 f"{worst_probe[1]:g} ns")
+    problems += [problem] if problem else []
     flow.write_csv(folder / "receiver.csv",
                    ["driver_output", "transition_ns", "pin_capacitance_ff", "ngspice_receiver_ps", "ngspice_lumped_ps",
-                    "opensta_ps", "lumped_error_pct", "opensta_error_pct", "opensta_share_of_bound"], report)
-    edge, worst, state, problem = judge(real, sta, corner_name, {r.key for r in rows})
-    line = f"Receiver case: {state}, worst on the {edge} edge at {worst:.3f} of the stage bound"
-    return report, line, [problem] if problem else []
+                    "opensta_ps", "lumped_error_pct", "opensta_error_pct", "lumped_share_of_load_share",
+                    "opensta_share_of_bound"], report)
+    return report, lines, problems

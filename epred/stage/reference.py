@@ -57,27 +57,37 @@ def run_points(cell, arc, corner, thresholds, transitions, loads, input_rising, 
     return delay, transition
 
 
-def pin_capacitance_deck(cell, arc, corner, transition, load):
-    """Charge over swing at the input pin, for a rising then a falling edge."""
+def pin_capacitance_deck(cell, arc, corner, thresholds, transition, load):
+    """Charge over swing at the input pin up to the input threshold, for a rising then a falling edge.
+
+    The charge stops where the input crosses the threshold, because that is the load a
+    receiver puts on its net while the driver's delay is set. Most of its Miller charge comes
+    later, as its own output swings, and a fully settled edge counts all of it, which makes a
+    driver into a real receiver look slow.
+    """
     vdd = corner.vdd
-    full = transition / 0.6
-    settle = full + 8 * DRIVE_OHMS * (load + SELF_LOAD)
+    rise = thresholds.full_swing(transition, True)
+    fall = thresholds.full_swing(transition, False)
+    settle = max(rise, fall) + 8 * DRIVE_OHMS * (load + SELF_LOAD)
     rise_start, fall_start = START, START + settle
     stop = fall_start + settle
+    rise_share, fall_share = thresholds.input_rise / 100.0, 1.0 - thresholds.input_fall / 100.0
     sources = [f"v{pin.lower()} {pin.lower()} 0 {vdd * level:g}" for pin, level in arc.side.items()]
     pins = " ".join("vdd" if p == "VDD" else "vss" if p == "VSS" else p.lower() for p in cell.ports)
     return runner.render(
         "pin_cap.sp", cell=cell.name, pin=arc.pin.lower(), corner=corner.name, section=corner.section,
         netlist=str(kit.stdcell_spice()), temp=corner.temp, vdd=vdd,
-        rise_start=f"{rise_start:.6g}", rise_end=f"{rise_start + full:.6g}",
-        fall_start=f"{fall_start:.6g}", fall_end=f"{fall_start + full:.6g}",
+        rise_start=f"{rise_start:.6g}", rise_end=f"{rise_start + rise:.6g}",
+        fall_start=f"{fall_start:.6g}", fall_end=f"{fall_start + fall:.6g}",
+        rise_middle=f"{rise_start + rise_share * rise:.6g}", fall_middle=f"{fall_start + fall_share * fall:.6g}",
+        rise_swing=f"{rise_share * vdd:.6g}", fall_swing=f"{fall_share * vdd:.6g}",
         sources="\n".join(sources), pins=pins, load=f"cload {arc.output.lower()} 0 {load:.6g}",
         step=f"{stop / RESOLUTION:.4g}", stop=f"{stop:.4g}", max_step=f"{stop / RESOLUTION:.4g}")
 
 
-def pin_capacitances(cell, cell_arcs, corner, transition, load, folder, workers=None):
+def pin_capacitances(cell, cell_arcs, corner, thresholds, transition, load, folder, workers=None):
     """Rise and fall capacitance of every input pin, in F, from one ngspice run each."""
-    jobs = [(pin_capacitance_deck(cell, arc, corner, transition, load), Path(folder) / f"pin_{arc.pin}",
+    jobs = [(pin_capacitance_deck(cell, arc, corner, thresholds, transition, load), Path(folder) / f"pin_{arc.pin}",
              ("rise_capacitance", "fall_capacitance")) for arc in cell_arcs]
     runs = runner.run_many(jobs, workers)
     result = {}

@@ -22,9 +22,11 @@ def pin_key(cell_name):
 
 
 def pin_plan(corner_name, cell_name, rows):
-    """A cell's arcs for its pin runs, the transition (ns) and load (pF) they run at, and a
-    digest of everything the pin capacitances are made from."""
+    """A cell's arcs for its pin runs, the header's thresholds, the transition (ns) and load (pF)
+    they run at, and a digest of everything the pin capacitances are made from."""
     corner = kit.corner(corner_name)
+    header = liberty.read_header(kit.stdcell_liberty(corner_name))
+    thresholds = delay.Thresholds.from_header(header.attributes)
     cell = netlist.read_cell(cell_name)
     left_out = pending.left_out_arcs(rows, corner_name)
     cell_arcs = [a for a in delay.arcs(cell) if (cell_name, a.name) not in left_out]
@@ -34,9 +36,10 @@ def pin_plan(corner_name, cell_name, rows):
         "cell": repr(cell),
         "arcs": [[a.pin, a.output, sorted(a.side.items())] for a in cell_arcs],
         "transition": index_1[1], "load": index_2[0],
+        "charge": ["to the input threshold", thresholds.input_rise, thresholds.input_fall],
     }
     digest = hashlib.sha256(json.dumps(inputs, sort_keys=True, default=str).encode()).hexdigest()
-    return cell, cell_arcs, index_1[1], index_2[0], digest
+    return cell, cell_arcs, thresholds, index_1[1], index_2[0], digest
 
 
 def pins_step(corner_name, cells=LIBRARY_CELLS, build="build", rows=None, progress=say):
@@ -44,7 +47,8 @@ def pins_step(corner_name, cells=LIBRARY_CELLS, build="build", rows=None, progre
     corner, into build/pins/CORNER.json before the stage step reads it.
 
     A pin is measured with its side inputs at its arc's state, at the second transition index
-    and the lightest load of the cell's grid. A cell whose arcs cannot be found yet stands in
+    and the lightest load of the cell's grid, as the charge drawn until the input crosses the
+    header's input threshold over the swing to that point. A cell whose arcs cannot be found yet stands in
     signoff/pending as own:pins:CELL, and a cell so listed that can be measured fails.
     """
     corner = kit.corner(corner_name)
@@ -55,14 +59,14 @@ def pins_step(corner_name, cells=LIBRARY_CELLS, build="build", rows=None, progre
     result, problems = {}, []
     for cell_name in cells:
         try:
-            cell, cell_arcs, transition, load, digest = pin_plan(corner_name, cell_name, rows)
+            cell, cell_arcs, thresholds, transition, load, digest = pin_plan(corner_name, cell_name, rows)
         except (delay.StageError, netlist.NetlistError) as error:
             if pin_key(cell_name) not in listed:
                 problems.append(f"{cell_name}: no pin capacitance, since {error}")
             continue
         if pin_key(cell_name) in listed:
             problems.append(f"{pin_key(cell_name)} stands in signoff/pending, but the cell's pins can be measured")
-        found = reference.pin_capacitances(cell, cell_arcs, corner, transition * 1e-9, load * 1e-12,
+        found = reference.pin_capacitances(cell, cell_arcs, corner, thresholds, transition * 1e-9, load * 1e-12,
                                            Path(build) / "pins" / "runs" / corner_name / cell_name, workers())
         result[cell_name] = {"inputs": digest, "capacitance": {pin: list(c) for pin, c in found.items()}}
         progress(f"{cell_name}: " + ", ".join(f"{pin} {1e15 * (rise + fall) / 2:.3f} fF" for pin, (rise, fall)

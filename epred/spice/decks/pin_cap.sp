@@ -14,10 +14,10 @@ xdut %{pins} %{cell}
 .control
 set num_threads=1
 tran %{step} %{stop} 0 %{max_step}
-meas tran q_rise integ i(vpin) from=0 to=%{fall_start}
-meas tran q_fall integ i(vpin) from=%{fall_start} to=%{stop}
-let rise_capacitance = -q_rise / %{vdd}
-let fall_capacitance = q_fall / %{vdd}
+meas tran q_rise integ i(vpin) from=0 to=%{rise_middle}
+meas tran q_fall integ i(vpin) from=%{fall_start} to=%{fall_middle}
+let rise_capacitance = -q_rise / %{rise_swing}
+let fall_capacitance = q_fall / %{fall_swing}
 print rise_capacitance fall_capacitance
 echo "epred_done = 1"
 .endc

@@ -1,0 +1,187 @@
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+ONE_POLE = 1e-6                  # |m2 - m1^2| / m1^2 under which a sink is a single pole
+LUMPED = 1e-12                   # |y2| / (y1^2 * 1 ohm) under which a net is one capacitor
+SAMPLES = 1000                   # points of the closed-form response searched for a crossing
+
+
+class ReduceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Pi:
+    near: float                      # C1, F, at the driver
+    resistance: float                # R, ohm
+    far: float                       # C2, F
+
+
+def pi_model(y1, y2, y3, net=""):
+    """O'Brien and Savarino's pi load from the driving-point admittance moments."""
+    if not y1 > 0:
+        raise ReduceError(f"net {net}: total capacitance {y1:g} F is not positive")
+    if abs(y2) <= LUMPED * y1 * y1:
+        return Pi(y1, 0.0, 0.0)
+    if not (y2 < 0 and y3 > 0):
+        raise ReduceError(f"net {net}: admittance moments y2 = {y2:g}, y3 = {y3:g} give no pi model")
+    far = y2 * y2 / y3
+    resistance = -y3 * y3 / y2 ** 3
+    near = y1 - far
+    if near < -1e-9 * y1:
+        raise ReduceError(f"net {net}: the pi model's near capacitance {near:g} F is negative")
+    return Pi(max(near, 0.0), resistance, far)
+
+
+@dataclass(frozen=True)
+class Response:
+    """A sink's transfer function as poles and residues, H(s) = sum k / (s - p).
+
+    The order is 'driver' (the sink is the driver node and takes its waveform unchanged),
+    'one-pole', or the Pade approximant it came from ('pade23', 'pade12', 'pade02').
+    """
+    order: str
+    poles: tuple = ()
+    residues: tuple = ()
+
+    def delay_constant(self):
+        """The response's delay to a slow ramp, -m1."""
+        return float(sum(k / p ** 2 for k, p in zip(self.residues, self.poles)))
+
+
+# Three poles first: a near sink of a fanout sees both its own fast charging and the slow tail of
+# the far branches, which two poles cannot hold together (its 20-80% slew came out 15% short).
+LADDER = (("pade23", 2, 3), ("pade12", 1, 2), ("pade02", 0, 2))
+TWO_POLE = LADDER[1:]
+MOMENTS = 5                      # m1 to m5, as the first rung needs
+
+
+def pade(moments, numerator, denominator, order=None):
+    """The [numerator/denominator] Pade approximant of 1 + m1 s + m2 s^2 + ... as a Response, or
+    None where a pole is not real and negative or two poles coincide.
+
+    Time is scaled by -m1 to keep the moment matrix well conditioned.
+    """
+    scale = -moments[0]
+    series = np.concatenate([[1.0], [m / scale ** k for k, m in enumerate(moments, 1)]])
+    if len(series) < numerator + denominator + 1:
+        raise ReduceError(f"[{numerator}/{denominator}] needs {numerator + denominator} moments")
+
+    def term(k):
+        return series[k] if k >= 0 else 0.0
+
+    rows = range(numerator + 1, numerator + denominator + 1)
+    matrix = np.array([[term(k - j) for j in range(1, denominator + 1)] for k in rows])
+    try:
+        below = np.concatenate([[1.0], np.linalg.solve(matrix, [-term(k) for k in rows])])
+    except np.linalg.LinAlgError:
+        return None
+    above = np.array([sum(below[j] * term(k - j) for j in range(min(k, denominator) + 1))
+                      for k in range(numerator + 1)])
+    poles = np.polynomial.polynomial.polyroots(below)
+    if not all(abs(np.imag(p)) <= 1e-9 * abs(p) and np.real(p) < 0 for p in poles):
+        return None
+    poles = np.sort(np.real(poles))
+    if np.any(np.diff(poles) <= 1e-9 * np.abs(poles[1:])):
+        return None
+    slope = np.polynomial.polynomial.polyder(below)
+    residues = [np.polynomial.polynomial.polyval(p, above) / np.polynomial.polynomial.polyval(p, slope)
+                for p in poles]
+    return Response(order or f"pade{numerator}{denominator}", tuple(float(p / scale) for p in poles),
+                    tuple(float(k / scale) for k in residues))
+
+
+def sink_response(moments, net="", sink="", ladder=LADDER):
+    """A sink's response from its transfer moments m1, m2, ...
+
+    The first rung of the ladder whose poles are all real and negative is taken. A sink whose
+    m2 equals m1^2 is one pole at -1/m1, and a sink at the driver node (m1 = 0) passes the
+    driver waveform. A sink with no stable model raises.
+    """
+    m1, m2 = moments[0], moments[1]
+    if m1 == 0.0:
+        return Response("driver")
+    if not m1 < 0:
+        raise ReduceError(f"net {net}, sink {sink}: m1 = {m1:g} s is positive")
+    if abs(m2 - m1 * m1) <= ONE_POLE * m1 * m1:
+        return Response("one-pole", (1.0 / m1,), (-1.0 / m1,))
+    for order, numerator, denominator in ladder:
+        found = pade(moments, numerator, denominator, order)
+        if found is not None:
+            return found
+    raise ReduceError(f"net {net}, sink {sink}: no Pade approximant of {', '.join(o for o, _, _ in ladder)} has "
+                      f"real negative poles (m1 = {m1:g}, m2 = {m2:g}, m3 = {moments[2]:g})")
+
+
+# CLOSED-FORM RESPONSE
+
+def respond(response, times, voltages, at):
+    """The sink voltage at times `at` for a piecewise-linear input through (times, voltages).
+
+    The input holds its first value before the first point and its last after the last. Each
+    change of slope starts a ramp, whose response is the ramp less sum k/p^2 (1 - e^(p t)).
+    """
+    times = np.asarray(times, float)
+    voltages = np.asarray(voltages, float)
+    at = np.asarray(at, float)
+    if times.ndim != 1 or len(times) < 2 or len(times) != len(voltages) or np.any(np.diff(times) <= 0):
+        raise ReduceError("an input waveform needs two or more points at rising times")
+    source = np.interp(at, times, voltages)
+    if response.order == "driver":
+        return source
+    slopes = np.diff(voltages) / np.diff(times)
+    changes = np.diff(np.concatenate([[0.0], slopes, [0.0]]))
+    lag = at[:, None] - times[None, :]
+    started = lag > 0
+    output = source.copy()
+    for pole, residue in zip(response.poles, response.residues):
+        decay = np.where(started, -np.expm1(pole * np.where(started, lag, 0.0)), 0.0)
+        output -= residue / pole ** 2 * (decay @ changes)
+    return output
+
+
+def crossings(response, times, voltages, levels, rising):
+    """First time the sink crosses each level in the given direction; raises if it never does.
+
+    The closed form is sampled once on a grid that reaches well past the input's last point,
+    and each crossing is then refined between its two samples.
+    """
+    span = times[-1] - times[0]
+    settle = 12 * max((-1.0 / p for p in response.poles), default=0.0)
+    grid = np.union1d(np.linspace(times[0], times[-1] + settle + 0.05 * span, SAMPLES), times)
+    values = respond(response, times, voltages, grid)
+    found = []
+    for level in levels:
+        offset = values - level
+        passed = (offset >= 0) if rising else (offset <= 0)
+        hits = np.nonzero(passed[1:] & ~passed[:-1])[0]
+        if not len(hits):
+            raise ReduceError(f"the response never {'rises' if rising else 'falls'} through {level:g} V")
+        first = hits[0]
+        if offset[first + 1] == 0.0:
+            found.append(float(grid[first + 1]))
+            continue
+        found.append(float(brentq(lambda t: float(respond(response, times, voltages, [t])[0] - level),
+                                  grid[first], grid[first + 1], xtol=1e-18, rtol=1e-14)))
+    return found
+
+
+def delay_and_slew(response, times, voltages, vdd, thresholds, rising):
+    """Delay from the driver pin to the sink and the sink's Liberty slew, both in s.
+
+    The driver pin is a cell output and the sink a cell input, so the delay runs from the
+    output threshold of the driver waveform to the input threshold at the sink. `rising` is
+    the edge of the net.
+    """
+    if rising:
+        at_driver, at_sink = thresholds.output_rise, thresholds.input_rise
+        first, second = thresholds.lower_rise, thresholds.upper_rise
+    else:
+        at_driver, at_sink = thresholds.output_fall, thresholds.input_fall
+        first, second = thresholds.upper_fall, thresholds.lower_fall
+    start, = crossings(Response("driver"), times, voltages, [at_driver / 100 * vdd], rising)
+    middle, early, late = crossings(response, times, voltages, [level / 100 * vdd for level in (at_sink, first, second)],
+                                    rising)
+    return middle - start, (late - early) / thresholds.derate

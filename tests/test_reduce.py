@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+from scipy import signal
+
+from epred.stage.delay import Thresholds
+from epred.wire import reduce
+from epred.wire.reduce import ReduceError, Response
+
+FF, PS = 1e-15, 1e-12
+
+
+def admittance(near, resistance, far):
+    """y1, y2 and y3 of a pi load: Y = s C1 + s C2 / (1 + s R C2)."""
+    return near + far, -resistance * far ** 2, resistance ** 2 * far ** 3
+
+
+def moments_of(weights, poles, count=5):
+    """m1.. of H(s) = sum w / (1 - s / p), a response with DC gain sum w = 1."""
+    return [float(sum(w * p ** -n for w, p in zip(weights, poles))) for n in range(1, count + 1)]
+
+
+# PI MODEL
+
+@pytest.mark.parametrize("near, far", [(10 * FF, 30 * FF), (30 * FF, 10 * FF)])
+def test_pi_model_returns_its_own_load_in_both_orders(near, far):
+    found = reduce.pi_model(*admittance(near, 100.0, far))
+    assert (found.near, found.resistance, found.far) == pytest.approx((near, 100.0, far), rel=1e-12)
+
+
+def test_pi_model_of_a_capacitor_is_lumped():
+    assert reduce.pi_model(20 * FF, 0.0, 0.0) == reduce.Pi(20 * FF, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("y", [(20 * FF, -1e-25, -1e-36), (20 * FF, 1e-25, 1e-36), (-FF, -1e-25, 1e-36)])
+def test_pi_model_refuses_impossible_moments(y):
+    with pytest.raises(ReduceError, match="net nokit"):
+        reduce.pi_model(*y, net="nokit")
+
+
+# SINK RESPONSES
+
+def test_a_sink_on_the_driver_node_takes_the_driver_waveform():
+    assert reduce.sink_response([0.0, 0.0, 0.0, 0.0, 0.0]).order == "driver"
+
+
+def test_a_single_rc_is_one_pole():
+    tau = 5 * PS
+    found = reduce.sink_response([-tau, tau ** 2, -tau ** 3, tau ** 4, -tau ** 5])
+    assert found.order == "one-pole"
+    assert found.poles == pytest.approx((-1 / tau,)) and found.residues == pytest.approx((1 / tau,))
+
+
+def test_two_poles_come_back_from_their_moments():
+    poles = (-1 / (40 * PS), -1 / (4 * PS))
+    found = reduce.sink_response(moments_of((0.8, 0.2), poles), ladder=reduce.TWO_POLE)
+    assert found.order == "pade12"
+    assert sorted(found.poles) == pytest.approx(sorted(poles), rel=1e-9)
+    assert found.delay_constant() == pytest.approx(0.8 * 40 * PS + 0.2 * 4 * PS, rel=1e-9)
+
+
+def test_three_poles_come_back_from_their_moments():
+    poles = (-1 / (100 * PS), -1 / (10 * PS), -1 / (1 * PS))
+    found = reduce.sink_response(moments_of((0.5, 0.3, 0.2), poles))
+    assert found.order == "pade23"
+    assert sorted(found.poles) == pytest.approx(sorted(poles), rel=1e-6)
+
+
+def test_complex_poles_fall_back_and_then_fail_with_net_and_sink():
+    # m2 thirty times m1^2 gives no real negative poles at any rung
+    with pytest.raises(ReduceError, match="net n7, sink u3:A: no Pade approximant"):
+        reduce.sink_response([-1 * PS, 30 * PS ** 2, -900 * PS ** 3, 27000 * PS ** 4, -810000 * PS ** 5],
+                             net="n7", sink="u3:A")
+
+
+def test_a_positive_m1_fails():
+    with pytest.raises(ReduceError, match="is positive"):
+        reduce.sink_response([PS, PS ** 2, PS ** 3, PS ** 4, PS ** 5])
+
+
+# CLOSED FORM
+
+def test_closed_form_equals_a_numerical_convolution():
+    response = Response("pade12", (-1 / (40 * PS), -1 / (4 * PS)), (0.8 / (40 * PS), 0.2 / (4 * PS)))
+    times = np.array([0.0, 10 * PS, 30 * PS, 70 * PS, 80 * PS])
+    voltages = np.array([0.0, 0.0, 0.9, 1.2, 1.2])
+    grid = np.linspace(0.0, 400 * PS, 40001)
+    numerator, denominator = signal.invres(response.residues, response.poles, [])
+    _, numerical, _ = signal.lsim((numerator, denominator), np.interp(grid, times, voltages), grid)
+    at = np.array([37.3 * PS, 123.4 * PS])
+    assert reduce.respond(response, times, voltages, at) == pytest.approx(np.interp(at, grid, numerical), rel=1e-4)
+
+
+THRESHOLDS = Thresholds(50, 50, 50, 50, 10, 90, 20, 80, 1.0)
+
+
+def test_one_pole_under_a_step_by_hand():
+    # a step through 1 / (1 + s tau): 50% at tau ln 2, rising 10-90% in tau ln 9, falling 80-20% in tau ln 4
+    tau = 10 * PS
+    one = Response("one-pole", (-1 / tau,), (1 / tau,))
+    times = np.array([0.0, 5 * PS, 5 * PS + 1e-18])
+    delay, rise = reduce.delay_and_slew(one, times, np.array([0.0, 0.0, 1.2]), 1.2, THRESHOLDS, True)
+    assert delay == pytest.approx(tau * np.log(2), rel=1e-6)
+    assert rise == pytest.approx(tau * np.log(9), rel=1e-6)
+    delay, fall = reduce.delay_and_slew(one, times, np.array([1.2, 1.2, 0.0]), 1.2, THRESHOLDS, False)
+    assert delay == pytest.approx(tau * np.log(2), rel=1e-6)
+    assert fall == pytest.approx(tau * np.log(4), rel=1e-6)
+
+
+def test_a_slow_ramp_is_delayed_by_minus_m1():
+    response = Response("pade12", (-1 / (40 * PS), -1 / (4 * PS)), (0.8 / (40 * PS), 0.2 / (4 * PS)))
+    times = np.array([0.0, 100 * PS, 100 * PS + 100000 * PS])
+    delay, _ = reduce.delay_and_slew(response, times, np.array([0.0, 0.0, 1.2]), 1.2, THRESHOLDS, True)
+    assert delay == pytest.approx(response.delay_constant(), rel=1e-3)
+    assert response.delay_constant() == pytest.approx(32.8 * PS, rel=1e-12)
+
+
+def test_a_response_that_never_crosses_fails():
+    one = Response("one-pole", (-1 / PS,), (1 / PS,))
+    with pytest.raises(ReduceError, match="never rises through 1.3 V"):
+        reduce.crossings(one, np.array([0.0, PS, 2 * PS]), np.array([0.0, 0.0, 1.2]), [1.3], True)
+
+
+@pytest.mark.parametrize("times", [[0.0], [0.0, 0.0, 1.0], [1.0, 0.0]])
+def test_a_garbled_waveform_fails(times):
+    with pytest.raises(ReduceError, match="rising times"):
+        reduce.respond(Response("driver"), times, [0.0] * len(times), [0.5])
