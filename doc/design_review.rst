@@ -60,8 +60,9 @@ First review
        built has its lib dropped and a pending row. The length series' roll-off fit is reported; because the
        kit's NMOS threshold rises towards short lengths, that fit ends on its bounds, and each geometry is
        fitted as its own bin instead (D3 below).
-     - ``make device``; pending ``epred:liberty:slow_1p08V_125C/present`` and
-       ``epred:liberty:fast_1p32V_m40C/present``
+     - ``make device``; the fast corner stands out through its section's row
+       ``own:device:section:mos_ff`` (``pending.left_out_corners``), since signoff judges it through the wire
+       bench and so no longer fails on its missing lib
    * - R6
      - The latches of dfrbp_1 feed each other's gates in a loop, so no topological order of its components
        exists.

@@ -36,9 +36,18 @@ def read(path=PENDING):
 
 
 def left_out_corners(rows, name="epred"):
+    """Corners whose lib is dropped, and the Liberty corners whose device section is left out.
+
+    A section left out gets no card, so its corner cannot be built. signoff no longer fails on a
+    missing lib where a bench judges the corner, and then the section's row alone says so.
+    """
+    from epred import kit
+
     prefix = f"{name}:liberty:"
-    return {row.key[len(prefix):-len("/present")] for row in rows
-            if row.key.startswith(prefix) and row.key.endswith("/present") and row.key.count("/") == 1}
+    corners = {row.key[len(prefix):-len("/present")] for row in rows
+               if row.key.startswith(prefix) and row.key.endswith("/present") and row.key.count("/") == 1}
+    sections = {row.key[len("own:device:section:"):] for row in rows if row.key.startswith("own:device:section:")}
+    return corners | {corner.name for corner in kit.CORNERS.values() if corner.section in sections}
 
 
 def left_out_cells(rows, corner, name="epred"):

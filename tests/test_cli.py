@@ -154,3 +154,30 @@ def test_a_listed_mapping_miss_prints_as_listed(monkeypatch, tmp_path):
     assert line == f"Yosys mapping: listed miss ({key}), yosys failed: ['ABC: refused']"
     line, problem = check_step.mapping_check(CORNER, tmp_path, [])
     assert line.startswith("Yosys mapping: miss,") and problem
+
+
+# WIRE STEP AND CHECK
+
+def test_the_wire_step_at_a_corner_not_built_writes_nothing(capsys, monkeypatch, tmp_path):
+    from epred.wire import step as wire_step
+
+    monkeypatch.setattr(wire_step, "wire_step", never)
+    assert cli.main(["wire", "--corner", "fast_1p32V_m40C", "--build", str(tmp_path)]) == 0
+    assert "fast_1p32V_m40C is not built" in capsys.readouterr().out
+
+
+def test_the_wire_check_without_results_fails_in_one_line(capsys, tmp_path):
+    assert cli.main(["wire-check", "--corner", CORNER, "--build", str(tmp_path), "--figures-only"]) == 1
+    one_line_error(capsys, "epred wire-check", "run the wire step")
+
+
+def test_the_wire_check_prints_figures_and_exits_by_its_option(capsys, monkeypatch, tmp_path):
+    from epred.check import wire as wire_check
+
+    found = ([], [], {"short_share": 0.25, "fanout_share": 1.5}, ["fanout_share is 1.500"], {})
+    monkeypatch.setattr(wire_check, "wire_check", lambda corner, build, rows: found)
+    monkeypatch.setattr(wire_check, "tree_benchmark", lambda: [(1000, 0.01), (10000, 0.1)])
+    assert cli.main(["wire-check", "--corner", CORNER, "--build", str(tmp_path), "--figures-only"]) == 0
+    out = capsys.readouterr().out
+    assert "short_share = 0.2500" in out.splitlines() and "fanout_share = 1.5000" in out.splitlines()
+    assert cli.main(["wire-check", "--corner", CORNER, "--build", str(tmp_path)]) == 1

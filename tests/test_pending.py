@@ -105,3 +105,9 @@ def test_arc_row_of_the_wrong_shape_fails(tmp_path, key):
     rows = pending.read(write(tmp_path, ROWS + f"{key}    wrong shape\n"))
     with pytest.raises(PendingError, match="an arc row is own:arc:CELL/CORNER/PIN-OUTPUT"):
         pending.left_out_arcs(rows, "typ_1p20V_25C")
+
+
+def test_a_section_left_out_leaves_its_corner_out(tmp_path):
+    listed = pending.read(write(tmp_path, "own:device:section:mos_ff   misses\nown:device:section:mos_sf   misses\n"))
+    # mos_sf has no Liberty corner, so only the fast corner is left out
+    assert pending.left_out_corners(listed) == {"fast_1p32V_m40C"}

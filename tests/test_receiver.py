@@ -102,31 +102,43 @@ def test_miss_names_the_worse_edge(fall_ps, rise_ps, edge):
 
 # RECEIVER LOAD
 
-@pytest.mark.parametrize("real_ps, lumped_ps, passed", [
-    (100.0, 101.0, True), (100.0, 101.01, False), (100.0, 98.99, False),     # 1% of 100 ps
-    (30.0, 30.4, True), (30.0, 30.41, False),                                # 0.4 ps floor
-])
-def test_load_share_just_past_the_limit(real_ps, lumped_ps, passed):
-    real = {"rise": real_ps * PS, "fall": 50 * PS}
-    lumped = {"rise": lumped_ps * PS, "fall": 50 * PS}
-    _, worst, _, problem = receiver.load_judged(real, lumped, receiver.LOAD_KEY, set(), "case")
+def points(value_ps, **changed):
+    """Every edge and quantity at value_ps, with `changed` (EDGE_QUANTITY=ps) replaced."""
+    result = {(e, q): value_ps * PS for e in receiver.EDGES for q in receiver.QUANTITIES}
+    for name, ps in changed.items():
+        edge, quantity = name.split("_", 1)
+        result[(edge, quantity)] = ps * PS
+    return result
+
+
+@pytest.mark.parametrize("lumped_ps, passed", [(101.0, True), (101.01, False), (98.99, False)])   # 1% of 100 ps
+def test_load_share_just_past_the_limit(lumped_ps, passed):
+    _, worst, _, problem = receiver.load_judged(points(100.0), points(100.0, rise_sink_slew=lumped_ps),
+                                                receiver.LOAD_KEY, set(), "case")
     assert (worst <= 1.0) == passed and (problem is None) == passed
+
+
+@pytest.mark.parametrize("lumped_ps, passed", [(30.4, True), (30.41, False)])                     # 0.4 ps floor
+def test_load_share_floor_just_past_the_limit(lumped_ps, passed):
+    _, worst, _, _ = receiver.load_judged(points(30.0), points(30.0, fall_delay=lumped_ps), receiver.LOAD_KEY,
+                                          set(), "case")
+    assert (worst <= 1.0) == passed
 
 
 @pytest.mark.parametrize("fall_ps, rise_ps, edge", [(101.5, 100.5, "fall"), (100.5, 101.5, "rise")])
 def test_load_names_the_worse_edge(fall_ps, rise_ps, edge):
-    real = {"rise": 100 * PS, "fall": 100 * PS}
-    lumped = {"rise": rise_ps * PS, "fall": fall_ps * PS}
-    found, worst, _, problem = receiver.load_judged(real, lumped, receiver.LOAD_KEY, set(), "case")
-    assert found == edge and worst == pytest.approx(1.5) and f"{edge} edge" in problem
+    lumped = points(100.0, fall_slew=fall_ps, rise_slew=rise_ps)
+    found, worst, _, problem = receiver.load_judged(points(100.0), lumped, receiver.LOAD_KEY, set(), "case")
+    assert found == (edge, "slew") and worst == pytest.approx(1.5) and f"slew +1.50% off" in problem
+    assert f"{edge} edge" in problem
 
 
 def test_load_listed_miss_and_listed_pass():
-    real = {"rise": 100 * PS, "fall": 100 * PS}
-    _, _, state, problem = receiver.load_judged(real, {"rise": 103 * PS, "fall": 100 * PS}, receiver.LOAD_KEY,
+    _, _, state, problem = receiver.load_judged(points(100.0), points(100.0, rise_delay=103.0), receiver.LOAD_KEY,
                                                 {receiver.LOAD_KEY}, "case")
     assert problem is None and state.startswith("listed miss")
-    _, _, _, problem = receiver.load_judged(real, dict(real), receiver.LOAD_KEY, {receiver.LOAD_KEY}, "case")
+    _, _, _, problem = receiver.load_judged(points(100.0), points(100.0), receiver.LOAD_KEY, {receiver.LOAD_KEY},
+                                            "case")
     assert "passes but stands in signoff/pending" in problem
 
 

@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
+import scipy.linalg
 from scipy import signal
 
 from epred.stage.delay import Thresholds
-from epred.wire import reduce
+from epred.wire import reduce, tree
 from epred.wire.reduce import ReduceError, Response
 
 FF, PS = 1e-15, 1e-12
@@ -52,17 +53,10 @@ def test_a_single_rc_is_one_pole():
 
 def test_two_poles_come_back_from_their_moments():
     poles = (-1 / (40 * PS), -1 / (4 * PS))
-    found = reduce.sink_response(moments_of((0.8, 0.2), poles), ladder=reduce.TWO_POLE)
+    found = reduce.sink_response(moments_of((0.8, 0.2), poles))
     assert found.order == "pade12"
     assert sorted(found.poles) == pytest.approx(sorted(poles), rel=1e-9)
     assert found.delay_constant() == pytest.approx(0.8 * 40 * PS + 0.2 * 4 * PS, rel=1e-9)
-
-
-def test_three_poles_come_back_from_their_moments():
-    poles = (-1 / (100 * PS), -1 / (10 * PS), -1 / (1 * PS))
-    found = reduce.sink_response(moments_of((0.5, 0.3, 0.2), poles))
-    assert found.order == "pade23"
-    assert sorted(found.poles) == pytest.approx(sorted(poles), rel=1e-6)
 
 
 def test_complex_poles_fall_back_and_then_fail_with_net_and_sink():
@@ -75,6 +69,54 @@ def test_complex_poles_fall_back_and_then_fail_with_net_and_sink():
 def test_a_positive_m1_fails():
     with pytest.raises(ReduceError, match="is positive"):
         reduce.sink_response([PS, PS ** 2, PS ** 3, PS ** 4, PS ** 5])
+
+
+# PROJECTION
+
+def random_tree(generator, size):
+    parents = [int(generator.integers(0, k)) for k in range(1, size)]
+    edges = [(parent, child, float(generator.uniform(1, 300))) for child, parent in enumerate(parents, 1)]
+    return edges, generator.uniform(0.1 * FF, 5 * FF, size)
+
+
+def exact_modes(capacitance, edges):
+    """Every pole and residue of the full network, by its generalised eigenproblem."""
+    matrix = tree.conductance(len(capacitance), edges).toarray()
+    constants, modes = scipy.linalg.eigh(np.diag(capacitance[1:]), matrix[1:, 1:])
+    weights = modes.T @ -matrix[1:, 0] / constants
+    return -1 / constants, modes * weights
+
+
+def net_moments(capacitance, edges):
+    m = tree.path_tracing(len(capacitance), capacitance, edges)
+    return tree.Moments(list(range(len(capacitance))), m, None, capacitance, edges, False)
+
+
+def test_projection_of_a_small_net_is_the_net_itself():
+    generator = np.random.default_rng(5)
+    edges, capacitance = random_tree(generator, 5)
+    poles, residues = reduce.projection(net_moments(capacitance, edges))
+    exact_poles, exact_residues = exact_modes(capacitance, edges)
+    assert np.sort(poles) == pytest.approx(np.sort(exact_poles), rel=1e-8)
+    times = np.array([0.0, 5 * PS, 25 * PS])
+    at = np.linspace(0, 300 * PS, 7)[1:]
+    for node in range(1, 5):
+        ours = reduce.respond(Response("projection", tuple(poles), tuple(residues[node])), times, [0, 0, 1.0], at)
+        theirs = reduce.respond(Response("exact", tuple(exact_poles), tuple(exact_residues[node - 1])), times,
+                                [0, 0, 1.0], at)
+        assert ours == pytest.approx(theirs, rel=1e-7, abs=1e-9)
+
+
+def test_projection_of_a_large_net_keeps_six_moments_and_stable_poles():
+    generator = np.random.default_rng(6)
+    edges, capacitance = random_tree(generator, 400)
+    m = tree.path_tracing(len(capacitance), capacitance, edges)
+    poles, residues = reduce.projection(net_moments(capacitance, edges))
+    assert len(poles) == 6 and np.all(poles < 0)
+    for order in range(6):
+        # H = sum k / (s - p), so m(order) = -sum k / p^(order + 1)
+        kept = -(residues / poles ** (order + 1)).sum(axis=1)
+        assert kept[1:] == pytest.approx(m[order, 1:], rel=1e-6)
 
 
 # CLOSED FORM

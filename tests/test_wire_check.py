@@ -20,8 +20,9 @@ def rows():
     return pending.read()
 
 
-def row(name, share, net="n", sink="s"):
-    return {"class": name, "share_of_bound": f"{share:.3f}", "design": "nets", "net": net, "sink": sink}
+def row(name, share, net="n", sink="s", elmore=None):
+    return {"class": name, "share_of_bound": f"{share:.3f}", "design": "nets", "net": net, "sink": sink,
+            "elmore_share_of_bound": "" if elmore is None else f"{elmore:.3f}"}
 
 
 # JUDGEMENT
@@ -60,6 +61,16 @@ def test_a_class_with_a_failed_sink_and_the_near_sink_get_no_figure():
     assert figures == {"fanout_share": 0.5, "short_share": 0.1, "near_sink_share": 0.2}
     figures, _ = wire_check.class_figures(accuracy, {"fanout", near})
     assert figures == {"short_share": 0.1}
+
+
+@pytest.mark.parametrize("response, elmore, figure", [(0.2, 0.7, 0.7), (0.7, 0.2, 0.7)])
+def test_elmore_and_the_near_sink_take_the_worse_of_response_and_elmore(response, elmore, figure):
+    near = wire_check.NEAR_SINK
+    accuracy = [row("fanout", response, near[1], near[2], elmore), row("short", 0.1, elmore=0.3),
+                row("short", 0.1)]
+    figures, _ = wire_check.class_figures(accuracy, set())
+    assert figures["near_sink_share"] == pytest.approx(figure)
+    assert figures["elmore_share"] == pytest.approx(max(elmore, 0.3))
 
 
 @pytest.mark.parametrize("m, transition, reason", [
@@ -151,7 +162,9 @@ def test_wire_step_reduces_every_net_and_redoes_only_those_named(tmp_path, rows,
     # 100 ohm into 2 fF of wire and the edge's own pin capacitance
     assert single["rise"]["sinks"]["r1_degenerate_single_rc:A"]["elmore"] == pytest.approx(100 * 5e-15, rel=1e-9)
     assert single["fall"]["sinks"]["r1_degenerate_single_rc:A"]["elmore"] == pytest.approx(100 * 4e-15, rel=1e-9)
-    assert single["rise"]["sinks"]["r1_degenerate_single_rc:A"]["response"]["order"] == "one-pole"
+    sink = single["rise"]["sinks"]["r1_degenerate_single_rc:A"]
+    assert sink["two_pole"]["order"] == "one-pole"
+    assert sink["response"]["poles"] == pytest.approx([-1 / (100 * 5e-15)], rel=1e-9)
 
     path = wire_step.wire_path(CORNER, "nets", tmp_path)
     data = json.loads(path.read_text())

@@ -23,7 +23,7 @@ HISTOGRAM_EDGES = np.array([-60, -40, -30, -20, -15, -10, -5, -2, 0, 2, 5, 10, 1
 ACCURACY_HEADER = ["design", "net", "class", "sink", "edge", "transition_ns", "order", "ngspice_delay_ps",
                    "epred_delay_ps", "elmore_ps", "ngspice_slew_ps", "epred_slew_ps", "delay_error_pct",
                    "slew_error_pct", "elmore_error_pct", "two_pole_delay_error_pct", "two_pole_slew_error_pct",
-                   "share_of_bound"]
+                   "share_of_bound", "elmore_share_of_bound"]
 
 
 def transitions(corner_name):
@@ -64,14 +64,8 @@ def reference_deck(net, ground, capacitance, thresholds, vdd, transition, longes
         + SETTLE * longest + 20e-12
     measures, printed = [], []
     for edge, prefix in (("rise", "r"), ("fall", "f")):
-        rising = edge == "rise"
-        direction = "rise" if rising else "fall"
-        if rising:
-            middle_in, middle_out = thresholds.output_rise, thresholds.input_rise
-            first, second = thresholds.lower_rise, thresholds.upper_rise
-        else:
-            middle_in, middle_out = thresholds.output_fall, thresholds.input_fall
-            first, second = thresholds.upper_fall, thresholds.lower_fall
+        middle_in, middle_out, first, second = reduce.levels(thresholds, edge == "rise")
+        direction = edge
         driver = f"{prefix}{names[net.driver.node]}"
         measures.append(f"meas tran {prefix}_in when v({driver})={middle_in / 100 * vdd:.6g} {direction}=1")
         for k, pin in enumerate(net.sinks):
@@ -162,7 +156,8 @@ def wire_check(corner_name, build="build", rows=None, designs=None):
                             problems += [] if problem in problems else [problem]
                             continue
                         row, departure = judge_point(design, net, record, pin, edge, transition, times, voltages,
-                                                     theirs, corner.vdd, thresholds)
+                                                     theirs, corner.vdd, thresholds,
+                                                     transition == transitions(corner_name)[-1])
                         accuracy.append(row)
                         departures += [departure] if departure else []
             reduced = {p[0].name: p[1]["cpu_seconds"] for p in points}
@@ -178,7 +173,8 @@ def wire_check(corner_name, build="build", rows=None, designs=None):
 
 
 def class_figures(accuracy, failed):
-    """The worst share of the bound in each net class and at the near sink, and the misses.
+    """The worst share of the bound in each net class, of Elmore at the slowest input over every
+    class, and at the near sink (its response and its Elmore delay), and the misses.
 
     A class with a sink that has no model, or with no sink points at all, gets no figure, so
     that its rows fail rather than pass on what was left.
@@ -188,7 +184,11 @@ def class_figures(accuracy, failed):
         shares = [float(row["share_of_bound"]) for row in accuracy if row["class"] == name]
         if shares and name not in failed:
             figures[f"{name}_share"] = max(shares)
-    near = [float(row["share_of_bound"]) for row in accuracy if (row["design"], row["net"], row["sink"]) == NEAR_SINK]
+    elmore = [float(row["elmore_share_of_bound"]) for row in accuracy if row["elmore_share_of_bound"]]
+    if elmore:
+        figures["elmore_share"] = max(elmore)
+    near = [float(row[column]) for row in accuracy if (row["design"], row["net"], row["sink"]) == NEAR_SINK
+            for column in ("share_of_bound", "elmore_share_of_bound") if row[column]]
     if near and NEAR_SINK not in failed:
         figures["near_sink_share"] = max(near)
     misses = [f"{name} is {value:.3f}, so a sink misses 5% or 2 ps against ngspice"
@@ -231,7 +231,7 @@ def reference_runs(corner_name, design, thresholds, folder, build, rows):
         yield name, [point + (run.results,) for (_, point), run in zip(batch, runs)], spice_cpu
 
 
-def judge_point(design, net, record, pin, edge, transition, times, voltages, theirs, vdd, thresholds):
+def judge_point(design, net, record, pin, edge, transition, times, voltages, theirs, vdd, thresholds, slowest):
     """One sink at one transition and edge: its accuracy row and, where Elmore departs, its report row."""
     sink = record["edges"][edge]["sinks"][pin.node]
     rising = edge == "rise"
@@ -240,12 +240,15 @@ def judge_point(design, net, record, pin, edge, transition, times, voltages, the
     two = (reduce.delay_and_slew(wire_step.as_response(sink["two_pole"]), times, voltages, vdd, thresholds, rising)
            if "two_pole" in sink else (float("nan"), float("nan")))
     worst_share, departs = judge_sink(ours, theirs, sink["elmore"])
+    # under an input this slow the 50% delay is -m1 itself, so Elmore is held to the same bound
+    elmore = share(sink["elmore"], theirs[0]) if slowest else None
     row = dict(zip(ACCURACY_HEADER, [
         design, net.name, record["class"], pin.node, edge, f"{transition * 1e9:.5g}", response.order,
         f"{theirs[0] * 1e12:.3f}", f"{ours[0] * 1e12:.3f}", f"{sink['elmore'] * 1e12:.3f}",
         f"{theirs[1] * 1e12:.3f}", f"{ours[1] * 1e12:.3f}", f"{percent(ours[0], theirs[0]):+.2f}",
         f"{percent(ours[1], theirs[1]):+.2f}", f"{percent(sink['elmore'], theirs[0]):+.2f}",
-        f"{percent(two[0], theirs[0]):+.2f}", f"{percent(two[1], theirs[1]):+.2f}", f"{worst_share:.3f}"]))
+        f"{percent(two[0], theirs[0]):+.2f}", f"{percent(two[1], theirs[1]):+.2f}", f"{worst_share:.3f}",
+        f"{elmore:.3f}" if slowest else ""]))
     departure = None
     if departs:
         departure = [design, net.name, record["class"], pin.node, edge, f"{transition * 1e9:.5g}",

@@ -26,7 +26,7 @@ PROBE_INDEXES = (0, -1)          # the smallest and largest transitions, reporte
 LOAD_SHARE = 0.2                 # of the stage bound: 1% or 0.4 ps
 
 EDGES = {"fall": "A ^ -> Y v", "rise": "A v -> Y ^"}      # driver output edge, report_dcalc arc line
-HEADER = ["driver output", "transition ns", "pin cap fF", "ngspice receiver ps", "ngspice lumped ps",
+HEADER = ["driver output", "quantity", "transition ns", "pin cap fF", "ngspice receiver ps", "ngspice lumped ps",
           "OpenSTA ps", "lumped error %", "OpenSTA error %", "lumped of its share", "OpenSTA of bound"]
 
 
@@ -97,11 +97,10 @@ def receiver_deck(corner, thresholds, transition, net, capacitance, lumped):
         netlist=str(kit.stdcell_spice()), temp=corner.temp, vdd=vdd, input="a", ramp=ramp,
         driver_pins=" ".join(driver_pins[p] for p in cell.ports), wire="\n".join(wire), receiver=receiver,
         step=f"{stop / RESOLUTION:.4g}", stop=f"{stop:.4g}", max_step=f"{stop / RESOLUTION:.4g}",
-        output=spice_node(net.driver),
-        input_rise_level=f"{thresholds.input_rise / 100 * vdd:.6g}",
-        input_fall_level=f"{thresholds.input_fall / 100 * vdd:.6g}",
-        output_rise_level=f"{thresholds.output_rise / 100 * vdd:.6g}",
-        output_fall_level=f"{thresholds.output_fall / 100 * vdd:.6g}")
+        output=spice_node(net.driver), sink=spice_node(net.receiver), derate=f"{thresholds.derate:g}",
+        **{f"{name}_level": f"{getattr(thresholds, name) / 100 * vdd:.6g}"
+           for name in ("input_rise", "input_fall", "output_rise", "output_fall", "lower_rise", "upper_rise",
+                        "lower_fall", "upper_fall")})
 
 
 # OPENSTA
@@ -165,7 +164,7 @@ def run_sta(library, transition, folder):
 # VERDICT
 
 def worst_edge(shares):
-    """The edge with the largest share; the first such edge on a tie."""
+    """The edge (or edge and quantity) with the largest share; the first such on a tie."""
     edge = max(shares, key=lambda name: shares[name])
     return edge, shares[edge]
 
@@ -184,32 +183,42 @@ def judge(real, sta, corner_name, listed):
 
 # CHECK
 
+QUANTITIES = ("delay", "slew", "sink_delay", "sink_slew")     # at the driver pin and at the receiver pin
+
+
 def load_judged(real, lumped, key, listed, what):
-    """The receiver's load: a capacitor of the pin capacitance against the real receiver, edge by edge."""
-    shares = {e: flow.share_of_bound(lumped[e], real[e]) / LOAD_SHARE for e in EDGES}
-    edge, worst = worst_edge(shares)
-    error = 100 * (lumped[edge] - real[edge]) / real[edge]
+    """The receiver's load: a capacitor of the pin capacitance against the real receiver, for every
+    edge and quantity, judged against the load's share of the stage bound."""
+    shares = {point: flow.share_of_bound(lumped[point], real[point]) / LOAD_SHARE for point in real}
+    point, worst = worst_edge(shares)
+    error = 100 * (lumped[point] - real[point]) / real[point]
+    edge, quantity = point
     problem = flow.verdict(worst <= 1.0, key, listed,
-                           f"{what}: a capacitor of the pin capacitance puts the driver {error:+.2f}% off the real "
-                           f"receiver on the {edge} edge ({worst:.2f} of the load's share of the stage bound)")
-    return edge, worst, flow.status(worst <= 1.0, key, listed), problem
+                           f"{what}: a capacitor of the pin capacitance puts the {quantity.replace('_', ' ')} "
+                           f"{error:+.2f}% off the real receiver on the {edge} edge ({worst:.2f} of the load's share "
+                           "of the stage bound)")
+    return point, worst, flow.status(worst <= 1.0, key, listed), problem
 
 
 def receiver_runs(corner, thresholds, transition, net, capacitance, folder):
-    """Driver delays of each edge with the real receiver, and with a capacitor of the edge's own pin
-    capacitance (rise for a rising net) in its place."""
+    """Delays and slews of each edge at the driver and receiver pins with the real receiver, and with a
+    capacitor of the edge's own pin capacitance (rise for a rising net) in its place.
+
+    Each run is given the larger capacitance for its length and step, so that all three share them.
+    """
+    names = [f"{edge}_{quantity}" for edge in EDGES for quantity in QUANTITIES]
     jobs = [(receiver_deck(corner, thresholds, transition * 1e-9, net, value, kind != "real"),
-             folder / f"receiver_{kind}_{transition:g}", ("fall_delay", "rise_delay"))
-            for kind, value in (("real", 0.0), ("rise", capacitance[0]), ("fall", capacitance[1]))]
+             folder / f"receiver_{kind}_{transition:g}", names)
+            for kind, value in (("real", max(capacitance)), ("rise", capacitance[0]), ("fall", capacitance[1]))]
     runs = runner.run_many(jobs, flow.workers())
     for run in runs:
         if isinstance(run, Exception):
             raise run
-    real = {e: runs[0].results[f"{e}_delay"] for e in EDGES}
-    lumped = {"rise": runs[1].results["rise_delay"], "fall": runs[2].results["fall_delay"]}
-    for delays in (real, lumped):
-        if not all(value > 0 for value in delays.values()):
-            raise ReceiverError(f"ngspice delays {delays} are not positive")
+    real = {(e, q): runs[0].results[f"{e}_{q}"] for e in EDGES for q in QUANTITIES}
+    lumped = {(e, q): runs[1 if e == "rise" else 2].results[f"{e}_{q}"] for e in EDGES for q in QUANTITIES}
+    for figures in (real, lumped):
+        if not all(value > 0 for value in figures.values()):
+            raise ReceiverError(f"ngspice delays and slews {figures} are not all positive")
     return real, lumped
 
 
@@ -237,25 +246,30 @@ def receiver_check(corner_name, build="build", rows=None):
         real, lumped = receiver_runs(corner, thresholds, transition, net, capacitance, folder / "runs")
         sta = run_sta(library, transition, folder / "runs" / "receiver_sta") if position == TRANSITION_INDEX else {}
         for edge in EDGES:
-            report.append([edge, f"{transition:g}", f"{capacitance[0 if edge == 'rise' else 1] * 1e15:.4f}",
-                           f"{real[edge] * 1e12:.2f}", f"{lumped[edge] * 1e12:.2f}",
-                           f"{sta[edge] * 1e12:.2f}" if sta else "",
-                           f"{100 * (lumped[edge] - real[edge]) / real[edge]:+.2f}",
-                           f"{100 * (sta[edge] - real[edge]) / real[edge]:+.2f}" if sta else "",
-                           f"{flow.share_of_bound(lumped[edge], real[edge]) / LOAD_SHARE:.3f}",
-                           f"{flow.share_of_bound(sta[edge], real[edge]):.3f}" if sta else ""])
+            for quantity in QUANTITIES:
+                point = (edge, quantity)
+                by_sta = sta.get(edge) if quantity == "delay" else None
+                report.append([edge, quantity.replace("_", " "), f"{transition:g}",
+                               f"{capacitance[0 if edge == 'rise' else 1] * 1e15:.4f}",
+                               f"{real[point] * 1e12:.2f}", f"{lumped[point] * 1e12:.2f}",
+                               f"{by_sta * 1e12:.2f}" if by_sta else "",
+                               f"{100 * (lumped[point] - real[point]) / real[point]:+.2f}",
+                               f"{100 * (by_sta - real[point]) / real[point]:+.2f}" if by_sta else "",
+                               f"{flow.share_of_bound(lumped[point], real[point]) / LOAD_SHARE:.3f}",
+                               f"{flow.share_of_bound(by_sta, real[point]):.3f}" if by_sta else ""])
         if position == TRANSITION_INDEX:
-            edge, worst, state, problem = load_judged(real, lumped, LOAD_KEY, listed,
-                                                      f"{CELL} into a real {CELL} at {transition:g} ns")
-            lines.append(f"Receiver load: {state}, worst on the {edge} edge at {worst:.3f} of its share")
+            point, worst, state, problem = load_judged(real, lumped, LOAD_KEY, listed,
+                                                       f"{CELL} into a real {CELL} at {transition:g} ns")
+            lines.append(f"Receiver load: {state}, worst {point[1].replace('_', ' ')} on the {point[0]} edge at "
+                         f"{worst:.3f} of its share")
             problems += [problem] if problem else []
-            edge, worst, state, problem = judge(real, sta, corner_name, listed)
+            edge, worst, state, problem = judge({e: real[(e, "delay")] for e in EDGES}, sta, corner_name, listed)
             lines.append(f"Receiver case: {state}, worst on the {edge} edge at {worst:.3f} of the stage bound")
             problems += [problem] if problem else []
         else:
             probes.append((transition, real, lumped))
 
-    worst_probe = max((worst_edge({e: flow.share_of_bound(lumped[e], real[e]) / LOAD_SHARE for e in EDGES})[1],
+    worst_probe = max((worst_edge({p: flow.share_of_bound(lumped[p], real[p]) / LOAD_SHARE for p in real})[1],
                        transition) for transition, real, lumped in probes)
     key = f"{LOAD_KEY}:probe:{corner_name}"
     problem = flow.verdict(worst_probe[0] <= 1.0, key, listed,
@@ -266,7 +280,7 @@ def receiver_check(corner_name, build="build", rows=None):
                  f"{worst_probe[1]:g} ns")
     problems += [problem] if problem else []
     flow.write_csv(folder / "receiver.csv",
-                   ["driver_output", "transition_ns", "pin_capacitance_ff", "ngspice_receiver_ps", "ngspice_lumped_ps",
-                    "opensta_ps", "lumped_error_pct", "opensta_error_pct", "lumped_share_of_load_share",
-                    "opensta_share_of_bound"], report)
+                   ["driver_output", "quantity", "transition_ns", "pin_capacitance_ff", "ngspice_receiver_ps",
+                    "ngspice_lumped_ps", "opensta_ps", "lumped_error_pct", "opensta_error_pct",
+                    "lumped_share_of_load_share", "opensta_share_of_bound"], report)
     return report, lines, problems

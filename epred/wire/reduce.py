@@ -1,7 +1,10 @@
 from dataclasses import dataclass
 
 import numpy as np
+import scipy.linalg
 from scipy.optimize import brentq
+
+from epred.wire.tree import conductance
 
 ONE_POLE = 1e-6                  # |m2 - m1^2| / m1^2 under which a sink is a single pole
 LUMPED = 1e-12                   # |y2| / (y1^2 * 1 ohm) under which a net is one capacitor
@@ -40,7 +43,8 @@ class Response:
     """A sink's transfer function as poles and residues, H(s) = sum k / (s - p).
 
     The order is 'driver' (the sink is the driver node and takes its waveform unchanged),
-    'one-pole', or the Pade approximant it came from ('pade23', 'pade12', 'pade02').
+    'one-pole', 'projection' (the whole net's reduced model), or the Pade approximant it came from
+    ('pade12', 'pade02').
     """
     order: str
     poles: tuple = ()
@@ -51,11 +55,7 @@ class Response:
         return float(sum(k / p ** 2 for k, p in zip(self.residues, self.poles)))
 
 
-# Three poles first: a near sink of a fanout sees both its own fast charging and the slow tail of
-# the far branches, which two poles cannot hold together (its 20-80% slew came out 15% short).
-LADDER = (("pade23", 2, 3), ("pade12", 1, 2), ("pade02", 0, 2))
-TWO_POLE = LADDER[1:]
-MOMENTS = 5                      # m1 to m5, as the first rung needs
+TWO_POLE = (("pade12", 1, 2), ("pade02", 0, 2))
 
 
 def pade(moments, numerator, denominator, order=None):
@@ -93,8 +93,8 @@ def pade(moments, numerator, denominator, order=None):
                     tuple(float(k / scale) for k in residues))
 
 
-def sink_response(moments, net="", sink="", ladder=LADDER):
-    """A sink's response from its transfer moments m1, m2, ...
+def sink_response(moments, net="", sink="", ladder=TWO_POLE):
+    """A sink's two-pole response from its transfer moments m1, m2, ...
 
     The first rung of the ladder whose poles are all real and negative is taken. A sink whose
     m2 equals m1^2 is one pole at -1/m1, and a sink at the driver node (m1 = 0) passes the
@@ -113,6 +113,54 @@ def sink_response(moments, net="", sink="", ladder=LADDER):
             return found
     raise ReduceError(f"net {net}, sink {sink}: no Pade approximant of {', '.join(o for o, _, _ in ladder)} has "
                       f"real negative poles (m1 = {m1:g}, m2 = {m2:g}, m3 = {moments[2]:g})")
+
+
+# PROJECTION
+# Two poles cannot hold both a near sink's own fast charging and the slow tail of a fanout's far
+# branches (its 20-80% slew came out 15% short), and a Pade approximant of higher order can have
+# complex poles where its lower rungs miss. The net is therefore projected onto the span of its
+# moment vectors m0 to m5, which keeps G and C symmetric and positive, so every pole is real and
+# negative and the first six moments of every node are kept.
+
+def projection(moments, net=""):
+    """Poles and, for every node but the driver, residues of the net projected onto its moments.
+
+    `moments` is a tree.Moments. Returns the poles (s^-1) and a residue array of one row a node,
+    the driver's row zero.
+    """
+    count = len(moments.nodes)
+    matrix = conductance(count, moments.edges)
+    inner, source = matrix[1:, 1:], -matrix[1:, 0].toarray().ravel()
+    capacitance = moments.capacitance[1:]
+    basis = []
+    for vector in moments.m[:, 1:]:
+        size = np.linalg.norm(vector)
+        if size == 0.0:
+            break
+        remainder = vector / size
+        for _ in range(2):
+            for unit in basis:
+                remainder = remainder - (unit @ remainder) * unit
+        if np.linalg.norm(remainder) <= 1e-9:
+            break
+        basis.append(remainder / np.linalg.norm(remainder))
+    if not basis:
+        raise ReduceError(f"net {net}: no moment vector to project on")
+    basis = np.array(basis).T
+    reduced_g = basis.T @ (inner @ basis)
+    reduced_c = basis.T @ (capacitance[:, None] * basis)
+    try:
+        constants, modes = scipy.linalg.eigh(reduced_c, reduced_g)
+    except np.linalg.LinAlgError as error:
+        raise ReduceError(f"net {net}: the projected network has no modes ({error})") from None
+    # a mode far faster than the slowest acts at once and is left to the direct term
+    keep = constants > 1e-9 * constants.max()
+    if not keep.any() or constants.min() < -1e-9 * constants.max():
+        raise ReduceError(f"net {net}: the projected network's time constants {constants} are not positive")
+    weights = (modes.T @ (basis.T @ source))[keep] / constants[keep]
+    residues = np.zeros((count, int(keep.sum())))
+    residues[1:] = (basis @ modes)[:, keep] * weights
+    return -1.0 / constants[keep], residues
 
 
 # CLOSED-FORM RESPONSE
@@ -168,6 +216,14 @@ def crossings(response, times, voltages, levels, rising):
     return found
 
 
+def levels(thresholds, rising):
+    """Percentages of the swing: the driver pin's output threshold, the sink's input threshold,
+    and the slew thresholds in the order the edge crosses them."""
+    if rising:
+        return thresholds.output_rise, thresholds.input_rise, thresholds.lower_rise, thresholds.upper_rise
+    return thresholds.output_fall, thresholds.input_fall, thresholds.upper_fall, thresholds.lower_fall
+
+
 def delay_and_slew(response, times, voltages, vdd, thresholds, rising):
     """Delay from the driver pin to the sink and the sink's Liberty slew, both in s.
 
@@ -175,12 +231,7 @@ def delay_and_slew(response, times, voltages, vdd, thresholds, rising):
     output threshold of the driver waveform to the input threshold at the sink. `rising` is
     the edge of the net.
     """
-    if rising:
-        at_driver, at_sink = thresholds.output_rise, thresholds.input_rise
-        first, second = thresholds.lower_rise, thresholds.upper_rise
-    else:
-        at_driver, at_sink = thresholds.output_fall, thresholds.input_fall
-        first, second = thresholds.upper_fall, thresholds.lower_fall
+    at_driver, at_sink, first, second = levels(thresholds, rising)
     start, = crossings(Response("driver"), times, voltages, [at_driver / 100 * vdd], rising)
     middle, early, late = crossings(response, times, voltages, [level / 100 * vdd for level in (at_sink, first, second)],
                                     rising)

@@ -85,14 +85,21 @@ def reduce_net(parsed, net, capacitance):
             model = reduce.pi_model(*found.y[:3], net=net.name)
             entry["pi"] = [model.near, model.resistance, model.far]
         except reduce.ReduceError as error:
-            entry["failed"] = str(error)
+            entry["pi_failed"] = str(error)
+        try:
+            poles, residues = reduce.projection(found, net.name)
+        except reduce.ReduceError as error:
+            poles, entry["failed"] = None, str(error)
         for pin in net.sinks:
-            moments = [float(value) for value in found.m[1:, found.index(pin.node)]]
+            index = found.index(pin.node)
+            moments = [float(value) for value in found.m[1:, index]]
             sink = {"m": moments, "elmore": -moments[0]}
-            try:
-                sink["response"] = as_record(reduce.sink_response(moments, net.name, pin.node))
-            except reduce.ReduceError as error:
-                sink["failed"] = str(error)
+            if moments[0] == 0.0:
+                sink["response"] = as_record(reduce.Response("driver"))
+            elif poles is not None:
+                sink["response"] = as_record(reduce.Response("projection", tuple(poles), tuple(residues[index])))
+            else:
+                sink["failed"] = f"net {net.name}, sink {pin.node}: no projection of the net"
             try:
                 sink["two_pole"] = as_record(reduce.sink_response(moments, net.name, pin.node, reduce.TWO_POLE))
             except reduce.ReduceError as error:
@@ -134,8 +141,8 @@ def wire_step(corner_name, build="build", rows=None, nets=None, designs=None):
             record["cpu_seconds"] = time.process_time() - started
             results[net.name] = record
             for edge, entry in record["edges"].items():
-                if "failed" in entry:
-                    failures.append(f"{design} net {net.name} ({edge}): {entry['failed']}")
+                failures += [f"{design} net {net.name} ({edge}): {entry[key]}" for key in ("pi_failed", "failed")
+                             if key in entry]
                 failures += [f"{design} net {net.name} ({edge}): {sink['failed']}"
                              for sink in entry["sinks"].values() if "failed" in sink]
             orders = sorted({sink["response"]["order"] for entry in record["edges"].values()

@@ -4,9 +4,7 @@ import numpy as np
 import scipy.sparse
 import scipy.sparse.linalg
 
-from epred.wire.reduce import MOMENTS
-
-ORDERS = MOMENTS                 # transfer moments m1 up; the pi model takes y1 to y3 of them
+ORDERS = 5                       # m1 to m5, which with m0 span the projection; the pi model takes y1 to y3
 
 
 class TreeError(RuntimeError):
@@ -21,6 +19,7 @@ class Moments:
     m: np.ndarray                    # (ORDERS + 1, nodes), m[0] = 1
     y: np.ndarray                    # y1 to y(ORDERS)
     capacitance: np.ndarray          # F at each node, pins and coupling included
+    edges: list                      # (node index, node index, ohm)
     loops: bool                      # True where the nodal solve gave them
 
     def index(self, node):
@@ -67,7 +66,7 @@ def moments(net, ground, pin_capacitance):
         m = nodal(len(names), capacitance, edges)
         loops = True
     y = np.array([capacitance @ m[order - 1] for order in range(1, ORDERS + 1)])
-    return Moments(names, m, y, capacitance, loops)
+    return Moments(names, m, y, capacitance, edges, loops)
 
 
 def tree_order(count, edges):
@@ -110,15 +109,20 @@ def path_tracing(count, capacitance, edges):
     return m
 
 
-def nodal(count, capacitance, edges):
-    """m[k] from the conductance matrix with the driver node held: G m[k] = -C m[k-1]."""
+def conductance(count, edges):
+    """The network's conductance matrix, driver node included, as a sparse matrix."""
     rows, columns, values = [], [], []
     for first, second, ohms in edges:
-        conductance = 1.0 / ohms
+        siemens = 1.0 / ohms
         rows += [first, second, first, second]
         columns += [first, second, second, first]
-        values += [conductance, conductance, -conductance, -conductance]
-    matrix = scipy.sparse.csc_matrix((values, (rows, columns)), shape=(count, count))[1:, 1:]
+        values += [siemens, siemens, -siemens, -siemens]
+    return scipy.sparse.csc_matrix((values, (rows, columns)), shape=(count, count))
+
+
+def nodal(count, capacitance, edges):
+    """m[k] from the conductance matrix with the driver node held: G m[k] = -C m[k-1]."""
+    matrix = conductance(count, edges)[1:, 1:]
     try:
         solve = scipy.sparse.linalg.splu(matrix.tocsc())
     except RuntimeError as error:

@@ -15,6 +15,8 @@ module nets (
   input  in_fanout_3_near,
   input  in_fanout_5,
   input  in_fanout_8,
+  input  in_fanout_3_chain,
+  input  in_fanout_7_shallow,
   input  in_degenerate_single_rc,
   input  in_degenerate_sink_on_driver,
   input  side,
@@ -104,6 +106,30 @@ module nets (
   sg13g2_nand2_1 r7_fanout_8 (.A(side), .B(fanout_8), .Y(r7_fanout_8_out));
   wire r8_fanout_8_out;
   sg13g2_inv_1 r8_fanout_8 (.A(fanout_8), .Y(r8_fanout_8_out));
+  wire fanout_3_chain;
+  sg13g2_inv_1 d_fanout_3_chain (.A(in_fanout_3_chain), .Y(fanout_3_chain));
+  wire r1_fanout_3_chain_out;
+  sg13g2_inv_1 r1_fanout_3_chain (.A(fanout_3_chain), .Y(r1_fanout_3_chain_out));
+  wire r2_fanout_3_chain_out;
+  sg13g2_inv_1 r2_fanout_3_chain (.A(fanout_3_chain), .Y(r2_fanout_3_chain_out));
+  wire r3_fanout_3_chain_out;
+  sg13g2_inv_1 r3_fanout_3_chain (.A(fanout_3_chain), .Y(r3_fanout_3_chain_out));
+  wire fanout_7_shallow;
+  sg13g2_inv_1 d_fanout_7_shallow (.A(in_fanout_7_shallow), .Y(fanout_7_shallow));
+  wire r1_fanout_7_shallow_out;
+  sg13g2_inv_1 r1_fanout_7_shallow (.A(fanout_7_shallow), .Y(r1_fanout_7_shallow_out));
+  wire r2_fanout_7_shallow_out;
+  sg13g2_inv_1 r2_fanout_7_shallow (.A(fanout_7_shallow), .Y(r2_fanout_7_shallow_out));
+  wire r3_fanout_7_shallow_out;
+  sg13g2_inv_1 r3_fanout_7_shallow (.A(fanout_7_shallow), .Y(r3_fanout_7_shallow_out));
+  wire r4_fanout_7_shallow_out;
+  sg13g2_inv_1 r4_fanout_7_shallow (.A(fanout_7_shallow), .Y(r4_fanout_7_shallow_out));
+  wire r5_fanout_7_shallow_out;
+  sg13g2_inv_1 r5_fanout_7_shallow (.A(fanout_7_shallow), .Y(r5_fanout_7_shallow_out));
+  wire r6_fanout_7_shallow_out;
+  sg13g2_inv_1 r6_fanout_7_shallow (.A(fanout_7_shallow), .Y(r6_fanout_7_shallow_out));
+  wire r7_fanout_7_shallow_out;
+  sg13g2_inv_1 r7_fanout_7_shallow (.A(fanout_7_shallow), .Y(r7_fanout_7_shallow_out));
   wire degenerate_single_rc;
   sg13g2_inv_1 d_degenerate_single_rc (.A(in_degenerate_single_rc), .Y(degenerate_single_rc));
   wire r1_degenerate_single_rc_out;

@@ -28,11 +28,12 @@ calls `make test`. `make help` lists the targets and these variables:
 
 | variable | default | meaning |
 | --- | --- | --- |
-| `CORNER` | `typ_1p20V_25C` | corner of `make device`, `make pins`, `make stage` and `make check`, one of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; for `make device` and `make check` also sf_1p20V_25C and fs_1p20V_25C |
+| `CORNER` | `typ_1p20V_25C` | corner of `make device`, `make pins`, `make wire`, `make wire-check`, `make stage` and `make check`, one of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; for `make device` and `make check` also sf_1p20V_25C and fs_1p20V_25C |
 | `CORNERS` | the three Liberty corners | corners that `make corners` (and so `make run` and `make test`) builds |
 | `SECTIONS` | `sf_1p20V_25C fs_1p20V_25C` | device-only sections that `make sections` (and so `make run`) fits and checks |
 | `JOBS` | the cores this process may use | steps of several corners or sections that run at once |
 | `CELLS` | every built cell | library cells for `make stage` |
+| `NETS` | every net of the test designs | nets for `make wire`, which keeps the other nets' current results |
 | `PYTHON` | `.venv/bin/python` | interpreter for the steps |
 
 The Makefile sets `PDK=ihp-sg13g2` for every step, because the machine's environment may hold another kit's
@@ -51,8 +52,8 @@ name. `PDK_ROOT` defaults to /opt/pdk.
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on the list of unmet items in
 `signoff/pending`, which CI prints. The project does not repeat the checks that `signoff` makes.
 
-The Python packages are numpy, scipy, lmfit and liberty-parser, with pytest for the tests. All are served by
-PyPI, so none is replaced.
+The Python packages are numpy, scipy, lmfit, liberty-parser and matplotlib (the wire check's histograms),
+with pytest for the tests. All are served by PyPI, so none is replaced.
 
 ## Flow
 
@@ -61,8 +62,10 @@ PyPI, so none is replaced.
 | device | `make device` | `build/devices/CORNER/`: I-V, swing and C-V tables, `params.json`, `card.lib` |
 | pins | `make pins` | `build/pins/CORNER.json`: rise and fall capacitance of every input pin of the library cells |
 | stage | `make stage` (the pin step first; `CELLS=...` for some cells only) | `build/stage/CORNER/CELL.json`, `build/lib/epred_sg13g2_CORNER.lib` |
+| wire | `make wire` (the pin step first; `NETS=...` for some nets only) | `build/wire/CORNER/DESIGN.json`: moments, pi model and sink responses of every net of the test designs, for each edge |
+| wire check | `make wire-check` (signoff runs it as the bench `wire`) | `build/check/CORNER/wire_accuracy.csv`, `wire_elmore.csv`, `wire_histogram.csv`, `wire_histogram_CLASS.png`, `wire_benchmark.csv` |
 | check | `make check` (`--device-only` for a section without cells) | `build/devices/CORNER/accuracy.csv`, `bins.csv`, `short_channel.csv`, `swing.csv`, `rails.csv`, `guards.csv`, `ranges.csv`, `build/check/CORNER/card_playback.csv`, `probe.csv`, `stage_accuracy.csv`, `switching.csv`, `benchmark.csv`, `receiver.csv` |
-| corners | `make corners` | the device, pin, stage and check steps of every corner in `CORNERS` |
+| corners | `make corners` | the device, pin, stage, wire and check steps of every corner in `CORNERS` |
 | sections | `make sections` | the device step and the device checks of every section in `SECTIONS` |
 | signoff | `make signoff` | `build/signoff/epred/report.json` |
 
@@ -80,11 +83,13 @@ width series at L = 0.13 um, in each of the five sections of `cornerMOSlv.lib`. 
 no Liberty corner, so they run as `sf_1p20V_25C` and `fs_1p20V_25C` in `make device` and `make check` only.
 | where | runs |
 | --- | --- |
-| `make test` and so CI | unit tests; device, pin, stage and check steps of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, each with its own device fits and card playback; `signoff run` with its planted faults |
+| `make test` and so CI | unit tests; device, pin, stage, wire and check steps of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, each with its own device fits and card playback; `signoff run` with its planted faults and the wire check as a bench |
 | `make run` | the same three corners, then the device step and device checks of sf_1p20V_25C and fs_1p20V_25C |
 
-A corner that `signoff/pending` leaves out (fast_1p32V_m40C, whose mos_ff fits miss) gets its device step and
-device checks, and no pins, stages or Liberty. The steps of several corners run at once, `JOBS` at a time,
+A corner that `signoff/pending` leaves out gets its device step and device checks, and no pins, stages, wire
+results or Liberty. A corner is left out by a row `epred:liberty:CORNER/present` or by the row of its device
+section (fast_1p32V_m40C by `own:device:section:mos_ff`, whose fits miss). signoff judges the fast corner
+through the wire bench, whose rows there stand in `signoff/pending`, so it no longer fails on the missing lib. The steps of several corners run at once, `JOBS` at a time,
 because one section's NMOS fits keep a core busy long after its PMOS fits have finished.
 
 `make check` fails when any fitted device misses its bound on the unseen or held-out bias grid, and that gate
@@ -102,6 +107,24 @@ or cell, a missing kit file, ngspice or another tool missing from PATH, a missin
 card, and a card that ngspice warns about. A
 cell named in `CELLS` that is not a built library cell is refused before any work starts.
 
+The wire step reads SPEF (IEEE 1481, as OpenRCX writes it) and reduces every net of the test designs:
+`tests/cases/nets/nets.spef`, written by `tests/cases/nets/make_nets.py` from the ORFS platform's per-layer
+resistance and capacitance, and `tests/fixtures/routed/routed.spef`, a small comparator placed and routed
+with ORFS on ihp-sg13g2 by `tests/fixtures/routed/make_routed.sh`, which is not run in CI. Coupling
+capacitance is taken to ground at each end with a factor of 1. SPEF holds wire capacitance only, so each
+receiver's pin capacitance from the pin step is added at its sink before the moments. A garbled SPEF line
+stops the step with its file and line. A net or sink with no stable model is printed as such and given no
+figures, and the wire check fails it. `make wire-check` prints, for each net class, the worst error of the
+sink responses and of the two-pole responses against ngspice, every sink where the Elmore delay departs from
+the simulated 50% delay by more than 10% or 2 ps with the reason, and the figures that signoff's `spec` rows
+bound (`CLASS_share`, the worst error as a share of 5% or 2 ps).
+
+The pin capacitance is the charge drawn until the input crosses the Liberty input threshold, over the swing
+to that point, at the second transition of the cell's index. The wire step adds exactly these values at the
+sinks, and the Liberty carries them as `rise_capacitance` and `fall_capacitance` with their mean as
+`capacitance`. The check step compares inv_1 driving 20 um of Metal2 into a real inv_1 with the same run
+using a capacitor of the pin capacitance.
+
 ## What is built
 
 The typical and slow corners (typ_1p20V_25C and slow_1p08V_125C) are built for sg13g2_inv_1 and
@@ -111,7 +134,7 @@ the mos_ff NMOS fits do not yet, so that section stands in `signoff/pending` wit
 card. The mos_tt card is kept as a
 sample in `doc/samples/card_mos_tt.lib`; a user simulates a cell on it by including the card in place of
 `.lib cornerMOSlv.lib mos_tt`, since the card defines `sg13_lv_nmos` and `sg13_lv_pmos` itself. The card
-carries DC currents only. Power and leakage are not
-written yet, and neither are the other cells, the fast corner, the wire step (SPEF, moments, pi
-models), SDF and the peer comparison with OpenSTA. Each such item stands in `signoff/pending` with its reason,
+carries DC currents only. The wire step (SPEF, moments, pi models and sink responses) is built and checked
+against ngspice at both built corners. Power and leakage are not written yet, and neither are the other
+cells, the fast corner, the stage through wires, SDF and the peer comparison with OpenSTA. Each such item stands in `signoff/pending` with its reason,
 and `make pending` prints the list. The notes in `doc/` describe the method and the measured results.
