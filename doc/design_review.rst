@@ -76,7 +76,8 @@ First review
      - medium
      - The fault is judged at the near sink of a fanout net whose other branch is long. A failed [0/2]
        fallback is a failing check that names net and sink.
-     - pending ``own:fault:elmore-upstream``, ``own:wire:two-pole``
+     - ``tests/faults/elmore_upstream.patch`` with its ``[[fault]]`` on ``wire_near_sink_typ_1p20V_25C``, the
+       near branch lengthened to 40 um (W3 below); a sink with no model fails the wire check by net and sink
    * - R8
      - The pi-swap fault rebuilt only the stage step, so the copy read the clean pi file.
      - medium
@@ -116,7 +117,9 @@ Second review
      - SPEF is taken to hold wire capacitance only. The receivers' pin capacitance, characterised per corner
        before the wire step, is added at each sink node before any moment is computed. The ngspice
        reference uses real receivers and no added capacitors.
-     - pending ``own:wire:pin-capacitance``
+     - ``wire.step.pin_capacitance``, ``tests/test_tree.py`` (a pin at the sink moves the moments as the
+       hand calculation gives), the wire check's reference with the same capacitors; the receiver case,
+       pending ``own:wire:pin-capacitance``
    * - S2
      - A net of one R and one C has m2 = m1^2 and m3 = m1^3, so the Pade [1/2] system is singular and the
        [0/2] fallback has b2 = 0. Rounding then decides whether the sink gets a delay. A sink at the driver
@@ -124,7 +127,8 @@ Second review
      - medium
      - A one-pole response with time constant -m1 is used where m2 equals m1^2 within a relative
        tolerance, and the driver waveform passes unchanged where m1 is zero. Both nets become test cases.
-     - pending ``own:wire:two-pole``
+     - ``reduce.sink_response`` and ``tests/test_reduce.py``; the nets ``degenerate_single_rc`` and
+       ``degenerate_sink_on_driver`` in the wire check
 
 Review of the device-step changes
 ---------------------------------
@@ -396,3 +400,65 @@ shift.
      - low
      - The note gives |Vds| in NMOS convention, with the gate taken from the acting source.
      - ``doc/method.rst``, ``tests/test_bsim3.py`` (a reversed device with the shift is antisymmetric)
+
+Review of the wire step
+-----------------------
+
+The wire step departs from the plan in its sink responses, first a Pade ladder with a three-pole rung and then
+the projection, and in the definition of the pin capacitance. One reviewer who had only the specification, the
+plan and a description of the change (the ladder and the new pin capacitance) reviewed it. It worked its cases
+in ngspice on the kit netlist and on random fanout trees against their exact modal solution, and stopped at
+four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A capacitor of the pin capacitance puts the receiver case's slews 7 to 18% short of the real receiver
+       (rising sink slew -14.1% at 0.0966 ns, -18.4% at 0.0186 ns), and nothing measured slew. The settled
+       charge misses both ways (+9.6% in delay, -10.9% in slew on short_m2_5).
+     - high
+     - The receiver case now measures delay and slew at the driver and receiver pins and gates all four at the
+       load's share. The slews miss, so the case stands in ``signoff/pending`` with its figures. A second
+       receiver capacitance for the charge past the input threshold, as in Liberty's receiver_capacitance1
+       and 2, is not built.
+     - ``make check`` (``receiver.csv``), ``receiver.load_judged`` and its tests; pending
+       ``own:wire:pin-capacitance`` and ``own:wire:pin-capacitance:probe:CORNER``
+   * - W2
+     - The Pade ladder has gaps. On a tree of three sinks [2/3] has complex poles and [1/2] misses the slew by
+       10.5% (1.74 of the bound). On a tree of seven sinks a sink with m2/m1^2 = 1.0025 gets no model at all,
+       where one pole would be 0.03 of the bound. 9 of 12,720 random sink points missed.
+     - high
+     - The gated response is the net projected onto its moment vectors m0 to m5, whose poles are real and
+       negative by construction. The two Pade rungs stay as the reported two-pole response. Both trees are
+       test nets of the fanout class (fanout_3_chain, fanout_7_shallow) and pass.
+     - ``reduce.projection``, ``tests/test_reduce.py`` (exact on a small net, six moments kept on a large one,
+       60 random trees), ``make wire-check`` rows ``wire_fanout_CORNER``
+   * - W3
+     - The Elmore-upstream fault was caught only because every model vanished. The near sink (4 um) lies
+       under the 2 ps floor, so a model with the faulty -m1 would pass, and any stable rung would hide it.
+     - medium
+     - The near branch is 40 um, and Elmore is held to ngspice under the slowest input, where the 50% delay
+       is -m1 (worst 0.32 of the bound on a clean build). Under the fault the near sink's Elmore delay is
+       4.4 times the bound and the worst over all sinks 8.5 times.
+     - spec rows ``wire_near_sink_CORNER`` and ``wire_elmore_CORNER``, fault
+       ``tests/faults/elmore_upstream.patch``
+   * - W4
+     - At the slowest transition the receiver capacitor alone moves the driver delay -2.45% in the receiver
+       case (-3.96% on short_m2_5), which leaves too little of the stage bound for the device, the integration
+       and the interpolation.
+     - medium
+     - No fix yet. The same capacitor cannot serve every transition, and the case stands in
+       ``signoff/pending`` with the figures of both edges at the smallest and largest transition.
+     - pending ``own:wire:pin-capacitance:probe:CORNER``
+
+Checked while fixing: the reviewer's receiver-case delays (+0.70 and +0.64% at 0.0966 ns, +1.76 and +1.57% at
+0.0186 ns, -2.45 and -2.16% at 2.5074 ns) were rerun by the check step and agree. The same run showed signoff
+no longer failing on the fast corner's missing lib once the wire bench judges that corner, so the corner now
+stands out through the row of its device section.

@@ -8,7 +8,9 @@ copy of shared/ beside it, on two cores of this machine. That run built the thre
 ended with ``SIGNOFF OPEN`` and only rows of ``signoff/pending`` failing, so CI passed. The figures of the
 sf_1p20V_25C and fs_1p20V_25C sections, which CI no longer runs, come from the CI run of commit 91b2a28. The
 device files of typ, slow and fast and the typ Liberty of the two runs are byte for byte the same, since the
-sweeps and fits are deterministic.
+sweeps and fits are deterministic. The pin capacitances, the wire step, the receiver case and the sign-off come
+from the CI run of commit 6cd6e3c, ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone with a copy of
+shared/ beside it on all eight cores, which also ended with ``SIGNOFF OPEN`` and only listed rows failing.
 
 Sections
 --------
@@ -708,9 +710,9 @@ and no midpoint miss remained after refinement. The own checks of ``make check``
      - +0.075
      - -0.289
 
-The receiver case misses here too: OpenSTA with the written Liberty is +5.56% (fall) and +5.55% (rise) off
-ngspice with a real receiver, 1.11 of the stage bound, with the written pin capacitance of 3.557 fF
-(``own:liberty:pin-capacitance:sg13g2_inv_1/slow_1p08V_125C``). nand2_1's driver took its NMOS to
+With the settled pin capacitance of the run of 8f71539 (3.557 fF) OpenSTA with the written Liberty was +5.56%
+off ngspice in the receiver case here; with the charge to the input threshold it is within 0.073 of the stage
+bound (Receiver case below). nand2_1's driver took its NMOS to
 Vgs = 1.1802 V and Vbs = 0.1002 V, 0.2 mV past the region the fit covers, where a stack node dips under
 ground (``own:stage:visited:slow_1p08V_125C``). Yosys's abc refuses the two-cell library as it does at typ
 (``own:yosys:map:slow_1p08V_125C``). fast_1p32V_m40C is not built, because its mos_ff fits miss the device
@@ -719,8 +721,9 @@ bound; CI runs its device step and device checks, which print the listed misses.
 Pin capacitance
 ---------------
 
-The pin step wrote these rise and fall capacitances (fF) at each built corner (``build/pins/CORNER.json``),
-and the Liberty of each corner carries those of its built cells:
+The pin step wrote these rise and fall capacitances (fF) at each built corner (``build/pins/CORNER.json``), the
+charge drawn until the input crosses 50% over the swing to that point. The Liberty of each corner carries those
+of its built cells, and the wire step adds them at its sinks.
 
 .. list-table::
    :header-rows: 1
@@ -731,60 +734,217 @@ and the Liberty of each corner carries those of its built cells:
      - slow rise
      - slow fall
    * - sg13g2_inv_1 A
-     - 3.749
-     - 3.749
-     - 3.557
-     - 3.557
+     - 2.769
+     - 2.684
+     - 2.566
+     - 2.474
    * - sg13g2_nand2_1 A
-     - 3.749
-     - 3.749
-     - 3.557
-     - 3.557
+     - 2.734
+     - 2.654
+     - 2.547
+     - 2.439
    * - sg13g2_nand2_1 B
-     - 3.694
-     - 3.600
-     - 3.497
-     - 3.398
+     - 2.708
+     - 2.664
+     - 2.522
+     - 2.473
    * - sg13g2_nand3_1 A
-     - 3.749
-     - 3.749
-     - 3.557
-     - 3.557
+     - 2.715
+     - 2.620
+     - 2.538
+     - 2.405
    * - sg13g2_nand3_1 B
-     - 3.694
-     - 3.600
-     - 3.497
-     - 3.398
+     - 2.681
+     - 2.635
+     - 2.505
+     - 2.442
    * - sg13g2_nand3_1 C
-     - 3.685
-     - 3.578
-     - 3.485
-     - 3.370
+     - 2.710
+     - 2.655
+     - 2.526
+     - 2.476
    * - sg13g2_buf_8 A
-     - 9.690
-     - 9.690
-     - 9.114
-     - 9.114
+     - 7.263
+     - 6.976
+     - 6.754
+     - 6.450
 
-The A pins of inv_1, nand2_1 and nand3_1 drive the same transistor sizes and settle to the same charge. The
-pins of a21oi_1, mux2_1 and dfrbp_1 wait for their arcs (``own:pins:CELL``).
+The settled charge of the earlier definition was 3.749 fF for inv_1 A at typ. The pins of a21oi_1, mux2_1 and
+dfrbp_1 wait for their arcs (``own:pins:CELL``).
+
+Wire step
+---------
+
+``make wire`` reduced the 18 generated test nets (``tests/cases/nets``) and the 62 routed nets of the comparator
+(``tests/fixtures/routed``) at both built corners in 2.4 and 3.0 CPU-s, every net a tree. The wire check ran
+every sink against ngspice of its RC net at 18.6, 329.4 and 2507.4 ps, both edges
+(``build/check/CORNER/wire_accuracy.csv``), as signoff's bench ``wire``. Worst errors at typ, from its
+command log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - sink points
+     - delay %
+     - slew %
+     - share of bound
+     - two-pole delay %
+     - two-pole slew %
+     - Elmore delay %
+   * - short
+     - 24
+     - 1.16
+     - 0.00
+     - 0.000
+     - 1.16
+     - 0.00
+     - 1.16
+   * - medium
+     - 30
+     - 0.02
+     - 0.00
+     - 0.000
+     - 0.19
+     - 0.11
+     - 17.33
+   * - shielded
+     - 18
+     - 0.00
+     - 0.00
+     - 0.000
+     - 0.12
+     - 0.58
+     - 32.01
+   * - fanout
+     - 156
+     - 0.06
+     - 0.03
+     - 0.005
+     - 4.27
+     - 14.69
+     - 128.15
+   * - degenerate
+     - 18
+     - 0.09
+     - 0.00
+     - 0.000
+     - 0.09
+     - 0.00
+     - 0.09
+   * - routed
+     - 558
+     - 1.13
+     - 0.00
+     - 0.000
+     - 1.13
+     - 0.00
+     - 1.13
+
+The percentages of the short and routed nets are of delays under 1 ps, where the 2 ps floor sets the bound. The
+slow corner gave the same shares, with the fanout class at 0.005 and the two-pole slew at 14.52%. The two-pole
+columns leave out the sink of fanout_7_shallow that has no two-pole response. Elmore under the slowest input
+stayed within 0.324 of the bound at typ and 0.322 at slow (``wire_elmore_CORNER``).
+
+Elmore departs from the simulated 50% delay by more than 10% or 2 ps at 54 sink points at each corner, none of
+them routed (``build/check/CORNER/wire_elmore.csv``). At typ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - reason
+     - sink points
+     - Elmore error %
+   * - fanout
+     - near sink of a fanout
+     - 20
+     - +51.0 to +128.2
+   * - fanout
+     - resistive shielding
+     - 16
+     - +15.0 to +30.5
+   * - fanout
+     - one dominant pole
+     - 8
+     - +19.0 to +47.0
+   * - shielded
+     - resistive shielding
+     - 8
+     - +28.6 to +32.0
+   * - medium
+     - resistive shielding
+     - 2
+     - +17.3
+
+The largest departures are the near sinks of fanout_8 (+128.2%) and fanout_3_chain (+101.2%) at the fastest
+input. Histograms of the Elmore, two-pole and EPRED delay errors per class are in
+``build/check/CORNER/wire_histogram_CLASS.png`` and ``wire_histogram.csv``.
+
+CPU in the same runs, signoff's bench sharing the cores with its other checks (``wire_benchmark.csv``):
+EPRED took 0.26 to 8.1 CPU-s a class for moments, projection, two-pole and the closed-form delays and slews,
+and ngspice 0.7 to 19.4 CPU-s, a ratio of 2 to 15. The closed form's crossings are found by a Python root
+search at every sink point, twice (projection and two-pole), and take most of EPRED's share. The moment pass on
+random trees took 4.2 ms for 1,000 nodes and 49.8 ms for 10,000 nodes, 11.7 times for ten times the nodes.
+
+Receiver case
+-------------
+
+sg13g2_inv_1 drives 20 um of Metal2 (50.7 ohm, 3.38 fF in ten segments) into a second inv_1
+(``build/check/CORNER/receiver.csv``). The lumped runs put a capacitor of the pin capacitance of the edge in
+place of the receiver. At typ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver output
+     - transition ns
+     - delay, lumped against real
+     - sink slew, lumped against real
+     - OpenSTA delay against real
+   * - fall
+     - 0.0966
+     - +0.64%
+     - -7.45%
+     - -0.12%
+   * - rise
+     - 0.0966
+     - +0.69%
+     - -14.09%
+     - +0.56%
+   * - rise
+     - 0.0186
+     - +1.76%
+     - -18.40%
+     -
+   * - rise
+     - 2.5074
+     - -2.45%
+     - -11.43%
+     -
+
+OpenSTA with the written Liberty is now within 0.111 of the stage bound (0.073 at slow), where the settled
+charge had put it at +5.97%. The delays of the lumped runs hold the load's share of the stage bound (1% or
+0.4 ps) at the pin step's transition, 0.69 of it at typ and 0.57 at slow, but the slews miss it by up to 14
+times, and at the smallest and largest transitions the delays miss it too (``own:wire:pin-capacitance`` and
+``own:wire:pin-capacitance:probe:CORNER``).
 
 Sign-off
 --------
 
 ``signoff run signoff/epred.toml`` judged typ_1p20V_25C and slow_1p08V_125C and ended ``SIGNOFF OPEN``: lock,
-logic, reference, arcs and faults passed, and the liberty check failed only on the five cells at both corners
-and the fast corner that ``signoff/pending`` lists as not built. From ``build/signoff/epred/report.json``:
+logic, reference, arcs and faults passed, the liberty check failed only on the five cells at both corners that
+``signoff/pending`` lists as not built, and the spec check only on the fast corner's wire rows, listed the same
+way. From ``build/signoff/epred/report.json``:
 
-- arcs: 54 of 54 items passed, 27 a corner.
-- reference: the median error against the kit's shipped tables is 5.28% over 4408 entries at typ, furthest
-  for sg13g2_inv_1 at 6.68%, and 4.47% over 4476 entries at slow, furthest for sg13g2_inv_1 at 5.71% (bound
-  25%).
-- capacitance: inv_1 A 3.749 fF at typ and 3.557 fF at slow, which signoff compares only roughly with charge
-  over swing in ngspice.
-- faults: both were caught on arcs:sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/fall, at 28.35 ps into 108 fF. VSAT
-  times 1000 gave 137.5 ps against 258.9 ps (-46.9%) and the doubled NMOS length of W = 0.74 um gave 294.7 ps
-  against 259.2 ps (+13.7%).
+- arcs: 48 of 48 items passed. Capacitance is marked as differing, because signoff's charge over swing is that
+  of a settled edge.
+- reference: the median error against the kit's shipped tables is 5.28% at typ and 4.47% at slow (bound 25%).
+- spec: 16 of 24 rows passed, every row of typ and slow. The worst figures were ``wire_elmore`` at 0.324 (typ)
+  and 0.322 (slow) and ``wire_fanout`` at 0.005.
+- faults: all three were caught. VSAT times 1000 gave 137.5 ps against 258.9 ps (-46.9%) and the doubled NMOS
+  length 294.7 ps against 259.2 ps (+13.7%) on arcs:sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/fall. The
+  Elmore-upstream fault put ``wire_near_sink_typ_1p20V_25C`` at 4.448 of the bound.
 
 Performance
 -----------
@@ -880,39 +1040,6 @@ about 2000 CPU-s in all and the whole to about 8150 CPU-s, or about 89 minutes, 
 a fixed sample of cells and corners in CI and hold the committed libraries of the others by signoff's
 ``[[rebuilt]]``. That is not built (pending ``own:perf:ci-projection``).
 
-Receiver case
--------------
-
-sg13g2_inv_1 drives 20 um of Metal2 (50.7 ohm, 3.38 fF in ten segments) into a second inv_1, at an input
-transition of 0.0966 ns (``build/check/typ_1p20V_25C/receiver.csv``). The lumped run puts a capacitor of the
-written pin capacitance (3.749 fF) in place of the receiver.
-
-.. list-table::
-   :header-rows: 1
-
-   * - driver output
-     - ngspice, real receiver
-     - ngspice, lumped
-     - OpenSTA, written Liberty
-     - OpenSTA error
-     - share of bound
-   * - fall
-     - 60.94 ps
-     - 64.75 ps
-     - 64.22 ps
-     - +5.39%
-     - 1.078
-   * - rise
-     - 64.87 ps
-     - 68.91 ps
-     - 68.75 ps
-     - +5.97%
-     - 1.194
-
-OpenSTA stays within 0.9% of the lumped ngspice run, so the error lies in the pin capacitance and not in the
-tables. The case misses the stage bound and stands in ``signoff/pending``
-(``own:liberty:pin-capacitance:sg13g2_inv_1/typ_1p20V_25C``).
-
 What missed
 -----------
 
@@ -930,13 +1057,16 @@ What missed
 - Yosys's abc refuses a library of two cell classes, so the written typ Liberty cannot map a design
   (pending ``own:yosys:map:typ_1p20V_25C``). The project's tests map a small design onto a toy library of
   more cells written by the same writer.
-- OpenSTA with the written Liberty is 5.97% slow against ngspice when inv_1 drives a real inv_1 over 20 um
-  of Metal2, because the written pin capacitance holds the receiver's Miller charge (pending
-  ``own:liberty:pin-capacitance:sg13g2_inv_1/typ_1p20V_25C``).
+- A capacitor of the pin capacitance puts the receiver case's slews up to 14% short of the real receiver at
+  the pin step's transition and up to 18% at the smallest, and its delays 1.8% and 2.5% off at the smallest
+  and largest transitions (pending ``own:wire:pin-capacitance`` and ``own:wire:pin-capacitance:probe:CORNER``).
+  The two-pole sink responses miss the slew bound at near sinks of fanout trees (14.69%), so the gated response
+  is the projection and the two-pole figures are reported only.
 - inv_1's tables end five refinement rounds with a midpoint interpolation error of 1.17 times its share
   (pending ``own:liberty:midpoint:sg13g2_inv_1/typ_1p20V_25C``); signoff's arcs between grid points pass.
-- The fast corner is not built, because the mos_ff fits miss (``epred:liberty:fast_1p32V_m40C/present``).
-- At the slow corner the receiver case misses (1.11 of the stage bound), nand2_1's driver goes 0.2 mV past
+- The fast corner is not built, because the mos_ff fits miss (``own:device:section:mos_ff``), and its wire rows
+  stand in ``signoff/pending`` (``epred:spec:wire_*_fast_1p32V_m40C``).
+- At the slow corner nand2_1's driver goes 0.2 mV past
   the fitted region, and Yosys cannot map the two-cell library, each listed by name.
 - The projection of CI to seven cells at three corners misses 60 minutes on two cores, and no fixed sample
   with committed libraries is built yet (``own:perf:ci-projection``).

@@ -166,3 +166,47 @@ def test_a_response_that_never_crosses_fails():
 def test_a_garbled_waveform_fails(times):
     with pytest.raises(ReduceError, match="rising times"):
         reduce.respond(Response("driver"), times, [0.0] * len(times), [0.5])
+
+
+def test_projection_on_random_fanout_trees():
+    # branches of Metal2 or Metal3 from the trunk or from an earlier branch end, inv_1 pins at every end
+    layers = ((2.53519, 0.169121 * FF), (1.54329, 0.182832 * FF))    # ohm and F per um
+    generator = np.random.default_rng(11)
+    thresholds = Thresholds(50, 50, 50, 50, 20, 80, 20, 80, 1.0)
+    worst = 0.0
+    for _ in range(60):
+        capacitance, edges, ends = [0.0], [], []
+
+        def wire(start, length, layer):
+            ohms, farads = layer
+            pieces = max(1, round(length / 10))
+            node = start
+            for _ in range(pieces):
+                capacitance.append(0.0)
+                edges.append((node, len(capacitance) - 1, ohms * length / pieces))
+                capacitance[node] += farads * length / pieces / 2
+                capacitance[-1] += farads * length / pieces / 2
+                node = len(capacitance) - 1
+            return node
+
+        hubs = [wire(0, float(generator.uniform(1, 60)), layers[0])]
+        for _ in range(int(generator.integers(2, 7))):
+            layer = layers[0] if generator.random() < 0.6 else layers[1]
+            end = wire(hubs[generator.integers(len(hubs))], float(10 ** generator.uniform(0.3, 3.1)), layer)
+            ends.append(end)
+            if generator.random() < 0.3:
+                hubs.append(end)
+        capacitance = np.array(capacitance)
+        capacitance[sorted(set(ends))] += 2.77 * FF
+        poles, residues = reduce.projection(net_moments(capacitance, edges))
+        exact_poles, exact_residues = exact_modes(capacitance, edges)
+        for node in sorted(set(ends)):
+            ours = Response("projection", tuple(poles), tuple(residues[node]))
+            theirs = Response("exact", tuple(exact_poles), tuple(exact_residues[node - 1]))
+            for transition in (18.6 * PS, 329.4 * PS, 2507.4 * PS):
+                times = np.array([0.0, 10 * PS, 10 * PS + transition / 0.6])
+                found = reduce.delay_and_slew(ours, times, [0, 0, 1.2], 1.2, thresholds, True)
+                expected = reduce.delay_and_slew(theirs, times, [0, 0, 1.2], 1.2, thresholds, True)
+                worst = max(worst, max(abs(a - b) / max(0.05 * b, 2 * PS) for a, b in zip(found, expected)))
+    print(f"worst share of the bound over 60 random trees: {worst:.3f}")
+    assert worst < 1.0

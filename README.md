@@ -122,8 +122,16 @@ bound (`CLASS_share`, the worst error as a share of 5% or 2 ps).
 The pin capacitance is the charge drawn until the input crosses the Liberty input threshold, over the swing
 to that point, at the second transition of the cell's index. The wire step adds exactly these values at the
 sinks, and the Liberty carries them as `rise_capacitance` and `fall_capacitance` with their mean as
-`capacitance`. The check step compares inv_1 driving 20 um of Metal2 into a real inv_1 with the same run
-using a capacitor of the pin capacitance.
+`capacitance`. signoff compares pin capacitance roughly with the charge of a settled edge, which also holds
+the receiver's Miller charge, so `signoff/epred.toml` marks capacitance as differing (`[models] differs`) and
+the check step's receiver case stands in for that comparison. It runs inv_1 driving 20 um of Metal2 into a
+real inv_1 and again with a capacitor of the pin capacitance in its place, and compares delays and slews at
+both pins. The delays agree within 0.7% at the pin step's transition. The slews come out up to 14% short,
+because no single capacitor carries the receiver's Miller charge, and that miss stands in `signoff/pending`.
+
+The sink responses come from the whole net projected onto the span of its moment vectors (up to six real,
+negative poles). The two-pole Pade response of each sink is computed beside them and reported, not gated;
+`doc/method.rst` says why.
 
 ## What is built
 
