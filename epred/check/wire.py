@@ -6,7 +6,6 @@ import numpy as np
 from epred import flow, kit, liberty, pending
 from epred.spice import runner
 from epred.stage import delay
-from epred.stage import step as stage_step
 from epred.wire import reduce, spef, tree
 from epred.wire import step as wire_step
 
@@ -128,8 +127,8 @@ def percent(ours, theirs):
 def wire_check(corner_name, build="build", rows=None, designs=None):
     """The sink responses' delay and slew at every sink against ngspice of its full RC net.
 
-    Returns the accuracy rows, the Elmore departures, the figures (worst share of the bound by
-    class, and at the near sink), the problems and the CPU by class.
+    Returns the accuracy rows, the Elmore departures, the figures (class_figures), the problems
+    and the CPU by class.
     """
     corner = kit.corner(corner_name)
     rows = pending.read() if rows is None else rows
