@@ -15,6 +15,10 @@ CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SECTIONS ?= sf_1p20V_25C fs_1p20V_25C
 # device steps and device checks that run at once
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+# Every corner's device step starts at once, however few the cores: each device kind is fitted in
+# one chain whose length differs by section, so a corner left waiting for a job slot would run its
+# long NMOS chain alone on one core at the end.
+DEVICE_JOBS ?= $(shell n=$(words $(CORNERS)); [ $(JOBS) -gt $$n ] && n=$(JOBS); echo $$n)
 # CPU and wall time of each step, with its ngspice runs, for the results
 TIMED = /usr/bin/time -f "time $@: %U s user, %S s system, %e s wall"
 
@@ -40,6 +44,7 @@ help:
 	@echo "CORNERS=$(CORNERS)"
 	@echo "SECTIONS=$(SECTIONS)"
 	@echo "JOBS=$(JOBS)  steps of several corners or sections that run at once"
+	@echo "DEVICE_JOBS=$(DEVICE_JOBS)  device steps of make corners that run at once, at least one a corner"
 	@echo "CELLS=...  library cells for make stage, default every built cell"
 	@echo "NETS=...   nets of the test designs for make wire, default every net"
 	@echo "PYTHON=$(PYTHON)"
@@ -99,7 +104,7 @@ check-device-%: setup
 
 corners: setup
 	@status=0; \
-	$(MAKE) -k -O -j$(JOBS) $(addprefix device-,$(CORNERS)) || status=1; \
+	$(MAKE) -k -O -j$(DEVICE_JOBS) $(addprefix device-,$(CORNERS)) || status=1; \
 	$(MAKE) -k -O -j$(JOBS) $(addprefix stage-,$(CORNERS)) || status=1; \
 	$(MAKE) -k -O -j$(JOBS) $(addprefix wire-,$(CORNERS)) || status=1; \
 	$(MAKE) -k -O -j$(JOBS) $(addprefix check-,$(CORNERS)) || status=1; \

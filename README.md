@@ -32,6 +32,7 @@ calls `make test`. `make help` lists the targets and these variables:
 | `CORNERS` | the three Liberty corners | corners that `make corners` (and so `make run` and `make test`) builds |
 | `SECTIONS` | `sf_1p20V_25C fs_1p20V_25C` | device-only sections that `make sections` (and so `make run`) fits and checks |
 | `JOBS` | the cores this process may use | steps of several corners or sections that run at once |
+| `DEVICE_JOBS` | `JOBS`, and at least the number of `CORNERS` | device steps of `make corners` that run at once |
 | `CELLS` | every built cell | library cells for `make stage` |
 | `NETS` | every net of the test designs | nets for `make wire`, which keeps the other nets' current results |
 | `PYTHON` | `.venv/bin/python` | interpreter for the steps |
