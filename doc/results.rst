@@ -1027,6 +1027,15 @@ bins are fitted in a chain in one process: the mos_ff device step alone took 879
 and the length fault's device step sets most of the faults check's 606 s. More cores do not shorten either
 without a different split of the fit.
 
+With the wire step, the receiver case's slew runs and the wire bench in signoff, the same command on two
+cores took 3815 s of ``make test`` on a clean clone of 325bd1a, over the 60 minutes. Its device steps ran two at
+a time (``JOBS`` was 2), so the fast corner's NMOS chain ran alone on one core for its last 18 minutes. From
+2ade56c ``make corners`` starts every corner's device step at once (``DEVICE_JOBS``), and on a clean clone of
+that commit ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` took 2188 s of ``make test``, of which
+the device steps took 1177 s of wall time, the stage steps 127 s, the wire steps 2 s, the check steps 117 s
+(108 and 112 CPU-s, the receiver case's nine runs a corner among them) and ``signoff run`` 660 s (890 CPU-s,
+its faults check 610 s). On eight cores the CI run of 6cd6e3c took 1651 s of ``make test``.
+
 Projection to seven cells at three corners. The devices of all seven cells are already swept and fitted at
 every corner, so the device steps stay at about 2120 CPU-s. The kit's tables hold 28 timing groups for the
 seven cells against the 3 built now: 22 delay arcs (among them a21oi_1's and mux2_1's arcs of several side
