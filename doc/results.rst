@@ -883,8 +883,11 @@ input. Histograms of the Elmore, two-pole and EPRED delay errors per class are i
 
 CPU in the same runs, signoff's bench sharing the cores with its other checks (``wire_benchmark.csv``):
 EPRED took 0.26 to 8.1 CPU-s a class for moments, projection, two-pole and the closed-form delays and slews,
-and ngspice 0.7 to 19.4 CPU-s, a ratio of 2 to 15. The closed form's crossings are found by a Python root
-search at every sink point, twice (projection and two-pole), and take most of EPRED's share. The moment pass on
+and ngspice 0.7 to 19.4 CPU-s, a ratio of 2 to 15. Those figures include a read of the kit's Liberty at every
+sink point, which the commit after 5f0dbb6 removed. ``python -m epred wire-check`` at that commit, on a typ
+build of this machine with the same nets, gave EPRED 0.06 to 2.3 CPU-s a class against ngspice's 0.8 to 26,
+a ratio of 6 to 37. The closed form's crossings, found by a Python root search at every sink point twice
+(projection and two-pole), take most of what remains. The moment pass on
 random trees took 4.2 ms for 1,000 nodes and 49.8 ms for 10,000 nodes, 11.7 times for ten times the nodes.
 
 Receiver case

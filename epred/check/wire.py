@@ -64,13 +64,12 @@ def reference_deck(net, ground, capacitance, thresholds, vdd, transition, longes
     measures, printed = [], []
     for edge, prefix in (("rise", "r"), ("fall", "f")):
         middle_in, middle_out, first, second = reduce.levels(thresholds, edge == "rise")
-        direction = edge
         driver = f"{prefix}{names[net.driver.node]}"
-        measures.append(f"meas tran {prefix}_in when v({driver})={middle_in / 100 * vdd:.6g} {direction}=1")
+        measures.append(f"meas tran {prefix}_in when v({driver})={middle_in / 100 * vdd:.6g} {edge}=1")
         for k, pin in enumerate(net.sinks):
             node = f"{prefix}{names[pin.node]}"
             for name, level in (("mid", middle_out), ("early", first), ("late", second)):
-                measures.append(f"meas tran {prefix}_{name}_{k} when v({node})={level / 100 * vdd:.6g} {direction}=1")
+                measures.append(f"meas tran {prefix}_{name}_{k} when v({node})={level / 100 * vdd:.6g} {edge}=1")
             measures.append(f"let {edge}_delay_{k} = {prefix}_mid_{k} - {prefix}_in")
             measures.append(f"let {edge}_slew_{k} = ({prefix}_late_{k} - {prefix}_early_{k}) / {thresholds.derate:g}")
             printed += [f"{edge}_delay_{k}", f"{edge}_slew_{k}"]
@@ -137,10 +136,11 @@ def wire_check(corner_name, build="build", rows=None, designs=None):
     header = liberty.read_header(kit.stdcell_liberty(corner_name))
     thresholds = delay.Thresholds.from_header(header.attributes)
     folder = Path(build) / "check" / corner_name
+    inputs = transitions(corner_name)
     accuracy, departures, problems, failed = [], [], [], set()
     cpu = {}
     for design in designs or wire_step.DESIGNS:
-        for name, points, spice_cpu in reference_runs(corner_name, design, thresholds, folder, build, rows):
+        for name, points, spice_cpu in reference_runs(corner_name, design, thresholds, inputs, folder, build, rows):
             started = time.process_time()
             for net, record, transition, results in points:
                 for edge in wire_step.EDGES:
@@ -156,7 +156,7 @@ def wire_check(corner_name, build="build", rows=None, designs=None):
                             continue
                         row, departure = judge_point(design, net, record, pin, edge, transition, times, voltages,
                                                      theirs, corner.vdd, thresholds,
-                                                     transition == transitions(corner_name)[-1])
+                                                     transition == inputs[-1])
                         accuracy.append(row)
                         departures += [departure] if departure else []
             reduced = {p[0].name: p[1]["cpu_seconds"] for p in points}
@@ -195,8 +195,8 @@ def class_figures(accuracy, failed):
     return figures, misses
 
 
-def reference_runs(corner_name, design, thresholds, folder, build, rows):
-    """ngspice of every net of a design at each transition, one batch a net class.
+def reference_runs(corner_name, design, thresholds, inputs, folder, build, rows):
+    """ngspice of every net of a design at each input transition, one batch a net class.
 
     Yields the class, its points (net, wire record, transition, printed results) and the
     batch's ngspice CPU. A run that fails stops the check.
@@ -214,7 +214,7 @@ def reference_runs(corner_name, design, thresholds, folder, build, rows):
         # the run length comes from the net itself: R times C of the whole net bounds every Elmore delay
         longest = sum(ohms for _, _, ohms, _ in net.resistors) * (sum(ground.values()) +
                                                                   sum(max(c) for c in capacitance.values()))
-        for number, transition in enumerate(transitions(corner_name)):
+        for number, transition in enumerate(inputs):
             job = (reference_deck(net, ground, capacitance, thresholds, corner.vdd, transition, longest),
                    folder / "runs" / "wire" / design / f"{net.name.replace('/', '_')}_{number}",
                    [f"{edge}_{kind}_{k}" for edge in wire_step.EDGES for kind in ("delay", "slew")
