@@ -22,7 +22,7 @@ DEVICE_JOBS ?= $(shell n=$(words $(CORNERS)); [ $(JOBS) -gt $$n ] && n=$(JOBS); 
 # CPU and wall time of each step, with its ngspice runs, for the results
 TIMED = /usr/bin/time -f "time $@: %U s user, %S s system, %e s wall"
 
-.PHONY: help run test device pins wire wire-check stage check corners sections pending signoff unit setup
+.PHONY: help run test device pins wire wire-check stage nets rc-check delay check corners sections pending signoff unit setup
 
 help:
 	@echo "make run        every corner in CORNERS and every section in SECTIONS, into build/"
@@ -34,6 +34,11 @@ help:
 	@echo "make wire       pins, then moments, pi models and sink responses of the test nets at CORNER (NETS=... some nets)"
 	@echo "make wire-check the sink responses against ngspice of each RC net, and the Elmore report, at CORNER"
 	@echo "make stage      pins, then stage tables and the Liberty at CORNER (CELLS=... restages some cells only)"
+	@echo "make nets       every built cell through every test net at the unseen transitions, with Ceff, at CORNER"
+	@echo "                (CELLS=... NETS=... stage some again and keep the rest)"
+	@echo "make rc-check   the stage through the test nets against ngspice of each cell driving its full RC net"
+	@echo "make delay      CORNER=... SPEF=... CELL=... PIN=... SLEW=ns [NET=...] [CSV=...]: delay and slew through"
+	@echo "                nets of a SPEF file at the driver pin and every sink"
 	@echo "make check      device gate, card playback, probe, stage accuracy, switching points, mapping at CORNER"
 	@echo "make pending    print signoff/pending"
 	@echo "make signoff    signoff run signoff/epred.toml"
@@ -80,6 +85,16 @@ stage: pins
 check: setup
 	$(TIMED) $(PYTHON) -m epred check --corner $(CORNER)
 
+nets: setup
+	$(TIMED) $(PYTHON) -m epred nets --corner $(CORNER) $(if $(CELLS),--cells $(CELLS)) $(if $(NETS),--nets $(NETS))
+
+rc-check: setup
+	$(TIMED) $(PYTHON) -m epred rc-check --corner $(CORNER)
+
+delay: setup
+	$(PYTHON) -m epred delay --corner $(CORNER) --spef $(SPEF) --cell $(CELL) --pin $(PIN) --slew $(SLEW) \
+		$(if $(NET),--net $(NET)) $(if $(CSV),--csv $(CSV))
+
 # One step a corner or section. The steps of several run at once and share the cores: one
 # section's NMOS fits keep a core busy long after its PMOS fits have finished. A corner that
 # signoff/pending leaves out gets its device step and device checks, and no Liberty.
@@ -99,6 +114,13 @@ wire-%: setup
 check-%: setup
 	$(TIMED) $(PYTHON) -m epred check --corner $*
 
+# after the stage and wire steps of the same corner
+nets-%: setup
+	$(TIMED) $(PYTHON) -m epred nets --corner $*
+
+rc-check-%: setup
+	$(TIMED) $(PYTHON) -m epred rc-check --corner $*
+
 check-device-%: setup
 	$(TIMED) $(PYTHON) -m epred check --corner $* --device-only
 
@@ -107,7 +129,9 @@ corners: setup
 	$(MAKE) -k -O -j$(DEVICE_JOBS) $(addprefix device-,$(CORNERS)) || status=1; \
 	$(MAKE) -k -O -j$(JOBS) $(addprefix stage-,$(CORNERS)) || status=1; \
 	$(MAKE) -k -O -j$(JOBS) $(addprefix wire-,$(CORNERS)) || status=1; \
+	$(MAKE) -k -O -j$(JOBS) $(addprefix nets-,$(CORNERS)) || status=1; \
 	$(MAKE) -k -O -j$(JOBS) $(addprefix check-,$(CORNERS)) || status=1; \
+	$(MAKE) -k -O $(addprefix rc-check-,$(CORNERS)) || status=1; \
 	exit $$status
 
 sections: setup

@@ -456,12 +456,58 @@ moments and the input transition:
 
 Histograms of the Elmore, two-pole and EPRED delay errors are written per class as CSV and PNG.
 
+Stage through wires
+-------------------
+
+The nets step drives every test net with every built arc at four input transitions that no fit or
+calibration used: the geometric mean of two neighbouring points of the cell's index_1 in its first, middle and
+last interval, and the slowest point. The driver's channel-connected component is integrated on the net's pi
+model, C1 at the output and C2 behind R as a node of the same system, with every point of an arc and edge
+(each net at each transition) a column of the same arrays. The pi model comes from the wire step, so the
+receivers' pin capacitance of that edge is already in its moments. A run ends when the output and the far
+node are both within 0.2% of the swing from the final rail.
+
+The driver-pin waveform then passes through each sink's response, the poles and residues of the net's
+projection. The input is taken as piecewise linear between the integrator's points. Every change of slope c
+at t_j starts a ramp whose response is the ramp less the sum of k/p^2 c (1 - e^(p (t - t_j))), so one state
+per pole is carried from point to point by e^(p h) and each crossing is refined by bisection inside its
+interval, where that form is exact. After the run the waveform goes to the rail in one more step and holds,
+and the hold is sampled on a log scale for 40 of the sink's slowest time constants.
+
+A linear pin capacitance misses the receiver's Miller charge, which it draws after its own output starts to
+swing. Against ngspice with real receivers this put the sink slews of short nets 14 to 22% short. The pin
+step therefore also measures each pin's charge curve, the charge drawn at every tenth of the swing of each
+edge, with the pin driven by sg13g2_inv_1 (input at its fastest transition) into eight loads from 0 to 700 fF,
+and keyed by the slew that each load gives at the pin. The last point takes the charge drawn until the next
+edge. The charge beyond the pin capacitance, summed over a net's receivers at the slew at each sink, is added
+as a nonlinear grounded charge at the far node, or at the output where C2 is smaller than the pin
+capacitance it would have to give back. Each edge is driven twice: first with every curve at the slew that
+the net's Ceff gives, then with each at its sink's slew from the first run. The curves are driven by a cell
+rather than a ramp because the Miller charge follows the shape of the input edge. Ramp-driven curves left
+routed sinks with four receivers 14% short at the fastest input, cell-driven ones 9%.
+
+The effective capacitance is iterated for every point beside the gated figure. It starts at C1 + C2, drives
+that lumped load, and fits a ramp through the output's 50% point and the first slew threshold it passes. The
+charge that this ramp puts into the pi model up to its 50% point, over the voltage there, is the next Ceff.
+With tau = R C2 and T the ramp's time from its start to the 50% point, that is
+C1 + C2 (1 - tau/T (1 - e^(-T/tau))). The iteration stops at a change below 1% or after 20 rounds, and a point
+that has not converged gets no Ceff. Ceff is printed with the delay and slew of the lumped stage at it and that
+delay's error, because that is the load a Liberty lookup would use.
+
+The reference for the gate is ngspice of the kit netlist driving the full RC network of the net from SPEF, with
+a kit receiver at every sink that is not a port (the SPEF's ``*D``), its other inputs at the side state of its
+own arc from that pin and each output loaded by the lightest load of its kit grid. Coupling capacitors are
+grounded. Delay and slew at the driver pin and at every sink must be within 5% or 2 ps, whichever is larger,
+for every built cell, arc, edge, net class and corner. The runs are kept in
+``build/check/CORNER/rc_reference.json`` by the digest of their deck, so that signoff's bench and a planted
+fault's copy read them without running them again.
+
 Not built yet
 -------------
 
 These parts are not built, and each stands in ``signoff/pending`` with its reason:
 
-- the driver on the pi model, the effective-capacitance iteration, SDF and the peer table with OpenSTA
+- SDF and the peer table with OpenSTA
 - the fast corner, whose mos_ff fits miss the device bound
 - the pin capacitance of sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_dfrbp_1, whose arcs are not built
 - the other five library cells, among them cells of several stages and arcs with several side states

@@ -4,11 +4,13 @@ import sys
 from epred import flow, kit, liberty, pending
 from epred.check import device as device_checks
 from epred.check import step as check_step
+from epred.check import rc as rc_check
 from epred.check import wire as wire_check
 from epred.device import accuracy, charge, fit, playback
 from epred.device import step as device_step
 from epred.spice import runner
-from epred.stage import netlist, receiver
+from epred.stage import delay as delay_errors
+from epred.stage import nets, netlist, receiver
 from epred.stage import step as stage_step
 from epred.wire import reduce, spef, tree
 from epred.wire import step as wire_step
@@ -18,7 +20,7 @@ from epred.wire import step as wire_step
 USER_ERRORS = (kit.KitError, fit.FitError, flow.FlowError, pending.PendingError, liberty.LibertyError,
                runner.SpiceError, netlist.NetlistError, charge.ChargeError, receiver.ReceiverError,
                accuracy.AccuracyError, playback.PlaybackError, spef.SpefError, tree.TreeError,
-               reduce.ReduceError)
+               reduce.ReduceError, nets.NetError, delay_errors.StageError)
 
 STEPS = {
     "device": "sweep and fit the devices of the built cells at a corner and write its card",
@@ -29,6 +31,10 @@ STEPS = {
              "case with ngspice, and map with Yosys",
     "wire-check": "compare every sink's two-pole delay and slew with ngspice of its RC net, and report "
                   "where Elmore departs from it",
+    "nets": "drive every net of the test designs with every built cell at the unseen transitions, and "
+            "iterate each net's Ceff",
+    "rc-check": "compare the stage through every test net with ngspice of the kit cell driving the full RC "
+                "net into its real receivers",
     "pending": "print the unmet items of signoff/pending",
 }
 
@@ -60,7 +66,12 @@ def parser():
         if step == "wire":
             sub.add_argument("--nets", nargs="+", metavar="NET",
                              help="reduce these nets again and keep the rest of the current results")
-        if step == "wire-check":
+        if step == "nets":
+            sub.add_argument("--cells", nargs="+", metavar="CELL", choices=flow.LIBRARY_CELLS,
+                             help="stage these cells again and keep the rest of the current results")
+            sub.add_argument("--nets", nargs="+", metavar="NET",
+                             help="stage these nets again and keep the rest of the current results")
+        if step in ("wire-check", "rc-check"):
             sub.add_argument("--figures-only", action="store_true",
                              help="exit 0 once every run has given its figures, misses included, for signoff's "
                                   "spec rows to judge")
@@ -68,6 +79,19 @@ def parser():
             sub.add_argument("--cells", nargs="+", metavar="CELL", choices=flow.LIBRARY_CELLS,
                              help="stage these library cells (and any built cell whose result is stale), "
                                   "then rewrite the Liberty; default every built cell")
+    delay = steps.add_parser(
+        "delay", help="delay and slew of a cell through nets of a SPEF file, at the driver pin and every sink",
+        description="Delay and slew of a built cell's arc through nets of a SPEF file, for both output edges, at "
+                    "the driver pin and at every sink, with Ceff, the pi model and each sink's model order.",
+        formatter_class=argparse.ArgumentDefaultsHelpFormatter)
+    delay.add_argument("--corner", required=True, help="Liberty corner")
+    delay.add_argument("--spef", required=True, help="SPEF file whose receivers are library cells (*D)")
+    delay.add_argument("--cell", required=True, help="driving cell")
+    delay.add_argument("--pin", required=True, help="the driving cell's switching input")
+    delay.add_argument("--slew", required=True, type=float, help="input transition, ns")
+    delay.add_argument("--net", nargs="+", metavar="NET", help="nets of the file; default every net")
+    delay.add_argument("--csv", help="write the table to this CSV file too")
+    delay.add_argument("--build", default="build", help="build folder")
     return top
 
 
@@ -87,6 +111,8 @@ def run(args):
         for row in rows:
             print(f"  {row.key}  {row.reason}")
         return 0
+    if args.step == "delay":
+        return user_delay(args, rows)
 
     flow.preflight(args.step, args.corner)
     corner_built = args.corner in kit.CORNERS and args.corner not in pending.left_out_corners(rows)
@@ -114,6 +140,14 @@ def run(args):
         wire(args, rows)
     elif args.step == "wire-check":
         problems = check_wire(args, rows)
+    elif args.step in ("nets", "rc-check") and not corner_built:
+        for design in wire_step.DESIGNS:
+            nets.nets_path(args.corner, design, args.build).unlink(missing_ok=True)
+        print(f"{args.corner} is not built (signoff/pending), so no cell is staged through its nets")
+    elif args.step == "nets":
+        problems = stage_nets(args, cells, rows)
+    elif args.step == "rc-check":
+        problems = check_rc(args, cells, rows)
     elif args.step == "stage":
         problems = stage(args, cells, rows)
     elif args.step == "check":
@@ -164,6 +198,51 @@ def check_wire(args, rows):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return [] if args.figures_only else problems
+
+
+def user_delay(args, rows):
+    found = nets.user_delay(args.corner, args.spef, args.cell, args.pin, args.slew, args.net, args.build, rows)
+    print(f"{args.cell} pin {args.pin} at {args.slew:g} ns, {args.corner}; delays from the input's threshold")
+    print(table(nets.DELAY_HEADER, found))
+    if args.csv:
+        flow.write_csv(args.csv, nets.DELAY_HEADER, found)
+        print(f"wrote {args.csv}")
+    return 0
+
+
+def check_rc(args, cells, rows):
+    accuracy, figures, problems, benchmark = rc_check.rc_check(args.corner, cells, args.build, rows)
+    summary = {}
+    for row in accuracy:
+        entry = summary.setdefault((row["class"], row["cell"]), [0, 0.0, 0.0, 0.0, 0.0])
+        entry[0] += 1
+        entry[1] = max(entry[1], abs(float(row["delay_error_pct"])))
+        entry[2] = max(entry[2], abs(float(row["slew_error_pct"])))
+        entry[3] = max(entry[3], float(row["share_of_bound"]))
+        if row["ceff_share_of_bound"]:
+            entry[4] = max(entry[4], abs(float(row["ceff_delay_error_pct"])))
+    print(table(["class", "cell", "pin points", "worst delay error %", "slew %", "worst of bound",
+                 "Ceff delay error %"],
+                [[name, cell, e[0], f"{e[1]:.2f}", f"{e[2]:.2f}", f"{e[3]:.3f}", f"{e[4]:.2f}"]
+                 for (name, cell), e in sorted(summary.items())]))
+    print(table(["design", "cell", "arc", "stage points", "EPRED CPU s", "ngspice decks", "ngspice CPU s",
+                 "EPRED ms a point", "ngspice ms a point", "ratio"],
+                [row[:4] + [f"{row[4]:.2f}", row[5], f"{row[6]:.1f}"] + rc_check.benchmark_ratio(row)
+                 for row in benchmark]))
+    for problem in problems:
+        print(f"miss: {problem}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return [] if args.figures_only else problems
+
+
+def stage_nets(args, cells, rows):
+    report, problems, spent, counted = nets.nets_step(args.corner, cells, args.build, rows, args.cells, args.nets)
+    print(table(["design", "cell", "arc", "nets", "points", "most Ceff rounds", "Ceff not converged"], report))
+    if counted:
+        print(f"{counted} points, {spent:.1f} s CPU, {spent / counted * 1e3:.1f} ms a point")
+    print(f"wrote {nets.nets_path(args.corner, '*', args.build)}")
+    return problems
 
 
 def stage(args, cells, rows):

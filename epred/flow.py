@@ -1,4 +1,5 @@
 import csv
+import json
 import os
 import shutil
 import time
@@ -44,6 +45,20 @@ def write_csv(path, header, rows):
         writer = csv.writer(handle)
         writer.writerow(header)
         writer.writerows(rows)
+
+
+def read_current(path, digest, what, remake):
+    """A step's JSON file, which must exist, parse and record `digest` as its inputs."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: missing; run {remake}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path}:{error.lineno}: unreadable {what}") from None
+    if data.get("inputs") != digest:
+        raise FlowError(f"{path}: made from other inputs; run {remake} again")
+    return data
 
 
 def share_of_bound(ours, theirs):

@@ -126,10 +126,49 @@ def device_model(device, params, charges, temp_c, shared=None, visited=None):
 
 # STAGE RUNS
 
-def run_arc(cell, arc, models, vdd, thresholds, transitions, loads, input_rising):
-    """Delay and output transition of one arc and input edge at each (transition, load) point."""
+@dataclass
+class Stage:
+    """One arc and input edge set up for a batch of points, ready for driver.simulate."""
+    circuit: driver.Circuit
+    guess: np.ndarray
+    t0: np.ndarray
+    full: np.ndarray
+    input_rising: bool
+    output_rising: bool
+    output: str
+    watched: list                # nodes that must settle before a point's run ends
+
+
+FAR = "pi_far"                   # the pi model's far node
+
+
+class ReceiverCharge:
+    """Grounded charge of the receivers beyond their pin capacitance, piecewise linear in the node
+    voltage on a grid that all points share, extended past its ends along its end segments."""
+
+    def __init__(self, levels, values):
+        self.levels = np.asarray(levels, float)                  # (n,) V, rising
+        self.values = np.asarray(values, float)                  # (n, points) C
+        if np.any(np.diff(self.levels) <= 0) or self.values.shape[0] != len(self.levels):
+            raise StageError("a receiver charge needs rising levels and one value a level")
+
+    def __call__(self, voltage, mask):
+        values = self.values[:, mask]
+        segment = np.clip(np.searchsorted(self.levels, voltage) - 1, 0, len(self.levels) - 2)
+        columns = np.arange(values.shape[1])
+        low, high = values[segment, columns], values[segment + 1, columns]
+        slope = (high - low) / (self.levels[segment + 1] - self.levels[segment])
+        return low + slope * (voltage - self.levels[segment]), slope
+
+
+def stage(cell, arc, models, vdd, thresholds, transitions, input_rising, near, far=None, receivers=None):
+    """The arc's component under its input ramp, loaded at each point by `near` farads at the
+    output, and with `far` = (ohms, farads) per point by the rest of a pi model behind it.
+
+    receivers = (ReceiverCharge, at_far) adds the receivers' charge beyond their pin capacitance at
+    the far node where at_far holds, else at the output.
+    """
     transitions = np.asarray(transitions, float)
-    loads = np.asarray(loads, float)
     points = len(transitions)
     output_rising = input_rising == (arc.sense == "positive_unate")
     full = thresholds.full_swing(transitions, input_rising)
@@ -143,37 +182,83 @@ def run_arc(cell, arc, models, vdd, thresholds, transitions, loads, input_rising
     if len(ordered) != 1:
         raise StageError(f"{cell.name}: cells of several stages are not built yet")
     nodes, devices = ordered[0]
-    circuit = driver.Circuit(
-        [(d.drain, d.gate, d.source, d.bulk, models[d.name]) for d in devices],
-        list(nodes), fixed, {arc.output: loads})
-
     start = netlist.evaluate(cell, dict(arc.side, **{arc.pin: 0 if input_rising else 1}))
-    guess = np.array([[vdd * start[n] if start[n] is not None else 0.5 * vdd] * points for n in nodes])
-    out = nodes.index(arc.output)
-    final = vdd if output_rising else 0.0
+    unknown = list(nodes)
+    guess = [[vdd * start[n] if start[n] is not None else 0.5 * vdd] * points for n in nodes]
+    loads = {arc.output: np.broadcast_to(np.asarray(near, float), (points,))}
+    resistors, watched = [], [arc.output]
+    if far is not None:
+        ohms, farads = (np.broadcast_to(np.asarray(value, float), (points,)) for value in far)
+        if np.any(ohms < 0) or np.any(farads < 0):
+            raise StageError(f"{cell.name} {arc.name}: a pi model with negative resistance or capacitance")
+        # a lumped net has no far part: its node then follows the output through one ohm
+        lumped = (ohms == 0) | (farads == 0)
+        unknown.append(FAR)
+        loads[FAR] = np.where(lumped, 0.0, farads)
+        resistors.append((arc.output, FAR, np.where(lumped, 1.0, ohms)))
+        guess.append(list(guess[nodes.index(arc.output)]))
+        watched.append(FAR)
+    charges = []
+    if receivers is not None:
+        if far is None:
+            raise StageError(f"{cell.name} {arc.name}: a receiver charge needs a pi model")
+        curve, at_far = receivers
+        at_far = np.asarray(at_far, bool)
+        for node, chosen in ((FAR, at_far), (arc.output, ~at_far)):
+            if chosen.any():
+                part = ReceiverCharge(curve.levels, np.where(chosen[None, :], curve.values, 0.0))
+                charges.append((node, part))
+    circuit = driver.Circuit([(d.drain, d.gate, d.source, d.bulk, models[d.name]) for d in devices],
+                             unknown, fixed, loads, resistors, charges)
+    return Stage(circuit, np.array(guess), t0, full, input_rising, output_rising, arc.output, watched)
+
+
+def simulate(setup, vdd, settled=SETTLED):
+    """Waveforms of a stage until its ramp has ended and every watched node is within `settled`
+    of the swing from its final rail."""
+    final = vdd if setup.output_rising else 0.0
+    rows = [setup.circuit.unknown.index(node) for node in setup.watched]
 
     def finished(time, state):
-        near = np.abs(state[out] - final) < SETTLED * vdd
-        return (time > t0 + full) & near
+        near = np.all(np.abs(state[rows] - final) < settled * vdd, axis=0)
+        return (time > setup.t0 + setup.full) & near
 
-    waves = driver.simulate(circuit, points, guess, [t0, t0 + full], finished,
-                            first_step=full / 400, max_step=full / 10 + 1e-12)
-    return measure(waves, arc, vdd, thresholds, t0, full, input_rising, output_rising)
+    return driver.simulate(setup.circuit, len(setup.t0), setup.guess, [setup.t0, setup.t0 + setup.full], finished,
+                           first_step=setup.full / 400, max_step=setup.full / 10 + 1e-12)
 
 
-def measure(waves, arc, vdd, thresholds, t0, full, input_rising, output_rising):
+def run_arc(cell, arc, models, vdd, thresholds, transitions, loads, input_rising):
+    """Delay and output transition of one arc and input edge at each (transition, load) point."""
+    setup = stage(cell, arc, models, vdd, thresholds, transitions, input_rising, loads)
+    waves = simulate(setup, vdd)
+    return measure(waves, arc, vdd, thresholds, setup.t0, setup.full, input_rising, setup.output_rising)
+
+
+def input_crossing(thresholds, t0, full, input_rising):
     level_in = (thresholds.input_rise if input_rising else thresholds.input_fall) / 100.0
-    crossing_in = t0 + full * (level_in if input_rising else 1.0 - level_in)
-    voltage = waves.node(arc.output)
+    return t0 + full * (level_in if input_rising else 1.0 - level_in)
+
+
+def output_crossings(waves, arc, vdd, thresholds, output_rising, node=None):
+    """Times at which a node (the output by default) crosses the output threshold and the two slew
+    thresholds, in the order the edge passes them; a point that never crosses raises."""
+    voltage = waves.node(node or arc.output)
     mid = (thresholds.output_rise if output_rising else thresholds.output_fall) / 100.0 * vdd
     if output_rising:
         first, second = thresholds.lower_rise / 100.0 * vdd, thresholds.upper_rise / 100.0 * vdd
     else:
         first, second = thresholds.upper_fall / 100.0 * vdd, thresholds.lower_fall / 100.0 * vdd
-    after = np.zeros_like(t0)
-    t_mid = driver.crossing(waves.time, voltage, mid, output_rising, after)
-    t_first = driver.crossing(waves.time, voltage, first, output_rising, after)
-    t_second = driver.crossing(waves.time, voltage, second, output_rising, after)
+    after = np.zeros(voltage.shape[1])
+    found = [driver.crossing(waves.time, voltage, level, output_rising, after) for level in (mid, first, second)]
+    bad = ~np.all(np.isfinite(found), axis=0)
+    if bad.any():
+        raise StageError(f"{arc.cell} {arc.name}: output never crossed its thresholds at {int(bad.sum())} points")
+    return found
+
+
+def measure(waves, arc, vdd, thresholds, t0, full, input_rising, output_rising):
+    crossing_in = input_crossing(thresholds, t0, full, input_rising)
+    t_mid, t_first, t_second = output_crossings(waves, arc, vdd, thresholds, output_rising)
     delay = t_mid - crossing_in
     transition = (t_second - t_first) / thresholds.derate
     bad = ~(np.isfinite(delay) & np.isfinite(transition) & (transition > 0))

@@ -45,12 +45,15 @@ class Circuit:
     `fixed` maps a node to a constant or to a waveform callable of time (per point).
     `loads` maps an unknown node to its grounded capacitance per point.
     `resistors` are (node, node, ohms per point) branches, used for a pi model.
+    `charges` are (node, f) grounded nonlinear charges, f(voltage, mask) giving the charge and its
+    derivative per point, used for a receiver's charge beyond its pin capacitance.
     """
     devices: list                # (drain, gate, source, bulk, DeviceModel)
     unknown: list
     fixed: dict
     loads: dict = field(default_factory=dict)
     resistors: list = field(default_factory=list)
+    charges: list = field(default_factory=list)
 
 
 @dataclass
@@ -84,6 +87,10 @@ class Solver:
             self.load[index[node]] += np.broadcast_to(value, (points,))
         self.resistors = [(index[a], index[b], np.broadcast_to(np.asarray(r, float), (points,)))
                           for a, b, r in circuit.resistors]
+        for node, _ in circuit.charges:
+            if index.get(node, self.count) >= self.count:
+                raise DriverError(f"a nonlinear charge needs an unknown node, not {node}")
+        self.charges = [(index[node], function) for node, function in circuit.charges]
 
     def voltages(self, unknown, time, mask):
         """Every node's voltage for the points in `mask`, unknowns first."""
@@ -140,6 +147,11 @@ class Solver:
                     for j, other in enumerate(nodes):
                         if other < count:
                             current_jac[:, node, other] += direction * slope[j, k]
+
+        for node, function in self.charges:
+            q, dq = function(voltages[node], mask)
+            charge[node] += q
+            charge_jac[:, node, node] += dq
 
         for a, b, resistance in self.resistors:
             r = resistance[mask]

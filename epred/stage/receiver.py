@@ -181,6 +181,29 @@ def judge(real, sta, corner_name, listed):
     return edge, worst, flow.status(worst <= 1.0, key, listed), problem
 
 
+# DRIVER ON THE PI MODEL
+
+def driver_on_pi(corner_name, transition, build, rows):
+    """EPRED's own delays and slews of the case through its net at `transition` (ns), by edge and
+    quantity, from the stage through wires with the wire step's pin capacitance."""
+    from epred.stage import nets
+    from epred.wire import step as wire_step
+
+    corner, thresholds = nets.corner_setup(corner_name, rows)
+    parsed = spef.read(CASE / f"{DESIGN}.spef")
+    net = next(iter(parsed.nets.values()))
+    record = wire_step.reduce_net(parsed, net, wire_step.pin_capacitance(corner_name, parsed, net, build, rows, {}))
+    cell, arcs = nets.cell_arcs(corner_name, CELL, rows)
+    models = stage_step.load_models(cell, corner, build)
+    found = {}
+    for point in nets.through_wires(cell, arcs[0], models, corner.vdd, thresholds, [transition * 1e-9],
+                                    [(net.name, record)], nets.Receivers(corner_name, build, rows)):
+        sink = point["sinks"][net.sinks[0].node]
+        found.update({(point["edge"], "delay"): point["driver"][0], (point["edge"], "slew"): point["driver"][1],
+                      (point["edge"], "sink_delay"): sink["delay"], (point["edge"], "sink_slew"): sink["slew"]})
+    return found
+
+
 # CHECK
 
 QUANTITIES = ("delay", "slew", "sink_delay", "sink_slew")     # at the driver pin and at the receiver pin
@@ -263,6 +286,21 @@ def receiver_check(corner_name, build="build", rows=None):
             lines.append(f"Receiver load: {state}, worst {point[1].replace('_', ' ')} on the {point[0]} edge at "
                          f"{worst:.3f} of its share")
             problems += [problem] if problem else []
+            ours = driver_on_pi(corner_name, transition, build, rows)
+            point, worst = worst_edge({p: flow.share_of_bound(ours[p], real[p]) for p in real})
+            error = 100 * (ours[point] - real[point]) / real[point]
+            passed = worst <= 1.0
+            lines.append(f"Receiver case, driver on the pi model: {'pass' if passed else 'miss'}, worst "
+                         f"{point[1].replace('_', ' ')} on the {point[0]} edge {error:+.2f}% ({worst:.3f} of the "
+                         "stage bound)")
+            if not passed:
+                problems.append(f"{CELL} into a real {CELL} over 20 um of Metal2: the driver on the pi model is "
+                                f"{error:+.2f}% off ngspice in {point[1].replace('_', ' ')} on the {point[0]} edge")
+            for (edge_name, quantity), value in sorted(ours.items()):
+                report.append([edge_name, f"{quantity.replace('_', ' ')} (driver on pi)", f"{transition:g}",
+                               "", f"{real[(edge_name, quantity)] * 1e12:.2f}", f"{value * 1e12:.2f}", "",
+                               f"{100 * (value - real[(edge_name, quantity)]) / real[(edge_name, quantity)]:+.2f}",
+                               "", f"{flow.share_of_bound(value, real[(edge_name, quantity)]):.3f}", ""])
             edge, worst, state, problem = judge({e: real[(e, "delay")] for e in EDGES}, sta, corner_name, listed)
             lines.append(f"Receiver case: {state}, worst on the {edge} edge at {worst:.3f} of the stage bound")
             problems += [problem] if problem else []

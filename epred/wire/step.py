@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from epred import kit, pending
-from epred.flow import LIBRARY_CELLS, FlowError
+from epred.flow import LIBRARY_CELLS, FlowError, read_current
 from epred.stage import step as stage_step
 from epred.wire import reduce, spef, tree
 
@@ -75,7 +75,9 @@ def reduce_net(parsed, net, capacitance):
     A net or sink with no model gets the reason in place of its figures.
     """
     ground = spef.ground_capacitance(parsed, net)
-    record = {"driver": net.driver.node, "sinks": [pin.node for pin in net.sinks], "edges": {}}
+    record = {"driver": net.driver.node, "sinks": [pin.node for pin in net.sinks], "edges": {},
+              "receivers": {pin.node: [pin.cell, pin.node.rsplit(parsed.delimiter, 1)[-1]]
+                            for pin in net.sinks if pin.node in capacitance}}
     for number, edge in enumerate(EDGES):
         pins = {node: values[number] for node, values in capacitance.items()}
         found = tree.moments(net, ground, pins)
@@ -165,13 +167,6 @@ def wire_step(corner_name, build="build", rows=None, nets=None, designs=None):
 def read_results(corner_name, design, build="build", rows=None):
     """A design's wire results, which must be made from the current inputs."""
     rows = pending.read() if rows is None else rows
-    path = wire_path(corner_name, design, build)
-    if not path.is_file():
-        raise FlowError(f"{path}: missing; run the wire step (epred wire --corner {corner_name})")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise FlowError(f"{path}:{error.lineno}: unreadable wire results") from None
-    if data.get("inputs") != inputs_digest(corner_name, design, build, rows):
-        raise FlowError(f"{path}: made from other inputs; run the wire step again")
+    data = read_current(wire_path(corner_name, design, build), inputs_digest(corner_name, design, build, rows),
+                        "wire results", f"the wire step (epred wire --corner {corner_name})")
     return data["nets"]

@@ -1,0 +1,299 @@
+import hashlib
+import json
+from pathlib import Path
+
+import numpy as np
+
+from epred import kit, liberty, pending
+from epred.flow import LIBRARY_CELLS, FlowError, cpu_seconds, read_current
+from epred.stage import ceff, delay, netlist, wired
+from epred.stage import step as stage_step
+from epred.wire import step as wire_step
+
+EDGES = wire_step.EDGES          # of the net, which is the driver's output edge
+
+
+class NetError(RuntimeError):
+    pass
+
+
+def unseen_transitions(corner_name, cell_name):
+    """Input transitions (s) that no fit or calibration used: the geometric mean of two neighbouring
+    points of the cell's kit index in its first, middle and last interval, and the slowest."""
+    index = kit.cell_grid(corner_name, cell_name)[0]
+    count = len(index)
+    if count < 3:
+        raise FlowError(f"{cell_name} at {corner_name}: an index of {count} transitions has no middle interval")
+    middle = (count - 1) // 2
+    pairs = [(0, 1), (middle, middle + 1), (count - 2, count - 1)]
+    return [float(np.sqrt(index[a] * index[b])) * 1e-9 for a, b in pairs] + [index[-1] * 1e-9]
+
+
+class Receivers:
+    """Pin capacitances and charge curves of the receiver cells, read from the pin step once a cell."""
+
+    def __init__(self, corner_name, build, rows):
+        self.corner_name, self.build, self.rows = corner_name, build, rows
+        self.vdd = kit.corner(corner_name).vdd
+        self.cells = {}
+
+    def pin(self, cell_name, pin):
+        if cell_name not in self.cells:
+            self.cells[cell_name] = (stage_step.read_pins(self.corner_name, cell_name, self.build, self.rows),
+                                     stage_step.read_pin_charges(self.corner_name, cell_name, self.build,
+                                                                 self.rows))
+        capacitance, charges = self.cells[cell_name]
+        if pin not in capacitance or pin not in charges:
+            raise FlowError(f"{cell_name} has no pin {pin} in the pin step's file")
+        return capacitance[pin], charges[pin]
+
+    def excess(self, record, edge, slews):
+        """The charge of a net's receivers beyond their pin capacitance at every tenth of the edge's
+        swing, and their pin capacitance. Each receiver's curve is taken at the slew at its sink,
+        `slews` by sink node (s), between the transitions it was measured at on a log scale."""
+        number = EDGES.index(edge)
+        total, pins = None, 0.0
+        for node, (cell_name, pin) in record.get("receivers", {}).items():
+            capacitance, charges = self.pin(cell_name, pin)
+            measured = charges[edge]
+            at = np.log(np.clip(slews[node], measured["transitions"][0], measured["transitions"][-1]))
+            logs = np.log(measured["transitions"])
+            curve = np.array([np.interp(at, logs, column) for column in measured["charge"].T])
+            swing = np.arange(1, len(curve) + 1) / len(curve) * self.vdd
+            beyond = curve - capacitance[number] * swing
+            total = beyond if total is None else total + beyond
+            pins += capacitance[number]
+        return (tuple(float(q) for q in total) if total is not None else ()), pins
+
+
+def net_load(name, record, edge, receivers=None, slews=None):
+    """A net's pi model and sink responses at one edge from its wire record, with its receivers'
+    charge beyond their pin capacitance when `receivers` is given, at the sink slews `slews`; a
+    net or sink the wire step gave no model raises."""
+    entry = record["edges"][edge]
+    for key in ("pi_failed", "failed"):
+        if key in entry:
+            raise NetError(f"net {name} ({edge}): {entry[key]}")
+    sinks = []
+    for node, sink in entry["sinks"].items():
+        if "response" not in sink:
+            raise NetError(f"net {name} ({edge}), sink {node}: {sink.get('failed', 'no response')}")
+        sinks.append((node, wire_step.as_response(sink["response"])))
+    near, resistance, far = entry["pi"]
+    excess, pins = receivers.excess(record, edge, slews) if receivers is not None else ((), 0.0)
+    return wired.NetLoad(name, near, resistance, far, tuple(sinks), excess, pins)
+
+
+def through_wires(cell, arc, models, vdd, thresholds, transitions, records, receivers):
+    """Both output edges of one arc at every (net, transition) point, all points of an edge together.
+
+    records is a list of (net name, wire record). The receivers' charge curves depend on the slew
+    at their sinks, so the driver is run twice: first with every curve at the slew of the net's
+    Ceff, then with each at its sink's slew from the first run. Returns one dict a point and
+    edge, in net, edge and transition order.
+    """
+    result = []
+    for input_rising in (True, False):
+        output_rising = input_rising == (arc.sense == "positive_unate")
+        edge = "rise" if output_rising else "fall"
+        plain = [net_load(name, record, edge) for name, record in records]
+        points = [(number, transition) for number in range(len(records)) for transition in transitions]
+        if not points:
+            continue
+        lumped = ceff.effective_capacitance(cell, arc, models, vdd, thresholds, [t for _, t in points],
+                                            [plain[n] for n, _ in points], input_rising)
+        first_guess = np.where(np.isfinite(lumped.slew), lumped.slew, [t for _, t in points])
+        slews = [{node: first_guess[k] for node in records[n][1].get("receivers", {})} for k, (n, _) in
+                 enumerate(points)]
+        for _ in range(2):
+            loads = [net_load(records[n][0], records[n][1], edge, receivers, slews[k])
+                     for k, (n, _) in enumerate(points)]
+            figures = wired.run_wired(cell, arc, models, vdd, thresholds, [t for _, t in points], loads,
+                                      input_rising)
+            slews = [{node: figures.sinks[k][node][1] for node in slews[k]} for k in range(len(points))]
+        for number, (n, transition) in enumerate(points):
+            load = loads[number]
+            orders = {node: response.order for node, response in load.sinks}
+            result.append({
+                "net": load.name, "edge": edge, "transition": transition,
+                "pi": [load.near, load.resistance, load.far],
+                "driver": [float(figures.delay[number]), float(figures.slew[number])],
+                "sinks": {node: {"delay": values[0], "slew": values[1], "wire_delay": values[2],
+                                 "order": orders[node]}
+                          for node, values in figures.sinks[number].items()},
+                "ceff": None if not lumped.converged[number] else {
+                    "capacitance": float(lumped.capacitance[number]), "delay": float(lumped.delay[number]),
+                    "slew": float(lumped.slew[number]), "rounds": int(lumped.rounds[number])},
+            })
+    order = {name: k for k, (name, _) in enumerate(records)}
+    result.sort(key=lambda row: (order[row["net"]], EDGES.index(row["edge"]), row["transition"]))
+    return result
+
+
+def corner_setup(corner_name, rows):
+    if corner_name in pending.left_out_corners(rows):
+        raise FlowError(f"corner {corner_name} is listed as not built in signoff/pending")
+    corner = kit.corner(corner_name)
+    header = liberty.read_header(kit.stdcell_liberty(corner_name))
+    return corner, delay.Thresholds.from_header(header.attributes)
+
+
+def cell_arcs(corner_name, cell_name, rows):
+    left_out = pending.left_out_arcs(rows, corner_name)
+    cell = netlist.read_cell(cell_name)
+    return cell, [a for a in delay.arcs(cell) if (cell_name, a.name) not in left_out]
+
+
+# NETS STEP
+
+def nets_path(corner_name, design, build="build"):
+    return Path(build) / "stage" / corner_name / "nets" / f"{design}.json"
+
+
+def nets_digest(corner_name, design, cells, build, rows):
+    """The wire results and the stage inputs of every cell that a design's stage results are made from."""
+    inputs = {"wire": wire_step.inputs_digest(corner_name, design, build, rows),
+              "cells": {cell: stage_step.stage_digest(corner_name, cell, build, rows) for cell in sorted(cells)},
+              "transitions": {cell: unseen_transitions(corner_name, cell) for cell in sorted(cells)}}
+    return hashlib.sha256(json.dumps(inputs, sort_keys=True, default=str).encode()).hexdigest()
+
+
+def nets_step(corner_name, cells, build="build", rows=None, only_cells=None, only_nets=None, designs=None):
+    """Every built cell's arcs through every net of the test designs at the unseen transitions, into
+    build/stage/CORNER/nets/DESIGN.json.
+
+    With only_cells or only_nets, those are staged again and the rest of each file is kept, which
+    needs a file made from the current inputs. Returns report rows, the problems (nets whose Ceff
+    did not converge) and the CPU of the model and its point count.
+    """
+    rows = pending.read() if rows is None else rows
+    corner, thresholds = corner_setup(corner_name, rows)
+    unknown = set(only_cells or []) - set(cells)
+    if unknown:
+        raise FlowError(f"not built at {corner_name}: {', '.join(sorted(unknown))}")
+    report, problems, spent, counted = [], [], 0.0, 0
+    found_nets = set()
+    for design in designs or wire_step.DESIGNS:
+        results = wire_step.read_results(corner_name, design, build, rows)
+        path = nets_path(corner_name, design, build)
+        digest = nets_digest(corner_name, design, cells, build, rows)
+        data = {"corner": corner_name, "design": design, "inputs": digest, "cells": {}}
+        partial = bool(only_cells or only_nets)
+        if partial:
+            if not path.is_file() or json.loads(path.read_text()).get("inputs") != digest:
+                raise FlowError(f"{path}: missing or made from other inputs; run the nets step on every cell "
+                                "and net first")
+            data = json.loads(path.read_text())
+        records = [(name, record) for name, record in results.items() if not only_nets or name in only_nets]
+        found_nets |= {name for name, _ in records}
+        for cell_name in cells:
+            if only_cells and cell_name not in only_cells:
+                continue
+            cell, arcs = cell_arcs(corner_name, cell_name, rows)
+            models = stage_step.load_models(cell, corner, build)
+            transitions = unseen_transitions(corner_name, cell_name)
+            for arc in arcs:
+                started = cpu_seconds()
+                points = through_wires(cell, arc, models, corner.vdd, thresholds, transitions, records,
+                                       Receivers(corner_name, build, rows))
+                used = cpu_seconds() - started
+                spent += used
+                counted += len(points)
+                data.setdefault("cpu", {}).setdefault(cell_name, {})[arc.name] = [used, len(points)]
+                kept = data["cells"].setdefault(cell_name, {}).setdefault(arc.name, [])
+                kept[:] = [row for row in kept if row["net"] not in {name for name, _ in records}] + points
+                unsettled = sorted({row["net"] for row in points if row["ceff"] is None})
+                problems += [f"{design} {cell_name} {arc.name}: Ceff did not converge in {ceff.ROUNDS} rounds on "
+                             f"net {name}" for name in unsettled]
+                report.append([design, cell_name, arc.name, len(records), len(points),
+                               f"{max((p['ceff']['rounds'] for p in points if p['ceff']), default=0)}",
+                               len(unsettled)])
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data, indent=1))
+    missing = set(only_nets or []) - found_nets
+    if missing:
+        raise FlowError(f"no such net in the test designs: {', '.join(sorted(missing))}")
+    return report, problems, spent, counted
+
+
+def read_nets(corner_name, design, cells, build="build", rows=None):
+    """A design's stage results through its nets and the CPU of each arc, which must be made from the
+    current inputs."""
+    rows = pending.read() if rows is None else rows
+    data = read_current(nets_path(corner_name, design, build), nets_digest(corner_name, design, cells, build, rows),
+                        "stage results", f"the nets step (epred nets --corner {corner_name})")
+    return data["cells"], data.get("cpu", {})
+
+
+# USER'S COMMAND
+
+DELAY_HEADER = ["net", "edge", "pin", "model", "delay ps", "slew ps", "wire delay ps", "Ceff fF", "Ceff delay ps",
+                "Ceff slew ps", "pi C1 fF", "R ohm", "C2 fF"]
+
+
+def user_delay(corner_name, spef_path, cell_name, pin, slew_ns, net_names=None, build="build", rows=None):
+    """Both output edges of one arc through nets of a SPEF file at one input transition, as table rows.
+
+    Everything is checked before any net is staged, so that a refusal writes nothing.
+    """
+    from epred.wire import reduce, spef
+
+    rows = pending.read() if rows is None else rows
+    if corner_name not in kit.CORNERS:
+        raise FlowError(f"unknown corner {corner_name}; the Liberty corners are {', '.join(kit.CORNERS)}")
+    corner, thresholds = corner_setup(corner_name, rows)
+    try:
+        cell = netlist.read_cell(cell_name)
+    except netlist.NetlistError:
+        raise FlowError(f"unknown cell {cell_name}: the kit netlist has no such subcircuit") from None
+    if cell_name not in stage_step.built_cells(corner_name, [c for c in LIBRARY_CELLS if c == cell_name], rows):
+        raise FlowError(f"{cell_name} is not built at {corner_name} (signoff/pending or not a library cell)")
+    state = stage_step.stage_state(corner_name, cell_name, build, rows)
+    if state:
+        raise FlowError(f"{cell_name} at {corner_name}: {state}; run the stage step (make stage CORNER={corner_name})")
+    _, arcs = cell_arcs(corner_name, cell_name, rows)
+    chosen = [a for a in arcs if a.pin == pin]
+    if pin not in cell.inputs:
+        raise FlowError(f"{cell_name} has no input pin {pin}; its inputs are {', '.join(cell.inputs)}")
+    if not chosen:
+        raise FlowError(f"{cell_name} pin {pin} has no built arc at {corner_name} (signoff/pending)")
+    index = kit.cell_grid(corner_name, cell_name)[0]
+    if not (np.isfinite(slew_ns) and index[0] <= slew_ns <= index[-1]):
+        raise FlowError(f"slew {slew_ns:g} ns is outside {cell_name}'s characterised range, {index[0]:g} to "
+                        f"{index[-1]:g} ns")
+
+    parsed = spef.read(spef_path)
+    names = list(net_names or parsed.nets)
+    unknown = [name for name in names if name not in parsed.nets]
+    if unknown:
+        raise FlowError(f"{spef_path}: no net {', '.join(unknown)}")
+    records, cache = [], {}
+    for name in names:
+        net = parsed.nets[name]
+        try:
+            record = wire_step.reduce_net(parsed, net, wire_step.pin_capacitance(corner_name, parsed, net, build,
+                                                                                 rows, cache))
+            for edge in EDGES:
+                net_load(name, record, edge)
+        except (NetError, reduce.ReduceError) as error:
+            raise FlowError(f"{spef_path}: net {name} fails the wire step: {error}") from None
+        records.append((name, record))
+
+    models = stage_step.load_models(cell, corner, build)
+    table = []
+    for arc in chosen:
+        for point in through_wires(cell, arc, models, corner.vdd, thresholds, [slew_ns * 1e-9], records,
+                                   Receivers(corner_name, build, rows)):
+            lumped = point["ceff"]
+            near, resistance, far = point["pi"]
+            common = [f"{lumped['capacitance'] * 1e15:.3f}" if lumped else "no convergence",
+                      f"{lumped['delay'] * 1e12:.2f}" if lumped else "",
+                      f"{lumped['slew'] * 1e12:.2f}" if lumped else "",
+                      f"{near * 1e15:.3f}", f"{resistance:.1f}", f"{far * 1e15:.3f}"]
+            table.append([point["net"], point["edge"], f"driver {arc.output}", "pi",
+                          f"{point['driver'][0] * 1e12:.2f}", f"{point['driver'][1] * 1e12:.2f}", ""] + common)
+            for node, sink in point["sinks"].items():
+                table.append([point["net"], point["edge"], node, sink["order"], f"{sink['delay'] * 1e12:.2f}",
+                              f"{sink['slew'] * 1e12:.2f}", f"{sink['wire_delay'] * 1e12:.2f}"] + [""] * 6)
+    return table
+

@@ -65,8 +65,10 @@ with pytest for the tests. All are served by PyPI, so none is replaced.
 | stage | `make stage` (the pin step first; `CELLS=...` for some cells only) | `build/stage/CORNER/CELL.json`, `build/lib/epred_sg13g2_CORNER.lib` |
 | wire | `make wire` (the pin step first; `NETS=...` for some nets only) | `build/wire/CORNER/DESIGN.json`: moments, pi model and sink responses of every net of the test designs, for each edge |
 | wire check | `make wire-check` (signoff runs it as the bench `wire`) | `build/check/CORNER/wire_accuracy.csv`, `wire_elmore.csv`, `wire_histogram.csv`, `wire_histogram_CLASS.png`, `wire_benchmark.csv` |
+| nets | `make nets` (after the stage and wire steps; `CELLS=...` and `NETS=...` for some only) | `build/stage/CORNER/nets/DESIGN.json`: every built arc driving every test net on its pi model at the unseen transitions, the driver pin and every sink for both edges, with Ceff |
+| rc check | `make rc-check` (signoff runs it as the bench `rc`) | `build/check/CORNER/rc_accuracy.csv`, `rc_histogram.csv`, `rc_histogram_cell_CELL.png`, `rc_histogram_class_CLASS.png`, `rc_benchmark.csv`, `rc_reference.json` (ngspice results by deck digest) |
 | check | `make check` (`--device-only` for a section without cells) | `build/devices/CORNER/accuracy.csv`, `bins.csv`, `short_channel.csv`, `swing.csv`, `rails.csv`, `guards.csv`, `ranges.csv`, `build/check/CORNER/card_playback.csv`, `probe.csv`, `stage_accuracy.csv`, `switching.csv`, `benchmark.csv`, `receiver.csv` |
-| corners | `make corners` | the device, pin, stage, wire and check steps of every corner in `CORNERS` |
+| corners | `make corners` | the device, pin, stage, wire, nets, check and rc check steps of every corner in `CORNERS` |
 | sections | `make sections` | the device step and the device checks of every section in `SECTIONS` |
 | signoff | `make signoff` | `build/signoff/epred/report.json` |
 
@@ -84,7 +86,7 @@ width series at L = 0.13 um, in each of the five sections of `cornerMOSlv.lib`. 
 no Liberty corner, so they run as `sf_1p20V_25C` and `fs_1p20V_25C` in `make device` and `make check` only.
 | where | runs |
 | --- | --- |
-| `make test` and so CI | unit tests; device, pin, stage, wire and check steps of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, each with its own device fits and card playback; `signoff run` with its planted faults and the wire check as a bench |
+| `make test` and so CI | unit tests; device, pin, stage, wire, nets, check and rc check steps of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, each with its own device fits and card playback; `signoff run` with its planted faults and the wire and rc checks as benches |
 | `make run` | the same three corners, then the device step and device checks of sf_1p20V_25C and fs_1p20V_25C |
 
 A corner that `signoff/pending` leaves out gets its device step and device checks, and no pins, stages, wire
@@ -133,6 +135,23 @@ because no single capacitor carries the receiver's Miller charge, and that miss 
 The sink responses come from the whole net projected onto the span of its moment vectors (up to six real,
 negative poles). The two-pole Pade response of each sink is computed beside them and reported, not gated;
 `doc/method.rst` says why.
+
+## Stage delay through a net
+
+`python -m epred delay` gives a built cell's delay and slew through nets of a SPEF file, for both output
+edges, at the driver pin and at every sink, with Ceff, the pi model and each sink's model order:
+
+```
+python -m epred delay --corner typ_1p20V_25C --spef tests/fixtures/routed/routed.spef \
+    --cell sg13g2_nand2_1 --pin A --slew 0.1 --net net2 [--csv delay.csv]
+make delay CORNER=typ_1p20V_25C SPEF=... CELL=sg13g2_nand2_1 PIN=A SLEW=0.1 [NET=...] [CSV=...]
+```
+
+Without `--net` every net of the file is staged. The receivers named by the SPEF's `*D` must be library cells
+whose pins the pin step has measured at the corner. Delays run from the input's threshold crossing to the
+driver pin's output threshold and to each sink's input threshold. An unknown corner, cell, pin or net, a cell
+or corner that is not built, a slew outside the cell's index, or a net that the wire step cannot reduce stops
+the command with one line and a non-zero status, and nothing is written.
 
 ## What is built
 
