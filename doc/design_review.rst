@@ -462,3 +462,72 @@ Checked while fixing: the reviewer's receiver-case delays (+0.70 and +0.64% at 0
 0.0186 ns, -2.45 and -2.16% at 2.5074 ns) were rerun by the check step and agree. The same run showed signoff
 no longer failing on the fast corner's missing lib once the wire bench judges that corner, so the corner now
 stands out through the row of its device section.
+
+Receiver charge in the stage through wires
+------------------------------------------
+
+The stage through wires adds each receiver's charge curve beyond its pin capacitance at the pi model's far
+node (method note, stage through wires). A fresh reviewer had only the specification, the plan and that
+section of the method note. The table keeps each case, what was done and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Cell-driven curves still leave routed sinks with four receivers 9 to 11% short in slew at the fastest
+       unseen transition, past the gate.
+     - high
+     - No fix yet. The receivers' input components integrated with the driver would follow the real edge,
+       at several times the CPU of the nets step. No class bound is widened.
+     - spec rows ``rc_routed_CORNER``, which fail CI
+   * - C2
+     - The curves are a calibration from ngspice, driven by sg13g2_inv_1, a gated cell, at its fastest
+       input into eight loads. The lightest loads are close to the short-net points of inv_1, and the choice
+       of cell-driven over ramp-driven curves was made reading the routed gate points.
+     - medium
+     - The training circuits are listed in the method note. Curves from a driver that is not gated and the
+       exclusion of gate points near a training circuit are not built.
+     - pending ``own:stage:receiver-curves:held-apart``
+   * - C3
+     - A curve is measured with the receiver's output at the lightest load of its grid, as in the
+       reference, so a receiver driving a real net draws its Miller charge later than the curve says.
+     - medium
+     - Not built. Curves at more output loads, and the path check, would show it.
+     - pending ``own:stage:receiver-curves:output-load``
+   * - C4
+     - Every receiver's charge is taken at the far node, and the rule that moves it to the output when C2 is
+       smaller than the pin capacitance is a step.
+     - medium-low
+     - Not built. A split of each receiver's charge between C1 and C2 would remove the step.
+     - pending ``own:stage:receiver-curves:placement``
+   * - C5
+     - The second run keys each curve at the first run's sink slew and is not checked against its own
+       result. Four runs instead of two moved net2's worst slew from -8.85% to -8.26%.
+     - low-medium
+     - Not built. A point whose key has not settled is not failed.
+     - pending ``own:stage:receiver-curves:settled``
+   * - C6
+     - A slew outside the measured curves takes the end row with no count or refusal. The lookup in slew and
+       level is a new interpolation.
+     - low
+     - Lookup tests off the grid, in the last interval and past both ends. The clamp is not counted.
+     - ``tests/test_nets.py``, pending ``own:stage:receiver-curves:clamped``
+   * - C7
+     - The curve and the pin capacitance come from different runs (a driven pin against an ideal ramp), so
+       the charge beyond the pin capacitance is not zero at the threshold.
+     - low
+     - Kept. The moments carry the linear pin capacitance of the ramp run and the curve adds what is beyond
+       it at every tenth of the swing, whatever its value at the threshold.
+     - ``make rc-check`` rows of every class
+   * - C8
+     - The curves and the two runs add to the CI budget.
+     - low-medium
+     - Curves at 4000 time points a run (0.3% from 20000), about 40 CPU-s a corner. The nets step is
+       recorded in the results.
+     - results, stage through wires

@@ -477,14 +477,17 @@ and the hold is sampled on a log scale for 40 of the sink's slowest time constan
 A linear pin capacitance misses the receiver's Miller charge, which it draws after its own output starts to
 swing. Against ngspice with real receivers this put the sink slews of short nets 14 to 22% short. The pin
 step therefore also measures each pin's charge curve, the charge drawn at every tenth of the swing of each
-edge, with the pin driven by sg13g2_inv_1 (input at its fastest transition) into eight loads from 0 to 700 fF,
-and keyed by the slew that each load gives at the pin. The last point takes the charge drawn until the next
+edge, with the pin driven by sg13g2_inv_1 (input at the fastest transition of its index) into 0, 3, 8, 20,
+50, 120, 300 and 700 fF beside the pin, and keyed by the slew that each load gives at the pin. These eight
+runs a pin and corner are the calibration's training circuits. The last point takes the charge drawn until the next
 edge. The charge beyond the pin capacitance, summed over a net's receivers at the slew at each sink, is added
 as a nonlinear grounded charge at the far node, or at the output where C2 is smaller than the pin
 capacitance it would have to give back. Each edge is driven twice: first with every curve at the slew that
 the net's Ceff gives, then with each at its sink's slew from the first run. The curves are driven by a cell
-rather than a ramp because the Miller charge follows the shape of the input edge. Ramp-driven curves left
-routed sinks with four receivers 14% short at the fastest input, cell-driven ones 9%.
+rather than a ramp because the Miller charge follows the shape of the input edge. On net2 of the routed
+design (four receivers) at the fastest unseen input, ramp-driven curves left the rising sink slews 14% short
+and cell-driven ones 9%, with the falling ones at 13% and 11%. The choice was made reading those gate
+points.
 
 The effective capacitance is iterated for every point beside the gated figure. It starts at C1 + C2, drives
 that lumped load, and fits a ramp through the output's 50% point and the first slew threshold it passes. The

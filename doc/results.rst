@@ -932,6 +932,109 @@ charge had put it at +5.97%. The delays of the lumped runs hold the load's share
 times, and at the smallest and largest transitions the delays miss it too (``own:wire:pin-capacitance`` and
 ``own:wire:pin-capacitance:probe:CORNER``).
 
+Stage through wires
+-------------------
+
+``make nets`` and ``make rc-check`` at typ and slow on a build of commit c8d3519 on this machine (eight
+cores), every built arc (inv_1 A-Y, nand2_1 A-Y and B-Y) into every net of both test designs at the four
+unseen transitions of each cell's index (0.0424, 0.4594, 1.7796 and 2.5074 ns), both edges, against ngspice of
+the kit cell driving the full RC net into its real receivers (``build/check/CORNER/rc_accuracy.csv``). The
+figures are the worst share of the bound (5% or 2 ps) over the driver pin and every sink, delay and slew:
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - pin points a corner
+     - typ
+     - slow
+   * - short
+     - 168
+     - 0.738
+     - 0.827
+   * - medium
+     - 240
+     - 0.579
+     - 0.629
+   * - shielded
+     - 144
+     - 1.187
+     - 0.686
+   * - fanout
+     - 744
+     - 0.714
+     - 0.714
+   * - degenerate
+     - 120
+     - 0.456
+     - 0.733
+   * - routed
+     - 3720
+     - 2.270
+     - 2.029
+
+Three rows miss, so the gate fails CI. Of 5136 pin points a corner, 118 at typ and 82 at slow are over the
+bound, all but one on routed nets:
+
+- At the fastest transition the sink slews of short routed nets with several receivers come out short, worst
+  net2 (three nand2_1 and one inv_1 receiver) at -11.35% (typ, inv_1, falling) and -10.14% at slow. The
+  Miller charge of the receivers is a static curve in the net's voltage, and it follows neither the shape of
+  this edge nor the share of the load that the receivers draw. Ramp-driven curves had left the same sinks at
+  -14.06%, and a linear pin capacitance alone at -22%.
+- At 1.7796 ns (typ) and 0.4594 ns (slow) the nets into one buf_8 receiver (net9, net10, net11) come out
+  slow, worst +6.0% in falling slew at typ.
+- inv_1 into shielded_m2_2000 at 0.0424 ns, falling, puts the driver delay at -5.94% at typ. It is the only
+  miss off the routed nets.
+
+Delay errors stay within 1.91% on every routed point and 1.65% on every class but shielded. Ceff converged at
+every point, in at most 7 rounds. The delay of the lumped stage at Ceff is 25 to 27% off ngspice on the
+shielded nets and within 6.83% elsewhere, which is why the gated figure is the driver on the pi model.
+
+The receiver case (inv_1 into 20 um of Metal2 and a real inv_1 at 0.0966 ns) through the driver on the pi model
+passes, worst sink slew on the rising edge at -4.01% (0.803 of the bound) at typ and -4.67% (0.934) at slow
+(``make check``, ``receiver.csv``, rows marked driver on pi). The Liberty's pin capacitance is unchanged,
+and OpenSTA with it stays within 0.111 of the stage bound there.
+
+Histograms of the delay and slew errors at typ, per cell and per net class, are in ``doc/figures`` (from
+``build/check/typ_1p20V_25C/rc_histogram_*.png`` and ``rc_histogram.csv`` of the same run):
+
+.. image:: figures/rc_histogram_class_routed.png
+.. image:: figures/rc_histogram_class_shielded.png
+.. image:: figures/rc_histogram_cell_sg13g2_inv_1.png
+.. image:: figures/rc_histogram_cell_sg13g2_nand2_1.png
+
+CPU in the same runs (``rc_benchmark.csv``), the nets step against the ngspice decks of the same points
+(each deck holds both edges):
+
+.. list-table::
+   :header-rows: 1
+
+   * - design, corner
+     - EPRED ms a point
+     - ngspice ms a point
+     - ratio
+   * - generated nets, typ
+     - 161 to 240
+     - 247 to 343
+     - 1.4 to 1.5
+   * - generated nets, slow
+     - 210 to 304
+     - 235 to 300
+     - 0.9 to 1.1
+   * - routed nets, typ
+     - 18.6 to 27.9
+     - 245 to 283
+     - 9.0 to 13.2
+   * - routed nets, slow
+     - 16.5 to 25.2
+     - 174 to 222
+     - 8.8 to 10.6
+
+The aim of 0.8 ms a point is missed (``own:perf:stage-through-wires``). Each edge runs the Ceff iteration and
+the driver twice. A batch steps as long as its slowest net, so the generated design's 2 mm line sets the cost
+of its 72 points. The nets step took 124 and 144 CPU-s for its 1920 points at typ and slow, and the pin step's
+charge curves add about 40 CPU-s a corner.
+
 Sign-off
 --------
 

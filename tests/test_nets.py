@@ -193,3 +193,47 @@ def test_the_curve_deck_drives_the_pin_through_a_meter_from_the_curve_driver():
     assert text.count("integ i(vmeter)") == 2 * reference.CURVE_STEPS
     # the falling edge counts the charge the pin gives back as positive
     assert "let fall_charge_1 = -q_fall_1" in text and "let rise_charge_1 = q_rise_1" in text
+
+
+# CHARGE CURVE LOOKUP
+
+def fake_receivers(charge):
+    receivers = nets.Receivers.__new__(nets.Receivers)
+    receivers.vdd = 1.0
+    curves = {"transitions": np.array([1e-11, 1e-10, 1e-9]), "charge": np.asarray(charge, float)}
+    receivers.cells = {"sg13g2_inv_1": ({"A": (2e-15, 3e-15)}, {"A": {"rise": curves, "fall": curves}})}
+    return receivers
+
+
+def test_curve_lookup_off_the_grid_in_slew_and_in_the_last_interval():
+    # three slews by ten levels, every entry different
+    charge = np.array([[(row + 1) * 1e-16 * level + row * 1e-17 for level in range(1, 11)] for row in range(3)])
+    receivers = fake_receivers(charge)
+    record = {"receivers": {"u1:A": ["sg13g2_inv_1", "A"]}}
+    # a third of a decade above 1e-10, in the last interval of the slews
+    slew = 1e-10 * 10 ** (1 / 3)
+    excess, pins = receivers.excess(record, "rise", {"u1:A": slew})
+    weight = 1 / 3
+    expected = (1 - weight) * charge[1] + weight * charge[2] - 2e-15 * np.arange(1, 11) / 10
+    assert excess == pytest.approx(expected.tolist(), rel=1e-9)
+    assert pins == pytest.approx(2e-15)
+    # the falling edge takes its own pin capacitance
+    falling, pins = receivers.excess(record, "fall", {"u1:A": slew})
+    assert pins == pytest.approx(3e-15)
+    assert falling[-1] == pytest.approx(expected[-1] - 1e-15)
+
+
+def test_curve_lookup_holds_the_end_rows_past_the_measured_slews():
+    charge = np.array([[(row + 2) * 1e-16 * level for level in range(1, 11)] for row in range(3)])
+    receivers = fake_receivers(charge)
+    record = {"receivers": {"u1:A": ["sg13g2_inv_1", "A"]}}
+    below, _ = receivers.excess(record, "rise", {"u1:A": 1e-12})
+    above, _ = receivers.excess(record, "rise", {"u1:A": 1e-8})
+    swing = 2e-15 * np.arange(1, 11) / 10
+    assert below == pytest.approx((charge[0] - swing).tolist())
+    assert above == pytest.approx((charge[2] - swing).tolist())
+
+
+def test_a_net_of_ports_has_no_receiver_charge():
+    receivers = fake_receivers(np.ones((3, 10)) * 1e-15)
+    assert receivers.excess({"receivers": {}}, "rise", {}) == ((), 0.0)
