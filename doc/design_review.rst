@@ -483,8 +483,10 @@ section of the method note. The table keeps each case, what was done and what co
      - Cell-driven curves still leave routed sinks with four receivers 9 to 11% short in slew at the fastest
        unseen transition, past the gate.
      - high
-     - No fix yet. The receivers' input components integrated with the driver would follow the real edge,
-       at several times the CPU of the nets step. No class bound is widened.
+     - No fix yet. The curve depends on the receivers' share of the load as well as on the slew. Four
+       nand2_1 receivers behind the curve driver into 7.6 fF gave a 109.3 ps pin slew and 3.563 fC at 80% of
+       the swing a receiver, against 109.5 ps and 3.544 fC in ngspice of net2, where one receiver at a
+       similar slew gives 3.268 fC. Curves keyed by that share are not built. No class bound is widened.
      - spec rows ``rc_routed_CORNER``, which fail CI
    * - C2
      - The curves are a calibration from ngspice, driven by sg13g2_inv_1, a gated cell, at its fastest

@@ -984,7 +984,9 @@ bound, all but one on routed nets:
 - At 1.7796 ns (typ) and 0.4594 ns (slow) the nets into one buf_8 receiver (net9, net10, net11) come out
   slow, worst +6.0% in falling slew at typ.
 - inv_1 into shielded_m2_2000 at 0.0424 ns, falling, puts the driver delay at -5.94% at typ. It is the only
-  miss off the routed nets.
+  miss off the routed nets, and it is the pi model's. ngspice of the kit cell into the net's pi model itself
+  (56.8 fF, 2453 ohm, 284.1 fF) gives 283.6 ps against 301.4 ps into the full net, and EPRED's driver on the
+  same pi model gives 283.5 ps. Three admittance moments do not hold a 2 mm line under a fast edge.
 
 Delay errors stay within 1.91% on every routed point and 1.65% on every class but shielded. Ceff converged at
 every point, in at most 7 rounds. The delay of the lumped stage at Ceff is 25 to 27% off ngspice on the
