@@ -1040,19 +1040,24 @@ charge curves add about 40 CPU-s a corner.
 Sign-off
 --------
 
-``signoff run signoff/epred.toml`` judged typ_1p20V_25C and slow_1p08V_125C and ended ``SIGNOFF OPEN``: lock,
-logic, reference, arcs and faults passed, the liberty check failed only on the five cells at both corners that
-``signoff/pending`` lists as not built, and the spec check only on the fast corner's wire rows, listed the same
-way. From ``build/signoff/epred/report.json``:
+CI on a clean clone of commit c8d3519 with a copy of shared/ beside it (``HOME=$(mktemp -d) CI=true taskset -c
+0,1 bash .ci/run``) took 51 min 3 s of wall time and 84 min of user CPU on two cores and failed, because
+``signoff run signoff/epred.toml`` ended ``SIGNOFF FAIL``:
 
-- arcs: 48 of 48 items passed. Capacitance is marked as differing, because signoff's charge over swing is that
-  of a settled edge.
-- reference: the median error against the kit's shipped tables is 5.28% at typ and 4.47% at slow (bound 25%).
-- spec: 16 of 24 rows passed, every row of typ and slow. The worst figures were ``wire_elmore`` at 0.324 (typ)
-  and 0.322 (slow) and ``wire_fanout`` at 0.005.
-- faults: all three were caught. VSAT times 1000 gave 137.5 ps against 258.9 ps (-46.9%) and the doubled NMOS
-  length 294.7 ps against 259.2 ps (+13.7%) on arcs:sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/fall. The
-  Elmore-upstream fault put ``wire_near_sink_typ_1p20V_25C`` at 4.448 of the bound.
+- lock, reference, arcs (48 of 48) and logic passed. The liberty check failed only on the five cells that
+  ``signoff/pending`` lists as not built at both corners.
+- spec: 25 of 42 rows passed. ``rc_shielded_typ_1p20V_25C`` (1.187), ``rc_routed_typ_1p20V_25C`` (2.27) and
+  ``rc_routed_slow_1p08V_125C`` (2.029) missed (stage through wires, above). Every other failing row is a fast
+  corner row listed as not built. Every wire row of typ and slow passed.
+- faults: the three earlier faults were caught. The pi-swap fault, then run at typ, could catch nothing,
+  because its row already failed on the design. It now runs at the slow corner (commit 3b81656), and
+  ``signoff run signoff/epred.toml --only faults`` on the same CI build caught all four, the pi swap putting
+  ``rc_shielded_slow_1p08V_125C`` at 4.522 of the bound.
+
+The steps of that run, wall time on the two cores (``time`` lines of the log): unit tests 53 s, device steps
+720, 854 and 1247 s at once, stage 114 and 130 s, pins 41 and 42 s, nets 142 and 158 s, check 108 and 110 s,
+rc check 235 and 238 s (the ngspice references, 426 and 432 CPU-s), signoff 797 s of which the faults took
+726 s.
 
 Performance
 -----------
