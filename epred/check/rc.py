@@ -103,7 +103,7 @@ def rc_check(corner_name, cells, build="build", rows=None, designs=None):
                     raise flow.FlowError(f"{design} {cell_name} {arc.name}: {len(set(theirs) - counted)} reference "
                                          "points have no stage point")
                 seconds, stage_points = spent.get(cell_name, {}).get(arc.name, [float("nan"), 0])
-                spice = sum(rc_reference.cpu_of(corner_name, job, build) for job in jobs)
+                spice = sum(result["cpu_seconds"] for result in found)
                 benchmark.append([design, cell_name, arc.name, stage_points, seconds, len(jobs), spice])
     figures, misses = class_figures(accuracy, unsettled)
     write_reports(folder, accuracy, benchmark)

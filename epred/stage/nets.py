@@ -1,3 +1,4 @@
+import dataclasses
 import hashlib
 import json
 from pathlib import Path
@@ -66,10 +67,9 @@ class Receivers:
         return (tuple(float(q) for q in total) if total is not None else ()), pins
 
 
-def net_load(name, record, edge, receivers=None, slews=None):
-    """A net's pi model and sink responses at one edge from its wire record, with its receivers'
-    charge beyond their pin capacitance when `receivers` is given, at the sink slews `slews`; a
-    net or sink the wire step gave no model raises."""
+def net_load(name, record, edge):
+    """A net's pi model and sink responses at one edge from its wire record, with no receiver
+    charge; a net or sink the wire step gave no model raises."""
     entry = record["edges"][edge]
     for key in ("pi_failed", "failed"):
         if key in entry:
@@ -80,8 +80,7 @@ def net_load(name, record, edge, receivers=None, slews=None):
             raise NetError(f"net {name} ({edge}), sink {node}: {sink.get('failed', 'no response')}")
         sinks.append((node, wire_step.as_response(sink["response"])))
     near, resistance, far = entry["pi"]
-    excess, pins = receivers.excess(record, edge, slews) if receivers is not None else ((), 0.0)
-    return wired.NetLoad(name, near, resistance, far, tuple(sinks), excess, pins)
+    return wired.NetLoad(name, near, resistance, far, tuple(sinks))
 
 
 def through_wires(cell, arc, models, vdd, thresholds, transitions, records, receivers):
@@ -106,8 +105,10 @@ def through_wires(cell, arc, models, vdd, thresholds, transitions, records, rece
         slews = [{node: first_guess[k] for node in records[n][1].get("receivers", {})} for k, (n, _) in
                  enumerate(points)]
         for _ in range(2):
-            loads = [net_load(records[n][0], records[n][1], edge, receivers, slews[k])
-                     for k, (n, _) in enumerate(points)]
+            loads = []
+            for k, (n, _) in enumerate(points):
+                excess, pins = receivers.excess(records[n][1], edge, slews[k])
+                loads.append(dataclasses.replace(plain[n], excess=excess, pin_capacitance=pins))
             figures = wired.run_wired(cell, arc, models, vdd, thresholds, [t for _, t in points], loads,
                                       input_rising)
             slews = [{node: figures.sinks[k][node][1] for node in slews[k]} for k in range(len(points))]
@@ -173,6 +174,7 @@ def nets_step(corner_name, cells, build="build", rows=None, only_cells=None, onl
         raise FlowError(f"not built at {corner_name}: {', '.join(sorted(unknown))}")
     report, problems, spent, counted = [], [], 0.0, 0
     found_nets = set()
+    receivers = Receivers(corner_name, build, rows)
     for design in designs or wire_step.DESIGNS:
         results = wire_step.read_results(corner_name, design, build, rows)
         path = nets_path(corner_name, design, build)
@@ -194,8 +196,7 @@ def nets_step(corner_name, cells, build="build", rows=None, only_cells=None, onl
             transitions = unseen_transitions(corner_name, cell_name)
             for arc in arcs:
                 started = cpu_seconds()
-                points = through_wires(cell, arc, models, corner.vdd, thresholds, transitions, records,
-                                       Receivers(corner_name, build, rows))
+                points = through_wires(cell, arc, models, corner.vdd, thresholds, transitions, records, receivers)
                 used = cpu_seconds() - started
                 spent += used
                 counted += len(points)
