@@ -533,3 +533,99 @@ section of the method note. The table keeps each case, what was done and what co
      - Curves at 4000 time points a run (0.3% from 20000), about 40 CPU-s a corner. The nets step is
        recorded in the results.
      - results, stage through wires
+
+Receivers at transistor level and the two-branch driving point
+--------------------------------------------------------------
+
+The charge curves of the section above gave way to the receiver cells themselves in the driver's system, and
+the pi model to two R C branches matched to y1 to y5 (method note, stage through wires). A fresh reviewer had
+only the specification, the plan and that section of the method note. Cases C1, C2, C5 and C6 went with the
+curves. C3 and C4 carry on as D7 and D4. The table keeps each new case, what was done and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The note put the one-time-constant test as y3^2 - y2 y4 below 1e-6 of y3^2. That difference is never
+       positive for an RC net, so read literally every net would take the pi model and shielded_m2_2000 would
+       miss again.
+     - high
+     - The code tests y2 y4 - y3^2, which is C1 C2 tau1 tau2 (tau1 - tau2)^2 for two branches, and the note
+       now says so. The shielded rows pass.
+     - ``tests/test_reduce.py``, spec rows ``rc_shielded_CORNER``
+   * - D2
+     - The specification's planted fault swaps the pi model's C1 and C2. With the driver on two branches the
+       swap would reach only Ceff, which is not gated, so it could not be caught.
+     - high
+     - The two branches extend the pi model: y1 to y3 are taken from the pi model, which holds them exactly,
+       and y4 and y5 from the moments. The swap then reaches the gated driver run. The fault is unchanged.
+     - ``[[fault]]`` ``tests/faults/pi_swap.patch``
+   * - D3
+     - Receivers moved to the output where the largest branch is under their pin capacitance would leave
+       the output a negative linear capacitance (net _00_ of the routed design, C0 0.21 fF against 5.4 fF of
+       pins).
+     - high
+     - The receivers now always sit at the largest branch of a net that has one. Their pin capacitance is
+       taken back from that branch, and what it cannot give from C0 and then the other branch, so no linear
+       capacitance goes below nought and the total is kept. A net that holds less than its pins is refused.
+     - ``tests/test_wired.py``
+   * - D4
+     - Every receiver of a net sits on one node of the model, so a near receiver draws its Miller charge
+       through the far branch, and each sink's share of the receivers' offset comes from its delay constant
+       alone. Receivers far apart on one net are not told apart.
+     - high
+     - Not built. The fanout class (receivers on several branches) passes, but no net puts a heavy receiver
+       near the driver and a light one far away.
+     - pending ``own:stage:receivers:placement``
+   * - D5
+     - The placement and the offset rule were chosen reading net2 of the routed design, a gate net, at the
+       fastest input.
+     - medium
+     - No parameter was fitted. A set of routed nets never read while the rule was chosen is not built.
+     - pending ``own:stage:receivers:unseen-nets``
+   * - D6
+     - A receiver whose devices have no fitted model or charge table, or whose pin has no arc, has nothing to
+       simulate.
+     - medium
+     - The nets step and ``epred delay`` stop with one line naming the receiver cell.
+     - ``tests/test_nets.py``
+   * - D7
+     - Each receiver's outputs carry the lightest load of its grid, as in the reference, so a receiver that
+       drives a long net of its own, and draws its Miller charge later, is not covered.
+     - medium
+     - Not built. The path check of the SDF issue will drive real nets behind each receiver.
+     - pending ``own:stage:receivers:output-load``
+   * - D8
+     - The stage's sink responses are the projection, not the two-pole Pade response.
+     - low
+     - Kept. The wire check gates the projection, and the two-pole response is reported beside it.
+     - spec rows ``wire_CLASS_CORNER``
+   * - D9
+     - A receiver's kickback could cross a sink threshold twice.
+     - low
+     - The stage and the reference both take the first crossing.
+     - ``make rc-check`` rows of every class
+   * - D10
+     - The RC reference cache is keyed by the deck's text, not by the files it includes or the ngspice
+       version.
+     - low
+     - CI removes build/ before it runs, so no cached run outlives the kit it was made with there. A local
+       build keeps it.
+     - pending ``own:check:rc-cache-key``
+   * - D11
+     - Nets of two branches, one branch and none share one batch.
+     - low
+     - A missing branch is tied to the output through 1 ohm with no capacitance, and each point has its own
+       step. A mixed batch gives each column what it gives alone.
+     - ``tests/test_wired.py``
+   * - D12
+     - Receivers at transistor level cost CPU, and a long net's run is long.
+     - medium
+     - The CPU a point is recorded in the results, and every run finished inside the step limit.
+     - pending ``own:perf:stage-through-wires``

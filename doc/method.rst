@@ -461,33 +461,51 @@ Stage through wires
 
 The nets step drives every test net with every built arc at four input transitions that no fit or
 calibration used: the geometric mean of two neighbouring points of the cell's index_1 in its first, middle and
-last interval, and the slowest point. The driver's channel-connected component is integrated on the net's pi
-model, C1 at the output and C2 behind R as a node of the same system, with every point of an arc and edge
-(each net at each transition) a column of the same arrays. The pi model comes from the wire step, so the
-receivers' pin capacitance of that edge is already in its moments. A run ends when the output and the far
-node are both within 0.2% of the swing from the final rail.
+last interval, and the slowest point. The driver's channel-connected component is integrated on the net's
+driving-point model, whose nodes are nodes of the same system, with every point of an arc and edge (each net
+at each transition) a column of the same arrays. The model comes from the wire step, so the receivers' pin
+capacitance of that edge is already in its moments. A run ends when the output and every branch node are
+within 0.2% of the swing from the final rail.
+
+The driving-point model is a capacitance C0 at the driver and two series R C branches to ground,
+Y(s) = s C0 + sum s C / (1 + s R C), matched to the admittance moments y1 to y5. The branches' moments are
+y_(j+1) = sum C (-tau)^j for j = 1 to 4, a two-term exponential sum: the time constants tau = R C are the
+roots of the Prony recurrence of y2 to y5, the capacitances follow from y2 and y3, and C0 takes the rest of y1.
+With one term this is O'Brien and Savarino's pi model. Where the roots are not real and negative, a
+capacitance is not positive, C0 is negative, or y2 y4 - y3^2 (never negative for an RC net, and nought for one
+time constant) is at most 1e-6 of y3^2, the net takes the pi model, and a net whose y2 is nil takes one capacitor. The branches
+extend the pi model: y1 to y3 are taken from it, since it holds them exactly, and y4 and y5 from the moments. The pi model's
+limit showed on inv_1 driving shielded_m2_2000 at the fastest unseen input at typ: ngspice of the driver into
+the pi model itself gave a falling delay 5.9% under ngspice into the full net, and into the two branches
+0.45% over (301.4, 283.6 and 302.7 ps).
+
+The receivers are their kit cells at transistor level in the same system, from the same fitted device models
+and charge tables as the driver: each receiver's pin on the net, its other inputs at the side state of its
+own arc from that pin, and each output loaded by the lightest load of its kit grid, as in the reference.
+Receivers of one cell and pin on a net are one instance with its device currents and charges multiplied by
+their count, which is exact, since they sit on one node; a count of nought leaves an instance inert, so
+every point of a batch has the same nodes. They sit at the node of the largest branch, or at the output of a
+net without branches. Their pin capacitance, which the moments hold already, is taken back from that node,
+and what it cannot give from C0 and then the other branch, so that no linear capacitance goes below nought.
+Every receiver node carries 1e-18 F so that an absent one stays solvable.
+A linear pin capacitance misses the receiver's Miller charge, which it draws after its own output starts to
+swing; against ngspice with real receivers it put the sink slews of short nets 14 to 22% short. The charge
+curves that stood in for the receivers before, measured in ngspice and keyed by the slew at the pin, left
+net2 of the routed design 11% short in sink slew at the fastest input and the single buf_8 receivers 6% long
+at the slowest, since the Miller charge follows the shape of the edge and the share of the load that the
+receivers make, not its slew alone.
 
 The driver-pin waveform then passes through each sink's response, the poles and residues of the net's
 projection. The input is taken as piecewise linear between the integrator's points. Every change of slope c
 at t_j starts a ramp whose response is the ramp less the sum of k/p^2 c (1 - e^(p (t - t_j))), so one state
 per pole is carried from point to point by e^(p h) and each crossing is refined by bisection inside its
 interval, where that form is exact. After the run the waveform goes to the rail in one more step and holds,
-and the hold is sampled on a log scale for 40 of the sink's slowest time constants.
-
-A linear pin capacitance misses the receiver's Miller charge, which it draws after its own output starts to
-swing. Against ngspice with real receivers this put the sink slews of short nets 14 to 22% short. The pin
-step therefore also measures each pin's charge curve, the charge drawn at every tenth of the swing of each
-edge, with the pin driven by sg13g2_inv_1 (input at the fastest transition of its index) into 0, 3, 8, 20,
-50, 120, 300 and 700 fF beside the pin, and keyed by the slew that each load gives at the pin. These eight
-runs a pin and corner are the calibration's training circuits. The last point takes the charge drawn until the next
-edge. The charge beyond the pin capacitance, summed over a net's receivers at the slew at each sink, is added
-as a nonlinear grounded charge at the far node, or at the output where C2 is smaller than the pin
-capacitance it would have to give back. Each edge is driven twice: first with every curve at the slew that
-the net's Ceff gives, then with each at its sink's slew from the first run. The curves are driven by a cell
-rather than a ramp because the Miller charge follows the shape of the input edge. On net2 of the routed
-design (four receivers) at the fastest unseen input, ramp-driven curves left the rising sink slews 14% short
-and cell-driven ones 9%, with the falling ones at 13% and 11%. The choice was made reading those gate
-points.
+and the hold is sampled on a log scale for 40 of the sink's slowest time constants. The projection is linear
+and holds the receivers' pin capacitance only, so the receivers' charge beyond it, drawn through the wire,
+is added to each sink as an offset: the receivers' node less the response of a linear branch of the same R
+and C to the same driver waveform, linear between samples and nil after the run, times the sink's delay
+constant over R C of that branch, between 0 and 1. A sink on the driver node takes none of it. On net2 at
+the fastest input this moved inv_1's falling sink slews from 4.7 to 6.2% short to 2.1 to 2.9% short.
 
 The effective capacitance is iterated for every point beside the gated figure. It starts at C1 + C2, drives
 that lumped load, and fits a ramp through the output's 50% point and the first slew threshold it passes. The

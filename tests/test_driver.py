@@ -192,6 +192,72 @@ def test_unknown_node_fails():
         driver.Solver(circuit, 1)
 
 
+# DEVICE COUNTS
+
+class LinearCharge:
+    """Fixed gate-source and gate-drain capacitances, voltages to bulk."""
+
+    def __init__(self, gate_source, gate_drain):
+        self.gate_source, self.gate_drain = gate_source, gate_drain
+
+    def charges(self, vg, vd, vs):
+        cgs, cgd = self.gate_source, self.gate_drain
+        q = np.array([cgs * (vg - vs) + cgd * (vg - vd), -cgd * (vg - vd), -cgs * (vg - vs)])
+        one = np.ones_like(vg)
+        dq = np.array([[(cgs + cgd) * one, -cgd * one, -cgs * one], [-cgd * one, cgd * one, 0 * one],
+                       [-cgs * one, 0 * one, cgs * one]])
+        return q, dq
+
+
+def square_law(gain, threshold=0.4):
+    """Drain current of a long-channel device, source and drain swapped for negative Vds."""
+    def current(vgs, vds, vbs):
+        reverse = vds < 0
+        over = np.maximum(np.where(reverse, vgs - vds, vgs) - threshold, 0.0)
+        span = np.minimum(np.abs(vds), over)
+        return np.where(reverse, -1.0, 1.0) * gain * (over - 0.5 * span) * span
+    return current
+
+
+def analytic_model(sign, gain=2e-4):
+    return driver.DeviceModel(sign, square_law(gain), LinearCharge(0.5e-15, 0.3e-15))
+
+
+def pull_down(devices, points=1):
+    """A 20 kOhm pull-up on 10 fF at "out" against the given devices, under a 20 ps rising input."""
+    t0, duration = np.full(points, START), np.full(points, 20e-12)
+    circuit = driver.Circuit(devices, ["out"], {"in": driver.Ramp(0.0, VDD, t0, duration), "VDD": VDD, "VSS": 0.0},
+                             {"out": 10e-15}, [("VDD", "out", 20e3)])
+    return driver.simulate(circuit, points, np.full((1, points), VDD), [t0, t0 + duration],
+                           lambda time, state: time > 200e-12, duration / 400, duration / 10)
+
+
+def test_a_count_of_two_is_two_devices():
+    model = analytic_model(1)
+    doubled = pull_down([("out", "in", "VSS", "VSS", model, 2.0)])
+    pair = pull_down([("out", "in", "VSS", "VSS", model, 1.0), ("out", "in", "VSS", "VSS", model)])
+    assert doubled.time == pytest.approx(pair.time, rel=1e-9)
+    assert doubled.node("out") == pytest.approx(pair.node("out"), rel=1e-9, abs=1e-9)
+    assert doubled.node("out")[-1, 0] < 0.5 * VDD
+
+
+def test_a_count_of_zero_is_the_device_left_out():
+    model, strong = analytic_model(1), analytic_model(1, gain=1e-3)
+    alone = pull_down([("out", "in", "VSS", "VSS", model)])
+    inert = pull_down([("out", "in", "VSS", "VSS", model), ("out", "in", "VSS", "VSS", strong, 0.0)])
+    assert inert.time == pytest.approx(alone.time, rel=1e-12)
+    assert inert.node("out") == pytest.approx(alone.node("out"), rel=1e-12, abs=1e-12)
+
+
+def test_a_count_per_point_and_a_negative_count():
+    model = analytic_model(1)
+    waves = pull_down([("out", "in", "VSS", "VSS", model, np.array([0.0, 1.0]))], points=2)
+    final = waves.node("out")[-1]
+    assert final[0] == pytest.approx(VDD) and final[1] < 0.5 * VDD
+    with pytest.raises(DriverError, match="count below zero"):
+        pull_down([("out", "in", "VSS", "VSS", model, np.array([1.0, -1.0]))], points=2)
+
+
 # RAMP
 
 def test_ramp_values_and_breakpoints():

@@ -1,11 +1,10 @@
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from epred import cli, kit
+from epred import cli, flow, kit
 from epred.check import rc
-from epred.stage import delay, nets, wired
+from epred.stage import nets
 
 CORNER = "typ_1p20V_25C"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -91,47 +90,6 @@ def test_a_garbled_spef_is_refused(capsys, staged, tmp_path):
     refused(capsys, "--spef", str(garbled))
 
 
-# RECEIVER CHARGE
-
-def test_receiver_charge_interpolates_off_the_grid_and_past_its_ends():
-    levels = [0.0, 0.4, 1.2]
-    values = np.array([[0.0, 0.0], [1.0, 3.0], [5.0, 4.0]])
-    curve = delay.ReceiverCharge(levels, values)
-    every = np.ones(2, bool)
-    charge, slope = curve(np.array([0.1, 1.0]), every)
-    assert charge == pytest.approx([0.25, 3.0 + 0.6 / 0.8 * 1.0])
-    assert slope == pytest.approx([2.5, 1.25])
-    # the last interval, and past it along the end segment
-    charge, slope = curve(np.array([1.3, -0.2]), every)
-    assert charge == pytest.approx([5.0 + 0.1 * 5.0, -0.2 * 7.5])
-    charge, _ = curve(np.array([0.8]), np.array([False, True]))
-    assert charge == pytest.approx([3.5])
-
-
-def test_receiver_charge_needs_rising_levels():
-    with pytest.raises(delay.StageError):
-        delay.ReceiverCharge([0.0, 0.6, 0.6], np.zeros((3, 1)))
-
-
-def test_falling_edge_charge_is_counted_from_the_edge_start():
-    load = wired.NetLoad("n", 1e-15, 100.0, 4e-15, (), tuple(k * 1e-16 for k in range(1, 11)), 2e-15)
-    rising, at_far = wired.receiver_charge([load], 1.0, True)
-    falling, _ = wired.receiver_charge([load], 1.0, False)
-    assert at_far.tolist() == [True]
-    up, _ = rising(np.array([0.35]), np.ones(1, bool))
-    down, _ = falling(np.array([0.65]), np.ones(1, bool))
-    assert up == pytest.approx([3.5e-16])
-    # 0.35 V of swing down from the rail, with the sign of a falling node's charge
-    assert down - falling(np.array([1.0]), np.ones(1, bool))[0] == pytest.approx([-3.5e-16])
-
-
-def test_charge_goes_to_the_output_where_the_far_capacitance_cannot_carry_it():
-    near_only = wired.NetLoad("lumped", 5e-15, 0.0, 0.0, (), (1e-16,) * 10, 2e-15)
-    small_far = wired.NetLoad("short", 1e-15, 50.0, 1e-15, (), (1e-16,) * 10, 2e-15)
-    _, at_far = wired.receiver_charge([near_only, small_far], 1.2, True)
-    assert at_far.tolist() == [False, False]
-
-
 # RC CHECK FIGURES
 
 def accuracy(*shares, net_class="short"):
@@ -159,7 +117,8 @@ def test_a_class_with_an_unsettled_ceff_or_no_points_gets_no_figure():
 
 
 def test_a_reference_sink_without_a_stage_figure_fails():
-    point = {"net": "n", "edge": "rise", "transition": 1e-10, "driver": [1e-11, 2e-11], "sinks": {}, "ceff": None}
+    point = {"net": "n", "edge": "rise", "transition": 1e-10, "driver": [1e-11, 2e-11], "sinks": {}, "ceff": None,
+             "driving": {"order": "pi", "direct": 1e-15, "branches": [[100.0, 2e-15]]}}
     theirs = {"rise": {"driver": (1e-11, 2e-11), "sinks": {"u1:A": (1e-11, 2e-11)}}}
     with pytest.raises(Exception, match="no stage figure at sink u1:A"):
         rc.point_rows("sg13g2_inv_1", "A-Y", "nets", "short", point, theirs)
@@ -168,72 +127,96 @@ def test_a_reference_sink_without_a_stage_figure_fails():
 def test_point_rows_give_the_error_against_ngspice():
     point = {"net": "n", "edge": "fall", "transition": 1e-10, "driver": [105e-12, 20e-12],
              "sinks": {"u1:A": {"delay": 110e-12, "slew": 30e-12, "wire_delay": 5e-12, "order": "projection"}},
-             "ceff": {"capacitance": 3e-15, "delay": 90e-12, "slew": 19e-12, "rounds": 2}}
+             "ceff": {"capacitance": 3e-15, "delay": 90e-12, "slew": 19e-12, "rounds": 2},
+             "driving": {"order": "two-branch", "direct": 1e-15, "branches": [[100.0, 2e-15], [300.0, 1e-15]]}}
     theirs = {"fall": {"driver": (100e-12, 20e-12), "sinks": {"u1:A": (100e-12, 31e-12)}}}
     driver, sink = rc.point_rows("sg13g2_inv_1", "A-Y", "nets", "short", point, theirs)
+    assert driver["model"] == "two-branch" and sink["model"] == "projection"
     assert driver["delay_error_pct"] == "+5.00" and driver["share_of_bound"] == "1.000"
     assert driver["ceff_delay_error_pct"] == "-10.00"
     assert sink["delay_error_pct"] == "+10.00" and sink["share_of_bound"] == "2.000"
     assert sink["ceff_ff"] == ""
 
 
-# PIN CURVE DECK
-
-def test_the_curve_deck_drives_the_pin_through_a_meter_from_the_curve_driver():
-    from epred import liberty
-    from epred.stage import netlist, reference
-
-    cell = netlist.read_cell("sg13g2_nand2_1")
-    arc = [a for a in delay.arcs(cell) if a.pin == "A"][0]
-    thresholds = delay.Thresholds.from_header(liberty.read_header(kit.stdcell_liberty(CORNER)).attributes)
-    text = reference.pin_curve_deck(cell, arc, kit.corner(CORNER), thresholds, 20e-15, 1e-15)
-    assert "vmeter drive_out a 0" in text and "cdrive drive_out 0 2e-14" in text
-    assert "set num_threads=1" in text and " m=" not in text
-    assert "vb b 0 1.2" in text
-    assert text.count("integ i(vmeter)") == 2 * reference.CURVE_STEPS
-    # the falling edge counts the charge the pin gives back as positive
-    assert "let fall_charge_1 = -q_fall_1" in text and "let rise_charge_1 = q_rise_1" in text
+def test_a_point_without_its_driving_point_model_fails():
+    point = {"net": "n", "edge": "rise", "transition": 1e-10, "driver": [1e-11, 2e-11], "sinks": {}, "ceff": None}
+    with pytest.raises(KeyError, match="driving"):
+        rc.point_rows("sg13g2_inv_1", "A-Y", "nets", "short", point,
+                      {"rise": {"driver": (1e-11, 2e-11), "sinks": {}}})
 
 
-# CHARGE CURVE LOOKUP
+# RECEIVERS
 
-def fake_receivers(charge):
-    receivers = nets.Receivers.__new__(nets.Receivers)
-    receivers.vdd = 1.0
-    curves = {"transitions": np.array([1e-11, 1e-10, 1e-9]), "charge": np.asarray(charge, float)}
-    receivers.cells = {"sg13g2_inv_1": ({"A": (2e-15, 3e-15)}, {"A": {"rise": curves, "fall": curves}})}
-    return receivers
-
-
-def test_curve_lookup_off_the_grid_in_slew_and_in_the_last_interval():
-    # three slews by ten levels, every entry different
-    charge = np.array([[(row + 1) * 1e-16 * level + row * 1e-17 for level in range(1, 11)] for row in range(3)])
-    receivers = fake_receivers(charge)
-    record = {"receivers": {"u1:A": ["sg13g2_inv_1", "A"]}}
-    # a third of a decade above 1e-10, in the last interval of the slews
-    slew = 1e-10 * 10 ** (1 / 3)
-    excess, pins = receivers.excess(record, "rise", {"u1:A": slew})
-    weight = 1 / 3
-    expected = (1 - weight) * charge[1] + weight * charge[2] - 2e-15 * np.arange(1, 11) / 10
-    assert excess == pytest.approx(expected.tolist(), rel=1e-9)
-    assert pins == pytest.approx(2e-15)
-    # the falling edge takes its own pin capacitance
-    falling, pins = receivers.excess(record, "fall", {"u1:A": slew})
-    assert pins == pytest.approx(3e-15)
-    assert falling[-1] == pytest.approx(expected[-1] - 1e-15)
+@pytest.fixture
+def receivers(monkeypatch):
+    """Pin capacitances and device models stand in for the pin and device steps."""
+    capacitance = {"sg13g2_inv_1": {"A": (2e-15, 3e-15)},
+                   "sg13g2_nand2_1": {"A": (4e-15, 5e-15), "B": (6e-15, 7e-15)}}
+    monkeypatch.setattr(nets.stage_step, "read_pins", lambda corner, cell, build, rows: capacitance[cell])
+    monkeypatch.setattr(nets.stage_step, "load_models",
+                        lambda cell, corner, build, visited=None, shared=None: {d.name: d.name for d in cell.devices})
+    return nets.Receivers(CORNER, "nobuild", [])
 
 
-def test_curve_lookup_holds_the_end_rows_past_the_measured_slews():
-    charge = np.array([[(row + 2) * 1e-16 * level for level in range(1, 11)] for row in range(3)])
-    receivers = fake_receivers(charge)
-    record = {"receivers": {"u1:A": ["sg13g2_inv_1", "A"]}}
-    below, _ = receivers.excess(record, "rise", {"u1:A": 1e-12})
-    above, _ = receivers.excess(record, "rise", {"u1:A": 1e-8})
-    swing = 2e-15 * np.arange(1, 11) / 10
-    assert below == pytest.approx((charge[0] - swing).tolist())
-    assert above == pytest.approx((charge[2] - swing).tolist())
+def test_receivers_of_one_cell_and_pin_are_one_kind(receivers):
+    record = {"receivers": {"u3:B": ["sg13g2_nand2_1", "B"], "u1:A": ["sg13g2_inv_1", "A"],
+                            "u2:A": ["sg13g2_inv_1", "A"]}}
+    kinds, pins = receivers.load(record, "fall")
+    assert [(kind.cell.name, kind.pin, count) for kind, count in kinds] == [("sg13g2_inv_1", "A", 2),
+                                                                            ("sg13g2_nand2_1", "B", 1)]
+    assert pins == pytest.approx(3e-15 + 3e-15 + 7e-15)
+    assert receivers.load(record, "rise")[1] == pytest.approx(2e-15 + 2e-15 + 6e-15)
+    # one kind a cell and pin, kept between nets
+    assert receivers.load({"receivers": {"u9:A": ["sg13g2_inv_1", "A"]}}, "rise")[0][0][0] is kinds[0][0]
+    nand = kinds[1][0]
+    assert nand.side == {"A": 1}
+    assert nand.output_load == pytest.approx(kit.cell_grid(CORNER, "sg13g2_nand2_1")[1][0] * 1e-12)
 
 
-def test_a_net_of_ports_has_no_receiver_charge():
-    receivers = fake_receivers(np.ones((3, 10)) * 1e-15)
-    assert receivers.excess({"receivers": {}}, "rise", {}) == ((), 0.0)
+def test_a_net_of_ports_has_no_receivers(receivers):
+    assert receivers.load({"receivers": {}}, "rise") == ((), 0.0)
+    assert receivers.load({}, "fall") == ((), 0.0)
+
+
+def test_an_unknown_receiver_pin_fails(receivers):
+    with pytest.raises(flow.FlowError, match="sg13g2_inv_1 has no pin Z"):
+        receivers.load({"receivers": {"u1:Z": ["sg13g2_inv_1", "Z"]}}, "rise")
+
+
+def test_receivers_without_a_pin_file_fail(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing"):
+        nets.Receivers(CORNER, tmp_path, []).load({"receivers": {"u1:A": ["sg13g2_inv_1", "A"]}}, "rise")
+
+
+def test_receivers_without_fitted_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(nets.stage_step, "read_pins", lambda corner, cell, build, rows: {"A": (2e-15, 3e-15)})
+    with pytest.raises(flow.FlowError, match="receiver sg13g2_inv_1: no fitted model"):
+        nets.Receivers(CORNER, tmp_path, []).load({"receivers": {"u1:A": ["sg13g2_inv_1", "A"]}}, "rise")
+
+
+# NET LOAD
+
+def wire_record(**driving):
+    entry = {"pi": [1e-15, 100.0, 4e-15], "sinks": {}}
+    if driving:
+        entry["driving"] = driving
+    return {"edges": {"rise": entry}}
+
+
+def test_net_load_takes_the_driving_point_model():
+    record = wire_record(order="two-branch", direct=1e-15, branches=[[100.0, 3e-15], [400.0, 1e-15]])
+    load = nets.net_load("n7", record, "rise")
+    assert load.driving == (1e-15, ((100.0, 3e-15), (400.0, 1e-15)))
+    assert (load.near, load.resistance, load.far) == (1e-15, 100.0, 4e-15)
+
+
+def test_a_net_without_its_driving_point_model_fails():
+    with pytest.raises(nets.NetError, match="net n7 \\(rise\\): the wire record has no driving-point model"):
+        nets.net_load("n7", wire_record(), "rise")
+
+
+@pytest.mark.parametrize("driving", [{"direct": 1e-15}, {"direct": "x", "branches": []}, {"branches": [[1.0]]}])
+def test_a_garbled_driving_point_names_the_net(driving):
+    record = {"edges": {"rise": {"pi": [1e-15, 10.0, 2e-15], "sinks": {}, "driving": driving}}}
+    with pytest.raises(nets.NetError, match="net garbled"):
+        nets.net_load("garbled", record, "rise")

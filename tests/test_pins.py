@@ -17,13 +17,10 @@ def rows():
 
 def measured(monkeypatch, calls=None):
     """Pin runs replaced by 3 fF rising and 4 fF falling for every pin."""
-    def pin_capacitances(cell, cell_arcs, corner, thresholds, transition, load, folder, workers=None, curve_at=()):
+    def pin_capacitances(cell, cell_arcs, corner, thresholds, transition, load, folder, workers=None):
         if calls is not None:
             calls.append((cell.name, [a.pin for a in cell_arcs], transition, load))
-        curves = {edge: {"transitions": [(1 + row) * 1e-11 for row in range(len(curve_at))],
-                         "charge": [[k * scale * (1 + row) for k in range(1, 11)] for row in range(len(curve_at))]}
-                  for edge, scale in (("rise", 1e-16), ("fall", 2e-16))}
-        return {arc.pin: ((3e-15, 4e-15), curves) for arc in cell_arcs}
+        return {arc.pin: (3e-15, 4e-15) for arc in cell_arcs}
     monkeypatch.setattr(reference, "pin_capacitances", pin_capacitances)
 
 
@@ -94,35 +91,3 @@ def test_the_stage_digest_follows_the_pins(tmp_path, rows, monkeypatch):
     measured(monkeypatch)
     stage_step.pins_step(CORNER, [INVERTER], tmp_path, rows, progress=lambda _: None)
     assert stage_step.stage_digest(CORNER, INVERTER, tmp_path, rows) != before
-
-
-# CHARGE CURVES
-
-def test_charge_curves_are_kept_for_every_drive_load(tmp_path, rows, monkeypatch):
-    measured(monkeypatch)
-    stage_step.pins_step(CORNER, [INVERTER], tmp_path, rows, progress=lambda _: None)
-    curves = stage_step.read_pin_charges(CORNER, INVERTER, tmp_path, rows)["A"]
-    count = len(reference.CURVE_LOADS)
-    assert curves["rise"]["transitions"] == pytest.approx([(1 + k) * 1e-11 for k in range(count)])
-    assert curves["rise"]["charge"].shape == (count, reference.CURVE_STEPS)
-    assert curves["fall"]["charge"][1, -1] == pytest.approx(2e-15 * 2)
-
-
-@pytest.mark.parametrize("garble", ["short row", "no slews", "falling slews", "not a number"])
-def test_garbled_charge_curves_fail(tmp_path, rows, monkeypatch, garble):
-    measured(monkeypatch)
-    stage_step.pins_step(CORNER, [INVERTER], tmp_path, rows, progress=lambda _: None)
-    path = stage_step.pins_path(CORNER, tmp_path)
-    data = json.loads(path.read_text())
-    entry = data[INVERTER]["charge"]["A"]
-    if garble == "short row":
-        entry["rise"]["charge"][0] = entry["rise"]["charge"][0][:-1]
-    elif garble == "no slews":
-        del entry["fall"]["transitions"]
-    elif garble == "falling slews":
-        entry["rise"]["transitions"] = entry["rise"]["transitions"][::-1]
-    else:
-        entry["fall"]["charge"][0][3] = "x"
-    path.write_text(json.dumps(data))
-    with pytest.raises(flow.FlowError):
-        stage_step.read_pin_charges(CORNER, INVERTER, tmp_path, rows)

@@ -2,10 +2,12 @@ import numpy as np
 import pytest
 import scipy.linalg
 from scipy import signal
+from scipy.optimize import brentq
 
 from epred.stage.delay import Thresholds
 from epred.wire import reduce, tree
 from epred.wire.reduce import ReduceError, Response
+from epred.wire.spef import Net, Pin
 
 FF, PS = 1e-15, 1e-12
 
@@ -36,6 +38,99 @@ def test_pi_model_of_a_capacitor_is_lumped():
 def test_pi_model_refuses_impossible_moments(y):
     with pytest.raises(ReduceError, match="net nokit"):
         reduce.pi_model(*y, net="nokit")
+
+
+# DRIVING POINT
+
+def driving_moments(direct, branches):
+    """y1 to y5 of Y = s C0 + sum s C / (1 + s R C)."""
+    return [direct + sum(c for _, c in branches)] + [sum(c * (-r * c) ** j for r, c in branches) for j in range(1, 5)]
+
+
+FAST, SLOW = (100.0, 40 * FF), (2000.0, 10 * FF)          # the larger capacitance the faster
+HEAVY, LIGHT = (500.0, 40 * FF), (400.0, 10 * FF)         # the larger capacitance the slower
+
+
+@pytest.mark.parametrize("branches, larger, smaller", [((FAST, SLOW), FAST, SLOW), ((SLOW, FAST), FAST, SLOW),
+                                                       ((HEAVY, LIGHT), HEAVY, LIGHT), ((LIGHT, HEAVY), HEAVY, LIGHT)])
+def test_driving_point_returns_its_own_branches_largest_first(branches, larger, smaller):
+    found = reduce.driving_point(driving_moments(5 * FF, branches))
+    assert found.order == "two-branch"
+    assert found.direct == pytest.approx(5 * FF, rel=1e-12)
+    assert len(found.branches) == 2
+    assert found.branches[0] == pytest.approx(larger, rel=1e-12)
+    assert found.branches[1] == pytest.approx(smaller, rel=1e-12)
+
+
+def test_one_time_constant_falls_back_to_the_pi_model():
+    y = driving_moments(5 * FF, (SLOW,))
+    found = reduce.driving_point(y)
+    pi = reduce.pi_model(*y[:3])
+    assert found == reduce.DrivingPoint(pi.near, ((pi.resistance, pi.far),), "pi")
+    assert found.branches[0] == pytest.approx(SLOW, rel=1e-9)
+
+
+def test_driving_point_of_a_capacitor_is_lumped():
+    assert reduce.driving_point([20 * FF, 0.0, 0.0, 0.0, 0.0]) == reduce.DrivingPoint(20 * FF, (), "lumped")
+
+
+def test_complex_time_constants_fall_back_to_the_pi_model():
+    # two 5 fF branches of conjugate time constants 10 +- 3j ps
+    tau = complex(10 * PS, 3 * PS)
+    y = [15 * FF] + [float(2 * (5 * FF * (-tau) ** j).real) for j in range(1, 5)]
+    assert abs(y[2] ** 2 - y[1] * y[3]) > 1e3 * reduce.SINGLE_BRANCH * y[2] ** 2
+    pi = reduce.pi_model(*y[:3])
+    assert reduce.driving_point(y) == reduce.DrivingPoint(pi.near, ((pi.resistance, pi.far),), "pi")
+
+
+def test_a_negative_time_constant_falls_back_to_the_pi_model():
+    # 40 fF at 20 ps beside -2 fF at -5 ps: y2 y4 > y3^2, but one Prony root is positive
+    y = driving_moments(10 * FF, ((500.0, 40 * FF), (2500.0, -2 * FF)))
+    pi = reduce.pi_model(*y[:3])
+    assert reduce.driving_point(y) == reduce.DrivingPoint(pi.near, ((pi.resistance, pi.far),), "pi")
+
+
+@pytest.mark.parametrize("share, order", [(1.01, "pi"), (0.99, "two-branch")])
+def test_direct_capacitance_either_side_of_its_floor(share, order):
+    # C0 = -share 1e-9 y1, where y1 is C0 and the branches' own capacitance
+    y1 = (FAST[1] + SLOW[1]) / (1 - share * 1e-9)
+    found = reduce.driving_point(driving_moments(-share * 1e-9 * y1, (FAST, SLOW)))
+    assert found.order == order
+    if order == "two-branch":
+        assert found.direct == 0.0
+
+
+@pytest.mark.parametrize("share, order", [(0.99, "pi"), (1.01, "two-branch")])
+def test_hankel_determinant_either_side_of_a_single_branch(share, order):
+    # equal branches of time constants tau and tau (1 + e) give (y2 y4 - y3^2) / y3^2 = (1 + e) e^2 / (1 + (1 + e)^2)^2
+    spread = brentq(lambda e: (1 + e) * e * e / (1 + (1 + e) ** 2) ** 2 - share * reduce.SINGLE_BRANCH, 1e-6, 0.1)
+    found = reduce.driving_point(driving_moments(2 * FF, ((1e3, 10 * FF), (1e3 * (1 + spread), 10 * FF))))
+    assert found.order == order
+
+
+@pytest.mark.parametrize("y1", [0.0, -FF])
+def test_driving_point_refuses_no_capacitance(y1):
+    with pytest.raises(ReduceError, match="net nokit: total capacitance"):
+        reduce.driving_point([y1, -1e-25, 1e-36, -1e-47, 1e-58], net="nokit")
+
+
+@pytest.mark.parametrize("position, value", [(3, float("inf")), (4, float("nan"))])
+def test_driving_point_refuses_moments_that_are_not_finite(position, value):
+    y = driving_moments(5 * FF, (FAST, SLOW))
+    y[position] = value
+    with pytest.raises(ReduceError, match="net nokit"):
+        reduce.driving_point(y, net="nokit")
+
+
+def test_driving_point_of_an_rc_line_keeps_five_moments():
+    # ten 100 ohm segments of 2 fF, with a 3 fF pin at the far end
+    nodes = ["u1:Y"] + [f"line:{k}" for k in range(1, 10)] + ["u2:A"]
+    resistors = [(a, b, 100.0, k) for k, (a, b) in enumerate(zip(nodes, nodes[1:]))]
+    net = Net("line", 1, 0.0, [Pin("u1:Y", "O", False), Pin("u2:A", "I", False)], set(), [], [], resistors)
+    found = tree.moments(net, {node: 2 * FF for node in nodes[:-1]} | {"u2:A": FF}, {"u2:A": 3 * FF})
+    model = reduce.driving_point(found.y, net="line")
+    assert model.order == "two-branch"
+    assert driving_moments(model.direct, model.branches) == pytest.approx(found.y, rel=1e-12)
 
 
 # SINK RESPONSES

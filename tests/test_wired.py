@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from epred.stage import ceff, delay, wired
+from epred.stage import ceff, delay, netlist, wired
 from epred.wire import reduce
+from test_driver import analytic_model
 
 VDD = 1.2
 
@@ -91,6 +92,93 @@ def test_padding_gives_each_row_its_own_poles():
     poles, residues = wired.padded([two_pole(), reduce.Response("driver")])
     assert poles.shape == residues.shape == (2, 2)
     assert residues[1].tolist() == [0.0, 0.0]
+
+
+def test_sampled_response_is_the_closed_form_at_every_sample():
+    times, values = driver_wave()
+    responses = [two_pole(10e-12, 10e-12, 0.0), two_pole(8e-12, 120e-12, 0.6)]
+    columns = np.repeat(times[:, None], 2, axis=1), np.repeat(values[:, None], 2, axis=1)
+    found = wired.sampled_response(*columns, *wired.padded(responses))
+    keep = np.concatenate([[True], np.diff(times) > 0])
+    for row, response in enumerate(responses):
+        expected = reduce.respond(response, times[keep], values[keep], times)
+        assert found[:, row] == pytest.approx(expected, rel=1e-9, abs=1e-12)
+
+
+def test_a_constant_offset_moves_the_level():
+    times, values = driver_wave()
+    time, voltage = wired.with_tail(times[:, None], values[:, None], values[-1], np.array([2e-9]))
+    poles, residues = wired.padded([two_pole()])
+    levels = [0.5 * VDD, 0.2 * VDD, 0.8 * VDD]
+    shifted = wired.sink_crossings(time, voltage, poles, residues, levels, True, np.full(voltage.shape, 0.1))
+    plain = wired.sink_crossings(time, voltage, poles, residues, [level - 0.1 for level in levels], True)
+    assert shifted == pytest.approx(plain, abs=1e-18)
+
+
+def test_an_offset_is_linear_between_samples():
+    # 0.4 V/ps, and the offset 0 to 0.6 V over the second picosecond: 0.9 V at 1.5 ps, 2.25 ps without it
+    time = np.array([[0.0], [1e-12], [2e-12], [3e-12]])
+    voltage = np.array([[0.0], [0.4], [0.8], [1.2]])
+    poles, residues = wired.padded([reduce.Response("driver")])
+    offset = np.array([[0.0], [0.0], [0.6], [0.6]])
+    assert wired.sink_crossings(time, voltage, poles, residues, [0.9], True, offset)[0, 0] == pytest.approx(1.5e-12)
+    assert wired.sink_crossings(time, voltage, poles, residues, [0.9], True)[0, 0] == pytest.approx(2.25e-12)
+
+
+# NET MODEL
+
+def test_the_driving_point_model_wins_over_the_pi():
+    driving = (1e-15, ((500.0, 6e-15), (80.0, 2e-15)))
+    assert wired.NetLoad("n", 2e-15, 300.0, 7e-15, (), driving=driving).model() == driving
+    assert wired.NetLoad("n", 2e-15, 300.0, 7e-15, ()).model() == (2e-15, ((300.0, 7e-15),))
+
+
+@pytest.mark.parametrize("resistance, far", [(0.0, 0.0), (0.0, 7e-15), (300.0, 0.0)])
+def test_a_pi_without_its_branch_is_lumped(resistance, far):
+    assert wired.NetLoad("n", 2e-15, resistance, far, ()).model() == (2e-15 + far, ())
+
+
+# RECEIVER LOAD
+
+def receiver(pin="A"):
+    return delay.ReceiverCell(None, pin, {}, {}, 1e-15)
+
+
+def test_receiver_kinds_are_merged_by_identity_and_counted():
+    first, second, twin = receiver(), receiver("B"), receiver("B")
+    nets = [wired.NetLoad("a", 1e-15, 100.0, 5e-15, (), ((first, 2), (second, 1), (first, 1)), 3e-15),
+            wired.NetLoad("b", 1e-15, 100.0, 5e-15, (), ((second, 3), (twin, 1)), 2e-15)]
+    found = wired.receiver_load(nets)
+    assert len(found.kinds) == 3
+    assert found.kinds[0] is first and found.kinds[1] is second and found.kinds[2] is twin
+    assert found.counts.tolist() == [[3, 0], [1, 3], [0, 1]]
+    assert found.pin_capacitance.tolist() == [3e-15, 2e-15]
+
+
+def test_receivers_sit_at_the_first_branch_of_any_net_that_has_one():
+    pins = 2e-15
+    loads = [wired.NetLoad("equal", 1e-15, 100.0, pins, (), ((receiver(), 1),), pins),
+             wired.NetLoad("below", 1e-15, 100.0, np.nextafter(pins, 0.0), (), ((receiver(), 1),), pins),
+             wired.NetLoad("lumped", 5e-15, 0.0, 0.0, (), ((receiver(), 1),), 0.0),
+             wired.NetLoad("driving", 1e-15, 0.0, 0.0, (), ((receiver(), 1),), pins,
+                           driving=(1e-15, ((100.0, 1.5e-15), (400.0, 1e-15)))),
+             wired.NetLoad("driving lumped", 1e-15, 100.0, 5e-15, (), ((receiver(), 1),), pins, driving=(6e-15, ()))]
+    assert wired.receiver_load(loads).at_far.tolist() == [True, True, False, True, False]
+
+
+def test_far_share_is_the_sink_delay_over_the_first_branch():
+    # the first branch's R C is 10 ps; a one-pole sink's delay constant is its time constant
+    net = wired.NetLoad("n", 2e-15, 300.0, 7e-15, (), driving=(1e-15, ((1e3, 10e-15), (80.0, 2e-15))))
+    sink = reduce.Response("one-pole", (-1 / 4e-12,), (1 / 4e-12,))
+    assert wired.far_share(net, sink) == pytest.approx(0.4)
+    assert wired.far_share(net, reduce.Response("one-pole", (-1 / 30e-12,), (1 / 30e-12,))) == 1.0
+    assert wired.far_share(net, reduce.Response("one-pole", (-1 / 4e-12,), (-1 / 4e-12,))) == 0.0
+    assert wired.far_share(net, reduce.Response("driver")) == 0.0
+    assert wired.far_share(wired.NetLoad("lumped", 5e-15, 0.0, 0.0, ()), sink) == 0.0
+
+
+def test_nets_of_ports_only_have_no_receiver_load():
+    assert wired.receiver_load([wired.NetLoad("port", 1e-15, 100.0, 5e-15, ())] * 2) is None
 
 
 # EFFECTIVE CAPACITANCE
@@ -213,3 +301,110 @@ def test_mismatched_points_fail():
     with pytest.raises(delay.StageError):
         wired.run_wired(type("C", (), {"name": "sg13g2_inv_1"})(), type("A", (), {"name": "A-Y"})(), None, VDD, None, [1e-10, 2e-10],
                         [wired.NetLoad("n", 1e-15, 0.0, 0.0, ())], True)
+
+
+# STAGE WITH RECEIVERS
+# Square-law devices stand in for the fitted models, so that no device step is needed.
+
+THRESHOLDS = delay.Thresholds(50, 50, 50, 50, 20, 80, 20, 80, 1.0)
+TWO = [50e-12, 50e-12]
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    cell = netlist.read_cell("sg13g2_inv_1")
+    (arc,) = delay.arcs(cell)
+    models = {d.name: analytic_model(1 if d.geometry.kind == "n" else -1, 4e-4) for d in cell.devices}
+    return cell, arc, models
+
+
+def staged(inverter, far=([1e3] * 2, [5e-15] * 2), **options):
+    cell, arc, models = inverter
+    setup = delay.stage(cell, arc, models, VDD, THRESHOLDS, TWO, True, [2e-15] * 2, far, **options)
+    return setup, delay.simulate(setup, VDD)
+
+
+def receivers(inverter, counts, at_far, pins=(0.0, 0.0)):
+    cell, _, models = inverter
+    return delay.ReceiverLoad([delay.ReceiverCell(cell, "A", {}, models, 1e-15)], np.array([counts], float),
+                              np.array(at_far), np.array(pins))
+
+
+def test_receivers_need_a_far_node(inverter):
+    with pytest.raises(delay.StageError, match="receivers need"):
+        staged(inverter, None, receivers=receivers(inverter, [1, 1], [False, False]))
+
+
+def test_receivers_of_no_count_leave_the_waveforms_as_they_were(inverter):
+    _, plain = staged(inverter)
+    setup, none = staged(inverter, receivers=receivers(inverter, [0, 0], [True, False]))
+    assert setup.receivers.counts.tolist() == [[0, 0]]
+    assert np.array_equal(none.time, plain.time) and np.array_equal(none.voltage, plain.voltage)
+    # a point without them keeps its edge beside one with two
+    _, mixed = staged(inverter, receivers=receivers(inverter, [0, 2], [True, True]))
+    _, arc, _ = inverter
+    ours, theirs = (delay.output_crossings(w, arc, VDD, THRESHOLDS, False)[0] for w in (mixed, plain))
+    assert ours[0] == pytest.approx(theirs[0], rel=1e-6) and ours[1] > theirs[1]
+
+
+def test_further_branches_need_a_first_one(inverter):
+    with pytest.raises(delay.StageError, match="further branches need a first one"):
+        staged(inverter, None, branches=[([1e3] * 2, [5e-15] * 2)])
+
+
+@pytest.mark.parametrize("far", [([-1.0, 1e3], [5e-15] * 2), ([1e3] * 2, [5e-15, -1e-18])])
+def test_a_negative_branch_fails(inverter, far):
+    with pytest.raises(delay.StageError, match="negative resistance or capacitance"):
+        staged(inverter, far)
+
+
+def test_a_branch_of_no_resistance_or_capacitance_follows_the_output(inverter):
+    _, arc, _ = inverter
+    setup, waves = staged(inverter, ([0.0, 1e3], [5e-15] * 2), branches=[([500.0] * 2, [0.0, 3e-15])])
+    output = waves.node(arc.output)
+    for node in (delay.FAR, delay.BRANCH + "1"):
+        assert waves.node(node)[:, 0] == pytest.approx(output[:, 0], abs=1e-5)
+        assert np.max(np.abs(waves.node(node)[:, 1] - output[:, 1])) > 0.01
+    assert setup.watched == [arc.output, delay.FAR, delay.BRANCH + "1"]
+
+
+def test_pins_are_taken_back_in_order_and_never_below_nought():
+    loads = {"far": np.array([1e-15, 3e-15, -1e-15]), "out": np.array([5e-15, 5e-15, 1e-15])}
+    left = delay.take_back(loads, ["far", "out"], [2e-15, 2e-15, 3e-15])
+    assert loads["far"] == pytest.approx([0.0, 1e-15, -1e-15], abs=1e-30)
+    assert loads["out"] == pytest.approx([4e-15, 5e-15, 0.0], abs=1e-30)
+    assert left == pytest.approx([0.0, 0.0, 2e-15], abs=1e-30)
+
+
+def test_pins_beyond_the_far_node_come_from_the_output_then_the_further_branches(inverter):
+    cell, arc, models = inverter
+    setup = delay.stage(cell, arc, models, VDD, THRESHOLDS, TWO, True, [2e-15] * 2, ([1e3] * 2, [5e-15] * 2),
+                        receivers(inverter, [1, 1], [True, True], (6e-15, 7.5e-15)), [([500.0] * 2, [1e-15] * 2)])
+    loads = setup.circuit.loads
+    assert loads[delay.FAR] == pytest.approx([0.0, 0.0], abs=1e-30)
+    assert loads[arc.output] == pytest.approx([1e-15, 0.0], abs=1e-30)
+    assert loads[delay.BRANCH + "1"] == pytest.approx([1e-15, 0.5e-15], abs=1e-30)
+
+
+def test_pins_beyond_the_whole_net_fail(inverter):
+    with pytest.raises(delay.StageError, match="less capacitance than its receivers' pins"):
+        staged(inverter, receivers=receivers(inverter, [1, 1], [True, False], (7.1e-15, 1e-15)))
+    with pytest.raises(delay.StageError, match="less capacitance than its receivers' pins"):
+        staged(inverter, receivers=receivers(inverter, [1, 1], [True, False], (1e-15, 2.1e-15)))
+
+
+def test_a_mixed_batch_gives_each_net_what_it_gives_alone(inverter):
+    cell, arc, models = inverter
+    kind = delay.ReceiverCell(cell, "A", {}, models, 1e-15)
+    sink = reduce.Response("one-pole", (-1 / 5e-12,), (1 / 5e-12,))
+    loads = [wired.NetLoad("two", 1e-15, 2e3, 20e-15, (("s", sink),), ((kind, 1),), 2e-15,
+                           (1e-15, ((2.5e3, 16e-15), (800.0, 4e-15)))),
+             wired.NetLoad("pi", 3e-15, 500.0, 8e-15, (("s", sink),), ((kind, 2),), 4e-15),
+             wired.NetLoad("lumped", 9e-15, 0.0, 0.0, (), ((kind, 1),), 2e-15)]
+    together = wired.run_wired(cell, arc, models, VDD, THRESHOLDS, [50e-12] * 3, loads, True)
+    for number, load in enumerate(loads):
+        alone = wired.run_wired(cell, arc, models, VDD, THRESHOLDS, [50e-12], [load], True)
+        assert together.delay[number] == pytest.approx(alone.delay[0], rel=1e-6)
+        assert together.slew[number] == pytest.approx(alone.slew[0], rel=1e-6)
+        for node, values in alone.sinks[0].items():
+            assert together.sinks[number][node] == pytest.approx(values, rel=1e-6)

@@ -25,7 +25,7 @@ def point_rows(cell_name, arc_name, design, net_class, point, theirs):
     edge = theirs[point["edge"]]
     lumped = point["ceff"]
     rows = []
-    pins = [("driver", "pi", point["driver"], edge["driver"])]
+    pins = [("driver", point["driving"]["order"], point["driver"], edge["driver"])]
     for node, sink in point["sinks"].items():
         if node not in edge["sinks"]:
             continue

@@ -137,36 +137,102 @@ class Stage:
     output_rising: bool
     output: str
     watched: list                # nodes that must settle before a point's run ends
+    receivers: object = None     # ReceiverLoad
 
 
-FAR = "pi_far"                   # the pi model's far node
+FAR = "pi_far"                   # the pi model's far node, or a driving-point model's first branch
+BRANCH = "branch_"               # a driving-point model's further branches, numbered from 1
 
 
-class ReceiverCharge:
-    """Grounded charge of the receivers beyond their pin capacitance, piecewise linear in the node
-    voltage on a grid that all points share, extended past its ends along its end segments."""
-
-    def __init__(self, levels, values):
-        self.levels = np.asarray(levels, float)                  # (n,) V, rising
-        self.values = np.asarray(values, float)                  # (n, points) C
-        if np.any(np.diff(self.levels) <= 0) or self.values.shape[0] != len(self.levels):
-            raise StageError("a receiver charge needs rising levels and one value a level")
-
-    def __call__(self, voltage, mask):
-        values = self.values[:, mask]
-        segment = np.clip(np.searchsorted(self.levels, voltage) - 1, 0, len(self.levels) - 2)
-        columns = np.arange(values.shape[1])
-        low, high = values[segment, columns], values[segment + 1, columns]
-        slope = (high - low) / (self.levels[segment + 1] - self.levels[segment])
-        return low + slope * (voltage - self.levels[segment]), slope
+RECEIVER_FLOOR = 1e-18           # F at every receiver node, so that a kind absent at a point stays solvable
 
 
-def stage(cell, arc, models, vdd, thresholds, transitions, input_rising, near, far=None, receivers=None):
+@dataclass(frozen=True, eq=False)
+class ReceiverCell:
+    """One kind of receiver: its cell, the input pin a net drives, the side inputs' levels (share of
+    VDD) of its arc from that pin, its devices' fitted models and the load on each of its outputs (F)."""
+    cell: object
+    pin: str
+    side: dict
+    models: dict
+    output_load: float
+
+
+@dataclass
+class ReceiverLoad:
+    """The receivers of a batch of nets: the kinds, how many of each sit on each point's net, where
+    they sit, and the pin capacitance of them all that the net's moments already hold."""
+    kinds: list                  # ReceiverCell
+    counts: np.ndarray           # (kinds, points)
+    at_far: np.ndarray           # bool per point: at the far node, else at the output
+    pin_capacitance: np.ndarray  # F per point
+
+
+def take_back(loads, order, pins):
+    """The receivers' pin capacitance taken back from the linear loads of `order`'s nodes, each
+    giving what it holds before the next is asked, so that none goes below nought."""
+    left = np.array(pins, float)
+    for node in order:
+        given = np.minimum(left, np.maximum(loads[node], 0.0))
+        loads[node] = loads[node] - given
+        left = left - given
+    return left
+
+
+def add_receivers(cell, arc, receivers, points, vdd, net_rising, unknown, fixed, loads, guess):
+    """The receiver cells at transistor level, each kind once at the far node and once at the output
+    with its count per point (zero where it sits at the other). Their pin capacitance, which the
+    net's moments hold already, is taken back from the node they sit at, and what that node cannot
+    give from the output and then the further branches. Returns the devices."""
+    counts = np.asarray(receivers.counts, float).reshape(len(receivers.kinds), points)
+    at_far = np.broadcast_to(np.asarray(receivers.at_far, bool), (points,))
+    pins = np.broadcast_to(np.asarray(receivers.pin_capacitance, float), (points,))
+    if np.any(counts < 0) or np.any(pins < 0):
+        raise StageError(f"{cell.name} {arc.name}: a receiver count or pin capacitance below zero")
+    further = [node for node in loads if node.startswith(BRANCH)]
+    left = np.where(at_far, take_back(loads, [FAR, arc.output] + further, np.where(at_far, pins, 0.0)), 0.0)
+    left = left + take_back(loads, [arc.output], np.where(at_far, 0.0, pins))
+    if np.any(left > 1e-6 * np.maximum(pins, 1e-18)):
+        raise StageError(f"{cell.name} {arc.name}: the net holds less capacitance than its receivers' pins")
+    devices = []
+    for node, chosen in ((FAR, at_far), (arc.output, ~at_far)):
+        if not chosen.any():
+            continue
+        for number, kind in enumerate(receivers.kinds):
+            count = np.where(chosen, counts[number], 0.0)
+            if not count.any():
+                continue
+            prefix = f"rx_{node}_{number}_"
+            names = {kind.pin: node, "VDD": "VDD", "VSS": "VSS"}
+            for pin, level in kind.side.items():
+                names[pin] = prefix + pin
+                fixed[names[pin]] = vdd * level
+            # the net starts at the rail it leaves
+            state = netlist.evaluate(kind.cell, dict(kind.side, **{kind.pin: 0 if net_rising else 1}))
+            for device in kind.cell.devices:
+                for inner in (device.drain, device.gate, device.source, device.bulk):
+                    if inner not in names:
+                        names[inner] = prefix + inner
+                        unknown.append(names[inner])
+                        loads[names[inner]] = np.full(points, RECEIVER_FLOOR)
+                        level = state.get(inner)
+                        guess.append([vdd * level if level is not None else 0.5 * vdd] * points)
+                devices.append((names[device.drain], names[device.gate], names[device.source], names[device.bulk],
+                                kind.models[device.name], count))
+            for output in kind.cell.outputs:
+                loads[names[output]] = loads[names[output]] + kind.output_load * count
+    return devices
+
+
+def stage(cell, arc, models, vdd, thresholds, transitions, input_rising, near, far=None, receivers=None,
+          branches=()):
     """The arc's component under its input ramp, loaded at each point by `near` farads at the
-    output, and with `far` = (ohms, farads) per point by the rest of a pi model behind it.
+    output, and with `far` = (ohms, farads) per point by a series R C branch to ground behind it,
+    the rest of a pi model or the first branch of a driving-point model, whose further branches
+    are `branches`, a list of (ohms, farads) per point.
 
-    receivers = (ReceiverCharge, at_far) adds the receivers' charge beyond their pin capacitance at
-    the far node where at_far holds, else at the output.
+    receivers, a ReceiverLoad, puts the receiver cells at transistor level on the far node or the
+    output (add_receivers).
     """
     transitions = np.asarray(transitions, float)
     points = len(transitions)
@@ -187,30 +253,28 @@ def stage(cell, arc, models, vdd, thresholds, transitions, input_rising, near, f
     guess = [[vdd * start[n] if start[n] is not None else 0.5 * vdd] * points for n in nodes]
     loads = {arc.output: np.broadcast_to(np.asarray(near, float), (points,))}
     resistors, watched = [], [arc.output]
-    if far is not None:
-        ohms, farads = (np.broadcast_to(np.asarray(value, float), (points,)) for value in far)
+    if branches and far is None:
+        raise StageError(f"{cell.name} {arc.name}: further branches need a first one")
+    for node, branch in ([(FAR, far)] if far is not None else []) + \
+            [(f"{BRANCH}{k}", b) for k, b in enumerate(branches, 1)]:
+        ohms, farads = (np.broadcast_to(np.asarray(value, float), (points,)) for value in branch)
         if np.any(ohms < 0) or np.any(farads < 0):
-            raise StageError(f"{cell.name} {arc.name}: a pi model with negative resistance or capacitance")
-        # a lumped net has no far part: its node then follows the output through one ohm
+            raise StageError(f"{cell.name} {arc.name}: a branch with negative resistance or capacitance")
+        # a point without this branch: its node follows the output through one ohm
         lumped = (ohms == 0) | (farads == 0)
-        unknown.append(FAR)
-        loads[FAR] = np.where(lumped, 0.0, farads)
-        resistors.append((arc.output, FAR, np.where(lumped, 1.0, ohms)))
+        unknown.append(node)
+        loads[node] = np.where(lumped, 0.0, farads)
+        resistors.append((arc.output, node, np.where(lumped, 1.0, ohms)))
         guess.append(list(guess[nodes.index(arc.output)]))
-        watched.append(FAR)
-    charges = []
+        watched.append(node)
+    extra = []
     if receivers is not None:
         if far is None:
-            raise StageError(f"{cell.name} {arc.name}: a receiver charge needs a pi model")
-        curve, at_far = receivers
-        at_far = np.asarray(at_far, bool)
-        for node, chosen in ((FAR, at_far), (arc.output, ~at_far)):
-            if chosen.any():
-                part = ReceiverCharge(curve.levels, np.where(chosen[None, :], curve.values, 0.0))
-                charges.append((node, part))
-    circuit = driver.Circuit([(d.drain, d.gate, d.source, d.bulk, models[d.name]) for d in devices],
-                             unknown, fixed, loads, resistors, charges)
-    return Stage(circuit, np.array(guess), t0, full, input_rising, output_rising, arc.output, watched)
+            raise StageError(f"{cell.name} {arc.name}: receivers need a pi model")
+        extra = add_receivers(cell, arc, receivers, points, vdd, output_rising, unknown, fixed, loads, guess)
+    circuit = driver.Circuit([(d.drain, d.gate, d.source, d.bulk, models[d.name]) for d in devices] + extra,
+                             unknown, fixed, loads, resistors)
+    return Stage(circuit, np.array(guess), t0, full, input_rising, output_rising, arc.output, watched, receivers)
 
 
 def simulate(setup, vdd, settled=SETTLED):

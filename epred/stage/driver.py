@@ -44,16 +44,15 @@ class Circuit:
 
     `fixed` maps a node to a constant or to a waveform callable of time (per point).
     `loads` maps an unknown node to its grounded capacitance per point.
-    `resistors` are (node, node, ohms per point) branches, used for a pi model.
-    `charges` are (node, f) grounded nonlinear charges, f(voltage, mask) giving the charge and its
-    derivative per point, used for a receiver's charge beyond its pin capacitance.
+    `resistors` are (node, node, ohms per point) branches, used for a net's driving-point model.
+    A device may carry a sixth entry, its count per point: that many equal devices in parallel,
+    none where it is zero, as for the receivers of a net.
     """
-    devices: list                # (drain, gate, source, bulk, DeviceModel)
+    devices: list                # (drain, gate, source, bulk, DeviceModel[, count per point])
     unknown: list
     fixed: dict
     loads: dict = field(default_factory=dict)
     resistors: list = field(default_factory=list)
-    charges: list = field(default_factory=list)
 
 
 @dataclass
@@ -74,23 +73,24 @@ class Solver:
         index = {name: i for i, name in enumerate(self.names)}
         self.count = len(circuit.unknown)
         groups = {}
-        for drain, gate, source, bulk, model in circuit.devices:
+        for entry in circuit.devices:
+            drain, gate, source, bulk, model = entry[:5]
+            count = np.ones(points) if len(entry) == 5 else np.broadcast_to(np.asarray(entry[5], float), (points,))
+            if np.any(count < 0):
+                raise DriverError(f"a device count below zero at {drain} {gate} {source}")
             for node in (drain, gate, source, bulk):
                 if node not in index:
                     raise DriverError(f"node {node} is neither unknown nor fixed")
-            groups.setdefault(id(model), (model, []))[1].append(
-                (index[drain], index[gate], index[source], index[bulk]))
+            group = groups.setdefault(id(model), (model, [], []))
+            group[1].append((index[drain], index[gate], index[source], index[bulk]))
+            group[2].append(count)
         # devices that share a model are evaluated in one call
-        self.groups = [(model, np.array(members)) for model, members in groups.values()]
+        self.groups = [(model, np.array(members), np.array(counts)) for model, members, counts in groups.values()]
         self.load = np.zeros((self.count, points))
         for node, value in circuit.loads.items():
             self.load[index[node]] += np.broadcast_to(value, (points,))
         self.resistors = [(index[a], index[b], np.broadcast_to(np.asarray(r, float), (points,)))
                           for a, b, r in circuit.resistors]
-        for node, _ in circuit.charges:
-            if index.get(node, self.count) >= self.count:
-                raise DriverError(f"a nonlinear charge needs an unknown node, not {node}")
-        self.charges = [(index[node], function) for node, function in circuit.charges]
 
     def voltages(self, unknown, time, mask):
         """Every node's voltage for the points in `mask`, unknowns first."""
@@ -113,8 +113,9 @@ class Solver:
             charge_jac[:, i, i] = self.load[i, mask]
 
         h = DERIVATIVE_STEP
-        for model, members in self.groups:
+        for model, members, counts in self.groups:
             drain, gate, source, bulk = members.T
+            many = counts[:, mask]                        # (devices, points)
             s = model.sign
             vb = voltages[bulk]
             ug, ud, us = s * (voltages[gate] - vb), s * (voltages[drain] - vb), s * (voltages[source] - vb)
@@ -125,11 +126,12 @@ class Solver:
                 probes[j, j + 1] += h
             g, d, src = probes
             values = model.current(g - src, d - src, -src)
-            ids = s * values[0]
-            slope = (values[1:] - values[0]) / h          # dI'/du for g, d, s; equals dI/dV
+            ids = s * values[0] * many
+            slope = (values[1:] - values[0]) / h * many   # dI'/du for g, d, s; equals dI/dV
 
             q, dq = model.charge.charges(ug, ud, us)      # (3, devices, points), (3, 3, devices, points)
-            q = s * q                                     # dq needs no sign: s * s = 1
+            q = s * q * many                              # dq needs no sign: s * s = 1
+            dq = dq * many
 
             for k in range(len(members)):
                 nodes = (gate[k], drain[k], source[k])
@@ -147,11 +149,6 @@ class Solver:
                     for j, other in enumerate(nodes):
                         if other < count:
                             current_jac[:, node, other] += direction * slope[j, k]
-
-        for node, function in self.charges:
-            q, dq = function(voltages[node], mask)
-            charge[node] += q
-            charge_jac[:, node, node] += dq
 
         for a, b, resistance in self.resistors:
             r = resistance[mask]

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from epred import kit, liberty, pending
+from epred.device import charge, fit
 from epred.flow import LIBRARY_CELLS, FlowError, cpu_seconds, read_current
 from epred.stage import ceff, delay, netlist, wired
 from epred.stage import step as stage_step
@@ -31,40 +32,54 @@ def unseen_transitions(corner_name, cell_name):
 
 
 class Receivers:
-    """Pin capacitances and charge curves of the receiver cells, read from the pin step once a cell."""
+    """The receiver cells of the nets at transistor level: each cell's pin capacitances from the pin
+    step and its devices' fitted models from the device step, read once a cell."""
 
-    def __init__(self, corner_name, build, rows):
+    def __init__(self, corner_name, build, rows, output_load=None):
         self.corner_name, self.build, self.rows = corner_name, build, rows
-        self.vdd = kit.corner(corner_name).vdd
-        self.cells = {}
+        self.output_load = output_load           # F on every receiver output; None for the lightest of its grid
+        self.corner = kit.corner(corner_name)
+        self.capacitances, self.kinds = {}, {}
+        self.shared = {}             # device models by geometry, the driving cells' too
 
     def pin(self, cell_name, pin):
-        if cell_name not in self.cells:
-            self.cells[cell_name] = (stage_step.read_pins(self.corner_name, cell_name, self.build, self.rows),
-                                     stage_step.read_pin_charges(self.corner_name, cell_name, self.build,
-                                                                 self.rows))
-        capacitance, charges = self.cells[cell_name]
-        if pin not in capacitance or pin not in charges:
+        """A receiver pin's (rise, fall) capacitance, F."""
+        if cell_name not in self.capacitances:
+            self.capacitances[cell_name] = stage_step.read_pins(self.corner_name, cell_name, self.build, self.rows)
+        if pin not in self.capacitances[cell_name]:
             raise FlowError(f"{cell_name} has no pin {pin} in the pin step's file")
-        return capacitance[pin], charges[pin]
+        return self.capacitances[cell_name][pin]
 
-    def excess(self, record, edge, slews):
-        """The charge of a net's receivers beyond their pin capacitance at every tenth of the edge's
-        swing, and their pin capacitance. Each receiver's curve is taken at the slew at its sink,
-        `slews` by sink node (s), between the transitions it was measured at on a log scale."""
+    def kind(self, cell_name, pin):
+        """The receiver cell driven at `pin`, in the side state of its first arc from that pin, with
+        each output at the lightest load of its kit grid, as the RC reference holds it, unless the
+        receivers were given another output load."""
+        if (cell_name, pin) not in self.kinds:
+            try:
+                cell = netlist.read_cell(cell_name)
+                found = [a for a in delay.arcs(cell) if a.pin == pin]
+            except (netlist.NetlistError, delay.StageError) as error:
+                raise FlowError(f"receiver {cell_name}: no arcs ({error})") from None
+            if not found:
+                raise FlowError(f"receiver {cell_name} has no arc from pin {pin}")
+            try:
+                models = stage_step.load_models(cell, self.corner, self.build, shared=self.shared)
+            except (delay.StageError, charge.ChargeError, fit.FitError) as error:
+                raise FlowError(f"receiver {cell_name}: no fitted model of its devices ({error})") from None
+            load = self.output_load
+            if load is None:
+                load = kit.cell_grid(self.corner_name, cell_name)[1][0] * 1e-12
+            self.kinds[cell_name, pin] = delay.ReceiverCell(cell, pin, dict(found[0].side), models, load)
+        return self.kinds[cell_name, pin]
+
+    def load(self, record, edge):
+        """A net's receivers as (ReceiverCell, count) and their pin capacitance at the edge, F."""
         number = EDGES.index(edge)
-        total, pins = None, 0.0
-        for node, (cell_name, pin) in record.get("receivers", {}).items():
-            capacitance, charges = self.pin(cell_name, pin)
-            measured = charges[edge]
-            at = np.log(np.clip(slews[node], measured["transitions"][0], measured["transitions"][-1]))
-            logs = np.log(measured["transitions"])
-            curve = np.array([np.interp(at, logs, column) for column in measured["charge"].T])
-            swing = np.arange(1, len(curve) + 1) / len(curve) * self.vdd
-            beyond = curve - capacitance[number] * swing
-            total = beyond if total is None else total + beyond
-            pins += capacitance[number]
-        return (tuple(float(q) for q in total) if total is not None else ()), pins
+        counted, pins = {}, 0.0
+        for cell_name, pin in record.get("receivers", {}).values():
+            counted[cell_name, pin] = counted.get((cell_name, pin), 0) + 1
+            pins += self.pin(cell_name, pin)[number]
+        return tuple((self.kind(*key), count) for key, count in sorted(counted.items())), pins
 
 
 def net_load(name, record, edge):
@@ -80,44 +95,43 @@ def net_load(name, record, edge):
             raise NetError(f"net {name} ({edge}), sink {node}: {sink.get('failed', 'no response')}")
         sinks.append((node, wire_step.as_response(sink["response"])))
     near, resistance, far = entry["pi"]
-    return wired.NetLoad(name, near, resistance, far, tuple(sinks))
+    driving = entry.get("driving")
+    try:
+        model = (float(driving["direct"]), tuple((float(r), float(c)) for r, c in driving["branches"]))
+    except (KeyError, TypeError, ValueError):
+        raise NetError(f"net {name} ({edge}): the wire record has no driving-point model") from None
+    return wired.NetLoad(name, near, resistance, far, tuple(sinks), driving=model)
 
 
 def through_wires(cell, arc, models, vdd, thresholds, transitions, records, receivers):
     """Both output edges of one arc at every (net, transition) point, all points of an edge together.
 
-    records is a list of (net name, wire record). The receivers' charge curves depend on the slew
-    at their sinks, so the driver is run twice: first with every curve at the slew of the net's
-    Ceff, then with each at its sink's slew from the first run. Returns one dict a point and
-    edge, in net, edge and transition order.
+    records is a list of (net name, wire record); receivers a Receivers. Returns one dict a point
+    and edge, in net, edge and transition order.
     """
     result = []
     for input_rising in (True, False):
         output_rising = input_rising == (arc.sense == "positive_unate")
         edge = "rise" if output_rising else "fall"
-        plain = [net_load(name, record, edge) for name, record in records]
         points = [(number, transition) for number in range(len(records)) for transition in transitions]
         if not points:
             continue
+        plain = [net_load(name, record, edge) for name, record in records]
         lumped = ceff.effective_capacitance(cell, arc, models, vdd, thresholds, [t for _, t in points],
                                             [plain[n] for n, _ in points], input_rising)
-        first_guess = np.where(np.isfinite(lumped.slew), lumped.slew, [t for _, t in points])
-        slews = [{node: first_guess[k] for node in records[n][1].get("receivers", {})} for k, (n, _) in
-                 enumerate(points)]
-        for _ in range(2):
-            loads = []
-            for k, (n, _) in enumerate(points):
-                excess, pins = receivers.excess(records[n][1], edge, slews[k])
-                loads.append(dataclasses.replace(plain[n], excess=excess, pin_capacitance=pins))
-            figures = wired.run_wired(cell, arc, models, vdd, thresholds, [t for _, t in points], loads,
-                                      input_rising)
-            slews = [{node: figures.sinks[k][node][1] for node in slews[k]} for k in range(len(points))]
+        wired_loads = []
+        for load, (_, record) in zip(plain, records):
+            kinds, pins = receivers.load(record, edge)
+            wired_loads.append(dataclasses.replace(load, receivers=kinds, pin_capacitance=pins))
+        loads = [wired_loads[n] for n, _ in points]
+        figures = wired.run_wired(cell, arc, models, vdd, thresholds, [t for _, t in points], loads, input_rising)
         for number, (n, transition) in enumerate(points):
             load = loads[number]
             orders = {node: response.order for node, response in load.sinks}
             result.append({
                 "net": load.name, "edge": edge, "transition": transition,
                 "pi": [load.near, load.resistance, load.far],
+                "driving": dict(records[n][1]["edges"][edge]["driving"]),
                 "driver": [float(figures.delay[number]), float(figures.slew[number])],
                 "sinks": {node: {"delay": values[0], "slew": values[1], "wire_delay": values[2],
                                  "order": orders[node]}
@@ -152,9 +166,14 @@ def nets_path(corner_name, design, build="build"):
 
 
 def nets_digest(corner_name, design, cells, build, rows):
-    """The wire results and the stage inputs of every cell that a design's stage results are made from."""
+    """The wire results and the stage inputs of every driving and receiving cell that a design's
+    stage results are made from."""
+    results = wire_step.read_results(corner_name, design, build, rows)
+    receiving = {cell for record in results.values() for cell, _ in record.get("receivers", {}).values()}
     inputs = {"wire": wire_step.inputs_digest(corner_name, design, build, rows),
               "cells": {cell: stage_step.stage_digest(corner_name, cell, build, rows) for cell in sorted(cells)},
+              "receivers": {cell: stage_step.stage_digest(corner_name, cell, build, rows) for cell in sorted(receiving)},
+              "receiver_model": "cells at transistor level, at the far node or the output",
               "transitions": {cell: unseen_transitions(corner_name, cell) for cell in sorted(cells)}}
     return hashlib.sha256(json.dumps(inputs, sort_keys=True, default=str).encode()).hexdigest()
 
@@ -192,7 +211,7 @@ def nets_step(corner_name, cells, build="build", rows=None, only_cells=None, onl
             if only_cells and cell_name not in only_cells:
                 continue
             cell, arcs = cell_arcs(corner_name, cell_name, rows)
-            models = stage_step.load_models(cell, corner, build)
+            models = stage_step.load_models(cell, corner, build, shared=receivers.shared)
             transitions = unseen_transitions(corner_name, cell_name)
             for arc in arcs:
                 started = cpu_seconds()
@@ -229,7 +248,7 @@ def read_nets(corner_name, design, cells, build="build", rows=None):
 # USER'S COMMAND
 
 DELAY_HEADER = ["net", "edge", "pin", "model", "delay ps", "slew ps", "wire delay ps", "Ceff fF", "Ceff delay ps",
-                "Ceff slew ps", "pi C1 fF", "R ohm", "C2 fF"]
+                "Ceff slew ps", "pi C1 fF", "R ohm", "C2 fF", "driving point C0 fF; R ohm C fF of each branch"]
 
 
 def user_delay(corner_name, spef_path, cell_name, pin, slew_ns, net_names=None, build="build", rows=None):
@@ -280,21 +299,24 @@ def user_delay(corner_name, spef_path, cell_name, pin, slew_ns, net_names=None, 
             raise FlowError(f"{spef_path}: net {name} fails the wire step: {error}") from None
         records.append((name, record))
 
-    models = stage_step.load_models(cell, corner, build)
+    receivers = Receivers(corner_name, build, rows)
+    models = stage_step.load_models(cell, corner, build, shared=receivers.shared)
     table = []
     for arc in chosen:
         for point in through_wires(cell, arc, models, corner.vdd, thresholds, [slew_ns * 1e-9], records,
-                                   Receivers(corner_name, build, rows)):
+                                   receivers):
             lumped = point["ceff"]
             near, resistance, far = point["pi"]
             common = [f"{lumped['capacitance'] * 1e15:.3f}" if lumped else "no convergence",
                       f"{lumped['delay'] * 1e12:.2f}" if lumped else "",
                       f"{lumped['slew'] * 1e12:.2f}" if lumped else "",
-                      f"{near * 1e15:.3f}", f"{resistance:.1f}", f"{far * 1e15:.3f}"]
-            table.append([point["net"], point["edge"], f"driver {arc.output}", "pi",
+                      f"{near * 1e15:.3f}", f"{resistance:.1f}", f"{far * 1e15:.3f}",
+                      "; ".join([f"{point['driving']['direct'] * 1e15:.3f}"] +
+                                [f"{r:.1f} {c * 1e15:.3f}" for r, c in point["driving"]["branches"]])]
+            table.append([point["net"], point["edge"], f"driver {arc.output}", point["driving"]["order"],
                           f"{point['driver'][0] * 1e12:.2f}", f"{point['driver'][1] * 1e12:.2f}", ""] + common)
             for node, sink in point["sinks"].items():
                 table.append([point["net"], point["edge"], node, sink["order"], f"{sink['delay'] * 1e12:.2f}",
-                              f"{sink['slew'] * 1e12:.2f}", f"{sink['wire_delay'] * 1e12:.2f}"] + [""] * 6)
+                              f"{sink['slew'] * 1e12:.2f}", f"{sink['wire_delay'] * 1e12:.2f}"] + [""] * 7)
     return table
 

@@ -181,11 +181,11 @@ def judge(real, sta, corner_name, listed):
     return edge, worst, flow.status(worst <= 1.0, key, listed), problem
 
 
-# DRIVER ON THE PI MODEL
+# STAGE THROUGH WIRES
 
-def driver_on_pi(corner_name, transition, build, rows):
+def through_wires_case(corner_name, transition, build, rows):
     """EPRED's own delays and slews of the case through its net at `transition` (ns), by edge and
-    quantity, from the stage through wires with the wire step's pin capacitance."""
+    quantity, from the stage through wires with the receiver at transistor level."""
     from epred.stage import nets
     from epred.wire import step as wire_step
 
@@ -196,8 +196,9 @@ def driver_on_pi(corner_name, transition, build, rows):
     cell, arcs = nets.cell_arcs(corner_name, CELL, rows)
     models = stage_step.load_models(cell, corner, build)
     found = {}
+    # the case's receiver drives nothing, as in its deck
     for point in nets.through_wires(cell, arcs[0], models, corner.vdd, thresholds, [transition * 1e-9],
-                                    [(net.name, record)], nets.Receivers(corner_name, build, rows)):
+                                    [(net.name, record)], nets.Receivers(corner_name, build, rows, output_load=0.0)):
         sink = point["sinks"][net.sinks[0].node]
         found.update({(point["edge"], "delay"): point["driver"][0], (point["edge"], "slew"): point["driver"][1],
                       (point["edge"], "sink_delay"): sink["delay"], (point["edge"], "sink_slew"): sink["slew"]})
@@ -286,18 +287,18 @@ def receiver_check(corner_name, build="build", rows=None):
             lines.append(f"Receiver load: {state}, worst {point[1].replace('_', ' ')} on the {point[0]} edge at "
                          f"{worst:.3f} of its share")
             problems += [problem] if problem else []
-            ours = driver_on_pi(corner_name, transition, build, rows)
+            ours = through_wires_case(corner_name, transition, build, rows)
             point, worst = worst_edge({p: flow.share_of_bound(ours[p], real[p]) for p in real})
             error = 100 * (ours[point] - real[point]) / real[point]
             passed = worst <= 1.0
-            lines.append(f"Receiver case, driver on the pi model: {'pass' if passed else 'miss'}, worst "
+            lines.append(f"Receiver case, stage through wires: {'pass' if passed else 'miss'}, worst "
                          f"{point[1].replace('_', ' ')} on the {point[0]} edge {error:+.2f}% ({worst:.3f} of the "
                          "stage bound)")
             if not passed:
-                problems.append(f"{CELL} into a real {CELL} over 20 um of Metal2: the driver on the pi model is "
+                problems.append(f"{CELL} into a real {CELL} over 20 um of Metal2: the stage through wires is "
                                 f"{error:+.2f}% off ngspice in {point[1].replace('_', ' ')} on the {point[0]} edge")
             for (edge_name, quantity), value in sorted(ours.items()):
-                report.append([edge_name, f"{quantity.replace('_', ' ')} (driver on pi)", f"{transition:g}",
+                report.append([edge_name, f"{quantity.replace('_', ' ')} (through wires)", f"{transition:g}",
                                "", f"{real[(edge_name, quantity)] * 1e12:.2f}", f"{value * 1e12:.2f}", "",
                                f"{100 * (value - real[(edge_name, quantity)]) / real[(edge_name, quantity)]:+.2f}",
                                "", f"{flow.share_of_bound(value, real[(edge_name, quantity)]):.3f}", ""])

@@ -37,8 +37,6 @@ def pin_plan(corner_name, cell_name, rows):
         "arcs": [[a.pin, a.output, sorted(a.side.items())] for a in cell_arcs],
         "transition": index_1[1], "load": index_2[0],
         "charge": ["to the input threshold", thresholds.input_rise, thresholds.input_fall],
-        "curve": ["every tenth of the swing", reference.CURVE_STEPS, "driven by", reference.CURVE_DRIVER,
-                  "into", list(reference.CURVE_LOADS)],
     }
     digest = hashlib.sha256(json.dumps(inputs, sort_keys=True, default=str).encode()).hexdigest()
     return cell, cell_arcs, thresholds, index_1[1], index_2[0], digest
@@ -69,11 +67,9 @@ def pins_step(corner_name, cells=LIBRARY_CELLS, build="build", rows=None, progre
         if pin_key(cell_name) in listed:
             problems.append(f"{pin_key(cell_name)} stands in signoff/pending, but the cell's pins can be measured")
         found = reference.pin_capacitances(cell, cell_arcs, corner, thresholds, transition * 1e-9, load * 1e-12,
-                                           Path(build) / "pins" / "runs" / corner_name / cell_name, workers(),
-                                           reference.CURVE_LOADS)
-        result[cell_name] = {"inputs": digest, "capacitance": {pin: list(c) for pin, (c, _) in found.items()},
-                             "charge": {pin: curves for pin, (_, curves) in found.items()}}
-        progress(f"{cell_name}: " + ", ".join(f"{pin} {1e15 * (rise + fall) / 2:.3f} fF" for pin, ((rise, fall), _)
+                                           Path(build) / "pins" / "runs" / corner_name / cell_name, workers())
+        result[cell_name] = {"inputs": digest, "capacitance": {pin: list(c) for pin, c in found.items()}}
+        progress(f"{cell_name}: " + ", ".join(f"{pin} {1e15 * (rise + fall) / 2:.3f} fF" for pin, (rise, fall)
                                                in found.items()))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1, sort_keys=True))
@@ -105,35 +101,6 @@ def read_pins(corner_name, cell_name, build="build", rows=None):
     return result
 
 
-def read_pin_charges(corner_name, cell_name, build="build", rows=None):
-    """A cell's charge curves {pin: {edge: {"transitions": [...], "charge": rows}}} from the pin step:
-    the charge (C) drawn at every tenth of each edge's swing, from the edge's start, one row for
-    each pin slew (s) it was driven at."""
-    read_pins(corner_name, cell_name, build, rows)
-    path = pins_path(corner_name, build)
-    curves = json.loads(path.read_text())[cell_name].get("charge")
-    if not isinstance(curves, dict) or not curves:
-        raise FlowError(f"{path}: no charge curves of {cell_name}")
-    result = {}
-    for pin, entry in curves.items():
-        result[pin] = {}
-        for edge in ("rise", "fall"):
-            try:
-                transitions = np.array(entry[edge]["transitions"], float)
-                found = np.array(entry[edge]["charge"], float)
-            except (KeyError, TypeError, ValueError):
-                raise FlowError(f"{path}: {cell_name} pin {pin} has no {edge} charge curves by slew") from None
-            if transitions.ndim != 1 or not len(transitions) or np.any(np.diff(transitions) <= 0) \
-                    or not np.all(transitions > 0):
-                raise FlowError(f"{path}: {cell_name} pin {pin}: the {edge} curves' slews are not rising and positive")
-            if (found.shape != (len(transitions), reference.CURVE_STEPS) or not np.all(np.isfinite(found))
-                    or np.any(found[:, -1] <= 0)):
-                raise FlowError(f"{path}: {cell_name} pin {pin}: the {edge} charge curves are not "
-                                f"{len(transitions)} rows of {reference.CURVE_STEPS} values ending positive")
-            result[pin][edge] = {"transitions": transitions, "charge": found}
-    return result
-
-
 def pin_entry(corner_name, cell_name, build="build"):
     """A cell's entry of the pin step's file as it stands, or None."""
     try:
@@ -151,10 +118,13 @@ def built_cells(corner_name, cells, rows):
     return [c for c in cells if c not in left_out]
 
 
-def load_models(cell, corner, build, visited=None):
+def load_models(cell, corner, build, visited=None, shared=None):
+    """The fitted model of each device of a cell by device name; devices of one geometry share one,
+    also across the cells given the same `shared` dict, so that they are evaluated together."""
     folder = device_folder(build, corner.name)
     params = {key: entry["params"] for key, entry in fit.read_params(folder / "params.json").items()}
-    charges, models, shared = {}, {}, {}
+    charges, models = {}, {}
+    shared = {} if shared is None else shared
     for device in cell.devices:
         key = device.geometry.instance_key
         if key not in charges:

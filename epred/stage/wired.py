@@ -18,10 +18,20 @@ class NetLoad:
     resistance: float                # R, ohm
     far: float                       # C2, F
     sinks: tuple                     # (node, reduce.Response)
-    # receivers' charge beyond their pin capacitance (C) at every tenth of the swing, from the
-    # edge's start, and the pin capacitance it is beyond (F); none for a net of ports only
-    excess: tuple = ()
+    # the receiver cells as (delay.ReceiverCell, count), and their pin capacitance at this edge (F),
+    # which the moments hold; none for a net of ports only
+    receivers: tuple = ()
     pin_capacitance: float = 0.0
+    # the driving-point model (C0 F, ((R ohm, C F), ...)), largest branch first; none for the pi's
+    driving: tuple = ()
+
+    def model(self):
+        """The driving-point model the driver runs on: the record's, else the pi model's."""
+        if self.driving:
+            return self.driving
+        if self.resistance > 0 and self.far > 0:
+            return self.near, ((self.resistance, self.far),)
+        return self.near + self.far, ()
 
 
 @dataclass
@@ -71,7 +81,24 @@ def padded(responses):
     return poles, residues
 
 
-def sink_crossings(time, voltage, poles, residues, levels, rising):
+def sampled_response(time, voltage, poles, residues):
+    """The response to a sampled driver waveform, taken as piecewise linear, at each of its samples,
+    by the same recursion as sink_crossings: (samples, rows)."""
+    slope, step = _without_repeats(time, voltage)
+    slope = np.vstack([slope, np.zeros((1, slope.shape[1]))])
+    step = np.vstack([step, np.zeros((1, step.shape[1]))])
+    weight = residues / poles ** 2
+    changes = np.diff(np.vstack([np.zeros((1, slope.shape[1])), slope]), axis=0)
+    states = np.zeros(poles.shape)
+    values = np.empty(voltage.shape)
+    for j in range(len(time)):
+        states += changes[j][:, None]
+        values[j] = voltage[j] - np.sum(weight * (slope[j][:, None] - states), axis=1)
+        states *= np.exp(poles * step[j][:, None])
+    return values
+
+
+def sink_crossings(time, voltage, poles, residues, levels, rising, offset=None):
     """First time at which each sink's response to a sampled driver waveform crosses each level.
 
     time and voltage are (samples, rows), the driver waveform of each sink's point, taken as
@@ -79,7 +106,10 @@ def sink_crossings(time, voltage, poles, residues, levels, rising):
     piecewise-linear input: every change of slope c at t_j starts a ramp, whose response is the
     ramp less sum k/p^2 c (1 - e^(p (t - t_j))). Returns (levels, rows), NaN where a level is
     never crossed.
+
+    offset, (samples, rows) V, is added to each response, linear between samples.
     """
+    offset = np.zeros(voltage.shape) if offset is None else offset
     slope, step = _without_repeats(time, voltage)
     slope = np.vstack([slope, np.zeros((1, slope.shape[1]))])
     step = np.vstack([step, np.zeros((1, step.shape[1]))])
@@ -94,7 +124,7 @@ def sink_crossings(time, voltage, poles, residues, levels, rising):
     before, earlier = None, None
     for j in range(len(time)):
         states += changes[j][:, None]
-        value = voltage[j] - np.sum(weight * (slope[j][:, None] - states), axis=1)
+        value = voltage[j] - np.sum(weight * (slope[j][:, None] - states), axis=1) + offset[j]
         if before is not None:
             for number, level in enumerate(levels):
                 crossed = waiting[number] & ((before < level) & (value >= level) if rising
@@ -112,9 +142,12 @@ def sink_crossings(time, voltage, poles, residues, levels, rising):
         origin, width = time[j, columns], step[j, columns]
         base, rate = voltage[j, columns], slope[j, columns]
         state, w, p = kept[number, columns], weight[columns], poles[columns]
+        shift = offset[j, columns]
+        shift_rate = (offset[j + 1, columns] - shift) / np.where(width > 0, width, 1.0)
 
-        def beyond(offset):
-            value = base + rate * offset - np.sum(w * (rate[:, None] - state * np.exp(p * offset[:, None])), axis=1)
+        def beyond(at):
+            value = (base + rate * at - np.sum(w * (rate[:, None] - state * np.exp(p * at[:, None])), axis=1)
+                     + shift + shift_rate * at)
             return value >= level if rising else value <= level
 
         low, high = np.zeros(len(j)), width.copy()
@@ -129,27 +162,53 @@ def sink_crossings(time, voltage, poles, residues, levels, rising):
 
 # DRIVER ON THE PI MODEL
 
-def receiver_charge(nets, vdd, rising):
-    """The receivers' charge beyond their pin capacitance as a function of the net's voltage, and
-    where it goes: the far node, unless the far capacitance cannot carry the negative part of it.
+def receiver_load(nets):
+    """The receivers of a batch of nets as one delay.ReceiverLoad, or None where no net has any.
 
-    A net's excess is counted from its edge's start, so on a falling edge the charge at a voltage
-    is minus the excess at the swing down to it.
+    They sit at the node of the driving-point model's largest branch, and at the output of a net
+    without branches.
     """
-    if not any(n.excess for n in nets):
+    if not any(n.receivers for n in nets):
         return None
-    steps = max(len(n.excess) for n in nets)
-    shares = np.linspace(0.0, 1.0, steps + 1)
-    values = np.zeros((steps + 1, len(nets)))
+    kinds = []
+    for net in nets:
+        for kind, _ in net.receivers:
+            if not any(kind is known for known in kinds):
+                kinds.append(kind)
+    counts = np.zeros((len(kinds), len(nets)))
     for point, net in enumerate(nets):
-        if net.excess:
-            if len(net.excess) != steps:
-                raise delay.StageError(f"net {net.name}: a receiver charge curve of {len(net.excess)} points, not {steps}")
-            values[1:, point] = net.excess
-    at_far = np.array([n.resistance > 0 and n.far >= n.pin_capacitance for n in nets])
-    if rising:
-        return delay.ReceiverCharge(shares * vdd, values), at_far
-    return delay.ReceiverCharge((1.0 - shares[::-1]) * vdd, -values[::-1]), at_far
+        for kind, count in net.receivers:
+            counts[next(k for k, known in enumerate(kinds) if known is kind), point] += count
+    at_far = np.array([bool(n.model()[1]) for n in nets])
+    return delay.ReceiverLoad(kinds, counts, at_far, np.array([n.pin_capacitance for n in nets]))
+
+
+def receiver_offset(waves, arc, nets, at_far, samples):
+    """How far the receivers at transistor level move the far node from where the driver waveform
+    puts it through a linear far capacitance, at each sample of the run and nothing after: (samples,
+    points) V. Zero where the receivers sit at the output."""
+    first = [n.model()[1][0] if n.model()[1] else (0.0, 0.0) for n in nets]
+    ohms = np.array([b[0] for b in first])
+    farads = np.array([b[1] for b in first])
+    carried = at_far & (ohms > 0) & (farads > 0)
+    result = np.zeros((samples, len(nets)))
+    if not carried.any():
+        return result
+    pole = -1.0 / (np.where(carried, ohms, 1.0) * np.where(carried, farads, 1.0))
+    linear = sampled_response(waves.time, waves.node(arc.output), pole[:, None], -pole[:, None])
+    moved = waves.node(delay.FAR) - linear
+    result[:len(waves.time)] = np.where(carried[None, :], moved, 0.0)
+    return result
+
+
+def far_share(net, response):
+    """How much of the far node's move by the receivers reaches a sink: its delay constant over the
+    far node's, R C of the first branch, between 0 and 1."""
+    branches = net.model()[1]
+    constant = branches[0][0] * branches[0][1] if branches else 0.0
+    if not constant > 0 or not response.poles:
+        return 0.0
+    return float(np.clip(response.delay_constant() / constant, 0.0, 1.0))
 
 
 def sink_levels(thresholds, vdd, rising):
@@ -166,9 +225,13 @@ def run_wired(cell, arc, models, vdd, thresholds, transitions, nets, input_risin
     transitions[p] (s) into nets[p] (a NetLoad of the output edge), all points integrated together."""
     if len(transitions) != len(nets):
         raise delay.StageError(f"{cell.name} {arc.name}: {len(transitions)} transitions for {len(nets)} nets")
+    driving = [n.model() for n in nets]
+    width = max([len(branches) for _, branches in driving] + [1])
+    # a point of fewer branches gets empty ones, which the stage ties to the output
+    columns = [[branches[k] if k < len(branches) else (0.0, 0.0) for _, branches in driving] for k in range(width)]
+    series = [([b[0] for b in column], [b[1] for b in column]) for column in columns]
     setup = delay.stage(cell, arc, models, vdd, thresholds, transitions, input_rising,
-                        [n.near for n in nets], ([n.resistance for n in nets], [n.far for n in nets]),
-                        receiver_charge(nets, vdd, input_rising == (arc.sense == "positive_unate")))
+                        [direct for direct, _ in driving], series[0], receiver_load(nets), series[1:])
     waves = delay.simulate(setup, vdd, settled)
     rising = setup.output_rising
     crossing_in = delay.input_crossing(thresholds, setup.t0, setup.full, input_rising)
@@ -183,7 +246,11 @@ def run_wired(cell, arc, models, vdd, thresholds, transitions, nets, input_risin
         longest = TAIL_CONSTANTS * np.max(-1.0 / poles, axis=1)
         time, voltage = with_tail(waves.time[:, owners], waves.node(arc.output)[:, owners],
                                   vdd if rising else 0.0, longest)
-        found = sink_crossings(time, voltage, poles, residues, sink_levels(thresholds, vdd, rising), rising)
+        offset = None
+        if setup.receivers is not None:
+            offset = receiver_offset(waves, arc, nets, setup.receivers.at_far, len(time))[:, owners] * \
+                np.array([far_share(nets[p], response) for p, response in zip(owners, responses)])[None, :]
+        found = sink_crossings(time, voltage, poles, residues, sink_levels(thresholds, vdd, rising), rising, offset)
         missed = ~np.all(np.isfinite(found), axis=0)
         if missed.any():
             row = int(np.argmax(missed))

@@ -39,6 +39,58 @@ def pi_model(y1, y2, y3, net=""):
 
 
 @dataclass(frozen=True)
+class DrivingPoint:
+    """The net's driving-point admittance as a capacitance at the driver and series R C branches to
+    ground, Y(s) = s C0 + sum s C / (1 + s R C); the branch of the largest capacitance first."""
+    direct: float                    # C0, F
+    branches: tuple                  # ((R ohm, C F), ...)
+    order: str                       # 'two-branch', 'pi' or 'lumped'
+
+
+SINGLE_BRANCH = 1e-6             # |y3^2 - y2 y4| / y3^2 under which two branches are one
+
+
+def driving_point(y, net=""):
+    """The pi model extended by the admittance moments y4 and y5 to two branches where they are
+    positive, else the pi model's one branch, else one capacitor.
+
+    The branches' moments are y_(j+1) = sum C (-tau)^j for j = 1 to 4, a two-term exponential
+    sum whose time constants tau = R C are the roots of the Prony recurrence of y2 to y5; C0 takes
+    the rest of y1. y1 to y3 are the pi model's own, which holds them exactly; with one term the
+    branches are the pi model.
+    """
+    if not np.all(np.isfinite(np.asarray(y, float))):
+        raise ReduceError(f"net {net}: admittance moments {list(y)} are not all finite")
+    pi = pi_model(*y[:3], net=net)
+    single = DrivingPoint(pi.near, ((pi.resistance, pi.far),), "pi") if pi.resistance > 0 else \
+        DrivingPoint(pi.near, (), "lumped")
+    if pi.resistance == 0 or len(y) < 5:
+        return single
+    y1 = pi.near + pi.far
+    y2 = -pi.resistance * pi.far ** 2
+    y3 = pi.resistance ** 2 * pi.far ** 3
+    y4, y5 = float(y[3]), float(y[4])
+    # y2 y4 >= y3^2 for every RC net, with equality for one time constant
+    if y2 * y4 - y3 * y3 <= SINGLE_BRANCH * y3 * y3:
+        return single
+    c1, c0 = np.linalg.solve([[y3, y2], [y4, y3]], [-y4, -y5])
+    roots = np.roots([1.0, c1, c0])
+    if np.any(np.abs(np.imag(roots)) > 1e-9 * np.abs(roots)) or np.any(np.real(roots) >= 0):
+        return single
+    x = np.real(roots)
+    if abs(x[0] - x[1]) <= 1e-9 * max(abs(x[0]), abs(x[1])):
+        return single
+    weights = np.linalg.solve([[1.0, 1.0], x], [y2, y3])
+    capacitance = weights / x
+    constants = -x
+    direct = y1 - capacitance.sum()
+    if np.any(capacitance <= 0) or direct < -1e-9 * y1:
+        return single
+    branches = sorted(((float(t / c), float(c)) for t, c in zip(constants, capacitance)), key=lambda b: -b[1])
+    return DrivingPoint(max(direct, 0.0), tuple(branches), "two-branch")
+
+
+@dataclass(frozen=True)
 class Response:
     """A sink's transfer function as poles and residues, H(s) = sum k / (s - p).
 

@@ -54,10 +54,12 @@ def pin_capacitance(corner_name, parsed, net, build, rows, cache):
 
 
 def inputs_digest(corner_name, design, build, rows):
-    """The SPEF file and the corner's pin capacitances that a design's wire results are made from."""
+    """The SPEF file and the corner's pin capacitances that a design's wire results are made from,
+    and the record's form."""
     path = DESIGNS[design][0]
     pins = [stage_step.pin_entry(corner_name, cell, build) for cell in sorted(LIBRARY_CELLS)]
-    inputs = {"corner": corner_name, "spef": stage_step.file_digest(path), "pins": pins}
+    inputs = {"corner": corner_name, "spef": stage_step.file_digest(path), "pins": pins,
+              "record": ["moments y1 to y5", "pi", "driving point of two branches", "sink responses"]}
     return hashlib.sha256(json.dumps(inputs, sort_keys=True, default=str).encode()).hexdigest()
 
 
@@ -81,11 +83,14 @@ def reduce_net(parsed, net, capacitance):
     for number, edge in enumerate(EDGES):
         pins = {node: values[number] for node, values in capacitance.items()}
         found = tree.moments(net, ground, pins)
-        entry = {"y": found.y[:3].tolist(), "loops": found.loops, "total_capacitance": float(found.capacitance.sum()),
+        entry = {"y": found.y.tolist(), "loops": found.loops, "total_capacitance": float(found.capacitance.sum()),
                  "sinks": {}}
         try:
             model = reduce.pi_model(*found.y[:3], net=net.name)
             entry["pi"] = [model.near, model.resistance, model.far]
+            driving = reduce.driving_point(found.y, net=net.name)
+            entry["driving"] = {"order": driving.order, "direct": driving.direct,
+                                "branches": [list(b) for b in driving.branches]}
         except reduce.ReduceError as error:
             entry["pi_failed"] = str(error)
         try:

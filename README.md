@@ -63,9 +63,9 @@ with pytest for the tests. All are served by PyPI, so none is replaced.
 | device | `make device` | `build/devices/CORNER/`: I-V, swing and C-V tables, `params.json`, `card.lib` |
 | pins | `make pins` | `build/pins/CORNER.json`: rise and fall capacitance of every input pin of the library cells |
 | stage | `make stage` (the pin step first; `CELLS=...` for some cells only) | `build/stage/CORNER/CELL.json`, `build/lib/epred_sg13g2_CORNER.lib` |
-| wire | `make wire` (the pin step first; `NETS=...` for some nets only) | `build/wire/CORNER/DESIGN.json`: moments, pi model and sink responses of every net of the test designs, for each edge |
+| wire | `make wire` (the pin step first; `NETS=...` for some nets only) | `build/wire/CORNER/DESIGN.json`: moments, pi model, driving-point model and sink responses of every net of the test designs, for each edge |
 | wire check | `make wire-check` (signoff runs it as the bench `wire`) | `build/check/CORNER/wire_accuracy.csv`, `wire_elmore.csv`, `wire_histogram.csv`, `wire_histogram_CLASS.png`, `wire_benchmark.csv` |
-| nets | `make nets` (after the stage and wire steps; `CELLS=...` and `NETS=...` for some only) | `build/stage/CORNER/nets/DESIGN.json`: every built arc driving every test net on its pi model at the unseen transitions, the driver pin and every sink for both edges, with Ceff |
+| nets | `make nets` (after the stage and wire steps; `CELLS=...` and `NETS=...` for some only) | `build/stage/CORNER/nets/DESIGN.json`: every built arc driving every test net on its driving-point model, with the receiver cells at transistor level, at the unseen transitions, the driver pin and every sink for both edges, with Ceff |
 | rc check | `make rc-check` (signoff runs it as the bench `rc`) | `build/check/CORNER/rc_accuracy.csv`, `rc_histogram.csv`, `rc_histogram_cell_CELL.png`, `rc_histogram_class_CLASS.png`, `rc_benchmark.csv`, `rc_reference.json` (ngspice results by deck digest) |
 | check | `make check` (`--device-only` for a section without cells) | `build/devices/CORNER/accuracy.csv`, `bins.csv`, `short_channel.csv`, `swing.csv`, `rails.csv`, `guards.csv`, `ranges.csv`, `build/check/CORNER/card_playback.csv`, `probe.csv`, `stage_accuracy.csv`, `switching.csv`, `benchmark.csv`, `receiver.csv` |
 | corners | `make corners` | the device, pin, stage, wire, nets, check and rc check steps of every corner in `CORNERS` |
@@ -139,7 +139,8 @@ negative poles). The two-pole Pade response of each sink is computed beside them
 ## Stage delay through a net
 
 `python -m epred delay` gives a built cell's delay and slew through nets of a SPEF file, for both output
-edges, at the driver pin and at every sink, with Ceff, the pi model and each sink's model order:
+edges, at the driver pin and at every sink, with Ceff, the pi model, the driving-point model and each sink's
+model order:
 
 ```
 python -m epred delay --corner typ_1p20V_25C --spef tests/fixtures/routed/routed.spef \
@@ -148,7 +149,8 @@ make delay CORNER=typ_1p20V_25C SPEF=... CELL=sg13g2_nand2_1 PIN=A SLEW=0.1 [NET
 ```
 
 Without `--net` every net of the file is staged. The receivers named by the SPEF's `*D` must be library cells
-whose pins the pin step has measured at the corner. Delays run from the input's threshold crossing to the
+whose pins the pin step has measured and whose devices the device step has fitted at the corner, since each
+receiver is simulated at transistor level. Delays run from the input's threshold crossing to the
 driver pin's output threshold and to each sink's input threshold. An unknown corner, cell, pin or net, a cell
 or corner that is not built, a slew outside the cell's index, or a net that the wire step cannot reduce stops
 the command with one line and a non-zero status, and nothing is written.
@@ -162,7 +164,7 @@ the mos_ff NMOS fits do not yet, so that section stands in `signoff/pending` wit
 card. The mos_tt card is kept as a
 sample in `doc/samples/card_mos_tt.lib`; a user simulates a cell on it by including the card in place of
 `.lib cornerMOSlv.lib mos_tt`, since the card defines `sg13_lv_nmos` and `sg13_lv_pmos` itself. The card
-carries DC currents only. The wire step (SPEF, moments, pi models and sink responses) is built and checked
-against ngspice at both built corners. Power and leakage are not written yet, and neither are the other
-cells, the fast corner, the stage through wires, SDF and the peer comparison with OpenSTA. Each such item stands in `signoff/pending` with its reason,
+carries DC currents only. The wire step (SPEF, moments, pi and driving-point models and sink responses) and
+the stage through wires are built and checked against ngspice at both built corners. Power and leakage are
+not written yet, and neither are the other cells, the fast corner, SDF and the peer comparison with OpenSTA. Each such item stands in `signoff/pending` with its reason,
 and `make pending` prints the list. The notes in `doc/` describe the method and the measured results.
