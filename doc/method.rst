@@ -475,9 +475,9 @@ With one term this is O'Brien and Savarino's pi model. Where the roots are not r
 capacitance is not positive, C0 is negative, or y2 y4 - y3^2 (never negative for an RC net, and nought for one
 time constant) is at most 1e-6 of y3^2, the net takes the pi model, and a net whose y2 is nil takes one capacitor. The branches
 extend the pi model: y1 to y3 are taken from it, since it holds them exactly, and y4 and y5 from the moments. The pi model's
-limit showed on inv_1 driving shielded_m2_2000 at the fastest unseen input at typ: ngspice of the driver into
-the pi model itself gave a falling delay 5.9% under ngspice into the full net, and into the two branches
-0.45% over (301.4, 283.6 and 302.7 ps).
+limit showed on inv_1 driving shielded_m2_2000 at the fastest unseen input at typ. In ngspice runs of the RC
+reference deck with the net replaced by each model, the falling driver delay into the pi model came out 5.9%
+under the full net and into the two branches 0.46% over (301.4, 283.6 and 302.8 ps).
 
 The receivers are their kit cells at transistor level in the same system, from the same fitted device models
 and charge tables as the driver: each receiver's pin on the net, its other inputs at the side state of its
@@ -505,7 +505,8 @@ and holds the receivers' pin capacitance only, so the receivers' charge beyond i
 is added to each sink as an offset: the receivers' node less the response of a linear branch of the same R
 and C to the same driver waveform, linear between samples and nil after the run, times the sink's delay
 constant over R C of that branch, between 0 and 1. A sink on the driver node takes none of it. On net2 at
-the fastest input this moved inv_1's falling sink slews from 4.7 to 6.2% short to 2.1 to 2.9% short.
+the fastest input at typ, inv_1's falling sink slews came out 4.7 to 6.2% short in a run of the same stage
+with the offset left out, and 2.1 to 2.8% short with it (``make rc-check``).
 
 The effective capacitance is iterated for every point beside the gated figure. It starts at C1 + C2, drives
 that lumped load, and fits a ramp through the output's 50% point and the first slew threshold it passes. The

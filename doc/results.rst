@@ -935,11 +935,14 @@ times, and at the smallest and largest transitions the delays miss it too (``own
 Stage through wires
 -------------------
 
-``make nets`` and ``make rc-check`` at typ and slow on a build of commit c8d3519 on this machine (eight
-cores), every built arc (inv_1 A-Y, nand2_1 A-Y and B-Y) into every net of both test designs at the four
-unseen transitions of each cell's index (0.0424, 0.4594, 1.7796 and 2.5074 ns), both edges, against ngspice of
-the kit cell driving the full RC net into its real receivers (``build/check/CORNER/rc_accuracy.csv``). The
-figures are the worst share of the bound (5% or 2 ps) over the driver pin and every sink, delay and slew:
+``make stage``, ``make wire``, ``make nets``, ``make check`` and ``make rc-check`` at typ and slow on this
+machine (eight cores), on the tree committed as cffb8be: every built arc (inv_1 A-Y, nand2_1 A-Y and B-Y)
+into every net of both test designs at the four unseen transitions of each cell's index (0.0424, 0.4594,
+1.7796 and 2.5074 ns), both edges, against ngspice of the kit cell driving the full RC net into its real
+receivers (``build/check/CORNER/rc_accuracy.csv``). The driver runs on two branches on 60 of the 80 nets and on
+the pi model on the other 20, with the receivers at transistor level. The figures are the worst share of the
+bound (5% or 2 ps) over the driver pin and every sink, delay and slew, against the same figures of c8d3519,
+where charge curves stood in for the receivers and the driver ran on the pi model:
 
 .. list-table::
    :header-rows: 1
@@ -948,54 +951,62 @@ figures are the worst share of the bound (5% or 2 ps) over the driver pin and ev
      - pin points a corner
      - typ
      - slow
+     - typ at c8d3519
+     - slow at c8d3519
    * - short
      - 168
+     - 0.363
+     - 0.557
      - 0.738
      - 0.827
    * - medium
      - 240
+     - 0.390
+     - 0.531
      - 0.579
      - 0.629
    * - shielded
      - 144
+     - 0.422
+     - 0.547
      - 1.187
      - 0.686
    * - fanout
      - 744
+     - 0.368
+     - 0.502
      - 0.714
      - 0.714
    * - degenerate
      - 120
+     - 0.336
+     - 0.530
      - 0.456
      - 0.733
    * - routed
      - 3720
+     - 0.564
+     - 0.727
      - 2.270
      - 2.029
 
-Three rows miss, so the gate fails CI. Of 5136 pin points a corner, 118 at typ and 82 at slow are over the
-bound, all but one on routed nets:
+Every row passes. The worst point at both corners is inv_1 into net2 of the routed design (three nand2_1 and
+one inv_1 receiver) at 0.0424 ns, falling, sink _71_:A, whose slew is 2.82% short at typ and 3.64% at slow;
+the charge curves had left it 11.35% and 10.14% short. Delay errors stay within 2.02% at typ and 2.73% at slow,
+and slew errors within 2.82% and 3.64%. inv_1 into shielded_m2_2000 at 0.0424 ns, falling, is now -0.15% in
+driver delay at typ (300.9 against 301.4 ps) and -2.73% at slow, where the pi model had given -5.94% at typ.
+The nets into one buf_8 receiver that came out 6% long in slew at the slowest inputs (net9, falling, at 1.7796
+ns) are now within 0.34% at typ and 0.93% at slow.
 
-- At the fastest transition the sink slews of short routed nets with several receivers come out short, worst
-  net2 (three nand2_1 and one inv_1 receiver) at -11.35% (typ, inv_1, falling) and -10.14% at slow. The
-  Miller charge of the receivers is a static curve in the net's voltage, and it follows neither the shape of
-  this edge nor the share of the load that the receivers draw. Ramp-driven curves had left the same sinks at
-  -14.06%, and a linear pin capacitance alone at -22%.
-- At 1.7796 ns (typ) and 0.4594 ns (slow) the nets into one buf_8 receiver (net9, net10, net11) come out
-  slow, worst +6.0% in falling slew at typ.
-- inv_1 into shielded_m2_2000 at 0.0424 ns, falling, puts the driver delay at -5.94% at typ. It is the only
-  miss off the routed nets, and it is the pi model's. ngspice of the kit cell into the net's pi model itself
-  (56.8 fF, 2453 ohm, 284.1 fF) gives 283.6 ps against 301.4 ps into the full net, and EPRED's driver on the
-  same pi model gives 283.5 ps. Three admittance moments do not hold a 2 mm line under a fast edge.
+Ceff converged at every point, in at most 7 rounds. The delay of the lumped stage at Ceff is 24 to 27% off
+ngspice on the shielded nets and within 6.83% elsewhere, so Ceff stays a printed figure beside the gated one.
 
-Delay errors stay within 1.91% on every routed point and 1.65% on every class but shielded. Ceff converged at
-every point, in at most 7 rounds. The delay of the lumped stage at Ceff is 25 to 27% off ngspice on the
-shielded nets and within 6.83% elsewhere, which is why the gated figure is the driver on the pi model.
-
-The receiver case (inv_1 into 20 um of Metal2 and a real inv_1 at 0.0966 ns) through the driver on the pi model
-passes, worst sink slew on the rising edge at -4.01% (0.803 of the bound) at typ and -4.67% (0.934) at slow
-(``make check``, ``receiver.csv``, rows marked driver on pi). The Liberty's pin capacitance is unchanged,
-and OpenSTA with it stays within 0.111 of the stage bound there.
+The receiver case (inv_1 into 20 um of Metal2 and a real inv_1 at 0.0966 ns) through the stage passes, worst
+sink slew on the falling edge at -1.54% (0.301 of the bound) at typ and -2.54% (0.508) at slow (``make check``,
+``receiver.csv``, rows marked through wires). The case's receiver drives nothing in its deck, so the stage's
+receiver carries no output load there. With the lightest load of its grid (1 fF), as the RC reference and the
+nets step give every receiver, the rising sink slew at typ came out 47.65 ps against 51.17 ps, which is why
+``own:stage:receivers:output-load`` stands in ``signoff/pending``.
 
 Histograms of the delay and slew errors at typ, per cell and per net class, are in ``doc/figures`` (from
 ``build/check/typ_1p20V_25C/rc_histogram_*.png`` and ``rc_histogram.csv`` of the same run):
@@ -1016,29 +1027,34 @@ CPU in the same runs (``rc_benchmark.csv``), the nets step against the ngspice d
      - ngspice ms a point
      - ratio
    * - generated nets, typ
-     - 161 to 240
+     - 224 to 353
      - 247 to 343
-     - 1.4 to 1.5
+     - 1.0 to 1.3
    * - generated nets, slow
-     - 210 to 304
+     - 264 to 418
      - 235 to 300
-     - 0.9 to 1.1
+     - 0.6 to 0.9
    * - routed nets, typ
-     - 18.6 to 27.9
+     - 66 to 79
      - 245 to 283
-     - 9.0 to 13.2
+     - 3.2 to 4.3
    * - routed nets, slow
-     - 16.5 to 25.2
+     - 60 to 81
      - 174 to 222
-     - 8.8 to 10.6
+     - 2.7 to 3.7
 
-The aim of 0.8 ms a point is missed (``own:perf:stage-through-wires``). Each edge runs the Ceff iteration and
-the driver twice. A batch steps as long as its slowest net, so the generated design's 2 mm line sets the cost
-of its 72 points. The nets step took 124 and 144 CPU-s for its 1920 points at typ and slow, and the pin step's
-charge curves add about 40 CPU-s a corner.
+The aim of 0.8 ms a point is missed (``own:perf:stage-through-wires``). Every point of a batch evaluates
+every receiver kind that the batch holds, most of them with a count of nought, which made the routed points
+about three times dearer than with the charge curves. The nets step took 225 and 245 CPU-s for its 1920
+points at typ and slow. The pin step no longer runs charge curves, and took 7.8 s of wall time at typ.
 
 Sign-off
 --------
+
+On this machine's build of cffb8be (the stage-through-wires runs above), ``signoff run signoff/epred.toml
+--only faults`` caught all four planted faults in 542 s. The pi-model swap, which now reaches the driver
+through the two branches built on the pi model, put ``rc_shielded_slow_1p08V_125C`` at 4.519 of the bound.
+The CI run below is of c8d3519, before this change.
 
 CI on a clean clone of commit c8d3519 with a copy of shared/ beside it (``HOME=$(mktemp -d) CI=true taskset -c
 0,1 bash .ci/run``) took 51 min 3 s of wall time and 84 min of user CPU on two cores and failed, because
