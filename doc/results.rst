@@ -1051,12 +1051,24 @@ points at typ and slow. The pin step no longer runs charge curves, and took 7.8 
 Sign-off
 --------
 
-On this machine's build of cffb8be (the stage-through-wires runs above), ``signoff run signoff/epred.toml
---only faults`` caught all four planted faults in 542 s. The pi-model swap, which now reaches the driver
-through the two branches built on the pi model, put ``rc_shielded_slow_1p08V_125C`` at 4.519 of the bound.
-The CI run below is of c8d3519, before this change.
+CI on a clean clone of commit ad01a30 (the code of cffb8be) with a copy of shared/ beside it (``HOME=$(mktemp
+-d) CI=true taskset -c 0,1 bash .ci/run``) took 47 min 21 s of wall time (``make test took 2841 s``) and
+79 min of user CPU on two cores and passed: ``signoff run signoff/epred.toml`` ended ``SIGNOFF OPEN`` with only
+rows of ``signoff/pending`` failing.
 
-CI on a clean clone of commit c8d3519 with a copy of shared/ beside it (``HOME=$(mktemp -d) CI=true taskset -c
+- lock, reference, arcs (48 of 48) and logic passed. The liberty check failed only on the five cells that
+  ``signoff/pending`` lists as not built at both corners.
+- spec: 28 of 42 rows passed, every wire and rc row of typ and slow among them. The rc figures in report.json
+  are those of the table in the stage-through-wires section above, to the last digit. The 14 failing rows are
+  the fast corner's, listed as not built.
+- faults: 4 of 4 caught in 681 s. The pi-model swap, which reaches the driver through the two branches built
+  on the pi model, put ``rc_shielded_slow_1p08V_125C`` at 4.519 of the bound.
+
+The steps of that run, wall time on the two cores (``time`` lines of the log): unit tests 45 s (710 tests),
+device steps 853, 797 and 1121 s at once (typ, slow, fast), stage 117 and 135 s, pins 10 and 10 s, nets 229
+and 244 s, check 109 and 117 s, rc check 193 and 207 s, signoff 731 s.
+
+The run before this change: CI on a clean clone of commit c8d3519 with a copy of shared/ beside it (``HOME=$(mktemp -d) CI=true taskset -c
 0,1 bash .ci/run``) took 51 min 3 s of wall time and 84 min of user CPU on two cores and failed, because
 ``signoff run signoff/epred.toml`` ended ``SIGNOFF FAIL``:
 
