@@ -81,20 +81,34 @@ def padded(responses):
     return poles, residues
 
 
-def sampled_response(time, voltage, poles, residues):
-    """The response to a sampled driver waveform, taken as piecewise linear, at each of its samples,
-    by the same recursion as sink_crossings: (samples, rows)."""
+def _segments(time, voltage, poles, residues):
+    """The piecewise-linear input's segments and the response's weights: slope and step per sample,
+    each with a closing zero, weight k/p^2 per pole, and the change of slope at each sample."""
     slope, step = _without_repeats(time, voltage)
     slope = np.vstack([slope, np.zeros((1, slope.shape[1]))])
     step = np.vstack([step, np.zeros((1, step.shape[1]))])
     weight = residues / poles ** 2
     changes = np.diff(np.vstack([np.zeros((1, slope.shape[1])), slope]), axis=0)
+    return slope, step, weight, changes
+
+
+def _walk(time, voltage, poles, segments):
+    """The response at each sample in turn, as (j, value, states), where states are the ramps' decaying
+    terms that start the interval after sample j; they decay in place once the caller moves on."""
+    slope, step, weight, changes = segments
     states = np.zeros(poles.shape)
-    values = np.empty(voltage.shape)
     for j in range(len(time)):
         states += changes[j][:, None]
-        values[j] = voltage[j] - np.sum(weight * (slope[j][:, None] - states), axis=1)
+        yield j, voltage[j] - np.sum(weight * (slope[j][:, None] - states), axis=1), states
         states *= np.exp(poles * step[j][:, None])
+
+
+def sampled_response(time, voltage, poles, residues):
+    """The response to a sampled driver waveform, taken as piecewise linear, at each of its samples,
+    by the same recursion as sink_crossings: (samples, rows)."""
+    values = np.empty(voltage.shape)
+    for j, value, _ in _walk(time, voltage, poles, _segments(time, voltage, poles, residues)):
+        values[j] = value
     return values
 
 
@@ -110,21 +124,16 @@ def sink_crossings(time, voltage, poles, residues, levels, rising, offset=None):
     offset, (samples, rows) V, is added to each response, linear between samples.
     """
     offset = np.zeros(voltage.shape) if offset is None else offset
-    slope, step = _without_repeats(time, voltage)
-    slope = np.vstack([slope, np.zeros((1, slope.shape[1]))])
-    step = np.vstack([step, np.zeros((1, step.shape[1]))])
-    weight = residues / poles ** 2
-    changes = np.diff(np.vstack([np.zeros((1, slope.shape[1])), slope]), axis=0)
+    segments = _segments(time, voltage, poles, residues)
+    slope, step, weight, _ = segments
     rows = np.arange(time.shape[1])
     found = np.full((len(levels), time.shape[1]), np.nan)
     start = np.zeros((len(levels), time.shape[1]), int)
     kept = np.zeros((len(levels),) + poles.shape)
     waiting = np.ones((len(levels), time.shape[1]), bool)
-    states = np.zeros(poles.shape)
     before, earlier = None, None
-    for j in range(len(time)):
-        states += changes[j][:, None]
-        value = voltage[j] - np.sum(weight * (slope[j][:, None] - states), axis=1) + offset[j]
+    for j, value, states in _walk(time, voltage, poles, segments):
+        value = value + offset[j]
         if before is not None:
             for number, level in enumerate(levels):
                 crossed = waiting[number] & ((before < level) & (value >= level) if rising
@@ -133,7 +142,6 @@ def sink_crossings(time, voltage, poles, residues, levels, rising, offset=None):
                 kept[number, crossed] = earlier[crossed]
                 waiting[number, crossed] = False
         before, earlier = value, states.copy()
-        states *= np.exp(poles * step[j][:, None])
 
     # each crossing refined inside its interval, where the input is one straight segment
     for number, level in enumerate(levels):
