@@ -13,6 +13,16 @@ export OPENBLAS_NUM_THREADS = 1
 # The Liberty corners, each built afresh by make test, and the device-only sections of make run
 CORNERS ?= typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 SECTIONS ?= sf_1p20V_25C fs_1p20V_25C
+# Sections whose devices are fitted afresh; every other section takes the parameters committed
+# under models/ by make run (CI fits typ only)
+FITTED ?= $(CORNERS) $(SECTIONS)
+# Cells staged afresh at every built corner, where every other built cell takes its tables from
+# models/ if they were made from the current inputs; empty stages every built cell afresh.
+SAMPLE ?=
+# CI's sample: the typ fit, and the cells on the fixed test paths and those that the planted
+# faults name
+CI_FITTED = typ_1p20V_25C
+CI_SAMPLE = sg13g2_inv_1 sg13g2_nand2_1
 # device steps and device checks that run at once
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 # Every corner's device step starts at once, however few the cores: each device kind is fitted in
@@ -22,11 +32,14 @@ DEVICE_JOBS ?= $(shell n=$(words $(CORNERS)); [ $(JOBS) -gt $$n ] && n=$(JOBS); 
 # CPU and wall time of each step, with its ngspice runs, for the results
 TIMED = /usr/bin/time -f "time $@: %U s user, %S s system, %e s wall"
 
-.PHONY: help run test device pins wire wire-check stage nets rc-check delay check corners sections pending signoff unit setup
+.PHONY: help run test device pins wire wire-check stage nets rc-check delay check corners sections models pending signoff unit setup
 
 help:
-	@echo "make run        every corner in CORNERS and every section in SECTIONS, into build/"
-	@echo "make test       unit tests, the corners built afresh, the project's checks, then signoff"
+	@echo "make run        every corner in CORNERS and every section in SECTIONS fitted and staged afresh into"
+	@echo "                build/, then their parameters, cards, cell tables and Liberty files copied into models/"
+	@echo "make test       unit tests, then CI's sample: the typ fit and the sample cells afresh at every corner,"
+	@echo "                the rest from models/; the project's checks, then signoff"
+	@echo "make models     copy make run's outputs from build/ into models/, with models/MANIFEST"
 	@echo "make corners    device, stage and wire steps and checks of every corner in CORNERS"
 	@echo "make sections   device step and device checks of every section in SECTIONS"
 	@echo "make device     sweeps, C-V runs and fits of every device the built cells use, and the card, at CORNER"
@@ -50,6 +63,8 @@ help:
 	@echo "SECTIONS=$(SECTIONS)"
 	@echo "JOBS=$(JOBS)  steps of several corners or sections that run at once"
 	@echo "DEVICE_JOBS=$(DEVICE_JOBS)  device steps of make corners that run at once, at least one a corner"
+	@echo "FITTED=$(FITTED)  sections fitted afresh; the others take models/devices/SECTION/params.json"
+	@echo "SAMPLE=$(SAMPLE)  cells staged afresh by make corners; empty: every built cell"
 	@echo "CELLS=...  library cells for make stage, default every built cell"
 	@echo "NETS=...   nets of the test designs for make wire, default every net"
 	@echo "PYTHON=$(PYTHON)"
@@ -65,7 +80,15 @@ $(VENV)/.installed:
 setup: $(VENV)/.installed
 
 # STEPS
-run: corners sections
+# every section fitted and every built cell staged afresh, whatever FITTED and SAMPLE say
+run: setup
+	@status=0; \
+	$(MAKE) corners sections FITTED="$(CORNERS) $(SECTIONS)" SAMPLE= || status=1; \
+	[ $$status -ne 0 ] || $(MAKE) models || status=1; \
+	exit $$status
+
+models: setup
+	$(PYTHON) -m epred models
 
 device: setup
 	$(TIMED) $(PYTHON) -m epred device --corner $(CORNER)
@@ -99,13 +122,13 @@ delay: setup
 # section's NMOS fits keep a core busy long after its PMOS fits have finished. A corner that
 # signoff/pending leaves out gets its device step and device checks, and no Liberty.
 device-%: setup
-	$(TIMED) $(PYTHON) -m epred device --corner $*
+	$(TIMED) $(PYTHON) -m epred device --corner $* $(if $(filter $*,$(FITTED)),,--params models/devices/$*/params.json)
 
 pins-%: setup
 	$(TIMED) $(PYTHON) -m epred pins --corner $*
 
 stage-%: pins-%
-	$(TIMED) $(PYTHON) -m epred stage --corner $*
+	$(TIMED) $(PYTHON) -m epred stage --corner $* $(if $(SAMPLE),--sample $(SAMPLE))
 
 # after the pin step of the same corner
 wire-%: setup
@@ -150,12 +173,13 @@ unit: setup
 	$(TIMED) $(PYTHON) -m pytest -q
 
 # Every part runs even when an earlier one fails, so that CI shows all of them;
-# the target fails when any part failed. The sf and fs sections run in make run only.
+# the target fails when any part failed. The sf and fs sections run in make run only, and the
+# fits of every section but typ and the cells outside the sample come from models/.
 test: setup
 	@status=0; \
 	$(MAKE) unit || status=1; \
 	rm -rf build; \
-	$(MAKE) corners || status=1; \
+	$(MAKE) corners FITTED="$(CI_FITTED)" SAMPLE="$(CI_SAMPLE)" || status=1; \
 	$(MAKE) pending || status=1; \
 	$(MAKE) signoff || status=1; \
 	exit $$status

@@ -257,8 +257,8 @@ so the kit's cell netlists run on the card unchanged. Each finger is its own ins
 repeated for the finger counts that the library cells use (1, 3 and 8), because no m= is put on the card's own
 devices. Any other finger count, and any multiplier other than 1, names a model that does not exist, and
 ngspice stops. The gate source of the pocket shift sits between the subcircuit's gate and the fingers' gates.
-The playback runs every geometry through these subcircuits. The mos_tt card is kept
-as a sample in ``doc/samples/card_mos_tt.lib``.
+The playback runs every geometry through these subcircuits. The card of every section that meets the
+device bound is committed in ``models/devices/SECTION/card.lib`` by ``make run``.
 
 The card is played back in ``make check``, one ngspice run a device kind over the unseen and held-out bulk
 voltages at the steps of the PSP sweep, with ``reltol`` at 1e-6 because the default of 1e-3 leaves 0.1% in

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from epred import flow, kit, liberty, pending
+from epred import flow, kit, liberty, models, pending
 from epred.check import device as device_checks
 from epred.check import step as check_step
 from epred.check import rc as rc_check
@@ -36,6 +36,8 @@ STEPS = {
     "rc-check": "compare the stage through every test net with ngspice of the kit cell driving the full RC "
                 "net into its real receivers",
     "pending": "print the unmet items of signoff/pending",
+    "models": "copy make run's parameters, cards, cell tables and Liberty files from the build folder into "
+              "the models folder, with a manifest of the command and commit that made them",
 }
 
 
@@ -55,6 +57,10 @@ def parser():
         sub = steps.add_parser(step, help=description, description=description[0].upper() + description[1:] + ".",
                                formatter_class=argparse.ArgumentDefaultsHelpFormatter)
         if step == "pending":
+            continue
+        if step == "models":
+            sub.add_argument("--build", default="build", help="build folder of make run")
+            sub.add_argument("--models", default="models", help="folder of the committed models")
             continue
         corners = list(kit.CORNERS) + (list(kit.DEVICE_CORNERS) if step in ("device", "check") else [])
         sub.add_argument("--corner", default=kit.DEFAULT_CORNER, choices=corners,
@@ -79,6 +85,15 @@ def parser():
             sub.add_argument("--cells", nargs="+", metavar="CELL", choices=flow.LIBRARY_CELLS,
                              help="stage these library cells (and any built cell whose result is stale), "
                                   "then rewrite the Liberty; default every built cell")
+            sub.add_argument("--sample", nargs="+", metavar="CELL", choices=flow.LIBRARY_CELLS,
+                             help="stage these cells afresh where they are built, and take each other built "
+                                  "cell's tables from the models folder where they were made from the current "
+                                  "inputs (CI's sample)")
+            sub.add_argument("--models", default="models", help="folder of the committed models")
+        if step == "device":
+            sub.add_argument("--params", metavar="FILE",
+                             help="take the parameters from this file of an earlier fit (models/devices/CORNER/"
+                                  "params.json) in place of fitting; the sweeps and C-V runs are made as always")
     delay = steps.add_parser(
         "delay", help="delay and slew of a cell through nets of a SPEF file, at the driver pin and every sink",
         description="Delay and slew of a built cell's arc through nets of a SPEF file, for both output edges, at "
@@ -113,14 +128,19 @@ def run(args):
         return 0
     if args.step == "delay":
         return user_delay(args, rows)
+    if args.step == "models":
+        return write_models(args, rows)
 
     flow.preflight(args.step, args.corner)
     corner_built = args.corner in kit.CORNERS and args.corner not in pending.left_out_corners(rows)
     cells = stage_step.built_cells(args.corner, flow.LIBRARY_CELLS, rows) if corner_built else []
     problems = []
     if args.step == "device":
-        report, fit_cpu = device_step.device_step(args.corner, flow.LIBRARY_CELLS, args.build, rows=rows)
+        report, fit_cpu = device_step.device_step(args.corner, flow.LIBRARY_CELLS, args.build, rows=rows,
+                                                  params=args.params)
         print(table(["geometry", "bin", "shared set worst of aim", "worst of aim"], report))
+        if args.params:
+            print(f"parameters from {args.params}, not fitted")
         if device_step.section_left_out(kit.corner(args.corner), rows):
             print(f"fits: {fit_cpu:.0f} s CPU; no card, since {device_step.section_key(kit.corner(args.corner))} "
                   "stands in signoff/pending")
@@ -246,6 +266,8 @@ def stage_nets(args, cells, rows):
 
 
 def stage(args, cells, rows):
+    if args.cells and args.sample:
+        raise flow.FlowError("give --cells or --sample, not both")
     not_built = [cell for cell in args.cells or [] if cell not in cells]
     if not_built:
         raise flow.FlowError(f"not built at {args.corner} (signoff/pending): {', '.join(not_built)}")
@@ -255,19 +277,31 @@ def stage(args, cells, rows):
         print(f"no cell is built at {args.corner} (signoff/pending), so no Liberty is written")
         return []
 
-    plan = stage_step.stage_plan(args.corner, args.cells or cells, cells, args.build, rows)
+    requested = args.cells or cells
+    if args.sample:
+        requested = [cell for cell in cells if cell in args.sample]
+        for cell, source in stage_step.take_committed(args.corner, [c for c in cells if c not in args.sample],
+                                                      args.build, args.models):
+            print(f"{cell}: tables from {source}" if source else f"{cell}: no committed tables in {args.models}")
+    plan = stage_step.stage_plan(args.corner, requested, cells, args.build, rows)
     for number, (cell, reason) in enumerate(plan, 1):
         if reason != "requested":
             print(f"{cell}: {reason}, staged again", flush=True)
-        data = stage_step.stage_cell(args.corner, cell, args.build, rows)
+        data, spent = stage_step.stage_cell(args.corner, cell, args.build, rows)
         print(f"{cell} ({number} of {len(plan)}): {len(data['index_1'])}x{len(data['index_2'])} grid, "
-              f"{data['points']} points, {data['model_cpu_seconds']:.1f} s CPU, "
-              f"{data['model_cpu_seconds'] / data['points'] * 1e3:.1f} ms a point", flush=True)
+              f"{data['points']} points, {spent:.1f} s CPU, {spent / data['points'] * 1e3:.1f} ms a point",
+              flush=True)
         for note in data["notes"]:
             print(f"  note: {note}")
     path = stage_step.assemble_liberty(args.corner, cells, args.build, rows)
     print(f"wrote {path}")
     return []
+
+
+def write_models(args, rows):
+    written, manifest = models.write_models(args.build, args.models, rows)
+    print(f"wrote {len(written)} files into {args.models}/, listed in {manifest}")
+    return 0
 
 
 def check(args, rows):

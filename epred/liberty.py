@@ -207,9 +207,19 @@ def _fraction(index, position, value):
     return (value - index[position]) / (index[position + 1] - index[position])
 
 
-def lookup(table, transition, load):
-    """Table value at (transition, load), interpolated and extrapolated as OpenSTA does."""
-    _check_table(table, "lookup")
+def check_table(table, where):
+    """Stops with `where` on a table that is not a whole table of finite numbers on strictly
+    increasing indices."""
+    _check_table(table, where)
+
+
+def lookup(table, transition, load, checked=False):
+    """Table value at (transition, load), interpolated and extrapolated as OpenSTA does.
+
+    The table is checked first unless `checked` says that check_table has passed it already.
+    """
+    if not checked:
+        _check_table(table, "lookup")
     index_1, index_2, values = table.index_1, table.index_2, table.values
 
     if len(index_1) == 1 and len(index_2) == 1:

@@ -282,11 +282,17 @@ def test_playback_aligns_card_currents_and_marks_the_missing():
     assert currents[0] == 2e-6 and np.isnan(currents[1])
 
 
-SAMPLE = Path(__file__).resolve().parent.parent / "doc" / "samples" / "card_mos_tt.lib"
+MODELS = Path(__file__).resolve().parent.parent / "models" / "devices"
+# every section's committed card but mos_ff's, which stands in signoff/pending and has none
+COMMITTED = ["typ_1p20V_25C", "slow_1p08V_125C", "sf_1p20V_25C", "fs_1p20V_25C"]
 
 
-def test_the_sample_card_runs_the_kit_netlist_without_warnings(tmp_path):
-    deck = "\n".join(["sample card", f".include {SAMPLE}", f".include {kit.stdcell_spice()}", ".temp 25",
+@pytest.mark.parametrize("section", COMMITTED)
+def test_each_committed_card_runs_the_kit_netlist_without_warnings(tmp_path, section):
+    committed = MODELS / section / "card.lib"
+    assert committed.is_file(), f"{committed} is missing; make run writes it"
+    deck = "\n".join(["committed card", f".include {committed}", f".include {kit.stdcell_spice()}",
+                      f".temp {kit.corner(section).temp}",
                       "vdd vdd 0 1.2", "vss vss 0 0", "va a 0 0.6", "xdut y a vdd vss sg13g2_inv_1",
                       ".control", "set num_threads=1", "op", "let out = v(y)", "echo \"output = $&out\"",
                       "echo \"epred_done = 1\"", ".endc", ".end"])

@@ -39,7 +39,7 @@ def test_a_device_section_is_refused_by_the_stage_step_only(capsys, monkeypatch,
 
     called = []
 
-    def recorded_device_step(corner_name, cells, build, rows=None):
+    def recorded_device_step(corner_name, cells, build, rows=None, params=None):
         called.append(corner_name)
         return [], 0.0
 
@@ -119,10 +119,10 @@ def test_the_fit_reports_each_geometry_as_it_comes_back(monkeypatch):
     keys = ["n_w1p000_l0p130_ng1", "n_w1p000_l0p500_ng1", "n_w1p000_l2p000_ng1", "n_w0p740_l0p130_ng1"]
     shared = {"VSAT": 1e5}
     monkeypatch.setattr(fit, "Data", Placeholder)
-    monkeypatch.setattr(fit, "fit_shared", lambda datasets, temp_c, pocket: (shared, {}))
+    monkeypatch.setattr(fit, "fit_shared", lambda datasets, temp_c, pocket, processes=1: (shared, {}))
     # the long device passes on the shared set, the others get bins of their own
     monkeypatch.setattr(fit, "worst_share", lambda data, params, temp_c: 0.5 if data.length > 1e-6 else 2.0)
-    monkeypatch.setattr(fit, "fit_bin", lambda data, others, temp_c, pocket=True: ({"VSAT": 2e5}, {"worst_share": 0.9}))
+    monkeypatch.setattr(fit, "fit_bin", lambda data, others, temp_c, pocket=True, processes=1: ({"VSAT": 2e5}, {"worst_share": 0.9}))
 
     seen = []
     result = fit.fit_kind({key: None for key in keys}, 1.2, 25.0, seen.append)

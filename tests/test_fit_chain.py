@@ -64,7 +64,7 @@ def test_a_bin_starts_from_the_set_with_the_lower_objective(monkeypatch, data, g
 
     starts = []
 
-    def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None):
+    def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None, processes=1):
         if names == fit.fitted(fit.DRIVE_STAGE, False):
             return own, {}
         starts.append(params)
@@ -84,7 +84,7 @@ def test_a_bin_past_the_retry_share_tries_the_next_starts_and_keeps_the_best(mon
     results = iter(shares)
     starts = []
 
-    def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None):
+    def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None, processes=1):
         if names == fit.fitted(fit.DRIVE_STAGE, False):
             return own, {}
         starts.append(params)
@@ -106,7 +106,7 @@ def test_second_pass_refits_bins_past_the_bound_and_keeps_the_better(monkeypatch
     second = {"n_w1p000_l0p130_ng1": fit.SECOND_PASS_AT - 0.2, "n_w1p000_l2p000_ng1": fit.SECOND_PASS_AT + 0.5}
     calls = []
 
-    def fit_bin(data, others, temp_c, own_start=True, pocket=True):
+    def fit_bin(data, others, temp_c, own_start=True, pocket=True, processes=1):
         key = data.key
         calls.append((key, own_start, len(others)))
         share = first[key] if own_start else second[key]
@@ -117,7 +117,7 @@ def test_second_pass_refits_bins_past_the_bound_and_keeps_the_better(monkeypatch
         return SimpleNamespace(key=table, width=width, length=length)
 
     monkeypatch.setattr(fit, "Data", data)
-    monkeypatch.setattr(fit, "fit_shared", lambda datasets, temp_c, pocket: ({"shared": True}, {}))
+    monkeypatch.setattr(fit, "fit_shared", lambda datasets, temp_c, pocket, processes=1: ({"shared": True}, {}))
     monkeypatch.setattr(fit, "worst_share", lambda data, params, temp_c: fit.BIN_AT + 1.0)
     monkeypatch.setattr(fit, "fit_bin", fit_bin)
     result = fit.fit_kind({key: key for key in first}, VDD, TEMP)
@@ -146,11 +146,11 @@ def test_the_pocket_terms_are_fitted_for_the_nmos_only(data):
 def test_a_kind_passes_its_pocket_choice_to_every_stage(monkeypatch, kind, pocket):
     seen = []
 
-    def fit_shared(datasets, temp_c, pocket):
+    def fit_shared(datasets, temp_c, pocket, processes=1):
         seen.append(pocket)
         return {"shared": True}, {}
 
-    def fit_bin(data, others, temp_c, own_start=True, pocket=True):
+    def fit_bin(data, others, temp_c, own_start=True, pocket=True, processes=1):
         seen.append(pocket)
         return {}, {"worst_share": 0.5}
 
@@ -169,7 +169,7 @@ def test_a_kind_passes_its_pocket_choice_to_every_stage(monkeypatch, kind, pocke
 def test_a_bin_tries_the_pocket_shift_only_past_the_retry_share(monkeypatch, data, without, shifted, tries):
     calls = []
 
-    def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None):
+    def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None, processes=1):
         if names == fit.fitted(fit.DRIVE_STAGE, False):
             return dict(reference_params()), {}
         pocket = "DITS0" in names

@@ -54,7 +54,6 @@ def fake_stage(corner_name, cell_name, build="build", rows=None):
                  for arc in delay.arcs(cell)],
         "points": 4,
         "rounds": 0,
-        "model_cpu_seconds": 0.01,
         "notes": [],
     }
     folder = Path(build) / "stage" / corner_name
@@ -122,7 +121,7 @@ def test_killed_stage_then_one_cell_restages_the_stale_cell(tmp_path, rows, monk
         if staged:
             raise KeyboardInterrupt
         staged.append(cell_name)
-        return fake_stage(corner_name, cell_name, build, rows)
+        return fake_stage(corner_name, cell_name, build, rows), 0.01
 
     monkeypatch.setattr(stage_step, "stage_cell", killed_after_inverter)
     with pytest.raises(KeyboardInterrupt):
@@ -133,9 +132,46 @@ def test_killed_stage_then_one_cell_restages_the_stale_cell(tmp_path, rows, monk
         stage_step.assemble_liberty(CORNER, BUILT, tmp_path, rows)
 
     staged.clear()
-    monkeypatch.setattr(stage_step, "stage_cell", lambda *args, **kw: staged.append(args[1]) or fake_stage(*args, **kw))
+    monkeypatch.setattr(stage_step, "stage_cell", lambda *args, **kw: staged.append(args[1]) or (fake_stage(*args, **kw), 0.01))
     assert cli.main(["stage", "--cells", INVERTER, "--build", str(tmp_path)]) == 0
     assert staged == [INVERTER, NAND]
     assert library.is_file()
     for name in BUILT:
         assert stage_step.stage_state(CORNER, name, tmp_path, rows) is None
+
+
+# CI'S SAMPLE
+# The sample cell is staged afresh; every other built cell takes its committed tables where they
+# were made from the current inputs, and is staged again where they were not.
+
+def committed_copy(build, models, cell_name):
+    source = Path(build) / "stage" / CORNER / f"{cell_name}.json"
+    target = Path(models) / "cells" / CORNER / f"{cell_name}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_bytes(source.read_bytes())
+    source.unlink()
+
+
+@pytest.mark.parametrize("stale, expected", [(False, [INVERTER]), (True, [INVERTER, NAND])])
+def test_the_sample_is_staged_and_the_others_taken_where_current(tmp_path, rows, monkeypatch, capsys, stale,
+                                                                 expected):
+    build, models = tmp_path / "build", tmp_path / "models"
+    write_devices(build)
+    for name in BUILT:
+        fake_stage(CORNER, name, build, rows)
+    committed_copy(build, models, NAND)
+    if stale:
+        write_devices(build, vsat=4.0e4)
+    staged = []
+    monkeypatch.setattr(stage_step, "stage_cell",
+                        lambda *args, **kw: staged.append(args[1]) or (fake_stage(*args, **kw), 0.01))
+    assert cli.main(["stage", "--sample", INVERTER, "--build", str(build), "--models", str(models)]) == 0
+    assert staged == expected
+    out = capsys.readouterr().out
+    assert f"{NAND}: tables from {models / 'cells' / CORNER / (NAND + '.json')}" in out
+    assert flow.liberty_path(CORNER, build).is_file()
+
+
+def test_cells_and_sample_together_are_refused(tmp_path, capsys):
+    assert cli.main(["stage", "--cells", INVERTER, "--sample", INVERTER, "--build", str(tmp_path)]) == 1
+    assert "give --cells or --sample, not both" in capsys.readouterr().err

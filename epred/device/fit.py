@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import lmfit
 
-from epred.device import accuracy, bsim3, guards, sweep
+from epred.device import accuracy, ahead, bsim3, guards, sweep
 
 # name: (start, lowest, highest, scale); starts that the data give are set in start_values.
 # lmfit holds each parameter in units of its scale, so that every variable is of order one.
@@ -213,11 +213,13 @@ def start_values(data, temp_c, pocket=True):
     return p
 
 
-def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None):
+def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None, processes=1):
     """lmfit least squares over the bounds; each further round weighs the worst points up.
 
     The round with the least worst share over the gated points is kept. masks, one a
     dataset, limit a stage to part of the fit points. The guards' penalties join the residual.
+    With processes above one, each Jacobian's columns are evaluated ahead in a pool of that
+    many processes, which leaves the result the same to the last bit.
     """
     batch = Batch(datasets, masks)
     start = lmfit.Parameters()
@@ -236,26 +238,32 @@ def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None):
         terms = batch.terms(p, temp_c)
         return batch.residual(p, temp_c, terms), batch.penalties(terms)
 
+    def evaluate_at(x):
+        return evaluate(dict(zip(names, (float(v) for v in x))))
+
     weight = np.ones(len(batch.ids))
-
-    def objective(q, w):
-        shares, penalties = evaluate(q.valuesdict())
-        return np.concatenate([shares * w, penalties])
-
+    lower = [start[n].min for n in names]
+    upper = [start[n].max for n in names]
     best, best_worst, current, evaluations_used = None, np.inf, start, 0
-    for _ in range(1 + rounds):
-        result = lmfit.minimize(objective, current, method="least_squares", max_nfev=evaluations,
-                                kws={"w": weight})
-        if not result.success and result.nfev < evaluations:
-            raise FitError(f"least squares stopped: {result.message}")
-        evaluations_used += result.nfev
-        current = result.params
-        share = np.abs(evaluate(current.valuesdict())[0])
-        worst = share[batch.gated].max()
-        if worst < best_worst:
-            best, best_worst = current, worst
-        rms = max(float(np.sqrt(np.mean(share ** 2))), 1e-12)
-        weight = weight * (share / rms + REWEIGHT_FLOOR) ** REWEIGHT_POWER
+    with ahead.Ahead(evaluate_at, lower, upper, processes) as columns:
+
+        def objective(q, w):
+            shares, penalties = columns([q[n].value for n in names])
+            return np.concatenate([shares * w, penalties])
+
+        for _ in range(1 + rounds):
+            result = lmfit.minimize(objective, current, method="least_squares", max_nfev=evaluations,
+                                    kws={"w": weight})
+            if not result.success and result.nfev < evaluations:
+                raise FitError(f"least squares stopped: {result.message}")
+            evaluations_used += result.nfev
+            current = result.params
+            share = np.abs(evaluate(current.valuesdict())[0])
+            worst = share[batch.gated].max()
+            if worst < best_worst:
+                best, best_worst = current, worst
+            rms = max(float(np.sqrt(np.mean(share ** 2))), 1e-12)
+            weight = weight * (share / rms + REWEIGHT_FLOOR) ** REWEIGHT_POWER
     share, penalties = evaluate(best.valuesdict())
     share = np.abs(share)
     return unpack(best.valuesdict()), {"worst_share": float(share[batch.gated].max()),
@@ -269,7 +277,7 @@ def worst_share(data, params, temp_c):
     return float(np.abs(data.residual(params, temp_c))[data.gated].max())
 
 
-def fit_kind(tables, vdd, temp_c, progress=None):
+def fit_kind(tables, vdd, temp_c, progress=None, processes=1):
     """Parameters of every geometry of one device kind.
 
     One set is fitted over every geometry together, with the geometry terms. A geometry where
@@ -279,7 +287,8 @@ def fit_kind(tables, vdd, temp_c, progress=None):
     set, or a bin fitted before it. Neighbouring widths at one length start each other well,
     which the shared set alone does not. A bin that still passes SECOND_PASS_AT is fitted once
     more from the other bins, the later ones among them, and keeps the better result. progress,
-    when given, is called with each key.
+    when given, is called with each key. Each solve evaluates its Jacobians' columns in a pool
+    of `processes`, which changes the wall time and not the result.
     """
     datasets = {}
     for key, table in tables.items():
@@ -290,7 +299,7 @@ def fit_kind(tables, vdd, temp_c, progress=None):
         raise FitError(f"the length series has {len(series)} geometries, at least 3 are needed")
     keys = chain(datasets)
     pocket = all(key.startswith("n_") for key in keys)
-    shared, shared_record = fit_shared([datasets[k] for k in keys], temp_c, pocket)
+    shared, shared_record = fit_shared([datasets[k] for k in keys], temp_c, pocket, processes)
     result, finished = {}, []
     for key in keys:
         data = datasets[key]
@@ -298,7 +307,7 @@ def fit_kind(tables, vdd, temp_c, progress=None):
         if single <= BIN_AT:
             params, record = shared, {"worst_share": single, "bin": "shared"}
         else:
-            params, record = fit_bin(data, [shared] + finished, temp_c, pocket=pocket)
+            params, record = fit_bin(data, [shared] + finished, temp_c, pocket=pocket, processes=processes)
             record["bin"] = key
             finished.append(params)
         record["shared_worst_share"] = single
@@ -315,7 +324,8 @@ def fit_kind(tables, vdd, temp_c, progress=None):
         if entry["record"]["bin"] != key or entry["record"]["worst_share"] <= SECOND_PASS_AT:
             continue
         others = [result[k]["params"] for k in keys if k != key and result[k]["record"]["bin"] == k]
-        params, record = fit_bin(datasets[key], others, temp_c, own_start=False, pocket=pocket)
+        params, record = fit_bin(datasets[key], others, temp_c, own_start=False, pocket=pocket,
+                                 processes=processes)
         entry["record"]["second_pass"] = record["worst_share"]
         if record["worst_share"] < entry["record"]["worst_share"]:
             entry["params"] = params
@@ -336,21 +346,22 @@ def chain(datasets):
     return order
 
 
-def fit_shared(datasets, temp_c, pocket=True):
+def fit_shared(datasets, temp_c, pocket=True, processes=1):
     """One set over every geometry of a kind: the drive stage with the size terms, then every
     parameter with the worst points weighed up, on every SHARED_SAMPLE-th fit point. It starts
     from the W = 1 um device at the shortest length."""
     reference = min((d for d in datasets if np.isclose(d.width, SERIES_WIDTH)), key=lambda d: d.length)
     start = start_values(reference, temp_c, pocket)
     masks = [np.arange(len(d.ids)) % SHARED_SAMPLE == 0 for d in datasets]
-    start, first = solve(datasets, start, fitted(SHARED_DRIVE, pocket), temp_c, STAGE_EVALUATIONS, masks=masks)
+    start, first = solve(datasets, start, fitted(SHARED_DRIVE, pocket), temp_c, STAGE_EVALUATIONS, masks=masks,
+                         processes=processes)
     params, record = solve(datasets, start, fitted(SHARED, pocket), temp_c, SHARED_EVALUATIONS, REWEIGHTS,
-                           masks=masks)
+                           masks=masks, processes=processes)
     record["drive_stage"] = first
     return params, record
 
 
-def fit_bin(data, others, temp_c, own_start=True, pocket=True):
+def fit_bin(data, others, temp_c, own_start=True, pocket=True, processes=1):
     """A bin of one geometry: every bin parameter from the best-scoring start.
 
     The starts are the geometry's own drive stage, unless own_start is false, and the given
@@ -361,7 +372,7 @@ def fit_bin(data, others, temp_c, own_start=True, pocket=True):
     starts = list(others)
     if own_start:
         own = start_values(data, temp_c, pocket=False)
-        own, _ = solve([data], own, fitted(DRIVE_STAGE, False), temp_c, STAGE_EVALUATIONS)
+        own, _ = solve([data], own, fitted(DRIVE_STAGE, False), temp_c, STAGE_EVALUATIONS, processes=processes)
         starts.insert(0, own)
     scores = [objective_share(data, p, temp_c) for p in starts]
     plan = [(k, shifted) for k in np.argsort(scores) for shifted in ((False, True) if pocket else (False,))]
@@ -372,7 +383,8 @@ def fit_bin(data, others, temp_c, own_start=True, pocket=True):
             start = dict(start, DITS0=0.0)
         elif shifted and start.get("DITS0", 0.0) == 0.0:
             start = dict(start, DITS0=RANGES["DITS0"][0], DITS1=RANGES["DITS1"][0])
-        params, record = solve([data], start, fitted(BIN, shifted), temp_c, BIN_EVALUATIONS, REWEIGHTS)
+        params, record = solve([data], start, fitted(BIN, shifted), temp_c, BIN_EVALUATIONS, REWEIGHTS,
+                               processes=processes)
         tried.append(record["worst_share"])
         if best is None or record["worst_share"] < best[1]["worst_share"]:
             best = params, record

@@ -23,25 +23,31 @@ def section_left_out(corner, rows):
     return section_key(corner) in {r.key for r in rows}
 
 
-def device_step(corner_name, cells, build="build", progress=say, rows=None):
+def device_step(corner_name, cells, build="build", progress=say, rows=None, params=None):
     """Sweeps, C-V runs and fits of every device the cells use, and the corner's card.
 
     The device gate is not part of this step: it runs in the check step, so that a build
     always runs to the end and shows its effect on the arcs. A section left out in
-    signoff/pending gets no card, since its model misses.
+    signoff/pending gets no card, since its model misses. With `params`, a parameter file
+    that an earlier fit wrote (the one committed under models/), the sweeps and C-V runs are
+    made as always and that file takes the place of the fit; it must hold every swept geometry.
     """
     corner = kit.corner(corner_name)
     folder = device_folder(build, corner_name)
     rows = pending.read() if rows is None else rows
     card_path(build, corner_name).unlink(missing_ok=True)
+    (folder / "params.json").unlink(missing_ok=True)
     geometries, instances = device_sweeps(corner, cells, folder, progress)
+    if params is not None:
+        return committed_params(corner, geometries, instances, folder, Path(params), rows, build, progress)
 
-    # one process a kind: each kind's bins are fitted in turn, each starting from those before it
+    # one process a kind: each kind's bins are fitted in turn, each starting from those before it, and
+    # each solve shares its Jacobians' columns among as many processes as this step may use
     fitted = {}
     started = cpu_seconds()
     with ProcessPoolExecutor(max_workers=min(2, workers())) as pool:
         futures = {kind: pool.submit(fit.fit_kind, sweep.read_iv(folder / f"iv_{kind}.csv"), corner.vdd,
-                                     corner.temp) for kind in ("n", "p")}
+                                     corner.temp, processes=workers()) for kind in ("n", "p")}
         for kind, future in futures.items():
             fitted.update(future.result())
             progress(f"fitted the {len(geometries[kind])} {kind.upper()}MOS geometries")
@@ -52,6 +58,23 @@ def device_step(corner_name, cells, build="build", progress=say, rows=None):
     report = [[key, entry["record"]["bin"], f"{entry['record']['shared_worst_share']:.3f}",
                f"{entry['record']['worst_share']:.3f}"] for key, entry in sorted(fitted.items())]
     return report, fit_cpu
+
+
+def committed_params(corner, geometries, instances, folder, params, rows, build, progress):
+    """The parameters of an earlier fit in place of the fit, copied byte for byte, and the card."""
+    fitted = fit.read_params(params)
+    swept = {g.key for kind in ("n", "p") for g in geometries[kind]}
+    missing = sorted(swept - set(fitted))
+    if missing:
+        raise fit.FitError(f"{params}: no parameters of {', '.join(missing)}, which the device step sweeps; "
+                           "run make run and commit models/")
+    (folder / "params.json").write_bytes(params.read_bytes())
+    progress(f"parameters of the {len(swept)} geometries from {params}, not fitted")
+    if not section_left_out(corner, rows):
+        card.write_card(card_path(build, corner.name), corner, fitted, sorted({g.ng for g in instances}))
+    report = [[key, entry["record"]["bin"], f"{entry['record']['shared_worst_share']:.3f}",
+               f"{entry['record']['worst_share']:.3f}"] for key, entry in sorted(fitted.items())]
+    return report, 0.0
 
 
 def device_sweeps(corner, cells, folder, progress=say):

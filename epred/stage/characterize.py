@@ -82,11 +82,12 @@ def characterize(cell, arcs, models, vdd, thresholds, index_1, index_2, rounds=R
                     table = liberty.Table(first, second,
                                           [[store[(a, b)][column] for b in second] for a in first])
                     tables[group] = table
+                    liberty.check_table(table, f"{cell.name} {arc.name} {group}")
 
                     def miss(a, b):
                         model = store[(a, b)][column]
                         bound = max(INTERPOLATION_SHARE * abs(model), INTERPOLATION_FLOOR * 1e9)
-                        return abs(liberty.lookup(table, a, b) - model) / bound
+                        return abs(liberty.lookup(table, a, b, checked=True) - model) / bound
 
                     for i, a in enumerate(middle_1):
                         for j, b in enumerate(middle_2):

@@ -1,13 +1,15 @@
 import dataclasses
 import hashlib
 import json
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from epred import kit, liberty, pending
 from epred.device import charge, fit
-from epred.flow import LIBRARY_CELLS, FlowError, cpu_seconds, read_current
+from epred.flow import LIBRARY_CELLS, FlowError, cpu_seconds, read_current, workers
 from epred.stage import ceff, delay, netlist, wired
 from epred.stage import step as stage_step
 from epred.wire import step as wire_step
@@ -183,24 +185,22 @@ def nets_step(corner_name, cells, build="build", rows=None, only_cells=None, onl
     build/stage/CORNER/nets/DESIGN.json.
 
     With only_cells or only_nets, those are staged again and the rest of each file is kept, which
-    needs a file made from the current inputs. Returns report rows, the problems (nets whose Ceff
-    did not converge) and the CPU of the model and its point count.
+    needs a file made from the current inputs. Each design, cell and arc is one job of a pool of
+    processes, whose results are the same as one process's. Returns report rows, the problems
+    (nets whose Ceff did not converge) and the CPU of the model and its point count.
     """
     rows = pending.read() if rows is None else rows
-    corner, thresholds = corner_setup(corner_name, rows)
+    corner_setup(corner_name, rows)
     unknown = set(only_cells or []) - set(cells)
     if unknown:
         raise FlowError(f"not built at {corner_name}: {', '.join(sorted(unknown))}")
-    report, problems, spent, counted = [], [], 0.0, 0
-    found_nets = set()
-    receivers = Receivers(corner_name, build, rows)
+    found_nets, files, jobs = set(), [], []
     for design in designs or wire_step.DESIGNS:
         results = wire_step.read_results(corner_name, design, build, rows)
         path = nets_path(corner_name, design, build)
         digest = nets_digest(corner_name, design, cells, build, rows)
         data = {"corner": corner_name, "design": design, "inputs": digest, "cells": {}}
-        partial = bool(only_cells or only_nets)
-        if partial:
+        if only_cells or only_nets:
             if not path.is_file() or json.loads(path.read_text()).get("inputs") != digest:
                 raise FlowError(f"{path}: missing or made from other inputs; run the nets step on every cell "
                                 "and net first")
@@ -208,32 +208,62 @@ def nets_step(corner_name, cells, build="build", rows=None, only_cells=None, onl
         records = [(name, record) for name, record in results.items() if not only_nets or name in only_nets]
         found_nets |= {name for name, _ in records}
         for cell_name in cells:
-            if only_cells and cell_name not in only_cells:
-                continue
-            cell, arcs = cell_arcs(corner_name, cell_name, rows)
-            models = stage_step.load_models(cell, corner, build, shared=receivers.shared)
-            transitions = unseen_transitions(corner_name, cell_name)
-            for arc in arcs:
-                started = cpu_seconds()
-                points = through_wires(cell, arc, models, corner.vdd, thresholds, transitions, records, receivers)
-                used = cpu_seconds() - started
-                spent += used
-                counted += len(points)
-                data.setdefault("cpu", {}).setdefault(cell_name, {})[arc.name] = [used, len(points)]
-                kept = data["cells"].setdefault(cell_name, {}).setdefault(arc.name, [])
-                kept[:] = [row for row in kept if row["net"] not in {name for name, _ in records}] + points
-                unsettled = sorted({row["net"] for row in points if row["ceff"] is None})
-                problems += [f"{design} {cell_name} {arc.name}: Ceff did not converge in {ceff.ROUNDS} rounds on "
-                             f"net {name}" for name in unsettled]
-                report.append([design, cell_name, arc.name, len(records), len(points),
-                               f"{max((p['ceff']['rounds'] for p in points if p['ceff']), default=0)}",
-                               len(unsettled)])
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(data, indent=1))
+            if not only_cells or cell_name in only_cells:
+                _, arcs = cell_arcs(corner_name, cell_name, rows)
+                jobs += [(len(files), cell_name, arc.name) for arc in arcs]
+        files.append((design, path, data, records))
     missing = set(only_nets or []) - found_nets
     if missing:
         raise FlowError(f"no such net in the test designs: {', '.join(sorted(missing))}")
+    found = run_arcs(corner_name, build, rows, [records for *_, records in files], jobs)
+
+    report, problems, spent, counted = [], [], 0.0, 0
+    for (number, cell_name, arc_name), (points, used) in zip(jobs, found):
+        design, _, data, records = files[number]
+        spent += used
+        counted += len(points)
+        data.setdefault("cpu", {}).setdefault(cell_name, {})[arc_name] = [used, len(points)]
+        kept = data["cells"].setdefault(cell_name, {}).setdefault(arc_name, [])
+        kept[:] = [row for row in kept if row["net"] not in {name for name, _ in records}] + points
+        unsettled = sorted({row["net"] for row in points if row["ceff"] is None})
+        problems += [f"{design} {cell_name} {arc_name}: Ceff did not converge in {ceff.ROUNDS} rounds on "
+                     f"net {name}" for name in unsettled]
+        report.append([design, cell_name, arc_name, len(records), len(points),
+                       f"{max((p['ceff']['rounds'] for p in points if p['ceff']), default=0)}", len(unsettled)])
+    for _, path, data, _ in files:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data, indent=1))
     return report, problems, spent, counted
+
+
+# what the pool's processes read, set before they are forked
+_ARC_JOBS = None
+
+
+def run_arcs(corner_name, build, rows, records, jobs):
+    """(points, CPU seconds) of each job (design number, cell, arc name), in the jobs' order."""
+    global _ARC_JOBS
+    _ARC_JOBS = (corner_name, build, rows, records)
+    processes = min(workers(), len(jobs))
+    if processes <= 1:
+        return [_run_arc(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=processes, mp_context=multiprocessing.get_context("fork")) as pool:
+        return list(pool.map(_run_arc, jobs))
+
+
+def _run_arc(job):
+    """One arc through one design's nets, with its own receivers and device models."""
+    corner_name, build, rows, records = _ARC_JOBS
+    number, cell_name, arc_name = job
+    corner, thresholds = corner_setup(corner_name, rows)
+    receivers = Receivers(corner_name, build, rows)
+    cell, arcs = cell_arcs(corner_name, cell_name, rows)
+    arc = next(a for a in arcs if a.name == arc_name)
+    models = stage_step.load_models(cell, corner, build, shared=receivers.shared)
+    started = cpu_seconds()
+    points = through_wires(cell, arc, models, corner.vdd, thresholds, unseen_transitions(corner_name, cell_name),
+                           records[number], receivers)
+    return points, cpu_seconds() - started
 
 
 def read_nets(corner_name, design, cells, build="build", rows=None):

@@ -224,13 +224,37 @@ def stage_cell(corner_name, cell_name, build="build", rows=None):
                  for a in result.arcs],
         "points": result.points,
         "rounds": result.rounds,
-        "model_cpu_seconds": model_cpu,
         "visited": {kind: seen.record() for kind, seen in sorted(visited.items())},
         "notes": result.notes,
     }
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{cell_name}.json").write_text(json.dumps(data, indent=1))
-    return data
+    # the CPU beside the tables, which stay the same from run to run and are committed
+    (folder / f"{cell_name}.cpu.json").write_text(json.dumps({"model_cpu_seconds": model_cpu,
+                                                              "points": result.points}))
+    return data, model_cpu
+
+
+def take_committed(corner_name, cells, build="build", models="models"):
+    """Each cell's committed tables, copied into the build folder where it has no stage result.
+
+    Returns (cell, source) for each cell copied and (cell, None) for each cell with neither a
+    result nor committed tables; the stage plan then stages again any cell whose tables are
+    missing or were made from other inputs.
+    """
+    taken = []
+    for cell_name in cells:
+        target = Path(build) / "stage" / corner_name / f"{cell_name}.json"
+        if target.is_file():
+            continue
+        source = Path(models) / "cells" / corner_name / f"{cell_name}.json"
+        if source.is_file():
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_bytes(source.read_bytes())
+            taken.append((cell_name, source))
+        else:
+            taken.append((cell_name, None))
+    return taken
 
 
 def assemble_liberty(corner_name, cells, build="build", rows=None):

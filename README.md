@@ -17,8 +17,8 @@ between the existing points would miss the model by more than 1% (or 0.4 ps).
 On a fresh clone, with the tools listed below on the machine, these two commands are the whole set-up:
 
 ```
-make run      # the main job: the three Liberty corners and the two skewed sections, into build/
-make test     # unit tests, the three Liberty corners built afresh, the project's checks, signoff
+make run      # the main job: every section fitted and every cell staged afresh into build/, then models/
+make test     # unit tests, CI's sample built afresh with the rest from models/, the project's checks, signoff
 ```
 
 The Makefile creates the virtualenv `.venv` (`python3 -m venv`, then `pip install -e ".[test]"`) when it is
@@ -86,8 +86,8 @@ width series at L = 0.13 um, in each of the five sections of `cornerMOSlv.lib`. 
 no Liberty corner, so they run as `sf_1p20V_25C` and `fs_1p20V_25C` in `make device` and `make check` only.
 | where | runs |
 | --- | --- |
-| `make test` and so CI | unit tests; device, pin, stage, wire, nets, check and rc check steps of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, each with its own device fits and card playback; `signoff run` with its planted faults and the wire and rc checks as benches |
-| `make run` | the same three corners, then the device step and device checks of sf_1p20V_25C and fs_1p20V_25C |
+| `make test` and so CI | unit tests; device, pin, stage, wire, nets, check and rc check steps of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with the typ devices fitted afresh and the slow and fast parameters taken from `models/` (the sweeps and C-V runs of every corner are made afresh, and the device gate and card playback of every corner run), and the sample cells staged afresh at every built corner; `signoff run` with its planted faults, the wire and rc checks as benches and `[[rebuilt]]` |
+| `make run` | the same three corners with every section fitted and every built cell staged afresh, then the device step and device checks of sf_1p20V_25C and fs_1p20V_25C, then `make models` |
 
 A corner that `signoff/pending` leaves out gets its device step and device checks, and no pins, stages, wire
 results or Liberty. A corner is left out by a row `epred:liberty:CORNER/present` or by the row of its device
@@ -136,6 +136,45 @@ The sink responses come from the whole net projected onto the span of its moment
 negative poles). The two-pole Pade response of each sink is computed beside them and reported, not gated;
 `doc/method.rst` says why.
 
+## Committed models and CI's sample
+
+`make run` fits every section and stages every built cell afresh, and its last step, `make models`
+(`python -m epred models`), copies its outputs into `models/`, byte for byte:
+
+| file | what |
+| --- | --- |
+| `models/devices/SECTION/params.json` | the fitted parameters of every section (typ, slow, fast, sf and fs) |
+| `models/devices/SECTION/card.lib` | the ngspice card of every section that meets the device bound (mos_ff has none) |
+| `models/cells/CORNER/CELL.json` | each built cell's tables at each built corner, as the stage step writes them |
+| `models/lib/epred_sg13g2_CORNER.lib` | the Liberty of each built corner |
+| `models/MANIFEST` | the command and the commit that made the files, and the sha256 of each |
+
+These are generated files: never edit them, rerun `make run` and commit `models/` instead. The sweep tables,
+C-V tables and waveforms stay in `build/`.
+
+CI does not fit every section. `make test` fits the typ section afresh (`CI_FITTED`) and takes the slow and
+fast parameters from `models/` (`make device-CORNER` with `--params`); it still makes every corner's
+sweeps and C-V runs, so that the device gate and the card playback of every corner run on fresh ngspice
+data. It stages the sample cells afresh at every built corner (`CI_SAMPLE`: sg13g2_inv_1 and sg13g2_nand2_1,
+the cells that the planted faults name; the cells on the test paths join them when the paths are built),
+and every other built cell takes its tables from `models/cells/` when they were made from the current inputs,
+or is staged afresh when they were not (`epred stage --sample`). Each corner's Liberty that signoff judges
+is then written into `build/lib/` from those tables, so that a planted fault's rebuild of a sample cell
+reaches the file whose arcs signoff simulates. Today the two built cells are both in the sample.
+
+`signoff/epred.toml` holds every file CI rebuilds to its committed copy by `[[rebuilt]]`: the typ parameters
+and card, and each sample cell's tables and each corner's Liberty. A change to the fit or the stage therefore
+fails `rebuilt` until the models are made again:
+
+```
+make run                      # every section and cell afresh, then models/
+git add models && git commit  # the commit message names the commit that made them
+```
+
+The fits are deterministic: each solve evaluates the columns of its Jacobians in helper processes, as many as
+the step may use, and gets the same result to the last bit as one process, so `make run` on any number of
+cores writes the same parameters.
+
 ## Stage delay through a net
 
 `python -m epred delay` gives a built cell's delay and slew through nets of a SPEF file, for both output
@@ -161,8 +200,8 @@ The typical and slow corners (typ_1p20V_25C and slow_1p08V_125C) are built for s
 sg13g2_nand2_1. The devices of all seven
 library cells are fitted at every section. The mos_tt, mos_ss, mos_sf and mos_fs fits meet the device bound;
 the mos_ff NMOS fits do not yet, so that section stands in `signoff/pending` with its errors and gets no
-card. The mos_tt card is kept as a
-sample in `doc/samples/card_mos_tt.lib`; a user simulates a cell on it by including the card in place of
+card. The cards are committed in
+`models/devices/SECTION/card.lib`; a user simulates a cell on one by including the card in place of
 `.lib cornerMOSlv.lib mos_tt`, since the card defines `sg13_lv_nmos` and `sg13_lv_pmos` itself. The card
 carries DC currents only. The wire step (SPEF, moments, pi and driving-point models and sink responses) and
 the stage through wires are built and checked against ngspice at both built corners. Power and leakage are
