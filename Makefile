@@ -84,6 +84,7 @@ setup: $(VENV)/.installed
 run: setup
 	@status=0; \
 	$(MAKE) corners sections FITTED="$(CORNERS) $(SECTIONS)" SAMPLE= || status=1; \
+	$(MAKE) -k -O $(addprefix grid-benchmark-,$(CORNERS)) || status=1; \
 	[ $$status -ne 0 ] || $(MAKE) models || status=1; \
 	exit $$status
 
@@ -143,6 +144,10 @@ nets-%: setup
 
 rc-check-%: setup
 	$(TIMED) $(PYTHON) -m epred rc-check --corner $*
+
+# after the stage step of the same corner; make run only
+grid-benchmark-%: setup
+	$(TIMED) $(PYTHON) -m epred grid-benchmark --corner $*
 
 check-device-%: setup
 	$(TIMED) $(PYTHON) -m epred check --corner $* --device-only

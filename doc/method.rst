@@ -524,6 +524,47 @@ for every built cell, arc, edge, net class and corner. The runs are kept in
 ``build/check/CORNER/rc_reference.json`` by the digest of their deck, so that signoff's bench and a planted
 fault's copy read them without running them again.
 
+Committed models and CI's sample
+--------------------------------
+
+``make run`` fits every section and stages every built cell at every built corner, and copies the results
+into ``models/`` byte for byte, with ``models/MANIFEST`` naming the command and commit that made them: each
+section's ``params.json`` and card, each built cell's stage result (``models/cells/CORNER/CELL.json``) and
+each built corner's Liberty. The stage result holds no CPU figure, which goes to ``CELL.cpu.json`` beside it,
+so that it is the same from run to run. The sweep tables, C-V tables and waveforms are not committed.
+
+CI (``make test``) builds a fixed sample (design review T4 and T5). It fits the typ section afresh and takes
+the slow and fast parameters from ``models/`` (``epred device --params``), after making the sweeps and C-V runs
+of every corner afresh, so that the device gate and the card playback of every corner judge the committed
+parameters against fresh PSP data. It stages the sample cells afresh at every built corner (``epred stage
+--sample``): the cells on the fixed test paths and the cells that the planted faults name, today
+sg13g2_inv_1 and sg13g2_nand2_1, so the sample is every built cell. Every other built cell takes its committed
+tables where their digest matches the current inputs, and is staged afresh where it does not, so a
+committed table made from another fit never reaches a Liberty. Each corner's Liberty that signoff judges is
+written into ``build/lib/`` from these tables, so a planted fault's rebuild of a sample cell reaches the file
+whose arcs signoff simulates, and the faults name arcs of sample cells only. signoff's ``[[rebuilt]]`` holds
+the typ parameters and card, the sample cells' tables and the Liberty of each built corner to the committed
+files.
+
+This works because the build is deterministic: the sweeps, C-V runs, fits and stage results of two CI runs
+of the same code on two and on eight cores were byte for byte the same, apart from the stage's CPU figure,
+which is why that figure moved out of the stage result.
+
+The fits keep their chain: each kind's bins are fitted in turn, each from the best of the earlier results.
+What is split across the cores is each solve's Jacobian. scipy's least squares estimates each Jacobian by
+forward differences, one residual evaluation a parameter, at points that follow from the last point and the
+bounds alone (a step of sqrt(eps) times the larger of one and the parameter's size, turned back or shortened
+at a bound). When the first of those points arrives, the solve hands the last of them to helper processes,
+forked once a solve and fed through pipes, and evaluates the first ones itself as the solver asks. Every
+call is answered with the value for exactly its point, matched by the bytes of the parameter vector, and any
+call that was not foreseen is evaluated directly, so the solver sees the same numbers in the same order and
+the fit is the same to the last bit: the typ fit of the new code on eight cores wrote the same
+``params.json`` and card, byte for byte, as the CI run of 52a937a. About 80% of a solve's time is residual
+evaluation, 36 of every 37 evaluations are Jacobian columns, and the rest (the trust-region step, lmfit's
+bookkeeping) stays serial. The stage step runs each refinement round's batches, one an arc and input edge,
+and the nets step each design, cell and arc, as jobs of a pool; each job is the batch that one process would
+run, so their results are the same too.
+
 Not built yet
 -------------
 

@@ -10,6 +10,7 @@ from epred.device import accuracy, charge, fit, playback
 from epred.device import step as device_step
 from epred.spice import runner
 from epred.stage import delay as delay_errors
+from epred.stage import benchmark as stage_benchmark
 from epred.stage import nets, netlist, receiver
 from epred.stage import step as stage_step
 from epred.wire import reduce, spef, tree
@@ -35,6 +36,8 @@ STEPS = {
             "iterate each net's Ceff",
     "rc-check": "compare the stage through every test net with ngspice of the kit cell driving the full RC "
                 "net into its real receivers",
+    "grid-benchmark": "run ngspice at every point of every built cell's written tables, compare, and set its CPU "
+                      "against the stage step's (a benchmark of make run)",
     "pending": "print the unmet items of signoff/pending",
     "models": "copy make run's parameters, cards, cell tables and Liberty files from the build folder into "
               "the models folder, with a manifest of the command and commit that made them",
@@ -170,6 +173,12 @@ def run(args):
         problems = check_rc(args, cells, rows)
     elif args.step == "stage":
         problems = stage(args, cells, rows)
+    elif args.step == "grid-benchmark" and not corner_built:
+        print(f"{args.corner} is not built (signoff/pending), so it has no written tables")
+    elif args.step == "grid-benchmark":
+        found = stage_benchmark.grid_benchmark(args.corner, cells, args.build, rows)
+        print(table(stage_benchmark.HEADER, found))
+        print(f"wrote {args.build}/check/{args.corner}/grid_benchmark.csv")
     elif args.step == "check":
         problems = check(args, rows)
     for problem in problems:

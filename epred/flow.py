@@ -88,7 +88,8 @@ def liberty_path(corner_name, build="build"):
 
 # PREFLIGHT
 
-STEP_TOOLS = {"device": ["ngspice"], "pins": ["ngspice"], "stage": ["ngspice"], "check": ["ngspice", "yosys", "sta"]}
+STEP_TOOLS = {"device": ["ngspice"], "pins": ["ngspice"], "stage": ["ngspice"], "check": ["ngspice", "yosys", "sta"],
+              "grid-benchmark": ["ngspice"]}
 
 def preflight(step, corner_name):
     """Kit files and tools of a step, checked before any work."""

@@ -265,3 +265,36 @@ def test_last_round_note_gives_the_worst_arc(monkeypatch, worse):
     worst = {arc.arc.pin: arc.worst_midpoint for arc in result.arcs}
     assert worst[worse] == pytest.approx(3.0, rel=1e-6)
     assert worst["B" if worse == "A" else "A"] == pytest.approx(1.5, rel=1e-6)
+
+
+# BATCHES IN A POOL
+
+def test_batches_in_a_pool_give_the_same_tables_and_visited_extremes(monkeypatch):
+    """nand2_1's two arcs and two edges, each batch a job: the tables, points and rounds equal one
+    process's, and each job's visited extremes reach the parent."""
+    cell = netlist.read_cell("sg13g2_nand2_1")
+    arcs = delay.arcs(cell)
+    surfaces = {(pin, rising): (bilinear(0.01 + 0.002 * k, 0.1, 6.0, 0.3),
+                                lambda t, c: 0.02 + 0.05 * t ** 1.5 + 9.0 * c)
+                for k, (pin, rising) in enumerate((p, r) for p in ("A", "B") for r in (True, False))}
+    model = StageModel(surfaces)
+
+    def run_arc(*args):
+        kind = "n" if args[7] else "p"
+        visited.setdefault(kind, delay.Visited()).add(vgs=[args[5][0] * 1e9], vds=[1.0], vbs=[0.0])
+        return model(*args)
+
+    monkeypatch.setattr(delay, "run_arc", run_arc)
+    index_1, index_2 = [0.02, 0.2, 1.0], [0.001, 0.02, 0.2]
+    results = []
+    for processes in (1, 3):
+        visited = {}
+        result = characterize.characterize(cell, arcs, {}, 1.2, THRESHOLDS, index_1, index_2, processes=processes,
+                                           visited=visited)
+        results.append((result, {kind: seen.record() for kind, seen in visited.items()}))
+    (alone, seen_alone), (pooled, seen_pooled) = results
+    assert pooled.index_1 == alone.index_1 and pooled.index_2 == alone.index_2
+    assert pooled.points == alone.points and pooled.rounds == alone.rounds
+    for a, b in zip(alone.arcs, pooled.arcs):
+        assert {g: t.values for g, t in a.tables.items()} == {g: t.values for g, t in b.tables.items()}
+    assert seen_pooled == seen_alone and set(seen_alone) == {"n", "p"}

@@ -204,7 +204,8 @@ def stage_cell(corner_name, cell_name, build="build", rows=None):
     inputs = stage_digest(corner_name, cell_name, build, rows)
 
     started = cpu_seconds()
-    result = characterize.characterize(cell, cell_arcs, models, corner.vdd, thresholds, index_1, index_2)
+    result = characterize.characterize(cell, cell_arcs, models, corner.vdd, thresholds, index_1, index_2,
+                                       processes=workers(), visited=visited)
     model_cpu = cpu_seconds() - started
     folder = Path(build) / "stage" / corner_name
     capacitances = read_pins(corner_name, cell_name, build, rows)

@@ -62,12 +62,13 @@ with pytest for the tests. All are served by PyPI, so none is replaced.
 | --- | --- | --- |
 | device | `make device` | `build/devices/CORNER/`: I-V, swing and C-V tables, `params.json`, `card.lib` |
 | pins | `make pins` | `build/pins/CORNER.json`: rise and fall capacitance of every input pin of the library cells |
-| stage | `make stage` (the pin step first; `CELLS=...` for some cells only) | `build/stage/CORNER/CELL.json`, `build/lib/epred_sg13g2_CORNER.lib` |
+| stage | `make stage` (the pin step first; `CELLS=...` for some cells only; `make corners` with `SAMPLE=...` stages those afresh and takes the others from `models/`) | `build/stage/CORNER/CELL.json`, `CELL.cpu.json` (the step's CPU), `build/lib/epred_sg13g2_CORNER.lib` |
 | wire | `make wire` (the pin step first; `NETS=...` for some nets only) | `build/wire/CORNER/DESIGN.json`: moments, pi model, driving-point model and sink responses of every net of the test designs, for each edge |
 | wire check | `make wire-check` (signoff runs it as the bench `wire`) | `build/check/CORNER/wire_accuracy.csv`, `wire_elmore.csv`, `wire_histogram.csv`, `wire_histogram_CLASS.png`, `wire_benchmark.csv` |
 | nets | `make nets` (after the stage and wire steps; `CELLS=...` and `NETS=...` for some only) | `build/stage/CORNER/nets/DESIGN.json`: every built arc driving every test net on its driving-point model, with the receiver cells at transistor level, at the unseen transitions, the driver pin and every sink for both edges, with Ceff |
 | rc check | `make rc-check` (signoff runs it as the bench `rc`) | `build/check/CORNER/rc_accuracy.csv`, `rc_histogram.csv`, `rc_histogram_cell_CELL.png`, `rc_histogram_class_CLASS.png`, `rc_benchmark.csv`, `rc_reference.json` (ngspice results by deck digest) |
 | check | `make check` (`--device-only` for a section without cells) | `build/devices/CORNER/accuracy.csv`, `bins.csv`, `short_channel.csv`, `swing.csv`, `rails.csv`, `guards.csv`, `ranges.csv`, `build/check/CORNER/card_playback.csv`, `probe.csv`, `stage_accuracy.csv`, `switching.csv`, `benchmark.csv`, `receiver.csv` |
+| grid benchmark | `make grid-benchmark-CORNER` (`make run` runs it) | `build/check/CORNER/grid_benchmark.csv`: ngspice at every written point of every built cell's tables, its CPU against the stage step's, and the worst share of the stage bound over the written grid |
 | corners | `make corners` | the device, pin, stage, wire, nets, check and rc check steps of every corner in `CORNERS` |
 | sections | `make sections` | the device step and the device checks of every section in `SECTIONS` |
 | signoff | `make signoff` | `build/signoff/epred/report.json` |
