@@ -176,9 +176,11 @@ def run(args):
     elif args.step == "grid-benchmark" and not corner_built:
         print(f"{args.corner} is not built (signoff/pending), so it has no written tables")
     elif args.step == "grid-benchmark":
-        found = stage_benchmark.grid_benchmark(args.corner, cells, args.build, rows)
+        found, failures = stage_benchmark.grid_benchmark(args.corner, cells, args.build, rows)
         print(table(stage_benchmark.HEADER, found))
-        print(f"wrote {args.build}/check/{args.corner}/grid_benchmark.csv")
+        for cell, arc, edge, transition, load, message in failures:
+            print(f"ngspice failed, no value: {cell} {arc} input {edge} at {transition:g} ns, {load:g} pF: {message}")
+        print(f"wrote {args.build}/check/{args.corner}/grid_benchmark.csv and grid_failed.csv")
     elif args.step == "check":
         problems = check(args, rows)
     for problem in problems:

@@ -34,7 +34,7 @@ def fake_spice(changed=None):
         result = [base.copy(), base.copy()]
         if changed and changed[0] == input_rising:
             result[changed[1]][changed[2]] *= changed[3]
-        return result
+        return result[0], result[1], []
     return run_points
 
 
@@ -47,7 +47,7 @@ def clock(monkeypatch):
 
 def test_equal_tables_score_nought_and_the_cpus_are_shared_by_points(tmp_path, clock):
     write_stage(tmp_path)
-    rows = benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_points=fake_spice())
+    rows, _ = benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_each=fake_spice())
     edges, total = rows[:2], rows[2]
     # 6 written points an edge, 12 in all: 6 s of stage CPU is 3 s an edge, 0.5 s = 500 ms a point
     assert [r[3] for r in edges] == [6, 6] and total[3] == 12
@@ -61,7 +61,7 @@ def test_equal_tables_score_nought_and_the_cpus_are_shared_by_points(tmp_path, c
 def test_the_worst_point_is_found_on_either_edge(tmp_path, clock, edge):
     write_stage(tmp_path)
     # point 4 (0.2 ns, 0.01 pF) holds 500 ps; ngspice 10% lower there: 50 ps over 5% of 450 ps
-    rows = benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_points=fake_spice((edge, 1, 4, 0.9)))
+    rows, _ = benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_each=fake_spice((edge, 1, 4, 0.9)))
     expected = 50.0 / (0.05 * 450.0)
     assert float(rows[2][9]) == pytest.approx(expected, abs=1e-3)
     row = rows[0] if edge else rows[1]
@@ -77,8 +77,8 @@ def test_the_larger_of_two_misses_wins_in_either_order(tmp_path, clock):
             base = np.array([100e-12 * (1 + k) for k in range(len(transitions))])
             delays = base.copy()
             delays[0] *= first if input_rising else second
-            return delays, base.copy()
-        rows = benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_points=run_points)
+            return delays, base.copy(), []
+        rows, _ = benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_each=run_points)
         # 100 ps against 120 ps: 20 ps over 6 ps is 3.333; against 110 ps: 10 over 5.5 is 1.818
         assert float(rows[2][9]) == pytest.approx(20 / 6, abs=1e-3)
 
@@ -87,16 +87,37 @@ def test_a_missing_cpu_file_stops(tmp_path, clock):
     write_stage(tmp_path)
     (tmp_path / "stage" / CORNER / f"{CELL}.cpu.json").unlink()
     with pytest.raises(flow.FlowError, match="no stage result with its CPU"):
-        benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_points=fake_spice())
+        benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_each=fake_spice())
 
 
 def test_a_garbled_cpu_stops(tmp_path, clock):
     write_stage(tmp_path, cpu=0.0)
     with pytest.raises(flow.FlowError, match="is not a positive number"):
-        benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_points=fake_spice())
+        benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_each=fake_spice())
 
 
 def test_an_arc_the_cell_lacks_stops(tmp_path, clock):
     write_stage(tmp_path, arc_name="B-Y")
     with pytest.raises(flow.FlowError, match="holds arc B-Y"):
-        benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_points=fake_spice())
+        benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_each=fake_spice())
+
+
+def test_a_failed_run_is_counted_named_and_left_out_of_the_worst(tmp_path, clock):
+    write_stage(tmp_path)
+
+    def run_each(cell, arc, corner, thresholds, transitions, loads, input_rising, folder, workers):
+        base = np.array([100e-12 * (1 + k) for k in range(len(transitions))])
+        delays, slews = base.copy(), base.copy()
+        if input_rising:
+            delays[5] = slews[5] = np.nan          # a run that failed, with a wrong value beside it
+            delays[2] *= 1.02
+            return delays, slews, [(5, "ngspice failed: Timestep too small")]
+        return delays, slews, []
+
+    rows, failures = benchmark.grid_benchmark(CORNER, [CELL], tmp_path, [], run_each=run_each)
+    assert failures == [(CELL, "A-Y", "rise", 0.2, 0.1, "ngspice failed: Timestep too small")]
+    assert rows[0][11] == 1 and rows[1][11] == 0 and rows[2][11] == 1
+    # 300 ps against 306 ps: 6 ps over 15.3 ps
+    assert float(rows[2][9]) == pytest.approx(6 / 15.3, abs=1e-3)
+    written = (tmp_path / "check" / CORNER / "grid_failed.csv").read_text()
+    assert "Timestep too small" in written

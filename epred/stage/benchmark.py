@@ -4,7 +4,8 @@ For each built cell at a corner, ngspice runs the kit netlist at every point of 
 table (each arc, each input edge, every index_1 and index_2 pair), as a characteriser would,
 and its CPU is set against the stage step's own CPU for the same tables, the points it added
 and checked included. The table values are compared with ngspice at every written point too.
-This is a benchmark of make run, not a check of CI.
+A point whose ngspice run fails gets no value: it is counted and named, and left out of the worst
+share. This is a benchmark of make run, not a check of CI.
 """
 import json
 from pathlib import Path
@@ -16,7 +17,7 @@ from epred.flow import FlowError, child_cpu_seconds, share_of_bound, workers, wr
 from epred.stage import characterize, delay, netlist, reference
 
 HEADER = ["cell", "arc", "input", "written_points", "epred_cpu_s", "ngspice_cpu_s", "epred_ms_per_point",
-          "ngspice_ms_per_point", "ngspice_over_epred", "worst_share_of_bound", "worst_at"]
+          "ngspice_ms_per_point", "ngspice_over_epred", "worst_share_of_bound", "worst_at", "ngspice_failed"]
 
 
 def read_stage(corner_name, cell_name, build):
@@ -34,8 +35,9 @@ def read_stage(corner_name, cell_name, build):
     return data, float(cpu)
 
 
-def grid_benchmark(corner_name, cells, build="build", rows=None, run_points=reference.run_points):
-    """Rows of HEADER, one an arc and input edge, and the total of each cell as a row with arc 'all'.
+def grid_benchmark(corner_name, cells, build="build", rows=None, run_each=reference.run_each):
+    """Rows of HEADER, one an arc and input edge, and the total of each cell as a row with arc 'all',
+    and the failed ngspice runs as (cell, arc, input, transition ns, load pF, message).
 
     The stage step's CPU of a cell is shared among its arcs and edges by their written points.
     """
@@ -45,7 +47,7 @@ def grid_benchmark(corner_name, cells, build="build", rows=None, run_points=refe
     thresholds = delay.Thresholds.from_header(header.attributes)
     left_out = pending.left_out_arcs(rows, corner_name)
     folder = Path(build) / "check" / corner_name
-    result = []
+    result, failures = [], []
     for cell_name in cells:
         data, epred_cpu = read_stage(corner_name, cell_name, build)
         cell = netlist.read_cell(cell_name)
@@ -55,7 +57,7 @@ def grid_benchmark(corner_name, cells, build="build", rows=None, run_points=refe
         transitions = np.array([a for a, _ in grid]) * 1e-9
         loads = np.array([b for _, b in grid]) * 1e-12
         written = 2 * len(grid) * len(data["arcs"])
-        cell_rows, total_spice, worst_cell = [], 0.0, (0.0, "")
+        cell_rows, total_spice, worst_cell, cell_failed = [], 0.0, (0.0, ""), 0
         for entry in data["arcs"]:
             name = f"{entry['pin']}-{entry['output']}"
             if name not in arcs:
@@ -64,14 +66,19 @@ def grid_benchmark(corner_name, cells, build="build", rows=None, run_points=refe
             arc = arcs[name]
             for input_rising in (True, False):
                 started = child_cpu_seconds()
-                spice = run_points(cell, arc, corner, thresholds, transitions, loads, input_rising,
-                                   folder / "grid_runs" / cell_name, workers())
+                *spice, failed = run_each(cell, arc, corner, thresholds, transitions, loads, input_rising,
+                                          folder / "grid_runs" / cell_name, workers())
                 spice_cpu = child_cpu_seconds() - started
                 total_spice += spice_cpu
+                edge = "rise" if input_rising else "fall"
+                failures += [(cell_name, name, edge, grid[k][0], grid[k][1], message) for k, message in failed]
+                cell_failed += len(failed)
                 worst = (0.0, "")
                 for group, theirs in zip(characterize.output_groups(arc, input_rising), spice):
                     values = entry["tables"][group]
                     for k, (a, b) in enumerate(grid):
+                        if not np.isfinite(theirs[k]):
+                            continue
                         ours = values[first.index(a)][second.index(b)] * 1e-9
                         share = share_of_bound(ours, theirs[k])
                         if share > worst[0]:
@@ -79,13 +86,14 @@ def grid_benchmark(corner_name, cells, build="build", rows=None, run_points=refe
                                             f"{theirs[k] * 1e12:.2f} ps")
                 worst_cell = max(worst_cell, worst, key=lambda w: w[0])
                 share_cpu = epred_cpu * len(grid) / written
-                cell_rows.append([cell_name, name, "rise" if input_rising else "fall", len(grid),
+                cell_rows.append([cell_name, name, edge, len(grid),
                                   f"{share_cpu:.2f}", f"{spice_cpu:.2f}", f"{1e3 * share_cpu / len(grid):.2f}",
                                   f"{1e3 * spice_cpu / len(grid):.1f}", f"{spice_cpu / share_cpu:.1f}",
-                                  f"{worst[0]:.3f}", worst[1]])
+                                  f"{worst[0]:.3f}", worst[1], len(failed)])
         result += cell_rows
         result.append([cell_name, "all", "both", written, f"{epred_cpu:.2f}", f"{total_spice:.2f}",
                        f"{1e3 * epred_cpu / written:.2f}", f"{1e3 * total_spice / written:.1f}",
-                       f"{total_spice / epred_cpu:.1f}", f"{worst_cell[0]:.3f}", worst_cell[1]])
+                       f"{total_spice / epred_cpu:.1f}", f"{worst_cell[0]:.3f}", worst_cell[1], cell_failed])
     write_csv(folder / "grid_benchmark.csv", HEADER, result)
-    return result
+    write_csv(folder / "grid_failed.csv", ["cell", "arc", "input", "transition_ns", "load_pf", "ngspice"], failures)
+    return result, failures

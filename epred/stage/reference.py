@@ -42,19 +42,27 @@ def stage_deck(cell, arc, corner, thresholds, transition, load, input_rising):
         first_level=f"{first * vdd:.6g}", second_level=f"{second * vdd:.6g}")
 
 
-def run_points(cell, arc, corner, thresholds, transitions, loads, input_rising, folder, workers=None):
-    """Direct ngspice delay and transition at each point; a failed run raises."""
+def run_each(cell, arc, corner, thresholds, transitions, loads, input_rising, folder, workers=None):
+    """Direct ngspice delay and transition at each point, NaN where a run failed, and the failures
+    as (point number, message)."""
     jobs = []
     for index, (transition, load) in enumerate(zip(transitions, loads)):
         deck = stage_deck(cell, arc, corner, thresholds, transition, load, input_rising)
         edge = "rise" if input_rising else "fall"
         jobs.append((deck, Path(folder) / f"{arc.pin}_{edge}_{index}", ("delay", "transition")))
     runs = runner.run_many(jobs, workers)
-    failed = [str(r) for r in runs if isinstance(r, Exception)]
+    failed = [(k, str(r)) for k, r in enumerate(runs) if isinstance(r, Exception)]
+    delay = np.array([np.nan if isinstance(r, Exception) else r.results["delay"] for r in runs])
+    transition = np.array([np.nan if isinstance(r, Exception) else r.results["transition"] for r in runs])
+    return delay, transition / thresholds.derate, failed
+
+
+def run_points(cell, arc, corner, thresholds, transitions, loads, input_rising, folder, workers=None):
+    """Direct ngspice delay and transition at each point; a failed run raises."""
+    delay, transition, failed = run_each(cell, arc, corner, thresholds, transitions, loads, input_rising, folder,
+                                         workers)
     if failed:
-        raise runner.SpiceError(f"{len(failed)} reference runs failed; first: {failed[0]}")
-    delay = np.array([r.results["delay"] for r in runs])
-    transition = np.array([r.results["transition"] for r in runs]) / thresholds.derate
+        raise runner.SpiceError(f"{len(failed)} reference runs failed; first: {failed[0][1]}")
     return delay, transition
 
 
