@@ -32,7 +32,7 @@ DEVICE_JOBS ?= $(shell n=$(words $(CORNERS)); [ $(JOBS) -gt $$n ] && n=$(JOBS); 
 # CPU and wall time of each step, with its ngspice runs, for the results
 TIMED = /usr/bin/time -f "time $@: %U s user, %S s system, %e s wall"
 
-.PHONY: help run test device pins wire wire-check stage nets rc-check delay check corners sections models pending signoff unit setup
+.PHONY: help run test device pins wire wire-check stage nets rc-check delay check corners sections models rebuilt-cards pending signoff unit setup
 
 help:
 	@echo "make run        every corner in CORNERS and every section in SECTIONS fitted and staged afresh into"
@@ -40,6 +40,7 @@ help:
 	@echo "make test       unit tests, then CI's sample: the typ fit and the sample cells afresh at every corner,"
 	@echo "                the rest from models/; the project's checks, then signoff"
 	@echo "make models     copy make run's outputs from build/ into models/, with models/MANIFEST"
+	@echo "make rebuilt-cards  the typ and slow cards just built against models/, byte for byte (make test)"
 	@echo "make corners    device, stage and wire steps and checks of every corner in CORNERS"
 	@echo "make sections   device step and device checks of every section in SECTIONS"
 	@echo "make device     sweeps, C-V runs and fits of every device the built cells use, and the card, at CORNER"
@@ -90,6 +91,12 @@ run: setup
 
 models: setup
 	$(PYTHON) -m epred models
+
+# signoff's [[rebuilt]] reads every committed file named .lib as Liberty, so the cards CI writes,
+# ngspice model libraries, are compared here byte for byte (signoff/pending, the 'tool:' row)
+REBUILT_CARDS = devices/typ_1p20V_25C/card.lib devices/slow_1p08V_125C/card.lib
+rebuilt-cards: setup
+	$(PYTHON) -m epred models --compare $(REBUILT_CARDS)
 
 device: setup
 	$(TIMED) $(PYTHON) -m epred device --corner $(CORNER)
@@ -185,6 +192,7 @@ test: setup
 	$(MAKE) unit || status=1; \
 	rm -rf build; \
 	$(MAKE) corners FITTED="$(CI_FITTED)" SAMPLE="$(CI_SAMPLE)" || status=1; \
+	$(MAKE) rebuilt-cards || status=1; \
 	$(MAKE) pending || status=1; \
 	$(MAKE) signoff || status=1; \
 	exit $$status

@@ -64,6 +64,9 @@ def parser():
         if step == "models":
             sub.add_argument("--build", default="build", help="build folder of make run")
             sub.add_argument("--models", default="models", help="folder of the committed models")
+            sub.add_argument("--compare", nargs="+", metavar="FILE",
+                             help="write nothing; compare these committed files (paths under the models folder) "
+                                  "with the ones just built, byte for byte, and fail on any difference")
             continue
         corners = list(kit.CORNERS) + (list(kit.DEVICE_CORNERS) if step in ("device", "check") else [])
         sub.add_argument("--corner", default=kit.DEFAULT_CORNER, choices=corners,
@@ -310,6 +313,11 @@ def stage(args, cells, rows):
 
 
 def write_models(args, rows):
+    if args.compare:
+        found = models.compare(args.build, args.models, args.compare)
+        for target, difference in found:
+            print(f"{target}: {difference or 'equal to the one just built'}")
+        return 1 if any(difference for _, difference in found) else 0
     written, manifest = models.write_models(args.build, args.models, rows)
     print(f"wrote {len(written)} files into {args.models}/, listed in {manifest}")
     return 0

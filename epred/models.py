@@ -98,3 +98,36 @@ def write_models(build="build", models="models", rows=None, root="."):
     manifest = models / MANIFEST
     manifest.write_text("\n".join(lines) + "\n")
     return written, manifest
+
+
+def built_path(build, target):
+    """The file in the build folder that a committed file under models/ is a copy of."""
+    parts = Path(target).parts
+    if len(parts) == 3 and parts[0] == "devices":
+        return Path(build) / "devices" / parts[1] / parts[2]
+    if len(parts) == 3 and parts[0] == "cells":
+        return Path(build) / "stage" / parts[1] / parts[2]
+    if len(parts) == 2 and parts[0] == "lib":
+        return Path(build) / "lib" / parts[1]
+    raise FlowError(f"{target}: not a file of models/ (devices/SECTION/FILE, cells/CORNER/CELL.json or lib/FILE)")
+
+
+def compare(build, models, targets):
+    """(target, None) for each committed file equal byte for byte to the one just built, else
+    (target, what differs); a missing file on either side differs."""
+    found = []
+    for target in targets:
+        committed, built = Path(models) / target, built_path(build, target)
+        if not committed.is_file():
+            found.append((target, f"{committed} is missing"))
+        elif not built.is_file():
+            found.append((target, f"{built} is missing"))
+        else:
+            old, new = committed.read_bytes(), built.read_bytes()
+            if old == new:
+                found.append((target, None))
+                continue
+            at = next((k for k, (a, b) in enumerate(zip(old, new)) if a != b), min(len(old), len(new)))
+            line = old[:at].count(b"\n") + 1
+            found.append((target, f"{built} differs from {committed} at byte {at + 1}, line {line}"))
+    return found

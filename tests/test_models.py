@@ -169,3 +169,58 @@ def test_a_garbled_committed_file_stops(tmp_path):
     with pytest.raises(fit.FitError, match="unreadable parameters"):
         device_step.committed_params(kit.corner("slow_1p08V_125C"), swept(), [], tmp_path, path, [], tmp_path,
                                      lambda message: None)
+
+
+# THE OWN COMPARISON OF THE CARDS
+
+def committed_and_built(tmp_path, old=b"* card\n.model a nmos\n", new=None):
+    committed = tmp_path / "models" / "devices" / "typ_1p20V_25C" / "card.lib"
+    built = tmp_path / "build" / "devices" / "typ_1p20V_25C" / "card.lib"
+    for path, data in ((committed, old), (built, old if new is None else new)):
+        if data is not None:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_bytes(data)
+    return tmp_path / "build", tmp_path / "models"
+
+
+def test_equal_cards_compare_equal(tmp_path):
+    build, committed = committed_and_built(tmp_path)
+    assert models.compare(build, committed, ["devices/typ_1p20V_25C/card.lib"]) == [
+        ("devices/typ_1p20V_25C/card.lib", None)]
+
+
+@pytest.mark.parametrize("new, where", [(b"* card\n.model b nmos\n", "at byte 15, line 2"),
+                                        (b"* card\n.model a nmos\n+ x=1\n", "at byte 22, line 3"),
+                                        (b"* card\n", "at byte 8, line 2")])
+def test_one_byte_more_less_or_other_differs(tmp_path, new, where):
+    build, committed = committed_and_built(tmp_path, new=new)
+    [(_, difference)] = models.compare(build, committed, ["devices/typ_1p20V_25C/card.lib"])
+    assert difference.endswith(where)
+
+
+@pytest.mark.parametrize("missing", ["models", "build"])
+def test_a_missing_side_differs(tmp_path, missing):
+    build, committed = committed_and_built(tmp_path)
+    (tmp_path / missing / "devices" / "typ_1p20V_25C" / "card.lib").unlink()
+    [(_, difference)] = models.compare(build, committed, ["devices/typ_1p20V_25C/card.lib"])
+    assert difference.endswith("is missing") and f"/{missing}/" in difference
+
+
+def test_the_build_paths_of_each_kind_of_committed_file(tmp_path):
+    assert models.built_path(tmp_path, "cells/slow_1p08V_125C/sg13g2_inv_1.json") == \
+        tmp_path / "stage" / "slow_1p08V_125C" / "sg13g2_inv_1.json"
+    assert models.built_path(tmp_path, "lib/epred_sg13g2_typ_1p20V_25C.lib") == \
+        tmp_path / "lib" / "epred_sg13g2_typ_1p20V_25C.lib"
+    with pytest.raises(FlowError, match="not a file of models/"):
+        models.built_path(tmp_path, "MANIFEST")
+
+
+def test_the_command_fails_on_a_difference(tmp_path, capsys):
+    from epred import cli
+    build, committed = committed_and_built(tmp_path, new=b"* other\n")
+    assert cli.main(["models", "--build", str(build), "--models", str(committed), "--compare",
+                     "devices/typ_1p20V_25C/card.lib"]) == 1
+    assert "differs from" in capsys.readouterr().out
+    build, committed = committed_and_built(tmp_path / "again")
+    assert cli.main(["models", "--build", str(build), "--models", str(committed), "--compare",
+                     "devices/typ_1p20V_25C/card.lib"]) == 0

@@ -164,7 +164,10 @@ is then written into `build/lib/` from those tables, so that a planted fault's r
 reaches the file whose arcs signoff simulates. Today the two built cells are both in the sample.
 
 `signoff/epred.toml` holds every file CI rebuilds to its committed copy by `[[rebuilt]]`: the typ parameters
-and card, and each sample cell's tables and each corner's Liberty. A change to the fit or the stage therefore
+and card, and each sample cell's tables and each corner's Liberty. signoff reads every committed file named
+`.lib` as Liberty and cannot read the card, an ngspice model library, so that item stands in `signoff/pending`
+as a `tool:` row and `make rebuilt-cards`, part of `make test`, compares the typ and slow cards just built
+with the committed ones byte for byte in its place. A change to the fit or the stage therefore
 fails `rebuilt` until the models are made again:
 
 ```
