@@ -11,6 +11,8 @@ device files of typ, slow and fast and the typ Liberty of the two runs are byte 
 sweeps and fits are deterministic. The pin capacitances, the wire step, the receiver case and the sign-off come
 from the CI run of commit 6cd6e3c, ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone with a copy of
 shared/ beside it on all eight cores, which also ended with ``SIGNOFF OPEN`` and only listed rows failing.
+The committed models, CI's sample, the performance figures and CI's time come from ``make run`` at commit
+0752f78 and the CI runs of commit 2ce8520, as their sections say.
 
 Sections
 --------
@@ -1087,13 +1089,27 @@ The steps of that run, wall time on the two cores (``time`` lines of the log): u
 rc check 235 and 238 s (the ngspice references, 426 and 432 CPU-s), signoff 797 s of which the faults took
 726 s.
 
+Committed models and CI's sample
+--------------------------------
+
+``make run`` on a clean tree at commit 0752f78, on all eight cores, took 21 min 31 s of wall time (06:53:17 to
+07:14:48 UTC on 2026-12-24) and ended with ``make models``, which wrote the 15 files of ``models/`` (1.0 MB:
+five ``params.json`` of 92 kB, four cards of 36 kB, four cell tables of 39 to 84 kB and two Liberty files of
+56 kB), committed as b605c79. The fits printed 711 (mos_tt), 653 (mos_ss), 1398 (mos_ff), 567 (mos_sf) and
+685 CPU-s (mos_fs), the three corners' device steps running at once, 322, 296 and 465 s of wall time.
+
+Every parameter file, card, stage result and Liberty of that run is byte for byte the one of the CI run of
+52a937a, which fitted in one process a kind, apart from the stage step's CPU figure, which the stage result
+no longer holds. So the Jacobian columns evaluated by helper processes leave every fit as it was, and the
+stage step's and nets step's pools leave their results as they were: the stage step of 11ed38d on a copy of
+that build wrote the same two typ stage results, and the nets step of 0752f78 on a copy of the CI build of
+52a937a the same through-wire results.
+
 Performance
 -----------
 
-The device step's fits by section in the CI run of 91b2a28 (``fits:`` lines, both kinds, each kind's fits in a
-process of its own): 533 CPU-s at mos_tt, 478 at mos_ss, 418 at mos_sf, 489 at mos_fs and 955 at mos_ff. The
-run of 8f71539 printed 535, 486 and 985 CPU-s for mos_tt, mos_ss and mos_ff. On one core,
-``EPRED_WORKERS=1 taskset -c N make device`` on a clean clone of commit 91b2a28 took
+The device step's fits by section on one core, ``EPRED_WORKERS=1 taskset -c N make device`` on a clean clone
+of commit 91b2a28, before the fits were split:
 
 .. list-table::
    :header-rows: 1
@@ -1115,80 +1131,161 @@ run of 8f71539 printed 535, 486 and 985 CPU-s for mos_tt, mos_ss and mos_ff. On 
      - 16 min 34 s
      - 954
 
-A section thus costs 493 to 994 CPU-s against the aim of 300 (pending ``own:perf:device-step``). The NMOS fits
-cost the most, because a bin past the retry share is fitted again with the pocket shift and from further
-starts, and one past the bound once more after the chain. At mos_ff nearly every NMOS bin takes all of them.
+A section thus costs 493 to 994 CPU-s against the aim of 300 (pending ``own:perf:device-step``). The helpers
+cut the wall time, not the CPU, and add to it: with every core in use the fits of ``make run`` cost 36 to 47%
+more CPU than in one process (711 against 498 CPU-s at mos_tt), from the pipes, the helper processes forked for
+each solve, the columns of a last Jacobian that a solve stops before it reads, and eight cores shared by
+three sections' helpers. In CI, with typ the only section fitted, the typ fits took 590 CPU-s (18% more) and
+the device step 153 s of wall time on eight cores, against 450 s in the CI run of 52a937a. One NMOS bin's solve on this machine took 11 to 17 s in one process and 4.5 s with eight.
 
-The stage step cost 11.6 ms of CPU a grid point for inv_1 (2590 points) and 16.0 ms for nand2_1 (5772 points)
-at typ, and 14.7 and 18.0 ms at slow, in the CI run of 8f71539 with three corners' steps sharing two cores
-(9.5 and 13.3 ms at typ in the run of 91b2a28), against the aim of 5 ms. ``make check`` measures both sides in one run at its six points per
-arc and edge (``benchmark.csv``): EPRED took 252 to 556 ms a point and ngspice 580 to 1155 ms, a ratio of 1.7
-to 2.5.
+The stage step cost 9.8 ms of CPU a point for inv_1 (2590 points) and 14.5 ms for nand2_1 (5772 points) at typ,
+and 12.4 and 16.2 ms at slow, in ``make run`` of 0752f78, against the aim of 5 ms (pending
+``own:perf:stage-point``). Its wall time fell with the pool of its rounds: 37 and 43 s a corner in the CI run
+of 2ce8520 on eight cores against 118 and 139 s in that of 52a937a.
 
-CI time
--------
-
-CI builds the three Liberty corners afresh, each with the device fits its card comes from, and plays back the
-cards of typ and slow. The steps of the three corners run at once (``make corners``), and the make log prints
-each step's time (``time`` lines). On two cores the whole run took 38 min 36 s of wall time, of which
-``make test`` took 2316 s, and 58 min 13 s of user and 33 s of system CPU, so about 1.5 cores were busy.
+``make grid-benchmark-CORNER`` (``grid_benchmark.csv``) ran ngspice with the kit netlist at every written point
+of every table, on the build of ``make run`` at 0752f78 with the code of caef5c8, and set its CPU against the
+stage step's CPU for the same tables, the refinement and midpoint points included:
 
 .. list-table::
    :header-rows: 1
 
+   * - corner, cell
+     - written points
+     - EPRED CPU-s (ms a written point)
+     - ngspice CPU-s (ms a point)
+     - ngspice over EPRED
+     - worst share of the bound
+   * - typ, inv_1
+     - 684
+     - 25.5 (37.2)
+     - 484 (708)
+     - 19.0
+     - 0.407
+   * - typ, nand2_1
+     - 1520
+     - 83.6 (55.0)
+     - 1651 (1086)
+     - 19.8
+     - 0.332
+   * - slow, inv_1
+     - 798
+     - 37.5 (47.0)
+     - 556 (697)
+     - 14.8
+     - 0.478
+   * - slow, nand2_1
+     - 1440
+     - 88.5 (61.5)
+     - 1476 (1025)
+     - 16.7
+     - 0.373
+
+The aim is 20 times (pending ``own:perf:liberty-build``). Every written point whose ngspice run finished lies
+within the stage bound, the worst at 0.478 of it (inv_1's falling output slew at 0.0381 ns and 6.6 fF at
+slow, 39.81 ps against 40.78 ps). ngspice stopped with "Timestep too small" at the end of the input ramp at one
+grid point, 0.3294 ns and 0.0648 pF, in every arc and edge of both cells at both corners (12 runs); those
+points have no value and are listed in ``grid_failed.csv`` (pending ``own:check:reference-abort``). Both
+sides' CPU was measured with the other corner's steps or the benchmark's own ngspice runs filling the cores.
+
+The nets step, one job a design, cell and arc, took 75 and 81 s of wall time on eight cores in the CI run of
+2ce8520 against 253 and 270 s in one process in that of 52a937a, for 261 and 278 CPU-s.
+
+CI time
+-------
+
+CI fits typ afresh, takes the slow and fast parameters from ``models/``, stages the sample (inv_1 and nand2_1,
+today every built cell) at typ and slow, and runs every check as before. The steps of the corners run at once
+(``make corners``) and the log prints each step's time (``time`` lines).
+
+On eight cores, ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone of commit 2ce8520 with a copy of
+shared/ beside it took 13 min 43 s of wall time (07:46:55 to 08:00:38 UTC), ``make test took 823 s``, and
+passed: ``SIGNOFF OPEN`` with only rows of ``signoff/pending`` failing. That meets the aim of 15 minutes.
+
+.. list-table:: CPU of each step in the eight-core run, user plus system (s), and the wall time of its slowest corner in each run
+   :header-rows: 1
+
    * - step
-     - typ_1p20V_25C CPU-s
-     - slow_1p08V_125C CPU-s
-     - fast_1p32V_m40C CPU-s
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+     - eight cores, wall s
+     - two cores, wall s
    * - device
-     - 572
-     - 521
-     - 1029
+     - 629 (fit)
+     - 37 (sweeps)
+     - 44 (sweeps)
+     - 153
+     - 410
    * - pins
-     - 13
-     - 13
-     - 2 (not built)
+     - 10
+     - 10
+     - 2
+     - 6
+     - 10
    * - stage
-     - 127
-     - 147
-     - 2 (not built)
-   * - check
-     - 104
+     - 92
+     - 108
+     - 2
+     - 43
      - 107
-     - 15 (device checks)
+   * - wire
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - nets
+     - 261
+     - 278
+     - 2
+     - 81
+     - 259
+   * - check
+     - 113
+     - 119
+     - 16
+     - 81
+     - 118
+   * - rc check
+     - 462
+     - 417
+     - 2
+     - 64 and 58
+     - 196 and 196
 
-The unit tests took 40 CPU-s and ``signoff run`` 810 CPU-s over 624 s of wall time, of which the faults check
-took 622 s. Its two fault builds ran side by side: the length fault's device step took 618 CPU-s (479 s of
-wall time), its pin step 13 and its stage step 128 (inv_1, and nand2_1 whose devices it shares), and the VSAT
-fault's pin step 12 and its stage step 29 CPU-s.
+The unit tests took 60 CPU-s (753 tests) and ``signoff run`` 1064 CPU-s over 246 s of wall time, of which the
+faults check took 231 s. Its four fault builds ran side by side: the length fault's device step 699 CPU-s
+(168 s of wall time), its pin step 12 and its stage step 96 (inv_1, and nand2_1 whose devices it shares), the
+VSAT fault's pin and stage steps 13 and 25, the Elmore fault's pin and wire steps 13 and 4, and the pi swap's
+pin, wire and nets steps 13, 4 and 12 CPU-s. All four were caught with the figures of the run before. The
+whole run took about 3730 CPU-s, so about 4.5 of the eight cores were busy. ``rebuilt`` passed 7 of 8 items; the
+eighth, the typ card, which signoff reads as Liberty, is a ``tool:`` row, and ``make rebuilt-cards`` found the
+typ and slow cards equal to the committed ones.
 
-On all eight cores the same command on a clean clone of 8f71539 took 29 min 38 s of wall time (``make test``
-1778 s) and 59 min 52 s of user and 38 s of system CPU. That misses the aim of 15 minutes, because each kind's
-bins are fitted in a chain in one process: the mos_ff device step alone took 879 s of wall time for 1090 CPU-s,
-and the length fault's device step sets most of the faults check's 606 s. More cores do not shorten either
-without a different split of the fit.
+On two cores, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean clone of the same commit with
+a copy of shared/ beside it took 33 min 32 s of wall time (08:02:46 to 08:36:18 UTC), ``make test took 2012 s``,
+and passed with the same verdict and figures: every rc row of typ and slow as in the stage-through-wires
+section, four of four faults caught with the same figures, 7 of 8 ``rebuilt`` items and the eighth a ``tool:``
+row. The run before the sample, that of b649f1c, took 59 min 33 s. The typ fits took 557 CPU-s (12% more
+than in one process) and the device step 410 s of wall time. The whole took about 3520 CPU-s, so about 1.75
+cores were busy. ``signoff run`` took 1032 CPU-s over 629 s of wall time, its faults check 583 s: the length
+fault's device step 674 CPU-s (511 s of wall time), its pin and stage steps 12 and 96; the VSAT fault's 12 and
+25, the Elmore fault's 13 and 5, and the pi swap's 15, 5 and 13 CPU-s. Both runs meet the budget: 60 minutes on
+two cores and 15 on eight.
 
-With the wire step, the receiver case's slew runs and the wire bench in signoff, the same command on two
-cores took 3815 s of ``make test`` on a clean clone of 325bd1a, over the 60 minutes. Its device steps ran two at
-a time (``JOBS`` was 2), so the fast corner's NMOS chain ran alone on one core for its last 18 minutes. From
-2ade56c ``make corners`` starts every corner's device step at once (``DEVICE_JOBS``), and on a clean clone of
-that commit ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` took 2188 s of ``make test``, of which
-the device steps took 1177 s of wall time, the stage steps 127 s, the wire steps 2 s, the check steps 117 s
-(108 and 112 CPU-s, the receiver case's nine runs a corner among them) and ``signoff run`` 660 s (890 CPU-s,
-its faults check 610 s). On eight cores the CI run of 6cd6e3c took 1651 s of ``make test``.
-
-Projection to seven cells at three corners. The devices of all seven cells are already swept and fitted at
-every corner, so the device steps stay at about 2120 CPU-s. The kit's tables hold 28 timing groups for the
-seven cells against the 3 built now: 22 delay arcs (among them a21oi_1's and mux2_1's arcs of several side
-states and dfrbp_1's clock and clear arcs) and 6 constraint or pulse-width groups. Taking the stage step at
-about 45 CPU-s an arc, as now, and a constraint at three arcs' worth, each corner's stage step comes to about
-1800 CPU-s and its check step, at about 25 CPU-s an arc, to about 1000. With the unit tests, the pin steps,
-signoff's own runs and fault builds of one cell at one corner (about 900 CPU-s), the whole is about
-11500 CPU-s, or about 127 minutes of wall time at the 1.5 busy cores of this run and 96 minutes at two. That
-misses 60 minutes on two cores. The stage at 5 ms a point instead of 9.5 to 18 would take the stage steps to
-about 2000 CPU-s in all and the whole to about 8150 CPU-s, or about 89 minutes, which still misses. The remaining way is to rebuild
-a fixed sample of cells and corners in CI and hold the committed libraries of the others by signoff's
-``[[rebuilt]]``. That is not built (pending ``own:perf:ci-projection``).
+Projection to seven cells at three corners under this sample. From the eight-core run: the typ fit about
+630 CPU-s and the other corners' sweeps 40 each; a corner's pins about 20 with seven cells, its stage of the
+sample about 100, its wire step 2, and, for the three arcs built now, its nets step about 270, its check about
+116 (about 40 of it the device gate and playback, the rest about 25 an arc) and its rc check about 440.
+signoff's own runs took about 170 CPU-s for two cells at two corners, and the fault builds about 890.
+If the nets step, the rc check and the check's stage comparison keep judging every built cell, as they do now,
+they scale with the 22 delay arcs of the seven cells against 3 and the whole comes to about 20000 CPU-s, far
+past the budget. If they too follow the sample, while ``make run`` judges the other cells and signoff's arcs
+and ``[[rebuilt]]`` hold their committed tables, a corner costs about 950 CPU-s and the whole about 5400:
+about 50 minutes on two cores at the 1.75 busy cores of the two-core run, and about 20 minutes on eight at
+4.5. Neither is built: the sample does not yet reach the nets step, the rc check or the check step (pending
+``own:perf:ci-projection``), and the fast corner and the BSIM4 fit, whose cost is not measured, are not built.
 
 What missed
 -----------
@@ -1218,6 +1315,13 @@ What missed
   stand in ``signoff/pending`` (``epred:spec:wire_*_fast_1p32V_m40C``).
 - At the slow corner nand2_1's driver goes 0.2 mV past
   the fitted region, and Yosys cannot map the two-cell library, each listed by name.
-- The projection of CI to seven cells at three corners misses 60 minutes on two cores, and no fixed sample
-  with committed libraries is built yet (``own:perf:ci-projection``).
+- CI's sample is built, but the nets step, the rc check and the check step's stage comparison still judge every
+  built cell, so the projection of CI to seven cells at three corners misses 60 minutes on two cores
+  (``own:perf:ci-projection``).
+- The stage step costs 9.8 to 16.2 ms of CPU a point against 5 ms (``own:perf:stage-point``), and over the
+  whole written grid ngspice costs 14.8 to 19.8 times as much, against 20 (``own:perf:liberty-build``).
+- ngspice's reference run stops with "Timestep too small" at one grid point of every arc
+  (``own:check:reference-abort``).
+- signoff's ``[[rebuilt]]`` reads the committed card as Liberty, so that item is a ``tool:`` row and
+  ``make rebuilt-cards`` compares the cards in its place.
 

@@ -88,7 +88,7 @@ no Liberty corner, so they run as `sf_1p20V_25C` and `fs_1p20V_25C` in `make dev
 | where | runs |
 | --- | --- |
 | `make test` and so CI | unit tests; device, pin, stage, wire, nets, check and rc check steps of typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with the typ devices fitted afresh and the slow and fast parameters taken from `models/` (the sweeps and C-V runs of every corner are made afresh, and the device gate and card playback of every corner run), and the sample cells staged afresh at every built corner; `signoff run` with its planted faults, the wire and rc checks as benches and `[[rebuilt]]` |
-| `make run` | the same three corners with every section fitted and every built cell staged afresh, then the device step and device checks of sf_1p20V_25C and fs_1p20V_25C, then `make models` |
+| `make run` | the same three corners with every section fitted and every built cell staged afresh, then the device step and device checks of sf_1p20V_25C and fs_1p20V_25C, the written-grid benchmark of each built corner (`make grid-benchmark-CORNER`), then `make models` |
 
 A corner that `signoff/pending` leaves out gets its device step and device checks, and no pins, stages, wire
 results or Liberty. A corner is left out by a row `epred:liberty:CORNER/present` or by the row of its device
