@@ -53,8 +53,8 @@ def _helper(evaluate, connection, inherited):
 
 
 class Ahead:
-    """evaluate(x) for a solve, with each Jacobian's columns shared among `processes`: this one
-    takes the first of every `processes` columns' share, `processes - 1` helpers the rest.
+    """evaluate(x) for a solve, with each Jacobian's columns shared among `processes`: this
+    process takes the first 1/processes of them, and `processes - 1` helpers the rest in turn.
 
     With one process nothing is evaluated ahead. Use it as a context manager, so that the
     helpers stop when the solve ends.

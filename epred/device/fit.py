@@ -218,8 +218,8 @@ def solve(datasets, params, names, temp_c, evaluations, rounds=0, masks=None, pr
 
     The round with the least worst share over the gated points is kept. masks, one a
     dataset, limit a stage to part of the fit points. The guards' penalties join the residual.
-    With processes above one, each Jacobian's columns are evaluated ahead in a pool of that
-    many processes, which leaves the result the same to the last bit.
+    With processes above one, each Jacobian's columns are shared with processes - 1 helper
+    processes (epred.device.ahead), which leaves the result the same to the last bit.
     """
     batch = Batch(datasets, masks)
     start = lmfit.Parameters()
@@ -287,8 +287,8 @@ def fit_kind(tables, vdd, temp_c, progress=None, processes=1):
     set, or a bin fitted before it. Neighbouring widths at one length start each other well,
     which the shared set alone does not. A bin that still passes SECOND_PASS_AT is fitted once
     more from the other bins, the later ones among them, and keeps the better result. progress,
-    when given, is called with each key. Each solve evaluates its Jacobians' columns in a pool
-    of `processes`, which changes the wall time and not the result.
+    when given, is called with each key. Each solve shares its Jacobians' columns among
+    `processes` processes, which changes the wall time and not the result.
     """
     datasets = {}
     for key, table in tables.items():
