@@ -1200,7 +1200,11 @@ today every built cell) at typ and slow, and runs every check as before. The ste
 
 On eight cores, ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone of commit 2ce8520 with a copy of
 shared/ beside it took 13 min 43 s of wall time (07:46:55 to 08:00:38 UTC), ``make test took 823 s``, and
-passed: ``SIGNOFF OPEN`` with only rows of ``signoff/pending`` failing. That meets the aim of 15 minutes.
+passed: ``SIGNOFF OPEN`` with only rows of ``signoff/pending`` failing. That meets the aim of 15 minutes, and
+so did the CI run of 3349108 (14 min 15 s), but the CI run of e0d018e, whose code differs only in docstrings,
+took 18 min 43 s (``make test took 1123 s``), with every step's CPU about 45% higher on the same machine (the
+typ fit 925 CPU-s, signoff 1587). The aim therefore holds only on a quiet machine (pending
+``own:perf:ci-eight-cores``).
 
 .. list-table:: CPU of each step in the eight-core run, user plus system (s), and the wall time of its slowest corner in each run
    :header-rows: 1
@@ -1271,8 +1275,8 @@ row. The run before the sample, that of b649f1c, took 59 min 33 s. The typ fits 
 than in one process) and the device step 410 s of wall time. The whole took about 3520 CPU-s, so about 1.75
 cores were busy. ``signoff run`` took 1032 CPU-s over 629 s of wall time, its faults check 583 s: the length
 fault's device step 674 CPU-s (511 s of wall time), its pin and stage steps 12 and 96; the VSAT fault's 12 and
-25, the Elmore fault's 13 and 5, and the pi swap's 15, 5 and 13 CPU-s. Both runs meet the budget: 60 minutes on
-two cores and 15 on eight.
+25, the Elmore fault's 13 and 5, and the pi swap's 15, 5 and 13 CPU-s. The two-core run meets the 60 minutes
+with 26 minutes to spare.
 
 Projection to seven cells at three corners under this sample. From the eight-core run: the typ fit about
 630 CPU-s and the other corners' sweeps 40 each; a corner's pins about 20 with seven cells, its stage of the
