@@ -55,9 +55,13 @@ def device_step(corner_name, cells, build="build", progress=say, rows=None, para
     fit.write_params(folder / "params.json", fitted)
     if not section_left_out(corner, rows):
         card.write_card(card_path(build, corner_name), corner, fitted, sorted({g.ng for g in instances}))
-    report = [[key, entry["record"]["bin"], f"{entry['record']['shared_worst_share']:.3f}",
-               f"{entry['record']['worst_share']:.3f}"] for key, entry in sorted(fitted.items())]
-    return report, fit_cpu
+    return fit_report(fitted), fit_cpu
+
+
+def fit_report(fitted):
+    """A row a geometry: its bin, the shared set's worst share and its own."""
+    return [[key, entry["record"]["bin"], f"{entry['record']['shared_worst_share']:.3f}",
+             f"{entry['record']['worst_share']:.3f}"] for key, entry in sorted(fitted.items())]
 
 
 def committed_params(corner, geometries, instances, folder, params, rows, build, progress):
@@ -72,9 +76,7 @@ def committed_params(corner, geometries, instances, folder, params, rows, build,
     progress(f"parameters of the {len(swept)} geometries from {params}, not fitted")
     if not section_left_out(corner, rows):
         card.write_card(card_path(build, corner.name), corner, fitted, sorted({g.ng for g in instances}))
-    report = [[key, entry["record"]["bin"], f"{entry['record']['shared_worst_share']:.3f}",
-               f"{entry['record']['worst_share']:.3f}"] for key, entry in sorted(fitted.items())]
-    return report, 0.0
+    return fit_report(fitted), 0.0
 
 
 def device_sweeps(corner, cells, folder, progress=say):
