@@ -262,7 +262,7 @@ def test_playback_run_with_a_missing_table_or_column_fails(tmp_path):
     with pytest.raises(runner.SpiceError, match="table missing"):
         playback.read_iv_run(tmp_path, "n", ["n_a"])
     for name in ["iv_-0.15", "iv_-0.45", "iv_-0.75", "held_-0.05", "held_-0.375", "held_-1.05", "band_-0.1", "band_-0.25",
-                 "band_-0.7"]:
+                 "band_-0.7", "zero"]:
         (tmp_path / name).write_text(" v-sweep v(g) v(d) vm0#branch\n 0.1 0.5 0.1 1e-9\n")
     assert playback.read_iv_run(tmp_path, "n", ["n_a"])["n_a"][(0.5, 0.1, -0.15)] == 1e-9
     with pytest.raises(playback.PlaybackError, match="no current of n_b"):

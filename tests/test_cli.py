@@ -123,6 +123,7 @@ def test_the_fit_reports_each_geometry_as_it_comes_back(monkeypatch):
     # the long device passes on the shared set, the others get bins of their own
     monkeypatch.setattr(fit, "worst_share", lambda data, params, temp_c: 0.5 if data.length > 1e-6 else 2.0)
     monkeypatch.setattr(fit, "fit_bin", lambda data, others, temp_c, pocket=True, processes=1: ({"VSAT": 2e5}, {"worst_share": 0.9}))
+    monkeypatch.setattr(fit, "gap_figures", lambda *args: {"passed": True})
 
     seen = []
     result = fit.fit_kind({key: None for key in keys}, 1.2, 25.0, seen.append)

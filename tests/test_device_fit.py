@@ -261,6 +261,7 @@ def device_build(tmp_path, table, shift=0.0):
 
     folder = device_step.device_folder(tmp_path, "typ_1p20V_25C")
     entries = {}
+    table = with_zero_sweep(table, reference_params())
     for kind in ("n", "p"):
         key = f"{kind}_w1p000_l0p500_ng1"
         write_table(folder / f"iv_{kind}.csv", key, table)
@@ -294,3 +295,74 @@ def test_device_gate_refuses_a_listed_pass(tmp_path, table):
     _, problems = device_checks.device_check("typ_1p20V_25C", tmp_path, rows=listed)
     assert problems == ["own:device:typ_1p20V_25C/p_w1p000_l0p500_ng1 stands in signoff/pending, "
                         "but the device accuracy gate is never listed"]
+
+
+# ZERO-BIAS BAND AND GAP ROW
+
+def with_zero_sweep(table, params):
+    """The table with the zero-bias band's sweep added, its rows kept as the sweep reader keeps them."""
+    step = VDD / sweep.ZERO_DRAIN_STEPS
+    drains = np.arange(sweep.ZERO_DRAINS[0], sweep.ZERO_DRAINS[1] + 1) * step
+    gates = np.arange(int(round(sweep.BAND_GATE_STOP * sweep.ZERO_GATE_STEPS)) + 1) * VDD / sweep.ZERO_GATE_STEPS
+    vgs, vds = (a.ravel() for a in np.meshgrid(gates, drains))
+    ids = bsim3.drain_current(params, WIDTH, LENGTH, vgs, vds, np.zeros(len(vgs)), TEMP)
+    geometry = sweep.netlist.Geometry("n", WIDTH, LENGTH)
+    keep = sweep.band_rows(vgs, vds, ids, geometry) & (sweep.zero_drain(vds, VDD) | sweep.gap_drain(vgs, vds, VDD))
+    added = {"vgs": vgs[keep], "vds": vds[keep], "vbs": np.zeros(int(keep.sum())), "ids": ids[keep]}
+    return {name: np.concatenate([table[name], added[name]]) for name in table}
+
+
+@pytest.fixture(scope="module")
+def zero_table(table):
+    return with_zero_sweep(table, reference_params())
+
+
+def band_point(table, mask):
+    """A point of the mask well above the threshold current, so that a change of its current
+    leaves it above."""
+    live, above, _ = accuracy.regions(table, WIDTH, LENGTH, VDD)
+    strong = table["ids"] > 10 * accuracy.THRESHOLD_CURRENT * WIDTH / LENGTH
+    pick = np.flatnonzero(mask & live & above & strong)
+    return int(pick[len(pick) // 2])
+
+
+@pytest.mark.parametrize("error, passed", [(0.0499, True), (0.0501, False)])
+def test_zero_band_bound_on_either_side(zero_table, error, passed):
+    index = band_point(zero_table, sweep.zero_band(zero_table, VDD))
+    changed = with_error(zero_table, index, factor=1.0 + error)
+    figures = accuracy.check(changed, reference_params(), WIDTH, LENGTH, VDD, TEMP, "zero")
+    assert figures["passed"] is passed
+    assert figures["worst_above_pct"] == pytest.approx(100 * error, rel=1e-6)
+    assert figures["above_at"][2] == 0.0
+    # the other grids hold no point at Vbs = 0
+    for grid in ("unseen", "held"):
+        assert accuracy.check(changed, reference_params(), WIDTH, LENGTH, VDD, TEMP, grid)["passed"]
+
+
+def test_the_gate_never_judges_the_gap_row(zero_table):
+    index = band_point(zero_table, sweep.gap_row(zero_table, VDD))
+    changed = with_error(zero_table, index, factor=2.0)
+    for grid in accuracy.GRIDS:
+        assert accuracy.check(changed, reference_params(), WIDTH, LENGTH, VDD, TEMP, grid)["passed"], grid
+    figures = fit.gap_figures(changed, reference_params(), WIDTH, LENGTH, VDD, TEMP)
+    assert not figures["passed"] and figures["worst_above_pct"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_the_gap_row_joins_the_fit_points_only_when_asked(zero_table):
+    plain = fit.Data(zero_table, WIDTH, LENGTH, VDD)
+    joined = fit.Data(zero_table, WIDTH, LENGTH, VDD, gap=True)
+    gap = sweep.gap_row(zero_table, VDD)
+    assert np.isclose(plain.vds, 3 * VDD / sweep.STEPS).sum() == 0
+    assert len(joined.ids) - len(plain.ids) == int((gap & accuracy.regions(zero_table, WIDTH, LENGTH, VDD)[0]).sum()) > 0
+    # the band's points never join
+    assert not np.isin(np.round(joined.vds, 6), np.round(zero_table["vds"][sweep.zero_band(zero_table, VDD)], 6)).any()
+
+
+def test_a_grid_of_another_name_fails(table):
+    with pytest.raises(accuracy.AccuracyError, match="no grid named gaps"):
+        accuracy.check(table, reference_params(), WIDTH, LENGTH, VDD, TEMP, "gaps")
+
+
+def test_a_table_without_the_zero_sweep_fails_on_the_zero_grid(table):
+    with pytest.raises(accuracy.AccuracyError, match="zero grid holds no points"):
+        accuracy.check(table, reference_params(), WIDTH, LENGTH, VDD, TEMP, "zero")

@@ -332,12 +332,12 @@ class TableCurrent:
 
     def __init__(self, rows, vdd):
         data = np.array([row[1:] for row in rows if abs(row[3]) < 1e-9])
-        # Keep the fit grid and its low-drain row only, because the fit band's gate steps and
-        # the rail sweep's frame do not fill a rectangle with it.
+        # Keep the fit grid and its low-drain row only, because the fit band's gate steps, the
+        # zero-bias band's drain voltages and the rail sweep's frame do not fill a rectangle with it.
         step = vdd / sweep.STEPS
         on_grid = np.isclose(data[:, 0] / step, np.rint(data[:, 0] / step), rtol=0, atol=1e-6)
         inside = np.all((data[:, :2] >= -1e-9) & (data[:, :2] <= vdd + 1e-9), axis=1)
-        data = data[on_grid & inside]
+        data = data[on_grid & inside & ~sweep.zero_drain(data[:, 1], vdd)]
         self.gate = np.unique(np.round(data[:, 0], 6))
         self.drain = np.unique(np.round(data[:, 1], 6))
         order = np.lexsort((data[:, 1], data[:, 0]))

@@ -120,6 +120,7 @@ def test_second_pass_refits_bins_past_the_bound_and_keeps_the_better(monkeypatch
     monkeypatch.setattr(fit, "fit_shared", lambda datasets, temp_c, pocket, processes=1: ({"shared": True}, {}))
     monkeypatch.setattr(fit, "worst_share", lambda data, params, temp_c: fit.BIN_AT + 1.0)
     monkeypatch.setattr(fit, "fit_bin", fit_bin)
+    monkeypatch.setattr(fit, "gap_figures", lambda *args: {"passed": True})
     result = fit.fit_kind({key: key for key in first}, VDD, TEMP)
 
     assert calls[3:] == [("n_w1p000_l0p130_ng1", False, 2), ("n_w1p000_l2p000_ng1", False, 2)]
@@ -130,6 +131,77 @@ def test_second_pass_refits_bins_past_the_bound_and_keeps_the_better(monkeypatch
     assert long["params"] == {"from": ("n_w1p000_l2p000_ng1", True)}
     assert long["record"]["worst_share"] == first["n_w1p000_l2p000_ng1"]
     assert long["record"]["second_pass"] == second["n_w1p000_l2p000_ng1"]
+
+
+# GAP PASS
+
+@pytest.mark.parametrize("after", [0.6, 0.9])
+def test_a_geometry_past_the_bound_on_the_gap_row_is_fitted_again_with_it(monkeypatch, after):
+    """Keys in chain order. The middle one misses on the gap row; its refit on the fit points
+    with the gap row scores `after` against 0.8 for its own set there, and is kept only if lower."""
+    keys = ["n_w1p000_l0p130_ng1", "n_w1p000_l0p500_ng1", "n_w1p000_l2p000_ng1"]
+    missing = "n_w1p000_l0p500_ng1"
+    calls = []
+
+    def data(table, width, length, vdd, gap=False):
+        return SimpleNamespace(key=table, width=width, length=length, gap=gap)
+
+    def fit_bin(data, others, temp_c, own_start=True, pocket=True, processes=1):
+        calls.append((data.key, data.gap, [o.get("from") for o in others]))
+        share = after if data.gap else 0.5
+        return {"from": (data.key, data.gap)}, {"worst_share": share, "rms_share": 0.1, "guard_penalty": 0.0,
+                                                 "evaluations": 7, "attempts": [share], "start_scores": [0.2]}
+
+    def gap_figures(table, params, width, length, vdd, temp_c):
+        passed = table != missing
+        return {"passed": passed, "worst_above_pct": 4.0 if passed else 5.3, "worst_below_pct_idsat": 0.01}
+
+    def worst_share(data, params, temp_c):
+        if not getattr(data, "gap", False):
+            return fit.BIN_AT + 1.0          # every geometry gets a bin of its own
+        assert params == {"from": (data.key, False)}
+        return 0.8
+
+    monkeypatch.setattr(fit, "Data", data)
+    monkeypatch.setattr(fit, "fit_shared", lambda datasets, temp_c, pocket, processes=1: ({"shared": True}, {}))
+    monkeypatch.setattr(fit, "worst_share", worst_share)
+    monkeypatch.setattr(fit, "fit_bin", fit_bin)
+    monkeypatch.setattr(fit, "gap_figures", gap_figures)
+    result = fit.fit_kind({key: key for key in keys}, VDD, TEMP)
+
+    # its own set first, then every other bin in chain order; no other geometry is fitted again
+    assert calls[3:] == [(missing, True, [(missing, False), (keys[0], False), (keys[2], False)])]
+    record = result[missing]["record"]
+    assert record["gap_pass"] == {"missed_above_pct": 5.3, "missed_below_pct_idsat": 0.01, "worst_share_before": 0.8,
+                                  "worst_share": after, "kept": after < 0.8}
+    if after < 0.8:
+        assert result[missing]["params"] == {"from": (missing, True)}
+        assert record["worst_share"] == after and record["evaluations"] == 7
+    else:
+        assert result[missing]["params"] == {"from": (missing, False)}
+        assert record["worst_share"] == 0.5
+    for key in (keys[0], keys[2]):
+        assert "gap_pass" not in result[key]["record"]
+        assert result[key]["params"] == {"from": (key, False)}
+
+
+def test_a_geometry_of_the_shared_set_past_the_bound_on_the_gap_row_gets_a_bin(monkeypatch):
+    keys = ["n_w1p000_l0p130_ng1", "n_w1p000_l0p500_ng1", "n_w1p000_l2p000_ng1"]
+
+    def fit_bin(data, others, temp_c, own_start=True, pocket=True, processes=1):
+        return {"from": data.key}, {"worst_share": 0.4, "rms_share": 0.1, "guard_penalty": 0.0, "evaluations": 3,
+                                    "attempts": [0.4], "start_scores": [0.2]}
+
+    monkeypatch.setattr(fit, "Data", lambda table, width, length, vdd, gap=False: SimpleNamespace(
+        key=table, width=width, length=length, gap=gap))
+    monkeypatch.setattr(fit, "fit_shared", lambda datasets, temp_c, pocket, processes=1: ({"shared": True}, {}))
+    monkeypatch.setattr(fit, "worst_share", lambda data, params, temp_c: 0.9 if data.gap else 0.5)
+    monkeypatch.setattr(fit, "fit_bin", fit_bin)
+    monkeypatch.setattr(fit, "gap_figures", lambda table, *args: {"passed": table != keys[1], "worst_above_pct": 6.0,
+                                                                 "worst_below_pct_idsat": 0.0})
+    result = fit.fit_kind({key: key for key in keys}, VDD, TEMP)
+    assert [result[k]["record"]["bin"] for k in keys] == ["shared", keys[1], "shared"]
+    assert result[keys[1]]["params"] == {"from": keys[1]}
 
 
 # POCKET SHIFT
@@ -158,6 +230,7 @@ def test_a_kind_passes_its_pocket_choice_to_every_stage(monkeypatch, kind, pocke
     monkeypatch.setattr(fit, "fit_shared", fit_shared)
     monkeypatch.setattr(fit, "worst_share", lambda data, params, temp_c: fit.BIN_AT + 1.0)
     monkeypatch.setattr(fit, "fit_bin", fit_bin)
+    monkeypatch.setattr(fit, "gap_figures", lambda *args: {"passed": True})
     keys = [f"{kind}_w1p000_l{length}_ng1" for length in ("0p130", "0p500", "2p000")]
     fit.fit_kind({key: None for key in keys}, VDD, TEMP)
     assert seen == [pocket] * 4

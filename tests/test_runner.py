@@ -37,7 +37,8 @@ IV_KEYS = dict(device="sg13_lv_nmos", section="mos_tt", temp=25.0, instances="x0
                fit_band_gate_step="0.01", band_values="-0.1", band_drain_start="0.025", band_drain_stop="1.2",
                band_drain_step="0.05", band_gate_stop="0.9", band_gate_step="0.005", rail_values="0.2 -0.6",
                rail_start="-0.2", rail_stop="1.4", rail_step="0.05", swing_drains="0.05 1.2",
-               swing_start="-0.3", currents="vm0#branch")
+               swing_start="-0.3", zero_bulk="0", zero_drain_start="0.055", zero_drain_stop="0.095",
+               zero_drain_step="0.005", zero_gate_stop="0.9", zero_gate_step="0.002", currents="vm0#branch")
 
 
 def fake_ngspice(folder, stdout=CLEAN_STDOUT, stderr="", status=0, script=None):
@@ -80,6 +81,7 @@ def test_render_fills_every_field():
     assert "wrdata rail_$vbs v(g) v(d) vm0#branch" in text
     assert "foreach vds 0.05 1.2" in text and "dc vg -0.3 1.2 0.005" in text
     assert "wrdata swing_$vds v(g) v(d) vm0#branch" in text
+    assert "alter vb dc = 0\ndc vd 0.055 0.095 0.005 vg 0 0.9 0.002\nwrdata zero v(g) v(d) vm0#branch" in text
 
 
 def test_render_refuses_a_missing_field():

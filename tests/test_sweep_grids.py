@@ -1,4 +1,5 @@
 import itertools
+from types import SimpleNamespace
 import shutil
 
 import numpy as np
@@ -59,6 +60,10 @@ def write_run(folder):
     for vbs in sweep.BAND_BULK:
         write_grid(folder / f"band_{vbs:g}", swept(step, VDD - step, 2 * step), gates, vbs)
 
+    zero_step = VDD / sweep.ZERO_DRAIN_STEPS
+    write_grid(folder / "zero", swept(sweep.ZERO_DRAINS[0] * zero_step, sweep.ZERO_DRAINS[1] * zero_step, zero_step),
+               swept(0, sweep.BAND_GATE_STOP * VDD, VDD / sweep.ZERO_GATE_STEPS), sweep.ZERO_BULK)
+
     past = sweep.rail_past(VDD) * VDD / sweep.RAIL_STEPS
     rail = swept(-past, VDD + past, VDD / sweep.RAIL_STEPS)
     for vbs in sweep.RAIL_BULK:
@@ -92,7 +97,7 @@ def at(table, vbs):
 def test_grids_and_rail_never_share_a_point(table):
     fit_grid, unseen = sweep.split(table, VDD)
     masks = {"fit": fit_grid, "unseen": unseen, "held": sweep.held_out(table, VDD),
-             "rail": sweep.rail(table, VDD)}
+             "zero": sweep.zero_band(table, VDD), "gap": sweep.gap_row(table, VDD), "rail": sweep.rail(table, VDD)}
     for name, mask in masks.items():
         assert mask.any(), name
     for (first, a), (second, b) in itertools.combinations(masks.items(), 2):
@@ -137,14 +142,14 @@ def test_run_rows_by_table(table):
     # in-box rail points would add to the fit grid at 0 and -0.6 V
     _, gate_on = sweep.grid_index(table["vgs"], VDD / sweep.STEPS)
     for vbs in sweep.FIT_BULK + sweep.UNSEEN_BULK:
-        assert (at(table, vbs) & box & gate_on).sum() == grid, vbs
+        assert (at(table, vbs) & box & gate_on & ~sweep.zero_band(table, VDD)).sum() == grid, vbs
     assert not (at(table, sweep.UNSEEN_BULK[0]) & ~gate_on).any()
 
     # fit band, off the fit grid's gate steps
     fit_grid, _ = sweep.split(table, VDD)
     fit_band = 0
     for vbs in sweep.FIT_BULK:
-        inside_band = at(table, vbs) & box & ~gate_on
+        inside_band = at(table, vbs) & box & ~gate_on & ~sweep.zero_band(table, VDD) & ~sweep.gap_row(table, VDD)
         assert not (inside_band & ~fit_grid).any(), vbs
         drains, counts = np.unique(np.round(table["vds"][inside_band], 6), return_counts=True)
         assert drains == pytest.approx((4 * np.arange(sweep.STEPS // 4) + 2) * VDD / sweep.STEPS)
@@ -163,11 +168,20 @@ def test_run_rows_by_table(table):
         assert set(counts) <= {50, 51}, vbs        # 0.25 V of 5 mV gate steps
         band += counts.sum()
 
-    total = 8 * grid + fit_band + 3 * held + band + 2 * side ** 2 + 2 * past
+    # the zero-bias band: eight drain voltages from 55 to 95 mV, 75 mV being the gap row's
+    zero = sweep.zero_band(table, VDD)
+    drains, counts = np.unique(np.round(table["vds"][zero], 6), return_counts=True)
+    assert drains == pytest.approx(np.array([11, 12, 13, 14, 16, 17, 18, 19]) * VDD / 240)
+    assert set(counts) <= {125, 126}             # 0.25 V of 2 mV gate steps
+    gap = sweep.gap_row(table, VDD)
+    assert set(np.round(table["vds"][gap], 6)) == {0.075}
+    assert 100 <= gap.sum() <= 126 and not (gap & gate_on).any()   # less every twelfth and a half
+
+    total = 8 * grid + fit_band + 3 * held + band + zero.sum() + gap.sum() + 2 * side ** 2 + 2 * past
     assert len(table["vgs"]) == total
 
 
-@pytest.mark.parametrize("name, kind", [("fitband_-0.3", "fit band"), ("band_-0.1", "band"),
+@pytest.mark.parametrize("name, kind", [("fitband_-0.3", "fit band"), ("band_-0.1", "band"), ("zero", "zero-bias band"),
                                         ("rail_0.2", "rail"), ("swing_0.05", "swing")])
 def test_a_short_table_fails_naming_its_kind(run, tmp_path, name, kind):
     folder = tmp_path / "short"
@@ -262,3 +276,27 @@ def test_rail_reach(vdd, steps, reach):
     assert sweep.rail_past(vdd) == steps
     assert steps * vdd / sweep.RAIL_STEPS == pytest.approx(reach)
     assert steps * vdd / sweep.RAIL_STEPS >= sweep.RAIL_PAST - 1e-12
+
+
+# ZERO-BIAS BAND
+
+@pytest.mark.parametrize("vdd, sign, expected", [
+    (1.2, 1, ("0", "0.055", "0.095", "0.005", "0.9", "0.002")),
+    (1.2, -1, ("-0", "-0.055", "-0.095", "-0.005", "-0.9", "-0.002")),
+    (1.08, 1, ("0", "0.0495", "0.0855", "0.0045", "0.81", "0.0018"))])
+def test_zero_band_deck_fields(vdd, sign, expected):
+    corner = SimpleNamespace(vdd=vdd)
+    fields = sweep.zero_fields(corner, sign)
+    assert tuple(fields[name] for name in ("zero_bulk", "zero_drain_start", "zero_drain_stop", "zero_drain_step",
+                                           "zero_gate_stop", "zero_gate_step")) == expected
+    assert sweep.zero_table_points(vdd) == 9 * 451
+
+
+def test_zero_band_drains_lie_between_the_fit_rows_and_off_them():
+    vds = np.arange(0, 25) * VDD / 240
+    kept = np.flatnonzero(sweep.zero_drain(vds, VDD))
+    assert kept.tolist() == [11, 12, 13, 14, 16, 17, 18, 19]
+    gap = sweep.gap_drain(np.full(len(vds), 0.3 + VDD / 600), vds, VDD)
+    assert np.flatnonzero(gap).tolist() == [15]
+    # on the fit grid's gate steps the gap row holds no point
+    assert not sweep.gap_drain(np.full(len(vds), 0.3), vds, VDD).any()

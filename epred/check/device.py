@@ -18,7 +18,8 @@ def by_kind(params):
 # DEVICE GATE
 
 def device_check(corner_name, build="build", rows=None):
-    """Every swept geometry against PSP on the unseen and held-out grids; any miss fails.
+    """Every swept geometry against PSP on the unseen and held-out grids and the zero-bias band;
+    any miss fails.
 
     The one exception is a section left out as a whole: a section whose Liberty corner is not
     built, or that has none, may stand in signoff/pending by name with its measured errors, and
@@ -43,7 +44,7 @@ def device_check(corner_name, build="build", rows=None):
                 raise FlowError(f"{key}: swept but not fitted")
             entry = params[key]
             row = [key]
-            for grid in ("unseen", "held"):
+            for grid in accuracy.GRIDS:
                 figures = accuracy.check(table, entry["params"], entry["width"], entry["length"],
                                          corner.vdd, corner.temp, grid)
                 # an accuracy gate: a miss fails whether or not it is listed, and it is never listed
@@ -55,7 +56,7 @@ def device_check(corner_name, build="build", rows=None):
                 problems.append(f"own:device:{corner_name}/{key} stands in signoff/pending, "
                                 "but the device accuracy gate is never listed")
             report.append(row)
-    write_csv(folder / "accuracy.csv", ["geometry"] + [f"{grid}_{name}" for grid in ("unseen", "held") for name in
+    write_csv(folder / "accuracy.csv", ["geometry"] + [f"{grid}_{name}" for grid in accuracy.GRIDS for name in
                                          ("worst_above_threshold_pct", "worst_below_threshold_pct_idsat",
                                           "delay_region_pct", "verdict")], report)
     if left_out:
@@ -128,7 +129,7 @@ def device_report(corner_name, build="build", rows=None):
 # CARD PLAYBACK
 
 def playback_check(corner_name, build="build", rows=None):
-    """The corner's card in ngspice over the unseen and held-out grids: against the equations
+    """The corner's card in ngspice over the grids of the device gate: against the equations
     (the same model, so any gap past a fraction of a percent is a transcription fault) and
     against PSP to the device bound."""
     corner = kit.corner(corner_name)

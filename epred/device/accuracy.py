@@ -6,6 +6,8 @@ ABOVE_BOUND = 0.05               # relative, above threshold
 BELOW_BOUND = 0.01               # of Idsat, below threshold
 THRESHOLD_CURRENT = 1e-7         # A, times W/L
 DELAY_GATE = 0.4                 # V, delay-setting region starts here
+# The device gate's grids: unseen, held-out, and the held-out zero-bias band
+GRIDS = ("unseen", "held", "zero")
 
 
 class AccuracyError(RuntimeError):
@@ -72,8 +74,21 @@ def worst_point(values, mask):
     return float(values[k]), k
 
 
+def grid_mask(table, vdd, grid):
+    """Mask of one grid of the device gate, or of the fit's gap row ("gap"), which the gate does not judge."""
+    if grid == "unseen":
+        return sweep.split(table, vdd)[1]
+    if grid == "held":
+        return sweep.held_out(table, vdd)
+    if grid == "zero":
+        return sweep.zero_band(table, vdd)
+    if grid == "gap":
+        return sweep.gap_row(table, vdd)
+    raise AccuracyError(f"no grid named {grid}")
+
+
 def check(table, params, width, length, vdd, temp_c, grid="unseen", currents=None):
-    """Model against PSP on the unseen or the held-out grid only.
+    """Model against PSP on one grid of the device gate only (GRIDS).
 
     currents, one per row of the table, stand in for the equations when given (the card's
     currents from its playback).
@@ -81,12 +96,7 @@ def check(table, params, width, length, vdd, temp_c, grid="unseen", currents=Non
     for name in ("vgs", "vds", "vbs", "ids"):
         if name not in table or len(table[name]) == 0:
             raise AccuracyError(f"sweep table has no {name}")
-    if grid == "unseen":
-        _, chosen = sweep.split(table, vdd)
-    elif grid == "held":
-        chosen = sweep.held_out(table, vdd)
-    else:
-        raise AccuracyError(f"no grid named {grid}")
+    chosen = grid_mask(table, vdd, grid)
     live, above, delay = regions(table, width, length, vdd)
     points = chosen & live
     if not (points & above).any() or not (points & ~above).any():

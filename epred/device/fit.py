@@ -120,11 +120,14 @@ class Data:
 
     The fit points are the fit grid within the rails and every other point of the rail sweep
     past them, so that the fit covers the region the driver visits; only the former are gated.
+    With gap, the gap row (sweep.gap_row) joins the fit grid.
     """
 
-    def __init__(self, table, width, length, vdd):
+    def __init__(self, table, width, length, vdd, gap=False):
         self.width, self.length = width, length
         fit, _ = sweep.split(table, vdd)
+        if gap:
+            fit = fit | sweep.gap_row(table, vdd)
         live, above, _ = accuracy.regions(table, width, length, vdd)
         past = sweep.rail(table, vdd)
         step = 2 * vdd / sweep.RAIL_STEPS
@@ -286,7 +289,10 @@ def fit_kind(tables, vdd, temp_c, progress=None, processes=1):
     scores best on its own fit points: a start of its own from the drive stage, the shared
     set, or a bin fitted before it. Neighbouring widths at one length start each other well,
     which the shared set alone does not. A bin that still passes SECOND_PASS_AT is fitted once
-    more from the other bins, the later ones among them, and keeps the better result. progress,
+    more from the other bins, the later ones among them, and keeps the better result. Last, a
+    geometry that misses the device bound on the gap row, between the fit grid's drain rows at
+    Vbs = 0, is fitted once more with that row among its fit points, and keeps the result with
+    the lower worst share over those points. progress,
     when given, is called with each key. Each solve shares its Jacobians' columns among
     `processes` processes, which changes the wall time and not the result.
     """
@@ -331,7 +337,33 @@ def fit_kind(tables, vdd, temp_c, progress=None, processes=1):
             entry["params"] = params
             entry["record"].update({name: record[name] for name in ("worst_share", "rms_share", "guard_penalty",
                                                                     "evaluations", "attempts", "start_scores")})
+
+    # third pass: a geometry that misses the device bound on the gap row is fitted again with the
+    # gap row among its fit points, from its own set and every other bin
+    for key in keys:
+        entry = result[key]
+        figures = gap_figures(tables[key], entry["params"], entry["width"], entry["length"], vdd, temp_c)
+        if figures["passed"]:
+            continue
+        data = Data(tables[key], entry["width"], entry["length"], vdd, gap=True)
+        starts = [entry["params"]] + [result[k]["params"] for k in keys if k != key and result[k]["record"]["bin"] == k]
+        before = worst_share(data, entry["params"], temp_c)
+        params, record = fit_bin(data, starts, temp_c, pocket=pocket, processes=processes)
+        entry["record"]["gap_pass"] = {"missed_above_pct": figures["worst_above_pct"],
+                                       "missed_below_pct_idsat": figures["worst_below_pct_idsat"],
+                                       "worst_share_before": before, "worst_share": record["worst_share"],
+                                       "kept": record["worst_share"] < before}
+        if record["worst_share"] < before:
+            entry["params"] = params
+            entry["record"]["bin"] = key
+            entry["record"].update({name: record[name] for name in ("worst_share", "rms_share", "guard_penalty",
+                                                                    "evaluations", "attempts", "start_scores")})
     return result
+
+
+def gap_figures(table, params, width, length, vdd, temp_c):
+    """The device gate's figures of one parameter set on the gap row, which the gate does not judge."""
+    return accuracy.check(table, params, width, length, vdd, temp_c, "gap")
 
 
 def chain(datasets):

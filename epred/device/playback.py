@@ -23,7 +23,7 @@ class PlaybackError(RuntimeError):
 
 def iv_job(corner, kind, entries, card_path, folder):
     """One ngspice run of every fitted geometry of a kind on the card, over the unseen and
-    held-out bulk voltages and the held-out band at the steps of the PSP sweep. The devices go
+    held-out bulk voltages, the held-out band and the zero-bias band at the steps of the PSP sweep. The devices go
     through the kit names, so that the pocket shift's gate source takes part."""
     sign = 1 if kind == "n" else -1
     lines, currents = [], []
@@ -39,7 +39,7 @@ def iv_job(corner, kind, entries, card_path, folder):
         held_values=" ".join(f"{sign * v:g}" for v in sweep.HELD_BULK),
         drain_stop=f"{sign * corner.vdd:g}", step=f"{sign * corner.vdd / sweep.STEPS:.6g}",
         fine_step=f"{sign * corner.vdd / sweep.HELD_STEPS:.6g}", currents=" ".join(currents),
-        **sweep.band_fields(corner, sign))
+        **sweep.band_fields(corner, sign), **sweep.zero_fields(corner, sign))
     return deck, Path(folder), ()
 
 
@@ -54,7 +54,7 @@ def read_iv_run(folder, kind, keys):
     result = {key: {} for key in keys}
     names = ([(f"iv_{sign * v:g}", v) for v in sweep.UNSEEN_BULK]
              + [(f"held_{sign * v:g}", v) for v in sweep.HELD_BULK]
-             + [(f"band_{sign * v:g}", v) for v in sweep.BAND_BULK])
+             + [(f"band_{sign * v:g}", v) for v in sweep.BAND_BULK] + [("zero", sweep.ZERO_BULK)])
     for name, vbs in names:
         table = runner.read_table(Path(folder) / name)
         for index, key in enumerate(keys):
@@ -89,13 +89,13 @@ def sameness(ours, theirs, above, saturation):
 
 
 def geometry_rows(table, entry, card_currents, vdd, temp_c):
-    """For the unseen and held-out grids: the card against the equations and against PSP."""
+    """For each grid of the device gate: the card against the equations and against PSP."""
     rows = []
     saturation = accuracy.idsat(table, vdd)
     live, above, _ = accuracy.regions(table, entry["width"], entry["length"], vdd)
     currents = aligned(table, card_currents)
-    for grid in ("unseen", "held"):
-        chosen = (sweep.split(table, vdd)[1] if grid == "unseen" else sweep.held_out(table, vdd)) & live
+    for grid in accuracy.GRIDS:
+        chosen = accuracy.grid_mask(table, vdd, grid) & live
         ours = bsim3.drain_current(entry["params"], entry["width"], entry["length"], table["vgs"][chosen],
                                    table["vds"][chosen], table["vbs"][chosen], temp_c)
         missing = int((~np.isfinite(currents[chosen])).sum())

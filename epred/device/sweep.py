@@ -29,6 +29,17 @@ BAND_ABOVE = 0.15                # V
 # the constant-current threshold to BAND_ABOVE over it, off the fit grid's own gate steps.
 FIT_BAND_STEPS = 120
 FIT_BAND_BELOW = 0.05            # V
+# A held-out band at Vbs = 0 between the fit's drain rows at 2 VDD/48 and 4 VDD/48 (50 and
+# 100 mV at 1.2 V), where the pocket shift changes fastest and the other grids hold no point:
+# drain voltages at multiples of VDD/240 strictly between them and off the fit grid's drain
+# steps, gate steps of VDD/600, kept from BAND_BELOW under the constant-current threshold to
+# BAND_ABOVE over it. The same sweep's row at 3 VDD/48, off the fit grid's gate steps, is the
+# gap row: no grid of the device gate, and a fit point only of a bin that misses there.
+ZERO_BULK = 0.0
+ZERO_DRAINS = (11, 19)           # first and last drain voltage, in steps of VDD/240
+ZERO_DRAIN_STEPS = 240
+ZERO_GATE_STEPS = 600
+GAP_DRAIN = 3                    # in steps of VDD/48
 # Past the rails: Vgs and Vds from at least RAIL_PAST under 0 to as far over VDD in steps of
 # VDD/24, at RAIL_BULK, which reaches RAIL_PAST into forward body bias. Only the points outside
 # the box of the other grids are kept.
@@ -96,7 +107,7 @@ def iv_deck(corner, kind, geometries):
         fit_band_drain_start=f"{sign * 2 * corner.vdd / STEPS:.6g}",
         fit_band_drain_step=f"{sign * 4 * corner.vdd / STEPS:.6g}",
         fit_band_gate_step=f"{sign * corner.vdd / FIT_BAND_STEPS:.6g}",
-        **band_fields(corner, sign),
+        **band_fields(corner, sign), **zero_fields(corner, sign),
         rail_values=" ".join(f"{sign * v:g}" for v in RAIL_BULK),
         rail_start=f"{-sign * rail_past(corner.vdd) * corner.vdd / RAIL_STEPS:.6g}",
         rail_stop=f"{sign * (RAIL_STEPS + rail_past(corner.vdd)) * corner.vdd / RAIL_STEPS:.6g}",
@@ -113,6 +124,35 @@ def band_fields(corner, sign):
             "band_drain_step": f"{sign * 2 * corner.vdd / STEPS:.6g}",
             "band_gate_stop": f"{sign * BAND_GATE_STOP * corner.vdd:.6g}",
             "band_gate_step": f"{sign * corner.vdd / BAND_STEPS:.6g}"}
+
+
+def zero_fields(corner, sign):
+    """Deck fields of the held-out zero-bias band's sweep, shared by the PSP deck and the card's playback."""
+    step = corner.vdd / ZERO_DRAIN_STEPS
+    return {"zero_bulk": f"{sign * ZERO_BULK:g}", "zero_drain_start": f"{sign * ZERO_DRAINS[0] * step:.6g}",
+            "zero_drain_stop": f"{sign * ZERO_DRAINS[1] * step:.6g}", "zero_drain_step": f"{sign * step:.6g}",
+            "zero_gate_stop": f"{sign * BAND_GATE_STOP * corner.vdd:.6g}",
+            "zero_gate_step": f"{sign * corner.vdd / ZERO_GATE_STEPS:.6g}"}
+
+
+def zero_table_points(vdd):
+    """Points of the zero-bias band's sweep: every drain voltage of the deck times every gate step."""
+    return (ZERO_DRAINS[1] - ZERO_DRAINS[0] + 1) * (int(round(BAND_GATE_STOP * ZERO_GATE_STEPS)) + 1)
+
+
+def zero_drain(vds, vdd):
+    """Drain voltages of the zero-bias band: a multiple of VDD/240 within ZERO_DRAINS and off
+    the fit grid's drain steps of VDD/48."""
+    index, on = grid_index(vds, vdd / ZERO_DRAIN_STEPS)
+    _, on_fit = grid_index(vds, vdd / STEPS)
+    return on & (index >= ZERO_DRAINS[0]) & (index <= ZERO_DRAINS[1]) & ~on_fit
+
+
+def gap_drain(vgs, vds, vdd):
+    """Points of the gap row: Vds at GAP_DRAIN steps of VDD/48, Vgs off the fit grid's gate steps."""
+    drain, drain_on = grid_index(vds, vdd / STEPS)
+    _, gate_on = grid_index(vgs, vdd / STEPS)
+    return drain_on & (drain == GAP_DRAIN) & ~gate_on
 
 
 def rail_past(vdd):
@@ -158,6 +198,10 @@ def read_iv_run(folder, kind, geometries):
     for vbs in BAND_BULK:
         rows += table_rows(folder, f"band_{sign * vbs:g}", (int(round(BAND_GATE_STOP * BAND_STEPS)) + 1) * STEPS // 2,
                            "band", vbs, sign, geometries, band_rows)
+    rows += table_rows(folder, "zero", zero_table_points(vdd), "zero-bias band", ZERO_BULK,
+                       sign, geometries,
+                       lambda vgs, vds, ids, geometry: band_rows(vgs, vds, ids, geometry)
+                       & (zero_drain(vds, vdd) | gap_drain(vgs, vds, vdd)))
     side = RAIL_STEPS + 2 * rail_past(vdd) + 1
     for vbs in RAIL_BULK:
         rows += table_rows(folder, f"rail_{sign * vbs:g}", side * side, "rail", vbs, sign, geometries,
@@ -302,6 +346,16 @@ def held_out(table, vdd):
 
 def band(table, vdd):
     return inside(table, vdd) & at_bulk(table, BAND_BULK)
+
+
+def zero_band(table, vdd):
+    """Mask of the held-out zero-bias band of one geometry's sweep."""
+    return inside(table, vdd) & at_bulk(table, (ZERO_BULK,)) & zero_drain(table["vds"], vdd)
+
+
+def gap_row(table, vdd):
+    """Mask of the gap row of one geometry's sweep."""
+    return inside(table, vdd) & at_bulk(table, (ZERO_BULK,)) & gap_drain(table["vgs"], table["vds"], vdd)
 
 
 def rail(table, vdd):

@@ -31,6 +31,11 @@ foreach vbs %{band_values}
   wrdata band_$vbs v(g) v(d) %{currents}
   destroy all
 end
+* held-out zero-bias band: fine gate steps at Vbs = 0 between the fit's drain rows near threshold
+alter vb dc = %{zero_bulk}
+dc vd %{zero_drain_start} %{zero_drain_stop} %{zero_drain_step} vg 0 %{zero_gate_stop} %{zero_gate_step}
+wrdata zero v(g) v(d) %{currents}
+destroy all
 echo "epred_done = 1"
 .endc
 .end
