@@ -400,6 +400,11 @@ shift.
      - low
      - The note gives |Vds| in NMOS convention, with the gate taken from the acting source.
      - ``doc/method.rst``, ``tests/test_bsim3.py`` (a reversed device with the shift is antisymmetric)
+   * - Q16
+     - No grid held Vbs = 0 between the fit's 50 and 100 mV rows, where mos_sf's L = 0.25 um bin missed.
+     - medium
+     - A held-out zero-bias band joins the gate; a geometry missing on its gap row is refitted.
+     - ``accuracy.csv``, ``tests/test_zero_band_case.py``
 
 Review of the wire step
 -----------------------

@@ -51,17 +51,28 @@ That is 11 NMOS and 11 PMOS geometries. Each sweep yields these grids.
      - steps of VDD/240, 0.1 V under to 0.15 V over the threshold
      - odd multiples of VDD/48
      - -0.1, -0.25, -0.7 V
+   * - zero-bias band
+     - steps of VDD/600, 0.1 V under to 0.15 V over the threshold
+     - 11 to 19 steps of VDD/240 but 15 (55 to 95 mV at 1.2 V, but 75 mV)
+     - 0
+   * - gap row
+     - steps of VDD/600 off the fit grid's, 0.1 V under to 0.15 V over the threshold
+     - 3 VDD/48 (75 mV at 1.2 V)
+     - 0
    * - past the rails
      - from at least 0.2 V under 0 to as far over VDD, steps of VDD/24
      - as Vgs
      - +0.2, +0.1, 0, -0.6 V
 
-The threshold of the two bands is the constant-current threshold of each (Vds, Vbs) curve of the same run.
-The held-out band looks at the region just above threshold, where a probe had found two fitted geometries past
-the bound between the coarse grids. Of the rail sweep only the points outside the box of the other grids are
+The threshold of the bands and of the gap row is the constant-current threshold of each (Vds, Vbs) curve of
+the same run. The held-out band looks at the region just above threshold, where a probe had found two fitted
+geometries past the bound between the coarse grids. The zero-bias band looks at Vbs = 0 between the fit's
+drain rows at 50 and 100 mV, in moderate inversion, where the fit grid steps the gate by 50 mV at 100 mV and no
+other grid has a point; the gap row is the same sweep's row half-way between them. Of the rail sweep only the points outside the box of the other grids are
 kept (Vgs or Vds outside 0 to VDD, or Vbs above 0). A last sweep at Vbs = 0 steps Vgs by VDD/240 at
 Vds = 0.05 V and VDD for the swing, the off-current and the short-channel figures. Neither the unseen grid nor
-the held-out grid and band enters a fit.
+the held-out grid and bands enters a fit. The gap row enters only the fit of a geometry that misses there (see
+Fit).
 
 The equations are in ``epred/device/bsim3.py``. They compute what ngspice's BSIM3 (level 8, version 3.2.2,
 the ``bsim3v32`` device) computes for every term that the fit uses, with its guards, its smoothing functions
@@ -159,7 +170,11 @@ which neither the shared set nor a bin of another length does. Each start is fit
 shift. For the NMOS, where that result's worst share passes 0.9, the same start is fitted again with the shift.
 While the result passes 0.9, the next attempt is made, up to four solves in all, and the best result is kept.
 When the chain is done, a bin whose worst share still passes 1 is fitted once more from the other bins, those
-fitted after it among them, and keeps the better result.
+fitted after it among them, and keeps the better result. Last, a geometry whose set misses the device bound
+on the gap row (5% above the threshold, 1% of Idsat below) is fitted once more with the gap row among its fit
+points, from its own set and every other bin, and keeps whichever set has the lower worst share over those
+points. The fit grid's fine gate steps near threshold lie at 50 and 150 mV at Vbs = 0, and a bin left close to
+its aim there can pass 5% in between.
 
 Each solve is lmfit's least squares. The drive stage fits threshold, mobility and saturation, UA and UB
 together with VSAT, and RDSW, A0, A1, A2, DELTA and PCLM with them. The bin stage fits every bin parameter
@@ -196,7 +211,8 @@ NMOS study devices at typ. The settings of the device step at every section (the
 share, three reweighting rounds of 1200 evaluations and the aim of 10% just below threshold) were chosen while
 reading the unseen and held-out figures, band included, of every NMOS geometry at typ and of some at the other
 sections. The pocket shift, its ranges, its order in the attempts, the NMOS-only choice and the second pass
-were chosen while reading the unseen and held-out figures of every NMOS geometry at all five sections.
+were chosen while reading the unseen and held-out figures of every NMOS geometry at all five sections, and the
+third pass with its gap row while reading the zero-bias band's figures at all five sections.
 Every grid of every section is therefore a validation grid now, not a held-out one. No unseen or held-out
 point enters any residual.
 
@@ -206,7 +222,8 @@ the fit carries no such weight yet.
 Device accuracy
 ---------------
 
-The accuracy check runs on the unseen and the held-out grid alike, the held-out band included. Above the
+The accuracy check runs on the unseen grid, the held-out grid with its band, and the zero-bias band, each
+judged on its own and reported in its own columns of ``accuracy.csv``. Above the
 constant-current threshold (100 nA times W/L, found per Vds and Vbs from the PSP data) the worst relative
 error must be at most 5%. Below it the worst absolute error must be at most 1% of the device's Idsat. The bound
 applies inside the rails. Past them the worst errors are reported per device (``rails.csv``) and not gated.
@@ -261,12 +278,12 @@ The playback runs every geometry through these subcircuits. The card of every se
 device bound is committed in ``models/devices/SECTION/card.lib`` by ``make run``.
 
 The card is played back in ``make check``, one ngspice run a device kind over the unseen and held-out bulk
-voltages at the steps of the PSP sweep, with ``reltol`` at 1e-6 because the default of 1e-3 leaves 0.1% in
+voltages and the zero-bias band at the steps of the PSP sweep, with ``reltol`` at 1e-6 because the default of 1e-3 leaves 0.1% in
 the currents of a DC sweep. The card must equal the equations within 0.05% above threshold and 0.01% of Idsat
 below, since both are one model and a larger gap is a transcription fault. The allowance was 0.5% until design
 review Q14 showed that 0.5% in both devices can move inv_1's switching point at mos_ff past its limit, while the
 switching-point gate runs on the card and the stage step integrates the equations. The card against
-PSP must meet the device bound on both grids. A warning from ngspice about the card fails the check as a refusal would.
+PSP must meet the device bound on each grid of the device gate. A warning from ngspice about the card fails the check as a refusal would.
 
 Charges
 -------

@@ -11,8 +11,10 @@ device files of typ, slow and fast and the typ Liberty of the two runs are byte 
 sweeps and fits are deterministic. The pin capacitances, the wire step, the receiver case and the sign-off come
 from the CI run of commit 6cd6e3c, ``HOME=$(mktemp -d) CI=true bash .ci/run`` on a clean clone with a copy of
 shared/ beside it on all eight cores, which also ended with ``SIGNOFF OPEN`` and only listed rows failing.
-The committed models, CI's sample, the performance figures and CI's time come from ``make run`` at commit
-0752f78 and the CI runs of commit 2ce8520, as their sections say.
+CI's sample, the performance figures and CI's time come from ``make run`` at commit 0752f78 and the CI runs of
+commit 2ce8520, as their sections say. The committed models, the zero-bias band's figures at every section and
+every figure of mos_sf come from ``make run`` at commit 1852acd, whose device files of typ, slow, fast and
+mos_fs are byte for byte those of 0752f78.
 
 Sections
 --------
@@ -26,29 +28,38 @@ Sections
      - state
    * - mos_tt
      - typ_1p20V_25C (1.2 V, 25 C)
-     - every geometry passes, worst 4.87% held-out (n_w10p000_l0p130)
+     - every geometry passes, worst 4.87% held-out (n_w10p000_l0p130), 4.54% on the zero-bias band
+       (n_w1p000_l0p500)
      - built: card, Liberty of inv_1 and nand2_1
    * - mos_ss
      - slow_1p08V_125C (1.08 V, 125 C)
-     - every geometry passes, worst 4.37% held-out (n_w1p000_l0p180)
+     - every geometry passes, worst 4.37% held-out (n_w1p000_l0p180), 3.83% on the zero-bias band
+       (n_w0p420_l0p130)
      - built: card, Liberty of inv_1 and nand2_1
    * - mos_sf
      - sf_1p20V_25C (1.2 V, 25 C)
-     - every geometry passes, worst 4.92% held-out (n_w10p000_l0p130)
+     - every geometry passes, worst 4.92% held-out (n_w10p000_l0p130), 3.56% on the zero-bias band
+       (n_w10p000_l0p130)
      - card, no Liberty corner
    * - mos_fs
      - fs_1p20V_25C (1.2 V, 25 C)
-     - every geometry passes, worst 4.47% held-out (n_w10p000_l0p130)
+     - every geometry passes, worst 4.47% held-out (n_w10p000_l0p130), 3.89% on the zero-bias band
+       (n_w1p000_l0p130)
      - card, no Liberty corner
    * - mos_ff
      - fast_1p32V_m40C (1.32 V, -40 C)
-     - seven NMOS miss, up to 10.62% unseen (n_w1p000_l0p130)
+     - seven NMOS miss, up to 10.62% unseen (n_w1p000_l0p130) and 5.99% on the zero-bias band
      - left out, no card (``own:device:section:mos_ff``)
 
 Every PMOS of every section passes, the worst at 4.18% (p_w0p150_l0p130 at mos_ff). The pocket shift of the
 method note brought mos_ss and mos_sf under the bound, where the NMOS at L = 0.13 um had missed by up to 6.34%
 and 5.18%. The mos_ff misses lie at Vds = 27.5 and 41 mV in moderate inversion. The section stands in
 ``signoff/pending`` with these figures and gets no card.
+
+At mos_sf the fit's third pass fitted n_w1p000_l0p250 again: the set from its chain missed the bound on the
+gap row by 5.28%. The set it keeps scores 0.957 of its aim over its fit points with the gap row, and gives
+3.37% unseen, 4.71% held-out and 3.06% on the zero-bias band. No other geometry of any section misses on the
+gap row.
 
 Bins
 ----
@@ -63,8 +74,9 @@ Device currents at typ
 
 Worst errors of the fitted BSIM3 currents against PSP (``make check``, ``accuracy.csv``, ``bins.csv`` and
 ``rails.csv``). "Above" is the worst relative error above the constant-current threshold, "below" the worst
-absolute error below it as a share of Idsat. The held-out columns include the band just above threshold.
-The bounds are 5% above and 1% of Idsat below, on both grids and inside the rails only. The last two columns
+absolute error below it as a share of Idsat. The held-out columns include the band just above threshold, and
+the zero-bias band's columns come from ``make run`` at 1852acd. The bounds are 5% above and 1% of Idsat below,
+on each grid and inside the rails only. The last two columns
 are reported and not gated: the errors over the whole rail sweep past the rails (every other point within
 the region the driver visits is a fit point), where the largest errors lie at +0.2 V forward body bias with
 the drain 0.2 V under the source.
@@ -77,6 +89,8 @@ the drain 0.2 V under the source.
      - unseen below % Idsat
      - held-out above %
      - held-out below % Idsat
+     - zero-bias band above %
+     - zero-bias band below % Idsat
      - shared set unseen above %
      - past rails above %
      - past rails below % Idsat
@@ -85,6 +99,8 @@ the drain 0.2 V under the source.
      - 0.006
      - 4.10
      - 0.006
+     - 1.74
+     - 0.002
      - 31.37
      - 51.4
      - 0.04
@@ -93,6 +109,8 @@ the drain 0.2 V under the source.
      - 0.007
      - 4.08
      - 0.008
+     - 2.91
+     - 0.005
      - 27.66
      - 36.5
      - 0.05
@@ -101,6 +119,8 @@ the drain 0.2 V under the source.
      - 0.006
      - 3.93
      - 0.008
+     - 3.11
+     - 0.005
      - 23.58
      - 36.2
      - 0.05
@@ -109,6 +129,8 @@ the drain 0.2 V under the source.
      - 0.007
      - 4.34
      - 0.009
+     - 3.36
+     - 0.006
      - 22.51
      - 34.7
      - 0.05
@@ -117,6 +139,8 @@ the drain 0.2 V under the source.
      - 0.006
      - 4.87
      - 0.006
+     - 2.35
+     - 0.002
      - 24.69
      - 34.8
      - 0.03
@@ -125,6 +149,8 @@ the drain 0.2 V under the source.
      - 0.007
      - 4.13
      - 0.008
+     - 3.51
+     - 0.004
      - 23.82
      - 31.6
      - 0.05
@@ -133,6 +159,8 @@ the drain 0.2 V under the source.
      - 0.004
      - 4.49
      - 0.004
+     - 2.77
+     - 0.002
      - 22.83
      - 42.9
      - 0.04
@@ -140,6 +168,8 @@ the drain 0.2 V under the source.
      - 3.35
      - 0.003
      - 3.97
+     - 0.003
+     - 3.00
      - 0.003
      - 14.50
      - 43.2
@@ -149,6 +179,8 @@ the drain 0.2 V under the source.
      - 0.002
      - 3.76
      - 0.003
+     - 4.54
+     - 0.004
      - 13.46
      - 44.6
      - 0.02
@@ -156,6 +188,8 @@ the drain 0.2 V under the source.
      - 3.67
      - 0.001
      - 3.89
+     - 0.002
+     - 2.84
      - 0.002
      - 19.22
      - 48.3
@@ -165,6 +199,8 @@ the drain 0.2 V under the source.
      - 0.002
      - 3.41
      - 0.002
+     - 3.20
+     - 0.002
      - 19.03
      - 44.8
      - 0.02
@@ -173,6 +209,8 @@ the drain 0.2 V under the source.
      - 0.006
      - 3.06
      - 0.006
+     - 2.10
+     - 0.005
      - 20.08
      - 30.0
      - 0.05
@@ -181,6 +219,8 @@ the drain 0.2 V under the source.
      - 0.005
      - 2.04
      - 0.007
+     - 1.65
+     - 0.004
      - 20.61
      - 36.3
      - 0.14
@@ -189,6 +229,8 @@ the drain 0.2 V under the source.
      - 0.006
      - 2.11
      - 0.008
+     - 1.96
+     - 0.004
      - 17.93
      - 37.2
      - 0.15
@@ -197,6 +239,8 @@ the drain 0.2 V under the source.
      - 0.007
      - 2.26
      - 0.008
+     - 1.99
+     - 0.004
      - 17.14
      - 40.4
      - 0.10
@@ -205,6 +249,8 @@ the drain 0.2 V under the source.
      - 0.007
      - 2.09
      - 0.008
+     - 1.99
+     - 0.004
      - 18.38
      - 43.7
      - 0.10
@@ -213,6 +259,8 @@ the drain 0.2 V under the source.
      - 0.010
      - 2.33
      - 0.010
+     - 1.82
+     - 0.002
      - 17.54
      - 41.8
      - 0.11
@@ -221,6 +269,8 @@ the drain 0.2 V under the source.
      - 0.008
      - 3.46
      - 0.013
+     - 2.30
+     - 0.008
      - 14.51
      - 34.1
      - 0.14
@@ -229,6 +279,8 @@ the drain 0.2 V under the source.
      - 0.008
      - 2.96
      - 0.009
+     - 1.79
+     - 0.002
      - 7.59
      - 45.0
      - 0.09
@@ -236,6 +288,8 @@ the drain 0.2 V under the source.
      - 2.42
      - 0.008
      - 3.03
+     - 0.010
+     - 3.12
      - 0.010
      - 10.17
      - 39.4
@@ -245,6 +299,8 @@ the drain 0.2 V under the source.
      - 0.006
      - 3.14
      - 0.008
+     - 2.25
+     - 0.006
      - 13.90
      - 37.8
      - 0.11
@@ -253,13 +309,16 @@ the drain 0.2 V under the source.
      - 0.006
      - 2.04
      - 0.008
+     - 1.92
+     - 0.005
      - 17.32
      - 41.7
      - 0.09
 
 At mos_ss the worst errors above threshold are 4.05% unseen and 4.37% held-out (NMOS) and 2.63% and 2.69%
 (PMOS). At mos_sf they are 3.62% and 4.92% (NMOS) and 2.65% and 3.43% (PMOS), and at mos_fs 4.42% and 4.47%
-(NMOS) and 2.63% and 3.01% (PMOS). Below threshold no section passes 0.016% of Idsat. Past the rails the worst
+(NMOS) and 2.63% and 3.01% (PMOS). On the zero-bias band the worst PMOS are 3.12% (typ), 2.30% (mos_ss), 3.53%
+(mos_sf), 2.51% (mos_fs) and 3.61% (mos_ff). Below threshold no section passes 0.016% of Idsat. Past the rails the worst
 errors are 51% (typ), 65% (mos_ss), 57% (mos_sf), 49% (mos_fs) and 94% (mos_ff), all at +0.2 V of forward
 body bias with the drain under the source.
 
@@ -270,7 +329,7 @@ Constant-current threshold at Vds = 0.05 V and Vbs = 0, its roll-off (the longes
 this one's) and DIBL (the threshold at 0.05 V less the one at VDD) over the length series, kit beside EPRED
 (``short_channel.csv``). The kit's NMOS threshold rises by 250 mV towards short lengths, so its roll-off is
 negative. EPRED's figures are those of each length's own bin. Over the other sections the NMOS errors stay within 1.9 mV
-(threshold), 2.5 mV (roll-off) and 2.9 mV (DIBL) at mos_ss, 1.6, 1.3 and 2.1 mV at mos_sf, 1.3, 1.8 and 1.8 mV
+(threshold), 2.5 mV (roll-off) and 2.9 mV (DIBL) at mos_ss, 1.2, 0.9 and 2.1 mV at mos_sf, 1.3, 1.8 and 1.8 mV
 at mos_fs, and 3.3, 2.4 and 4.2 mV at mos_ff, and the PMOS errors within 1.7 mV.
 
 .. list-table::
@@ -612,12 +671,12 @@ to 0.086 V, and the PMOS at Vds from -0.161 to 1.325 V, all inside the region th
 Card playback
 -------------
 
-``make check`` ran each card in ngspice over the unseen and held-out grids, the band included, of all 22
+``make check`` ran each card in ngspice over the unseen and held-out grids, the band included, and the zero-bias band, of all 22
 geometries, one run a device kind, every geometry through the kit-name subcircuits and so through the pocket
 shift's gate source (``card_playback.csv``). Against the equations the worst gap was 0.002 of the allowance of
 0.05% above threshold and 0.01% of Idsat below at mos_tt, mos_sf and mos_fs, and 0.0015 at mos_ss. Against PSP
 the cards give the tables above. ngspice printed no warning about any card, and each section's two runs took
-4.2 to 4.5 s of ngspice CPU. No card is written for mos_ff.
+9.1 to 9.9 s of ngspice CPU in ``make run`` at 1852acd, the zero-bias band included (4.2 to 4.5 s without it). No card is written for mos_ff.
 
 Probe
 -----
@@ -626,7 +685,7 @@ The equations against PSP at Vbs = -0.2 V in 5 mV steps of Vgs and Vds, points o
 (``make check``, ``probe.csv``), hold the device bounds at every geometry of every section with a card. At typ
 the worst are n_w0p740_l0p130 4.32% (at Vgs = 0.46 V, Vds = 0.185 V) and p_w1p000_l0p250 2.77% above
 threshold. The two geometries that an earlier probe found past the bound, n_w1p000_l0p180 and n_w1p000_l1p000,
-are at 3.89% and 3.59%. The worst NMOS at the other sections are 4.09% (mos_ss), 4.05% (mos_sf) and 4.27%
+are at 3.89% and 3.59%. The worst NMOS at the other sections are 4.09% (mos_ss), 4.18% (mos_sf) and 4.27%
 (mos_fs).
 
 Switching points
@@ -1092,13 +1151,16 @@ rc check 235 and 238 s (the ngspice references, 426 and 432 CPU-s), signoff 797 
 Committed models and CI's sample
 --------------------------------
 
-``make run`` on a clean tree at commit 0752f78, on all eight cores, took 21 min 31 s of wall time (06:53:17 to
-07:14:48 UTC on 2026-12-24) and ended with ``make models``, which wrote the 15 files of ``models/`` (1.0 MB:
+``make run`` on a clean tree at commit 1852acd, on all eight cores, wrote the 15 files of ``models/`` (1.0 MB:
 five ``params.json`` of 92 kB, four cards of 36 kB, four cell tables of 39 to 84 kB and two Liberty files of
-56 kB), committed as b605c79. The fits printed 711 (mos_tt), 653 (mos_ss), 1398 (mos_ff), 567 (mos_sf) and
-685 CPU-s (mos_fs), the three corners' device steps running at once, 322, 296 and 465 s of wall time.
+56 kB). It took 69 min 40 s of wall time (03:55:00 to 05:04 UTC on 2026-12-25), with another fit of mos_sf and
+the unit tests sharing the cores for part of it. Of its files only the mos_sf parameters and card differ
+from those that ``make run`` at 0752f78 wrote (b605c79): the third pass fitted n_w1p000_l0p250 again. The
+fits printed 1496 (mos_tt), 1355 (mos_ss), 2959 (mos_ff), 1273 (mos_sf) and 1371 CPU-s (mos_fs), with all
+five sections' device steps sharing the cores. At 0752f78, on a quieter machine, they printed 711, 653, 1398,
+567 and 685 CPU-s, and ``make run`` took 21 min 31 s.
 
-Every parameter file, card, stage result and Liberty of that run is byte for byte the one of the CI run of
+Every parameter file, card, stage result and Liberty of the 0752f78 run is byte for byte the one of the CI run of
 52a937a, which fitted in one process a kind, apart from the stage step's CPU figure, which the stage result
 no longer holds. So the Jacobian columns evaluated by helper processes leave every fit as it was, and the
 stage step's and nets step's pools leave their results as they were: the stage step of 11ed38d on a copy of

@@ -30,7 +30,7 @@ BAND_ABOVE = 0.15                # V
 FIT_BAND_STEPS = 120
 FIT_BAND_BELOW = 0.05            # V
 # A held-out band at Vbs = 0 between the fit's drain rows at 2 VDD/48 and 4 VDD/48 (50 and
-# 100 mV at 1.2 V), where the pocket shift changes fastest and the other grids hold no point:
+# 100 mV at 1.2 V), where the fit grid steps the gate coarsely and the other grids hold no point:
 # drain voltages at multiples of VDD/240 strictly between them and off the fit grid's drain
 # steps, gate steps of VDD/600, kept from BAND_BELOW under the constant-current threshold to
 # BAND_ABOVE over it. The same sweep's row at 3 VDD/48, off the fit grid's gate steps, is the

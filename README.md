@@ -96,7 +96,8 @@ section (fast_1p32V_m40C by `own:device:section:mos_ff`, whose fits miss). signo
 through the wire bench, whose rows there stand in `signoff/pending`, so it no longer fails on the missing lib. The steps of several corners run at once, `JOBS` at a time,
 because one section's NMOS fits keep a core busy long after its PMOS fits have finished.
 
-`make check` fails when any fitted device misses its bound on the unseen or held-out bias grid, and that gate
+`make check` fails when any fitted device misses its bound on the unseen or held-out bias grid or the zero-bias band
+(Vbs = 0 between the fit's 50 and 100 mV drain rows, at 1.2 V), and that gate
 is never listed in `signoff/pending` for a built corner. A section whose corner is not built may stand there
 as a whole, by name and with its measured errors, until its devices pass. The gate runs in the check step and not in `make device`, so that every
 build runs to the end. The check step also plays the card back in ngspice, against the equations and against
