@@ -366,3 +366,8 @@ def test_a_grid_of_another_name_fails(table):
 def test_a_table_without_the_zero_sweep_fails_on_the_zero_grid(table):
     with pytest.raises(accuracy.AccuracyError, match="zero grid holds no points"):
         accuracy.check(table, reference_params(), WIDTH, LENGTH, VDD, TEMP, "zero")
+
+
+def test_a_table_without_the_gap_row_fails_the_fits_gap_check(table):
+    with pytest.raises(accuracy.AccuracyError, match="gap grid holds no points"):
+        fit.gap_figures(table, reference_params(), WIDTH, LENGTH, VDD, TEMP)

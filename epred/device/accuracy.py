@@ -88,7 +88,7 @@ def grid_mask(table, vdd, grid):
 
 
 def check(table, params, width, length, vdd, temp_c, grid="unseen", currents=None):
-    """Model against PSP on one grid of the device gate only (GRIDS).
+    """Model against PSP on one grid of the device gate only (GRIDS), or on the fit's gap row ("gap").
 
     currents, one per row of the table, stand in for the equations when given (the card's
     currents from its playback).
