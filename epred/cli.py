@@ -325,8 +325,7 @@ def write_models(args, rows):
 
 def check(args, rows):
     report, problems = device_checks.device_check(args.corner, args.build, rows)
-    print(table(["geometry", "unseen above Vth %", "below Vth % Idsat", "delay region %", "verdict",
-                 "held-out above Vth %", "below Vth % Idsat", "delay region %", "verdict"], report))
+    print(table(device_checks.gate_header(), report))
     summary, report_problems = device_checks.device_report(args.corner, args.build, rows)
     left_out = device_step.section_left_out(kit.corner(args.corner), rows)
     # a section left out as a whole is measured for its row of signoff/pending, not judged

@@ -274,6 +274,10 @@ def test_device_gate_passes_a_clean_fit(tmp_path, table):
     device_checks = device_build(tmp_path, table)
     report, problems = device_checks.device_check("typ_1p20V_25C", tmp_path, rows=[])
     assert problems == [] and [r[-1] for r in report] == ["pass", "pass"]
+    # the printed header has a column for each figure of a row, the zero-bias band's among them
+    header = device_checks.gate_header()
+    assert all(len(row) == len(header) for row in report)
+    assert header[-4:] == ["zero-bias band above Vth %", "below Vth % Idsat", "delay region %", "verdict"]
 
 
 def test_device_gate_fails_a_miss_even_when_listed(tmp_path, table):

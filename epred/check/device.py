@@ -17,6 +17,15 @@ def by_kind(params):
 
 # DEVICE GATE
 
+GRID_LABELS = {"unseen": "unseen", "held": "held-out", "zero": "zero-bias band"}
+
+
+def gate_header():
+    """Printed header of the device gate's report: a column each of device_check's row."""
+    return ["geometry"] + [name for grid in accuracy.GRIDS for name in
+                           (f"{GRID_LABELS[grid]} above Vth %", "below Vth % Idsat", "delay region %", "verdict")]
+
+
 def device_check(corner_name, build="build", rows=None):
     """Every swept geometry against PSP on the unseen and held-out grids and the zero-bias band;
     any miss fails.
