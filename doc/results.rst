@@ -1337,8 +1337,16 @@ row. The run before the sample, that of b649f1c, took 59 min 33 s. The typ fits 
 than in one process) and the device step 410 s of wall time. The whole took about 3520 CPU-s, so about 1.75
 cores were busy. ``signoff run`` took 1032 CPU-s over 629 s of wall time, its faults check 583 s: the length
 fault's device step 674 CPU-s (511 s of wall time), its pin and stage steps 12 and 96; the VSAT fault's 12 and
-25, the Elmore fault's 13 and 5, and the pi swap's 15, 5 and 13 CPU-s. The two-core run meets the 60 minutes
+25, the Elmore fault's 13 and 5, and the pi swap's 15, 5 and 13 CPU-s. The two-core run met the 60 minutes
 with 26 minutes to spare.
+
+On 2026-12-25 the same two-core run on a clean clone of 76651f5 took 62 min 8 s (05:47:59 to 06:50:07 UTC,
+``make test took 3728 s``, about 6350 CPU-s) and passed with the same verdict, four of four faults caught: over
+the 60 minutes (pending ``own:perf:ci-two-cores``). Every step took 1.6 to 2.1 times its wall time of the
+2ce8520 run, the steps that the changes since did not touch among them (nets 512 and 530 s against 259,
+stage 183 and 200 against 107, the unit tests 95 s against 53), and signoff 1136 s against 629. The
+zero-bias band's sweeps and checks came in between; their CPU was not measured apart. The eight-core run of
+13160bf on the same day took 27 min 19 s (``make test took 1638 s``).
 
 Projection to seven cells at three corners under this sample. From the eight-core run: the typ fit about
 630 CPU-s and the other corners' sweeps 40 each; a corner's pins about 20 with seven cells, its stage of the
