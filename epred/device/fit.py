@@ -91,6 +91,8 @@ RAIL_AIM = 4.0
 GUARD_MARGIN = {"n below 1": 0.0, "mobility denominator bent": 0.1, "Abulk bent": 0.05}
 GUARD_SCALE = 0.01
 SERIES_WIDTH = 1e-6
+# The entries of a bin's record that a later pass's refit replaces when it is kept
+REFIT_RECORD = ("worst_share", "rms_share", "guard_penalty", "evaluations", "attempts", "start_scores")
 KEY = re.compile(r"^([np])_w(\d+p\d+)_l(\d+p\d+)_ng(\d+)$")
 
 
@@ -335,8 +337,7 @@ def fit_kind(tables, vdd, temp_c, progress=None, processes=1):
         entry["record"]["second_pass"] = record["worst_share"]
         if record["worst_share"] < entry["record"]["worst_share"]:
             entry["params"] = params
-            entry["record"].update({name: record[name] for name in ("worst_share", "rms_share", "guard_penalty",
-                                                                    "evaluations", "attempts", "start_scores")})
+            entry["record"].update({name: record[name] for name in REFIT_RECORD})
 
     # third pass: a geometry that misses the device bound on the gap row is fitted again with the
     # gap row among its fit points, from its own set and every other bin
@@ -356,8 +357,7 @@ def fit_kind(tables, vdd, temp_c, progress=None, processes=1):
         if record["worst_share"] < before:
             entry["params"] = params
             entry["record"]["bin"] = key
-            entry["record"].update({name: record[name] for name in ("worst_share", "rms_share", "guard_penalty",
-                                                                    "evaluations", "attempts", "start_scores")})
+            entry["record"].update({name: record[name] for name in REFIT_RECORD})
     return result
 
 
