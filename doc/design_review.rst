@@ -382,7 +382,7 @@ shift.
      - ``fit.RANGES``, pending ``own:device:low-drain-band``
    * - Q13
      - Every geometry has its own bin, so roll-off and DIBL cannot be told apart from VTH0 at one length, a
-       new size takes its nearest bin's set, and DITS0 steps at every bin edge.
+       new size takes the set of the bin whose box holds it, and DITS0 steps at every bin edge.
      - medium
      - No fix yet. The shared set over every geometry misses the bound, so the bins stay.
      - pending ``own:device:length-terms`` and ``own:device:between-sizes``
@@ -405,6 +405,12 @@ shift.
      - medium
      - A held-out zero-bias band joins the gate; a geometry missing on its gap row is refitted.
      - ``accuracy.csv``, ``tests/test_zero_band_case.py``
+   * - Q17
+     - A narrow width's column holds only its L = 0.13 um bin, so a long device of that width runs on the
+       short-channel set.
+     - high
+     - The README limits the card to the fitted sizes.
+     - pending ``own:device:between-sizes``
 
 Review of the wire step
 -----------------------

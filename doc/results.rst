@@ -1367,7 +1367,7 @@ What missed
 - The NMOS fits of mos_ff miss the device bound by up to 10.62%, so that section stands in
   ``signoff/pending`` by name with its errors and gets no card.
 - One set over every geometry of a kind misses everywhere, so every geometry carries its own bin
-  (pending ``own:device:length-terms``). Sizes between the swept ones are not checked
+  (pending ``own:device:length-terms``). The card fails at sizes between the swept ones
   (``own:device:between-sizes``), and no held-out points lie below the fit's low-drain row
   (``own:device:low-drain-band``).
 - Guards remain active in the bins of every section with a card (n just under 1, the ETA floor, the current
@@ -1396,6 +1396,7 @@ What missed
   whole written grid ngspice costs 14.8 to 19.8 times as much, against 20 (``own:perf:liberty-build``).
 - ngspice's reference run stops with "Timestep too small" at one grid point of every arc
   (``own:check:reference-abort``).
+- Chains of the built cells timed with the written Liberty fail the 10% path bound, fast (``own:path:accuracy``).
 - signoff's ``[[rebuilt]]`` reads the committed card as Liberty, so that item is a ``tool:`` row and
   ``make rebuilt-cards`` compares the cards in its place.
 

@@ -206,9 +206,11 @@ sg13g2_nand2_1. The devices of all seven
 library cells are fitted at every section. The mos_tt, mos_ss, mos_sf and mos_fs fits meet the device bound;
 the mos_ff NMOS fits do not yet, so that section stands in `signoff/pending` with its errors and gets no
 card. The cards are committed in
-`models/devices/SECTION/card.lib`; a user simulates a cell on one by including the card in place of
-`.lib cornerMOSlv.lib mos_tt`, since the card defines `sg13_lv_nmos` and `sg13_lv_pmos` itself. The card
-carries DC currents only. The wire step (SPEF, moments, pi and driving-point models and sink responses) and
-the stage through wires are built and checked against ngspice at both built corners. Power and leakage are
-not written yet, and neither are the other cells, the fast corner, SDF and the peer comparison with OpenSTA. Each such item stands in `signoff/pending` with its reason,
-and `make pending` prints the list. The notes in `doc/` describe the method and the measured results.
+`models/devices/SECTION/card.lib`; a cell whose transistors all have fitted sizes (those of the seven library
+cells) can be simulated on one by including the card in place of `.lib cornerMOSlv.lib mos_tt`, since the card
+defines `sg13_lv_nmos` and `sg13_lv_pmos` itself. At other sizes the card fails: a long device of a narrow width
+runs on that width's L = 0.13 um set. The card carries DC currents only. The wire step (SPEF, moments, pi and
+driving-point models and sink responses) and the stage through wires are built and checked against ngspice at
+both built corners. Power and leakage are not written yet, and neither are the other cells, the fast corner, SDF
+and the peer comparison with OpenSTA. Paths timed with the written Liberty fail the 10% path bound, fast. Each
+such item stands in `signoff/pending` with its reason, and `make pending` prints the list. The notes in `doc/` describe the method and the measured results.
